@@ -1,0 +1,32 @@
+* Channel fixture
+.include ../cells/ortblend.spice
+.include sensors.spice
+
+* nominal codes
+.param gcode=20 fcode=8 spread=1
+
+* reference current
+iref vdd iref 10u
+
+* trim codes
+vgc0 gc0 0 {vdd*(floor(gcode/1)-2*floor(gcode/2))}
+vgc1 gc1 0 {vdd*(floor(gcode/2)-2*floor(gcode/4))}
+vgc2 gc2 0 {vdd*(floor(gcode/4)-2*floor(gcode/8))}
+vgc3 gc3 0 {vdd*(floor(gcode/8)-2*floor(gcode/16))}
+vgc4 gc4 0 {vdd*(floor(gcode/16)-2*floor(gcode/32))}
+vgc5 gc5 0 {vdd*(floor(gcode/32)-2*floor(gcode/64))}
+vfc0 fc0 0 {vdd*(floor(fcode/1)-2*floor(fcode/2))}
+vfc1 fc1 0 {vdd*(floor(fcode/2)-2*floor(fcode/4))}
+vfc2 fc2 0 {vdd*(floor(fcode/4)-2*floor(fcode/8))}
+vfc3 fc3 0 {vdd*(floor(fcode/8)-2*floor(fcode/16))}
+
+* sensors on one primary current
+xhall ip mid hp hn hall_plate
+xcoil mid 0 cp cn pickup_coil spread={spread}
+
+xdut vdd 0 iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5 ortblend
+
+* output load
+cloadp outp 0 5p
+cloadn outn 0 5p
+rload outp outn 50k

@@ -1,0 +1,13 @@
+* Ortblend output noise at the highest gain code
+.include channel.spice
+.param gcode=63
+
+vdd vdd 0 {vdd}
+iprim 0 ip dc 0 ac 1
+
+.control
+noise v(outp,outn) iprim dec 40 100 1meg
+setplot noise2
+let vn_uv = onoise_total*1e6
+print vn_uv
+.endc

@@ -1,0 +1,61 @@
+* Ortblend distortion at 0.8 V peak-to-peak differential, 100 kHz
+.include channel.spice
+.param iamp=1
+
+vdd vdd 0 {vdd}
+iprim 0 ip dc 0 ac 1 sin(0 {iamp} 100k)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Bisect the gain code until the 300 kHz gain meets the 1 kHz gain.
+* Each sweep takes three linear points, because ngspice returns a single row for two.
+set low = 0
+set high = 63
+let span = 63
+while span > 1
+  let middle = floor(($low + $high)/2)
+  alterparam gcode = $&middle
+  reset
+  ac lin 3 1k 300k
+  let gain = abs(v(outp)-v(outn))
+  let ratio = gain[2]/gain[0]
+  if ratio < 1
+    set low = "$&middle"
+  else
+    set high = "$&middle"
+  end
+  let span = $high - $low
+end
+
+* nearer of the two bracketing codes
+alterparam gcode = $low
+reset
+ac lin 3 1k 300k
+let gain = abs(v(outp)-v(outn))
+let error_low = abs(gain[2]/gain[0] - 1)
+alterparam gcode = $high
+reset
+ac lin 3 1k 300k
+let gain = abs(v(outp)-v(outn))
+let error_high = abs(gain[2]/gain[0] - 1)
+set chosen = $high
+if error_low < error_high
+  set chosen = $low
+end
+let thd_gain_code = $chosen
+print thd_gain_code
+
+* drive level for 0.4 V differential peak at 100 kHz
+alterparam gcode = $chosen
+reset
+ac lin 3 1k 100k
+let gain = abs(v(outp)-v(outn))
+let drive = 0.4/gain[2]
+alterparam iamp = $&drive
+reset
+tran 10n 160u 60u 10n
+wrdata tone.txt v(outp)-v(outn)
+.endc

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, independently of its design and against the
+requirements alone. Concrete cases were worked through it at the worst corner and its budgets were
+recomputed. Every finding below was fixed in the plan, and each row names the test or run that covers it.
+A row marked *not yet covered* waits for a part that is not built yet, and stands in signoff/pending.
+
+A second reading of the plan and the specification added cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A gain array with a 0.5 to 2.0 span and constant load puts twice the conductance of a plain Hall
+       input resistor on the coil node, so the coil corner sits 24% to 50% above the Hall corner, beyond
+       the corner bank's reach (about -1.3 dB after the best trim at tt).
+     - blocks
+     - Each array leg is steered to its summing node or to a dump node shared by both sides, and the Hall
+       input is the same array with its code tied. Both nodes then carry the same load at every code, and
+       the corners at fc = 8 differ by at most 5% before trim.
+     - The gmc_core block bench prints both corners at fc = 8. The trim bench at every corner.
+   * - R2
+     - A binary array whose least significant leg is a single resistor needs about 4 MOhm of res_high_po
+       (4 mm, about 0.6 pF), a distributed RC that loses 2.4 dB at 500 kHz. The kit model lumps that
+       capacitance at the ends, so no schematic bench would show it.
+     - blocks
+     - No signal-path resistor above 500 kOhm. The array is a fixed leg in parallel with an R-2R ladder.
+     - The trim bench (bw_mhz, ripple_db). The garray6 bench prints its largest resistor.
+   * - R3
+     - No input pair had tail headroom at ss, -40 C, 1.62 V: with VCM at 0.9 V and +-200 mV per side, the
+       lowest loss-pair gate sat near 0.70 V and its source near 0.0 to 0.1 V.
+     - blocks
+     - Gain 2 in each gm-C stage and in the output amplifier, so vh and vc swing +-100 mV per side.
+       nfet_01v8_lvt pairs with plain tails, VCM 1.0 V following the pairs' threshold, Hall bridge common
+       mode 1.0 V.
+     - The headroom bench at every corner. The thd bench at ss_cold.
+   * - R4
+     - Analog switches at VCM lose their overdrive at ss, -40 C, 1.62 V (below 0.1 V at VCM 0.9 V), so the
+       gain code set at 27 C no longer holds.
+     - blocks
+     - Switches sit only at swing-free nodes (summing node, dump, capacitor bottom plate at vss), with
+       on-resistance at most 0.3% of the branch at tt and 1% at ss_cold.
+     - The headroom bench (switch_mv). The trim bench at ss_cold.
+   * - R5
+     - Current sources whose gate-source voltage carries the whole supply ripple, with 1% gm mismatch, give
+       about -23 dB of supply rejection at 100 kHz against the 40 dB required.
+     - blocks
+     - Bias currents and common-mode set points do not follow vdd. PMOS mirror and cascode gates come from
+       PMOS diodes at vdd.
+     - The psrr bench over 30 mismatch samples.
+   * - R6
+     - The start-up row could pass with a dead coil path. With no primary current the coil path adds nothing
+       at DC, so a latched coil integrator still gives the Hall offset at the output.
+     - blocks
+     - The startup bench runs a 1 A, 100 kHz tone through the supply ramp and checks vh, vc and the summing
+       node common modes, from vc at vss and at vdd. Small-signal decks fail on ngspice's transient fallback
+       for the operating point.
+     - The startup bench. The planted output CMFB polarity fault.
+   * - R7
+     - A trim held from 27 C drifts more than budgeted: the coil gain falls 0.52 dB with the resistor's
+       temperature coefficient and 3 to 5% more with the MOS part of Gm at 125 C.
+     - costs margin
+     - gm R >= 8 at tt, drift budgeted at -0.7 dB at 125 C. The model's trim row trims the model built at
+       27 C and 1.8 V of the corner's process and measures the model built at the corner. ss, 125 C, res
+       low is one of the crossings.
+     - The trim bench at ss_hot. The model_trim bench (*not yet covered*, the model is not built yet).
+   * - R8
+     - The gain span had about 2% to spare at its top once the 300 kHz trim makes up for the Hall plate's
+       500 kHz pole, and the step row lost about 6% of its 10% band to that pole.
+     - costs margin
+     - Gain law from 0.45 or less to 2.2 or more. The nominal codes are the typical chain's trim result,
+       pole included.
+     - The trim bench's codes at every corner. model_trim at 0.7 times M at ss (*not yet covered*).
+   * - R9
+     - Noise at nominal codes understates trimmed parts, whose coil path and amplifier noise grow with the
+       gain code (about 354 uV at a gain of 1.9 with the first allocation).
+     - costs margin
+     - The noise row is measured at gc = 63, and the coil path's share was cut.
+     - The noise bench.
+   * - R10
+     - At nominal codes the THD deck needs 12 to 13 A at ss corners to reach 0.8 Vpp, which drives the coil
+       input past its linear range.
+     - costs margin
+     - The thd deck first sets gc by an AC search at 300 kHz in the same run.
+     - The thd bench at every corner.
+   * - R11
+     - A linear 200 ns current ramp rings the coil's 50 MHz resonance (Q about 32) to 420 mV at the input
+       pair.
+     - costs margin
+     - Steps are raised-cosine edges.
+     - The func and trim benches.
+   * - R12
+     - A trim bench with binary searches takes 21 to 31 transient captures, 10 to 25 minutes a corner, which
+       breaks CI's 30 minutes once a fault reruns it.
+     - costs margin
+     - Secant searches, at most ten captures a corner, each its settling time plus four periods long. No
+       fault reruns the trim rows.
+     - The trim procedure tests (capture count). CI's wall time, recorded in the README.
+   * - R13
+     - The output amplifier's feedback factor changes with the gain code, so its phase margin is lowest at
+       gc = 0.
+     - costs margin
+     - The stab bench reports the worse of gc = 0 and 63.
+     - The stab bench.
+   * - S1
+     - A part trimmed for a coil at -30% and locked returns to the nominal codes after a reset, so its coil
+       path is 3.1 dB low. The plan named no reload step and did not say whether reset clears the lock.
+     - costs margin
+     - Reset clears the lock. The chip's logic reloads both codes from its non-volatile storage and locks
+       them again before readings are used, and a trim-loaded status bit tells it so.
+     - The trim register's testbench, with reset after lock, reload and relock (*not yet covered*, the
+       trim register is not built yet).
+   * - S2
+     - Supply rejection measured at nominal codes only passes a part that, trimmed to 1.43 to 1.81 times
+       the nominal coil gain, loses 3 to 5 dB of it.
+     - costs margin
+     - The psrr bench runs at the nominal codes and at gc = 63 and reports the worse for each sample.
+     - The psrr bench.
+
+These were also worked through and found sound: the 10 A level chain and 40 mV/A, the coil
+model's Q and resonance, the separation of the three trim tones and the convergence of the searches in either
+order, the disagreement current between the two common-mode controls on vc (about 0.35 uA), the supply current
+split, the Hall offset's effect on the tone fits, and the MIM area of floating capacitors within the core budget.

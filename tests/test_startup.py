@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from trim.measure import MeasureError
+from trim.startup import startup_time
+
+FREQUENCY = 100e3
+
+
+def record(amplitude_tau=10e-6, common_tau=5e-6, common_start=0.5, stop=200e-6):
+    time = np.linspace(0, stop, 20001)
+    output = 0.04 * (1 - np.exp(-time / amplitude_tau)) * np.sin(2 * np.pi * FREQUENCY * time)
+    common = common_start * np.exp(-time / common_tau)
+    return time, output, common
+
+
+def test_amplitude_limited():
+    # amplitude within 10% after tau ln 10 = 23 us, judged on whole periods of 10 us
+    time, output, common = record(common_start=0.0)
+    settle = startup_time(time, output, [common], FREQUENCY)
+    assert 15e-6 <= settle <= 30e-6
+
+
+def test_common_mode_limited():
+    # 0.5 V decaying with 30 us falls under 50 mV after 69 us
+    time, output, common = record(common_tau=30e-6)
+    settle = startup_time(time, output, [common], FREQUENCY)
+    assert 65e-6 <= settle <= 80e-6
+
+
+def test_negative_common_mode_counts_the_same():
+    time, output, common = record(common_tau=30e-6)
+    assert startup_time(time, output, [-common], FREQUENCY) == startup_time(time, output, [common], FREQUENCY)
+
+
+def test_worse_common_mode_wins_in_either_order():
+    time, output, slow = record(common_tau=30e-6)
+    fast = record(common_tau=5e-6)[2]
+    assert startup_time(time, output, [slow, fast], FREQUENCY) == startup_time(time, output, [fast, slow], FREQUENCY)
+    assert startup_time(time, output, [slow, fast], FREQUENCY) > startup_time(time, output, [fast], FREQUENCY)
+
+
+def test_dead_output_fails():
+    time, output, common = record()
+    with pytest.raises(MeasureError):
+        startup_time(time, 0 * output, [common], FREQUENCY)
+
+
+def test_never_settled_fails():
+    time, output, common = record(common_tau=1.0)
+    with pytest.raises(MeasureError):
+        startup_time(time, output, [common], FREQUENCY)
+
+
+def test_garbled_record_fails():
+    time, output, common = record()
+    output[100] = np.nan
+    with pytest.raises(MeasureError):
+        startup_time(time, output, [common], FREQUENCY)
+    with pytest.raises(MeasureError):
+        startup_time(time[:100], output[:100], [common[:100]], FREQUENCY)

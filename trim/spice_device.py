@@ -1,0 +1,131 @@
+"""Transistor channel in ngspice"""
+
+import re
+import subprocess
+from pathlib import Path
+
+from .device import Capture, Device, check_codes
+from .wrdata import read_columns, read_complex
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "channel.spice"
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"unable to open|undefined parameter|no such command", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or wrote no usable record."""
+
+
+def run_ngspice(deck, folder, name, minutes=20):
+    """Write the deck as NAME.sp in folder, run it in batch mode there and return its log text."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or (found := ERROR.search(log)):
+        detail = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({detail}); see {folder / name}.log")
+    return log
+
+
+class SpiceDevice(Device):
+    """The whole channel on transistors, with the bench sensors, through the channel fixture.
+
+    header and netlist are the corner's model header and the cells, as signoff writes them. With
+    temperature and vdd set, each deck overrides the header's own (the last .temp and .param win),
+    which keeps the corner's process, res and cap.
+    """
+
+    def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), spread=1.0,
+                 current_amps=3.0, settling_s=40e-6, periods=4.0, clip_volts=0.6):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.temperature = temperature
+        self.vdd = vdd
+        self.spread = spread
+        self.current_amps = current_amps
+        self.settling_s = settling_s
+        self.periods = periods
+        self.clip_volts = clip_volts
+        self.captures = 0
+        self._codes = check_codes(*codes)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def codes(self):
+        return self._codes
+
+    def set_codes(self, gain, corner):
+        self._codes = check_codes(gain, corner)
+
+    def deck(self, title, stimulus, analysis, record):
+        """A deck around the channel fixture at the present codes."""
+        gain, corner = self._codes
+        conditions = []
+        if self.temperature is not None:
+            conditions.append(f".temp {self.temperature:g}")
+        if self.vdd is not None:
+            conditions.append(f".param vdd={self.vdd:g}")
+        return "\n".join([
+            f"* {title}",
+            f'.include "{self.header}"',
+            *conditions,
+            f'.include "{self.netlist}"',
+            f'.include "{FIXTURE}"',
+            f".param gcode={gain} fcode={corner} spread={self.spread:g}",
+            "vdd vdd 0 {vdd}",
+            stimulus,
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=8",
+            analysis,
+            f"wrdata {record} v(outp)-v(outn)",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def capture(self, frequency):
+        self.captures += 1
+        name = f"capture{self.captures:02d}"
+        period = 1 / frequency
+        stop = self.settling_s + self.periods * period
+        step = period / 200
+        stimulus = f"iprim 0 ip dc 0 sin(0 {self.current_amps:g} {frequency:g})"
+        analysis = f"tran {step:.4g} {stop:.6g} {self.settling_s:.6g} {step:.4g}"
+        run_ngspice(self.deck(f"capture at {frequency:g} Hz", stimulus, analysis, f"{name}.txt"), self.folder, name)
+        time, value = read_columns(self.folder / f"{name}.txt")
+        return Capture(time, value, float(frequency))
+
+    def response(self, start=10.0, stop=10e6, points_per_decade=20):
+        """Small-signal output over primary current, in V/A, as (frequency, complex)."""
+        stimulus = "iprim 0 ip dc 0 ac 1"
+        analysis = f"ac dec {points_per_decade} {start:g} {stop:g}"
+        run_ngspice(self.deck("response", stimulus, analysis, "response.txt"), self.folder, "response")
+        return read_complex(self.folder / "response.txt")
+
+    def step(self, start_s=20e-6, stop_s=80e-6, rise_s=200e-9, amps=1.0):
+        """Output against time for a raised-cosine step of the primary current."""
+        end = start_s + rise_s
+        stimulus = (f"bprim 0 ip i={{time < {start_s:g} ? 0 : (time > {end:g} ? {amps:g} : "
+                    f"{amps / 2:g}*(1 - cos(pi*(time - {start_s:g})/{rise_s:g})))}}")
+        analysis = f"tran 10n {stop_s:g}"
+        run_ngspice(self.deck("step", stimulus, analysis, "step.txt"), self.folder, "step")
+        return read_columns(self.folder / "step.txt")
+
+
+def nominal_codes(fixture=FIXTURE):
+    """The nominal (gain, corner) codes, as the channel fixture states them."""
+    found = re.search(r"(?im)^\.param\s+gcode=(\d+)\s+fcode=(\d+)", Path(fixture).read_text())
+    if not found:
+        raise SimulationError(f"{fixture}: no nominal codes")
+    return check_codes(int(found[1]), int(found[2]))

@@ -1,0 +1,55 @@
+"""Start-up settling with a tone running"""
+
+import numpy as np
+
+from .measure import MeasureError, fit_tone
+
+FINAL_PERIODS = 4
+SAMPLES_PER_PERIOD = 64
+
+
+def _uniform(time, value, frequency):
+    """Resample onto a grid of whole periods, starting at the record's first point."""
+    step = 1 / (frequency * SAMPLES_PER_PERIOD)
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, value)
+
+
+def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, common_tolerance=0.05):
+    """Time after which the output tone keeps its final amplitude and every common mode stays near its set point.
+
+    output is the differential output, commons a list of common-mode deviations from their set point (volts).
+    Each period of the tone is judged on its own, so the answer is the end of the last period that misses.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    commons = [np.asarray(common, dtype=float) for common in commons]
+    if time.ndim != 1 or time.size < 2 or any(series.shape != time.shape for series in [output, *commons]):
+        raise MeasureError("start-up record: every series needs one value for each time point")
+    if not all(np.all(np.isfinite(series)) for series in [time, output, *commons]):
+        raise MeasureError("start-up record: a value is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("start-up record: time does not rise")
+    period = 1 / frequency
+    if time[-1] - time[0] < (FINAL_PERIODS + 1) * period:
+        raise MeasureError("start-up record: too short for a final amplitude")
+
+    # final amplitude from the last periods
+    tail = time >= time[-1] - FINAL_PERIODS * period
+    final = fit_tone(time[tail], output[tail], frequency).amplitude
+
+    # judge one period at a time
+    grid, wave = _uniform(time, output, frequency)
+    grid_commons = [np.interp(grid, time, common) for common in commons]
+    last_miss, missed = None, False
+    for first in range(0, grid.size - SAMPLES_PER_PERIOD + 1, SAMPLES_PER_PERIOD):
+        window = slice(first, first + SAMPLES_PER_PERIOD)
+        piece = wave[window] - np.mean(wave[window])
+        amplitude = np.sqrt(2 * np.mean(piece ** 2))
+        drift = max((np.max(np.abs(common[window])) for common in grid_commons), default=0.0)
+        missed = abs(amplitude / final - 1) > amplitude_tolerance or drift > common_tolerance
+        if missed:
+            last_miss = grid[first + SAMPLES_PER_PERIOD - 1]
+    if missed:
+        raise MeasureError("start-up record: the last period still misses, so it never settled")
+    return 0.0 if last_miss is None else last_miss - time[0]
