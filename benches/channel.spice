@@ -3,7 +3,7 @@
 .include sensors.spice
 
 * nominal codes
-.param gcode=20 fcode=8 spread=1
+.param gcode=22 fcode=7 spread=1
 
 * reference current
 iref vdd iref 10u

@@ -35,14 +35,16 @@ alterparam gcode = $low
 reset
 ac lin 3 1k 300k
 let gain = abs(v(outp)-v(outn))
-let error_low = abs(gain[2]/gain[0] - 1)
+let error = abs(gain[2]/gain[0] - 1)
+set error_low = "$&error"
 alterparam gcode = $high
 reset
 ac lin 3 1k 300k
 let gain = abs(v(outp)-v(outn))
-let error_high = abs(gain[2]/gain[0] - 1)
+let error = abs(gain[2]/gain[0] - 1)
+set error_high = "$&error"
 set chosen = $high
-if error_low < error_high
+if ($error_low) < ($error_high)
   set chosen = $low
 end
 let thd_gain_code = $chosen

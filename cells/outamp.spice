@@ -51,21 +51,21 @@ cwire_nb nb vss 20f $ estimated wire load
 
 .ends outamp_core
 
-.subckt outamp vdd vss ib vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn
+.subckt outamp vdd vss ib vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn fbp fbn cmo cmi
 
-xcore vdd vss ib vcm sump sumn outp outn cmc cmc outamp_core
+xcore vdd vss ib vcm sump sumn outp outn cmo cmi outamp_core
 
-* feedback, 200k a side
-xrfp1 outn fp1 vss sky130_fd_pr__res_high_po w=1 l=152.77 $ 50k each
+* feedback, 200k a side, from the output pins joined at the top level
+xrfp1 fbn fp1 vss sky130_fd_pr__res_high_po w=1 l=152.77 $ 50k each
 xrfp2 fp1 fp2 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfp3 fp2 fp3 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfp4 fp3 sump vss sky130_fd_pr__res_high_po w=1 l=152.77
-xrfn1 outp fn1 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrfn1 fbp fn1 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn2 fn1 fn2 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn3 fn2 fn3 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn4 fn3 sumn vss sky130_fd_pr__res_high_po w=1 l=152.77
-xcfp outn sump sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
-xcfn outp sumn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
+xcfp fbn sump sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
+xcfn fbp sumn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
 
 * hall input at code 20, coil input by gain code
 xhall vdd vss vhp vhn sump sumn vss vss vdd vss vdd vss garray6
