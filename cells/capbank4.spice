@@ -2,10 +2,14 @@
 
 .subckt capbank4 vdd vss fc0 fc1 fc2 fc3 outp outn
 
+* Give each side its own bottom plate and switch. A plate shared by both sides
+* would sit at the differential virtual ground, and its switch would then not
+* change the differential load.
+
 * bit 0, 1 unit a side
-xc0p0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38 $ unit cap, 0.026 of C(8)
+xc0p0 outp bp0 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38 $ unit, 0.026 of the code-8 node capacitance
 xms0p bp0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well below 0.3% of the unit
-xc0n0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38 $ unit cap, 0.026 of C(8)
+xc0n0 outn bn0 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38 $ unit, 0.026 of the code-8 node capacitance
 xms0n bn0 fc0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well below 0.3% of the unit
 
 * bit 1, 2 units a side

@@ -5,9 +5,10 @@
 .include capbank4.spice
 
 .subckt gmc_core vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
++ cmo_hall cmi_hall cmo_cin cmi_cin cmo_loss cmi_loss
 
 * Hall low-pass
-xhall vdd vss ib_hall vcm hp hn vhp vhn cm_hall cm_hall ota_hall
+xhall vdd vss ib_hall vcm hp hn vhp vhn cmo_hall cmi_hall ota_hall
 xbank_hall vdd vss fc0 fc1 fc2 fc3 vhp vhn capbank4
 
 * Hall capacitor, 15 bank units across the outputs
@@ -28,8 +29,8 @@ xch13 vhp vhn sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38
 xch14 vhp vhn sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38
 
 * coil integrator
-xcin vdd vss ib_cin vcm cp cn vcp vcn cm_cin cm_cin ota_deg
-xloss vdd vss ib_loss vcm vcn vcp vcp vcn cm_loss cm_loss ota_deg_loss
+xcin vdd vss ib_cin vcm cp cn vcp vcn cmo_cin cmi_cin ota_deg
+xloss vdd vss ib_loss vcm vcn vcp vcp vcn cmo_loss cmi_loss ota_deg_loss
 * Tie the coil bank to code 8 so the coil node carries the Hall node's load.
 xbank_coil vdd vss vss vss vss vdd vcp vcn capbank4
 

@@ -5,6 +5,7 @@
 
 .subckt ortblend vdd vss iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5
 xbias vdd vss iref vcm ib_hall ib_cin ib_loss ib_out bias
-xcore vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn gmc_core
+xcore vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
++ cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
 xout vdd vss ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn outp outn cm_out cm_out outamp
 .ends ortblend

@@ -16,6 +16,8 @@ xmnb1 nbias nbias mnb_src vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=
 xrmnb mnb_src vss vss sky130_fd_pr__res_high_po w=1 l=72.7 $ 24 kOhm, degeneration
 
 * input pair, degenerated between the sources
+* Every current source has a source resistor, because in this kit a resistor
+* drop makes less thermal and flicker noise than MOS overdrive.
 xmtp0 sp nbias mtp_src vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA, vdsat about 0.1 V
 xmtp1 sp nbias mtp_src vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmtp2 sp nbias mtp_src vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -114,7 +116,7 @@ xmln outn cmi mln_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd
 xrmln vdd mln_src vss sky130_fd_pr__res_high_po w=1 l=220.4 $ 72 kOhm, degeneration
 
 * common-mode sense, weak on purpose
-* Keep this loop gain low so that the loss OTA cannot fight the input OTA's
+* Keep this loop gain near 0.1 so that the loss OTA cannot fight the input OTA's
 * own common-mode control on the shared node.
 xmtsa sa nbias mtsa_src vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA
 xrmtsa mtsa_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration

@@ -9,6 +9,7 @@ from .wrdata import read_columns, read_complex
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "channel.spice"
+CODES = ROOT / "benches" / "codes.spice"
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|undefined parameter|no such command", re.I | re.M)
@@ -123,8 +124,8 @@ class SpiceDevice(Device):
         return read_columns(self.folder / "step.txt")
 
 
-def nominal_codes(fixture=FIXTURE):
-    """The nominal (gain, corner) codes, as the channel fixture states them."""
+def nominal_codes(fixture=CODES):
+    """The nominal (gain, corner) codes, as the code fixture states them."""
     found = re.search(r"(?im)^\.param\s+gcode=(\d+)\s+fcode=(\d+)", Path(fixture).read_text())
     if not found:
         raise SimulationError(f"{fixture}: no nominal codes")
