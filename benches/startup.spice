@@ -4,7 +4,8 @@
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 iprim 0 ip dc 0 sin(0 1 100k)
-.ic v(xdut.xcore.vcp)={vcstart*vdd} v(xdut.xcore.vcn)={vcstart*vdd}
+.ic v(xdut.vcp)={vcstart*vdd}
+.ic v(xdut.vcn)={vcstart*vdd}
 
 .control
 set wr_singlescale
@@ -14,8 +15,8 @@ option numdgt=8
 * coil node starting at vss
 tran 20n 160u uic
 let out = v(outp)-v(outn)
-let hall_cm = (v(xdut.xcore.vhp)+v(xdut.xcore.vhn))/2-v(xdut.vcm)
-let coil_cm = (v(xdut.xcore.vcp)+v(xdut.xcore.vcn))/2-v(xdut.vcm)
+let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
+let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)
 let sum_cm = (v(xdut.xout.sump)+v(xdut.xout.sumn))/2-v(xdut.vcm)
 wrdata start_vss.txt out hall_cm coil_cm sum_cm
 
@@ -24,8 +25,8 @@ alterparam vcstart=1
 reset
 tran 20n 160u uic
 let out = v(outp)-v(outn)
-let hall_cm = (v(xdut.xcore.vhp)+v(xdut.xcore.vhn))/2-v(xdut.vcm)
-let coil_cm = (v(xdut.xcore.vcp)+v(xdut.xcore.vcn))/2-v(xdut.vcm)
+let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
+let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)
 let sum_cm = (v(xdut.xout.sump)+v(xdut.xout.sumn))/2-v(xdut.vcm)
 wrdata start_vdd.txt out hall_cm coil_cm sum_cm
 .endc
