@@ -1,5 +1,6 @@
 """Trim procedure tests"""
 
+import functools
 import math
 
 import numpy as np
@@ -140,3 +141,36 @@ def test_trim_asks_for_the_three_tones():
     trim(device)
     assert asked[0] == 1e3
     assert set(asked) == {1e3, 37e3, 300e3}
+
+
+def random_parts(count=40, seed=7):
+    # coil spread within 30%, Hall and coil corners within 10% of 37 kHz
+    draw = np.random.default_rng(seed)
+    for _ in range(count):
+        yield dict(coil_spread=draw.uniform(0.7, 1.3), hall_corner_hz=37e3 * draw.uniform(0.9, 1.1),
+                   coil_corner_hz=37e3 * draw.uniform(0.9, 1.1))
+
+
+@functools.lru_cache(maxsize=None)
+def random_trims():
+    outcomes = []
+    for part in random_parts():
+        codes = []
+        for order in ORDERS:
+            try:
+                result = trim(SyntheticDevice(**part), order=order)
+                codes.append((result.gain, result.corner))
+            except TrimError:
+                codes.append(None)
+        outcomes.append(tuple(codes))
+    return tuple(outcomes)
+
+
+@pytest.mark.xfail(strict=True, reason="a few random parts need 11 captures from the nominal codes; listed in signoff/pending")
+def test_random_parts_trim_within_ten_captures():
+    assert all(None not in codes for codes in random_trims())
+
+
+@pytest.mark.xfail(strict=True, reason="a few random parts end one code apart by search order; listed in signoff/pending")
+def test_random_parts_end_on_the_same_codes_in_either_order():
+    assert all(len(set(codes)) == 1 for codes in random_trims())

@@ -1,4 +1,33 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix, in the order met.
+Each entry gives what failed, its cause and its fix, in the order met. The figures come from the block and channel testbenches run on the schematic while each block was designed, at tt unless a corner is named.
 
+## Bias
+
+- **PMOS diode near the supply rail.** A pfet_01v8 diode of w = 4, l = 4 needed a source-gate voltage of 1.55 V at 10 uA, so the PMOS reference sat at 0.25 V and had no room at 1.62 V. The kit's pfet_01v8 has a threshold near 1 V at long channels. Every PMOS mirror in the bias now uses pfet_01v8_lvt (w = 8, l = 2, about 0.6 V).
+- **Common-mode reference low.** A 31 kOhm resistor over the lvt diode gave 0.94 V instead of 1.0 V. The resistor is now 120 um long (39 kOhm).
+
+## gm-C stages
+
+- **Mirror ratios off by 12 to 22%.** Mirrors mixed widths that fall into different model bins (w = 2 against w = 8), so the output common mode sat at 0.92 V. Every mirror is now built from one unit geometry, as separate instances.
+- **Common-mode sense tail in triode.** The sense pair had one tail and split resistors, whose 0.14 V drop left the tail at 0.26 V. Each sense pair now has two tails with the resistor between the sources.
+- **Flicker noise.** vh noise was 100 uV, mostly flicker from small tail and load units (NMOS w = 1, l = 4, PMOS w = 1, l = 2). The units are now NMOS w = 10, l = 8 and PMOS w = 8, l = 4.
+- **Thermal noise floor.** The floor stayed near 31 uV, because the kit's MOS channel noise is about 2.1 times 4kT gm on one unit. Every current source now has a source resistor, and the input pair was widened to w = 120 to free tail headroom.
+- **Stage gain drifting.** The Hall gain came out at 1.77 and then 1.88, because each change moved the output conductance and so the node conductance. The degeneration resistor was retuned after each change.
+- **False common-mode loop gain.** Voltage injection alone showed a plateau of about 8 above 10 MHz, because the load-gate capacitance at the loop's gate side is not much larger than the degenerated diode impedance at its driver. Loops are now measured by double injection (voltage and current).
+- **Loss loop without a crossing.** The loss OTA's own common-mode loop has a peak gain of 0.08, because the coil input OTA's loop holds the shared node. It cannot oscillate and has no unity crossing, so its phase margin is printed as 180 degrees, and the measurement fails if the peak gain is below 0.01 (no loop found).
+
+## Output amplifier and gain array
+
+- **PMOS in triode.** The first cut used pfet_01v8, whose threshold is about 1.0 V in this kit, so the common-mode pair fell into triode and the output sat at 1.16 V. Every PMOS is now pfet_01v8_lvt.
+- **Output common mode off by 40 to 80 mV.** The tail ran 6 to 9% high against its loads. The loads were re-ratioed so that the common-mode loop's share sits near the balance of its pair, with matching lengths on diodes and mirrors. The offset is now about 1 mV at tt and 21 mV at ss_cold.
+- **Low loop gain.** The DC loop gain was 53 dB (closed-loop gain about 1.98), from short PMOS loads near triode and a short output PMOS. Loads went to l = 2 and the output PMOS to w = 80, l = 1, for about 60 dB.
+- **Phase margin at gc = 0.** The differential margin was 46 degrees, from a summing-node pole near crossover, since each array adds up to 1.2 pF of switch capacitance per side. A 0.13 pF capacitor across each feedback resistor brings it to 73 degrees.
+- **Amplifier noise.** The amplifier's own noise was 98 uV at gc = 63. The tail went from 120 to 200 uA and the input pair to w = 120, l = 0.6, in weak inversion, for 58 uV.
+- **Array top code short.** Switch resistance pulled code 63 below 2.2 of nominal. The 2R legs now include the switch, a dummy switch sits in the termination leg, and the ladder arm is 55.8 kOhm, for 0.444 to 2.208.
+
+## Benches
+
+- **ngspice returns one row for a two-point linear sweep.** `ac lin 2 1k 300k` gave only 1 kHz, so the gain search saw no 300 kHz point. The searches take three linear points.
+- **Vectors lost between analyses.** A vector made with `let` lives in the plot of its analysis, so the next analysis hid it and the gain search failed. Values that outlive an analysis are held in control variables.
+- **Initial condition on a port node.** `.ic v(xdut.xcore.vcp)` failed with a syntax error, because a subcircuit port takes the name of the net it joins (xdut.vcp). The benches probe port nets by their parent names.
