@@ -16,6 +16,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Stage gain drifting.** The Hall gain came out at 1.77 and then 1.88, because each change moved the output conductance and so the node conductance. The degeneration resistor was retuned after each change.
 - **False common-mode loop gain.** Voltage injection alone showed a plateau of about 8 above 10 MHz, because the load-gate capacitance at the loop's gate side is not much larger than the degenerated diode impedance at its driver. Loops are now measured by double injection (voltage and current).
 - **Loss loop without a crossing.** The loss OTA's own common-mode loop has a peak gain of 0.08, because the coil input OTA's loop holds the shared node. It cannot oscillate and has no unity crossing, so its phase margin is printed as 180 degrees, and the measurement fails if the peak gain is below 0.01 (no loop found).
+- **Load headroom at ss_hot.** The first full run gave 30.9 mV beyond saturation on the Hall OTA's PMOS loads at ss_hot (res high, 125 C, 1.62 V), against 50 mV, and 351 uV of output noise against 350 uV. The PMOS units went from w = 8 to w = 16 (lower Vdsat) and the NMOS units from w = 10, l = 8 to w = 20, l = 16 (same Vdsat, a quarter of the flicker noise power), for 83.6 mV and 348 uV there.
 
 ## Output amplifier and gain array
 

@@ -1,0 +1,99 @@
+# Ortblend
+
+Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current. A Hall plate carries DC and the low frequencies, and a pick-up coil, which gives dB/dt, carries the fast part. The two paths are joined by a complementary-filter crossover at 37 kHz, so the output is flat from 100 Hz to 500 kHz and passes beyond 1 MHz. It is intended for the current sense of a motor-drive controller, and it ships with a production trim of the coil path's gain and the Hall path's corner.
+
+The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a lossy gm-C integrator of the coil's dB/dt, A s tau/(1 + s tau). When both paths have the same A and the same tau, their sum is A at every frequency. Both stages use the same transconductors, the same capacitor type and the same node load, so their corners track over process and temperature, and the trim removes what is left.
+
+```
+ Hall plate  hp,hn  +-------------------------------+ vh  +------------------------------+
+ ------------------>| Hall low-pass      (ota_hall) |---->| Hall input: garray6, code 20 |
+                    | Gm1 in, Gm2 feedback, Ch+bank |     |                              | outp
+                    +-------------------------------+     | output amplifier, gain 2:    |----->
+ Pick-up coil cp,cn +-------------------------------+ vc  |   two-stage Miller, Rf, CMFB | outn
+ ------------------>| coil integrator (2 x ota_deg) |---->| coil input: garray6 by gc    |----->
+                    | Gm1 input, Gm2 loss, Cc       |     |   (unselected legs to dump)  |
+                    +-------------------------------+     +------------------------------+
+                           ^ fc[3:0] corner code                 ^ gc[5:0] gain code
+ iref --> bias: mirrors, cascode voltages, VCM (1.0 V) --> every block
+```
+
+## Results
+
+All figures below are from the schematic (no layout is drawn yet), from one whole run of `signoff run signoff/ortblend.toml`. Each row gives its worst value over the corners tt, ss_cold, ss_hot and ff_cold, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.52 dB | ff_cold |
+| -3 dB bandwidth after trim | at least 1 MHz | 4.49 MHz | 2.99 MHz | ss_hot |
+| 1 A step settled within 10%, nominal codes | at most 1 us | 0.21 us | 0.21 us | tt only |
+| 1 A step settled within 10%, after trim | at most 1 us | 0.21 us | 0.26 us | ss_hot |
+| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 63.6 dB | 63.6 dB | tt, 30 mismatch samples |
+| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 50.8 dB | 50.8 dB | tt, 30 mismatch samples |
+| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 286 uV | 348 uV | ss_hot |
+| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.1 dBc | -62.5 dBc | ff_cold |
+| Supply current | at most 1.3 mA | 0.68 mA | 0.68 mA | tt only |
+| Phase margin, output amplifier, differential loop | at least 45 deg | 72.9 deg | 67.7 deg | ff_cold |
+| Phase margin, output amplifier, common-mode loop | at least 45 deg | 66.0 deg | 60.6 deg | ff_cold |
+| Phase margin, Hall OTA common-mode loop | at least 45 deg | 72.9 deg | 70.8 deg | ff_cold |
+| Phase margin, coil input OTA common-mode loop | at least 45 deg | 82.9 deg | 81.0 deg | ff_cold |
+| Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
+| Start-up with a 100 kHz tone, after a 10 us supply ramp | at most 100 us | 19.8 us | 19.8 us | every corner |
+| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 96.5 mV | 66.6 mV | ss_cold |
+| Overdrive of every closed analog switch | at least 100 mV | 491 mV | 365 mV | ss_cold |
+
+The trim set gc = 22, 31, 31 and 14 and fc = 7 at tt, ss_cold, ss_hot and ff_cold, in three to five captures. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The last two rows are the project's own.
+
+The rows on the Verilog-A model, the trim register and its flow are not built yet and stand in signoff/pending, which lists every open item with its reason.
+
+## Using it
+
+The tools must be on the path: ngspice 45, Python 3.11 with NumPy and pytest, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+To trim the channel at tt and print its response and step figures, run
+
+```
+make channel
+```
+
+To run the tests, which are the unit tests of the measurements and the trim procedure followed by `signoff run` on each configuration in signoff/, run
+
+```
+make check
+```
+
+CI runs `.ci/run`, which installs pytest and NumPy and then runs `make check`. A whole run took about CI_MINUTES minutes on 8 cores.
+
+## Pins
+
+| Pin | Type | Range and use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 125 C |
+| iref | analog input | 10 uA sunk by the macro from a reference that is flat with temperature |
+| hp, hn | analog input | Hall plate, +-100 mV differential at full scale, common mode 0.95 to 1.1 V |
+| cp, cn | analog input | pick-up coil, biased to VCM inside the macro through 250 kOhm res_high_po |
+| outp, outn | analog output | +-0.4 V differential at full scale, common mode VCM, for 5 pF on each pin and 50 kOhm across |
+| fc0 to fc3 | static digital input | corner code, 0 to 15 |
+| gc0 to gc5 | static digital input | gain code, 0 to 63 |
+
+The nominal codes are gc = 22 and fc = 7. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
+
+## Trim
+
+The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with three back ends: the transistor channel in ngspice (trim/spice_device.py), a synthetic device for the tests, and the Verilog-A model, which is not built yet.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: bias, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top level ortblend |
+| benches/ | ngspice decks, the bench sensors, the channel fixture and short post scripts |
+| trim/ | the trim procedure, its measurements and its device back ends |
+| signoff/ | the configuration, the copy of the locked limits, and pending |
+| tests/ | pytest tests, with planted faults in tests/faults/ |
+| doc/ | the design review table and the failure log |
+
+The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met on the way, with cause and fix, are in doc/failures.md.
+
+## References
+
+Galvanically Isolated, Wide-Band Current Sensors (doctoral dissertation), chapter 4, Readout Circuit, section 4.2.1, Frequency Response, and chapter 5, section 5.1.1, Input models.
