@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from trim.measure import worst
 from trim.startup import startup_time
 from trim.wrdata import read_series
 
@@ -24,7 +25,7 @@ def main():
     for record in RECORDS:
         times.append(settle(folder / record))
         print(f"startup: {record} settles after {times[-1] * 1e6:.2f} us", flush=True)
-    print(f"settle_us = {max(times) * 1e6:.3f}")
+    print(f"settle_us = {worst(times, 'max') * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -142,6 +142,14 @@ def _covers(frequency, point):
     return frequency[0] - tolerance <= point <= frequency[-1] + tolerance
 
 
+def level_db(frequency, magnitude, point):
+    """Level in dB at one frequency, interpolated in log frequency."""
+    frequency, magnitude = _grid(frequency, magnitude, complex)
+    if not _covers(frequency, point):
+        raise MeasureError(f"grid {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {point:g} Hz")
+    return _db_at(frequency, _magnitude_db(magnitude), point)
+
+
 def ripple_db(frequency, magnitude, reference=1e3, low=100, high=500e3):
     """Largest deviation in dB from the reference gain over low to high."""
     frequency, magnitude = _grid(frequency, magnitude, complex)

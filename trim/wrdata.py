@@ -1,6 +1,5 @@
 """Reader for ngspice wrdata files."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +55,3 @@ def read_complex(path):
     if not np.all(np.diff(frequency) > 0):
         raise RecordError(f"{path}: frequencies are not rising")
     return frequency, data[:, 1] + 1j * data[:, 2]
-
-
-def db(value):
-    return 20 * math.log10(abs(value))
