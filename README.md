@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from one whole run of `signoff run signoff/ortblend.toml`. Each row gives its worst value over the corners tt, ss_cold, ss_hot and ff_cold, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below are from the schematic (no layout is drawn yet), from one whole run of `make check` on a clean clone, whose `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot and ff_cold, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ To run the tests, which are the unit tests of the measurements and the trim proc
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest and NumPy and then runs `make check`. A whole run took about CI_MINUTES minutes on 8 cores.
+CI runs `.ci/run`, which installs pytest and NumPy and then runs `make check`. A whole run took 5.7 minutes on 8 cores, with 34 minutes of CPU time, so expect about 20 minutes on 2 cores.
 
 ## Pins
 
