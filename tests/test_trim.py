@@ -166,7 +166,7 @@ def random_trims():
     return tuple(outcomes)
 
 
-@pytest.mark.xfail(strict=True, reason="a few random parts need 11 captures from the nominal codes; listed in signoff/pending")
+@pytest.mark.xfail(strict=True, reason="a few random parts need 11 or 12 captures in the corner-first order; listed in signoff/pending")
 def test_random_parts_trim_within_ten_captures():
     assert all(None not in codes for codes in random_trims())
 
