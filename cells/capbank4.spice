@@ -52,14 +52,5 @@ xc3n6 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38
 xc3n7 outn bn3 sky130_fd_pr__cap_mim_m3_1 w=39.38 l=39.38
 xms3n bn3 fc3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the bit
 
-* estimated wire loads
-cwire_bp0 bp0 vss 10f
-cwire_bn0 bn0 vss 10f
-cwire_bp1 bp1 vss 20f
-cwire_bn1 bn1 vss 20f
-cwire_bp2 bp2 vss 40f
-cwire_bn2 bn2 vss 40f
-cwire_bp3 bp3 vss 80f
-cwire_bn3 bn3 vss 80f
 
 .ends capbank4

@@ -93,12 +93,5 @@ xmcm0 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 p
 xmcm1 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrmcm vdd mcm_src vss sky130_fd_pr__res_high_po w=1 l=109.6 $ 36 kOhm, degeneration
 
-* estimated wire loads
-cwire_sp sp vss 20f
-cwire_sn sn vss 20f
-cwire_fp fp vss 10f
-cwire_fn fn vss 10f
-cwire_cmo cmo vss 20f
-cwire_nbias nbias vss 10f
 
 .ends ota_hall
