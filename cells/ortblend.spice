@@ -1,7 +1,7 @@
 * Ortblend top level
-.include bias.spice
-.include gmc_core.spice
-.include outamp.spice
+.include ../cells/bias.spice
+.include ../cells/gmc_core.spice
+.include ../cells/outamp.spice
 
 .subckt ortblend vdd vss iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5
 xbias vdd vss iref vcm ib_hall ib_cin ib_loss ib_out bias

@@ -5,18 +5,18 @@
 .subckt outamp_core vdd vss ib vcm inp inn outp outn cmo cmi
 
 * bias diodes
-xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u reference
-xmpn nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u to nmos diode
+xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10u reference, wide for a low load overdrive
+xmpn nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10u to nmos diode
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u reference
 
 * input stage
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200u tail, gm for noise
 xm1 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, area for flicker
 xm2 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, area for flicker
-xmlp xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60u fixed load, low gm
-xmln xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60u fixed load, low gm
-xmcp xp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, low gm
-xmcn xn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, low gm
+xmlp xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60u fixed load, saturated at ff 125 C 1.62 V
+xmln xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60u fixed load, saturated at ff 125 C 1.62 V
+xmcp xp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, short for a fast cm mirror
+xmcn xn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, short for a fast cm mirror
 
 * output stage
 xm5p outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm for second pole
@@ -27,8 +27,15 @@ xm7n outn nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 p
 * miller compensation
 xrzp xp zp vss sky130_fd_pr__res_high_po w=1 l=5 $ 2k, zero to left half plane
 xrzn xn zn vss sky130_fd_pr__res_high_po w=1 l=5 $ 2k, zero to left half plane
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7p sets gbw
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7p sets gbw
+* 7p a side sets gbw, in four units within the kit's largest MIM side
+xccp0 zp outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccp1 zp outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccp2 zp outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccp3 zp outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccn0 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccn1 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccn2 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xccn3 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * common-mode sense
 xrsp outp cm vss sky130_fd_pr__res_high_po w=1 l=614.6 $ 200k, light dm load
@@ -40,8 +47,8 @@ xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass sense pole
 xmct tc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20u tail
 xmc1 cmo cm tc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
 xmc2 cmd vcm tc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference side
-xmco cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u, drives load gates
-xmcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances pair
+xmco cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u, drives load gates
+xmcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances pair
 
 cwire_xp xp vss 10f $ estimated wire load
 cwire_xn xn vss 10f $ estimated wire load

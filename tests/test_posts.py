@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.headroom_post import smallest
+from benches.headroom import smallest
 from benches.psrr_post import rejection
 from trim.measure import MeasureError, level_db
 from trim.wrdata import RecordError
