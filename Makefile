@@ -1,12 +1,19 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff channel crossings
+.PHONY: check test layout picture signoff channel crossings
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON) layout/gmc_core.py
+	$(PYTHON) layout/check_capm.py
+
+picture: layout
+	$(PYTHON) layout/picture.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
