@@ -21,3 +21,6 @@ signoff:
 channel:
 	signoff sim signoff/ortblend.toml trim --corner tt
 	signoff sim signoff/ortblend.toml func --corner tt
+
+crossings:
+	$(PYTHON) benches/crossings.py

@@ -7,6 +7,9 @@ iprim 0 ip dc 0 sin(0 1 100k)
 .ic v(xdut.vcp)={vcstart*vdd}
 .ic v(xdut.vcn)={vcstart*vdd}
 
+* Gear steps, since trapezoidal ones collapse in the ff_cold supply ramp on the drawn core
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,8 @@ requirements alone. Concrete cases were worked through it at the worst corner an
 recomputed. Every finding below was fixed in the plan, and each row names the test or run that covers it.
 A row marked *not yet covered* waits for a part that is not built yet, and stands in signoff/pending.
 
-A second reading of the plan and the specification added cases S1 and S2.
+A second reading of the plan and the specification added cases S1 and S2. A review of the first channel,
+from its netlists, waveforms and extra runs at the crossings and outside the locked corners, added D1 to D11.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +124,82 @@ A second reading of the plan and the specification added cases S1 and S2.
      - costs margin
      - The psrr bench runs at the nominal codes and at gc = 63 and reports the worse for each sample.
      - The psrr bench.
+   * - D1
+     - At ff, 125 C, 1.62 V (res and cap low) the output amplifier's first-stage PMOS loads sat 43 mV inside
+       triode with no signal, because fast thresholds and the low supply leave the output stage the least
+       source-gate voltage. No locked corner reached it then.
+     - breaks a row
+     - ff_hot is a locked corner now. The fixed loads and their reference diode are twice as wide (w = 48
+       and 8, l = 2), and the common-mode loads and their diodes are half as long (l = 1), which lowers both
+       overdrives and moves the common-mode mirror pole up. Doubling the common-mode loads' width instead
+       cost 7 degrees of that loop's margin at ff_hot.
+     - The headroom bench at five corners (row headroom_tail). The stab bench.
+   * - D2
+     - The table named a gmc_core block bench for R1 and a garray6 bench for R2, and neither existed.
+     - false coverage
+     - benches/gmc_core.spice drives the core alone from sensor-like source impedances into both arrays'
+       inputs and prints both corners at fc = 8, their ratio and the stage gains. R2 is covered by the trim
+       bench's bandwidth and flatness at every corner and by the array netlist itself, whose largest
+       signal-path resistor is a 56 kOhm unit. No garray6 bench exists.
+     - Row corner_ratio of the core's configuration, 30 mismatch samples on the extracted core.
+   * - D3
+     - Output noise was 348.2 uV at ss_hot against 350 uV, mostly the thermal noise of the two gain arrays.
+     - thin margin
+     - Not freed. At gc = 63 the arrays' noise is set by the signal swing at vh and vc, which R3 holds at
+       +-100 mV a side. The five largest contributors and the attempts are in doc/failures.md.
+     - The noise bench at five corners (*open*, the margin stays under 30 uV).
+   * - D4
+     - At the crossings with nominal codes the 1 A step settled in 3.0 to 4.1 us, because an untrimmed part
+       at an RC extreme has its coil gain up to 39% off.
+     - method
+     - Parts are always trimmed, so the crossings run the trim bench.
+     - make crossings (doc/crossings.md).
+   * - D5
+     - The 1 kHz sensitivity falls 2.8% (tt) to 3.9% (ff) from -40 to 125 C, because the input pairs' 2/gm
+       grows with temperature under a flat bias.
+     - hazard
+     - The datasheet states the drift.
+     - A datasheet run of sensitivity against temperature (*not yet covered*, the datasheet comes later).
+   * - D6
+     - The coil path is linear to about +-0.55 V at its input, so at 10 A full scale THD is -36 dBc at 300 kHz.
+     - hazard
+     - The datasheet states the linear di/dt, the full-scale frequency and the overload recovery, and the
+       model carries the input OTA's limit.
+     - The model's linearity record (*not yet covered*, the model comes later).
+   * - D7
+     - Fourteen coil-bank MIM units were never switched on and only copied the Hall bank's off-state
+       parasitics.
+     - area
+     - Dropped. The coil node keeps bit 3 of the bank, held on. The corner ratio at fc = 8 on the schematic
+       moved from 0.99994 to 1.00000 at tt, 1.0005 to 1.0006 at ss_hot and 0.99941 to 0.99946 at ff_cold.
+     - The gmc_core bench.
+   * - D8
+     - A MIM unit above 40 um a side breaks capm.6 of the kit's KLayout rules, and Magic's generator stops
+       at 30 um. The output amplifier's 59 um Miller capacitors exceeded both.
+     - hazard for layout
+     - Core units stay at 39.38 um. The Miller capacitors are four 29.5 um units a side.
+     - layout/check_capm.py on the drawn core, in make check. signoff runs the kit's sky130A_mr.drc, which
+       has no capm.6 or capm.10, and the kit's sky130A.lydrc keeps both in its front-end part, which it
+       ships switched off (listed in signoff/pending).
+   * - D9
+     - The kit's res_high_po model has no flicker noise.
+     - hazard
+     - Stated beside the noise figures in the README.
+     - None possible in simulation.
+   * - D10
+     - Bank bottom plates whose switch is off have no DC path.
+     - cosmetic
+     - They float by design. An off plate only sees its unit and the switch's junction, and a keeper would
+       add a leakage path and a second device to every plate.
+     - LVS of the drawn core.
+   * - D11
+     - Most poly resistors are 1 um wide, which is none of the widths that Magic extracts as a device of
+       its own.
+     - hazard for layout
+     - One 1 um resistor was drawn and extracted first. Magic extracts it as res_high_po with w = 1 and its
+       body length, and netgen matched it, so the widths stay. The 0.35 um ones extract as res_high_po_0p35,
+       which the kit's models define as res_high_po at w = 0.35.
+     - LVS of the drawn core.
 
 These were also worked through and found sound: the 10 A level chain and 40 mV/A, the coil
 model's Q and resonance, the separation of the three trim tones and the convergence of the searches in either

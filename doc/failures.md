@@ -32,3 +32,14 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **ngspice returns one row for a two-point linear sweep.** `ac lin 2 1k 300k` gave only 1 kHz, so the gain search saw no 300 kHz point. The searches take three linear points.
 - **Vectors lost between analyses.** A vector made with `let` lives in the plot of its analysis, so the next analysis hid it and the gain search failed. Values that outlive an analysis are held in control variables.
 - **Initial condition on a port node.** `.ic v(xdut.xcore.vcp)` failed with a syntax error, because a subcircuit port takes the name of the net it joins (xdut.vcp). The benches probe port nets by their parent names.
+
+## Corners and the drawn core
+
+- **Output amplifier loads in triode at ff_hot.** At ff, 125 C, 1.62 V the first-stage PMOS loads sat 43 mV inside triode (headroom bench, schematic), because the output stage's source-gate voltage is smallest there. Doubling the width of every load and its diode brought the margin to 53 mV but cost the output common-mode loop 7 degrees (57.6 to 50.4 at ff_hot), since the wider mirror gates slowed its diode node. The fixed loads and their reference are now twice as wide and the common-mode loads and their diodes half as long, for 53.4 mV and 68 degrees at ff_hot.
+- **Device probes on an extracted block.** The headroom deck read vds and vdsat of schematic instances, and a drawn block's netlist renumbers its devices. The headroom bench now finds each listed device in the simulated netlist by its model, gate and drain-source nets.
+- **A bench hid a cell.** With benches/gmc_core.spice present, ngspice found it in place of cells/gmc_core.spice when the channel fixture included the top level, and the bench's second iref source stopped the run. The top level includes its blocks by their path under cells/.
+- **First DRC runs of the stages.** met1 below its minimum area on the tap landings, diffusion more than 15 um from a tap (LU.2, LU.3) and a gate contact too close to p-diffusion (licon.9 with psdm.5a). Tap columns now stand in every gap between MOS units, the landings are larger and the diffusion moved 50 nm.
+- **MIM rules not run.** The kit's sky130A.lydrc holds capm.6 and capm.10 in its front-end part, which it ships switched off, and signoff's deck has neither, so a known-answer test of an oversized unit passed through the kit's deck. layout/check_capm.py checks both rules directly and has its own known-answer tests.
+- **Two libraries for one resistor.** The kit's libs.tech/ngspice library makes res_high_po_0p35, which Magic extracts for every 0.35 um resistor, a discrete model about 14% above res_high_po at w = 0.35. The combined library that signoff loads wraps res_high_po, so the drawn segment lengths follow it. LVS compares the summed length of a series chain within 1%, so each chain is shortened by at most 0.9% to make up its extra heads.
+- **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 348.9 uV on the schematic, and its five largest contributors are the coil array's bit-5 leg (four 56 kOhm pieces, 65.7 uV each), the output amplifier's input pair (46.4 uV each), the coil array's bit-5 series arms (63.6 uV each) and the coil input OTA's degeneration resistor (55.1 uV). The two arrays carry 70% of the noise power. Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV. The arrays' noise current is fixed by the signal current they must carry from a +-100 mV swing, so freeing 30 uV needs about 20% more swing at vh and vc, with the arrays and capacitors rescaled, which the headroom at ff_hot (53 mV against 50 mV) does not allow in the present core.
+
