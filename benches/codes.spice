@@ -1,7 +1,7 @@
 * Trim code and reference fixture
 
 * nominal codes
-.param gcode=22 fcode=7 spread=1
+.param gcode=24 fcode=7 spread=1
 
 * reference current
 iref vdd iref 10u

@@ -29,12 +29,12 @@ vfc3 fc3 0 {vdd}
 xdut vdd 0 ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
 + cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
 
-* next stage: Hall array at its tied code 20, coil array at the nominal gain code 22
+* next stage: Hall array at its tied code 20, coil array at the nominal gain code 24
 * The summing nodes are held at the amplifier's common mode, as its loop holds them.
 esump sump 0 vcm 0 1
 esumn sumn 0 vcm 0 1
 xhall_array vdd 0 vhp vhn sump sumn 0 0 vdd 0 vdd 0 garray6
-xcoil_array vdd 0 vcp vcn sump sumn 0 vdd vdd 0 vdd 0 garray6
+xcoil_array vdd 0 vcp vcn sump sumn 0 0 0 vdd vdd 0 garray6
 
 .control
 ac dec 100 10 10meg

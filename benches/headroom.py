@@ -22,7 +22,7 @@ SATURATED = {
     "xbias": "m1 m2 m3 m4 mc1 mc2 mc3 mc4",
 }
 
-# switches closed at the nominal codes (gain 22, corner 7)
+# switches closed at the nominal codes (gain 24, corner 7)
 CLOSED = {
     "xout.xcoil": "msp4 msn4 mdp5 mdn5 mtp mtn",
     "xout.xhall": "msp4 msn4",
