@@ -4,7 +4,7 @@
 .include ../cells/garray6.spice
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+biref vdd iref i=10u*tanh(max(v(vdd)-v(iref), 0)/0.05)
 xbias vdd 0 iref vcm ib_hall ib_cin ib_loss vdd bias
 
 * Hall source, 1 kOhm a side at the bridge's 1.0 V common mode

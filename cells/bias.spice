@@ -34,4 +34,11 @@ xcv vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling
 cwire_vcm vcm vss 50f
 cwire_iref iref vss 20f
 cwire_vcasn vcasn vss 20f
+* start-up
+* The loop through vpb and vcasn also rests with no current, so a weak pull-up holds
+* vsu high and draws the PMOS diode on until the cascode gate rises and pulls vsu down.
+xmsu vsu vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, about 2 uA
+xmsd vsu vcasn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ many times the pull-up once vcasn is up
+xmsk vpb vsu vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, off with vsu near vss
+
 .ends bias

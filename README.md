@@ -47,7 +47,13 @@ The rows on the Verilog-A model, the trim register and its flow are not built ye
 
 ## Using it
 
-The tools must be on the path: ngspice 45, Python 3.11 with NumPy and pytest, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+To draw the core (build/gds/gmc_core.gds) and check the two MIM rules that signoff's deck leaves out, run
+
+```
+make layout
+```
 
 To trim the channel at tt and print its response and step figures, run
 
@@ -55,13 +61,15 @@ To trim the channel at tt and print its response and step figures, run
 make channel
 ```
 
-To run the tests, which are the unit tests of the measurements and the trim procedure followed by `signoff run` on each configuration in signoff/, run
+To run the tests, which are the unit tests of the measurements, the trim procedure and the MIM check, then the layout, then `signoff run` on each configuration in signoff/ (the channel and the drawn core), run
 
 ```
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest and NumPy and then runs `make check`. A whole run took 5.7 minutes on 8 cores, with 34 minutes of CPU time, so expect about 20 minutes on 2 cores.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then runs `make check`. CI_TIME_TEXT
+
+`make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about CROSSINGS_TIME and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
 ## Pins
 
@@ -86,13 +94,14 @@ The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary c
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top level ortblend |
-| benches/ | ngspice decks, the bench sensors, the channel fixture and short post scripts |
+| layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
+| benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, short post scripts, the headroom bench and the crossings runner |
 | trim/ | the trim procedure, its measurements and its device back ends |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
+| signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings configuration and pending |
 | tests/ | pytest tests, with planted faults in tests/faults/ |
-| doc/ | the design review table and the failure log |
+| doc/ | the design review table, the failure log, the crossings record and the layout picture |
 
-The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met on the way, with cause and fix, are in doc/failures.md.
+The design review, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met on the way, with cause and fix, are in doc/failures.md.
 
 ## References
 
