@@ -10,10 +10,6 @@ iprim 0 ip dc 0 sin(0 1 100k)
 * code pins rise with the supply
 .param code_start=0 code_rise=10u
 
-* second-order Gear steps, since trapezoidal ones collapse in the supply ramp on the drawn core
-* at ff_cold and higher-order Gear ones at sf, -40 C
-.option method=gear maxord=2
-
 .control
 set wr_singlescale
 set wr_vecnames
