@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trim.measure import worst
-from trim.startup import startup_time
+from trim.startup import NotSettled, startup_time
 from trim.wrdata import read_series
 
 TONE_HZ = 100e3
@@ -15,16 +15,24 @@ RECORDS = ("start_vss.txt", "start_vdd.txt")
 
 
 def settle(path):
+    """Start-up time of one record, or the record's length, a lower bound, when it never settles."""
     time, output, *commons = read_series(path, 4)
-    return startup_time(time, output, commons, TONE_HZ)
+    try:
+        return startup_time(time, output, commons, TONE_HZ), ""
+    except NotSettled as error:
+        return time[-1] - time[0], str(error)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     times = []
     for record in RECORDS:
-        times.append(settle(folder / record))
-        print(f"startup: {record} settles after {times[-1] * 1e6:.2f} us", flush=True)
+        seconds, unsettled = settle(folder / record)
+        times.append(seconds)
+        if unsettled:
+            print(f"startup: {record} never settled ({unsettled}); its figure is the record's length", flush=True)
+        else:
+            print(f"startup: {record} settles after {seconds * 1e6:.2f} us", flush=True)
     print(f"settle_us = {worst(times, 'max') * 1e6:.3f}")
 
 

@@ -61,8 +61,9 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
        at DC, so a latched coil integrator still gives the Hall offset at the output.
      - blocks
      - The startup bench runs a 1 A, 100 kHz tone through the supply ramp and checks vh, vc and the summing
-       node common modes, from vc at vss and at vdd. Small-signal decks fail on ngspice's transient fallback
-       for the operating point.
+       node common modes, from vc at vss and at vdd. Its reference current has a PMOS mirror's compliance
+       and its code pins rise with the supply, so no ideal source starts the bias, which has its own
+       start-up branch. Small-signal decks fail on ngspice's transient fallback for the operating point.
      - The startup bench. The planted output CMFB polarity fault.
    * - R7
      - A trim held from 27 C drifts more than budgeted: the coil gain falls 0.52 dB with the resistor's

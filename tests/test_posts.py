@@ -3,6 +3,7 @@ import pytest
 
 from benches.headroom import smallest
 from benches.psrr_post import rejection
+from benches.startup_post import settle
 from trim.measure import MeasureError, level_db
 from trim.wrdata import RecordError
 
@@ -62,3 +63,35 @@ def test_garbled_margins_fail(tmp_path):
     (tmp_path / "a.txt").write_text(" time sat_a\n 0 0.1\n 1 nan\n")
     with pytest.raises(RecordError):
         smallest(tmp_path, ["a.txt"])
+
+
+def write_startup(path, amplitude, common):
+    time = np.linspace(0, 160e-6, 8001)
+    output = amplitude * np.sin(2 * np.pi * 100e3 * time)
+    rows = [f" {t:.9e} {o:.6e} {common:.6e} {common:.6e} {common:.6e}" for t, o in zip(time, output)]
+    path.write_text(" time out hall_cm coil_cm sum_cm\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_settled_start_reads_its_time(tmp_path):
+    seconds, unsettled = settle(write_startup(tmp_path / "good.txt", 0.04, 0.0))
+    assert seconds == 0.0
+    assert unsettled == ""
+
+
+def test_dead_channel_reads_the_whole_record(tmp_path):
+    seconds, unsettled = settle(write_startup(tmp_path / "dead.txt", 0.0, 0.0))
+    assert seconds == pytest.approx(160e-6)
+    assert "no final tone" in unsettled
+
+
+def test_common_mode_that_never_settles_reads_the_whole_record(tmp_path):
+    seconds, unsettled = settle(write_startup(tmp_path / "stuck.txt", 0.04, 0.3))
+    assert seconds == pytest.approx(160e-6)
+    assert "never settled" in unsettled
+
+
+def test_garbled_startup_record_fails(tmp_path):
+    (tmp_path / "bad.txt").write_text(" time out hall_cm coil_cm sum_cm\n 0 0 0 0 0\n 1 nan 0 0 0\n")
+    with pytest.raises(RecordError):
+        settle(tmp_path / "bad.txt")

@@ -8,6 +8,10 @@ FINAL_PERIODS = 4
 SAMPLES_PER_PERIOD = 64
 
 
+class NotSettled(MeasureError):
+    """The record ends before the channel has settled, or with no tone at the output."""
+
+
 def _uniform(time, value, frequency):
     """Resample onto a grid of whole periods, starting at the record's first point."""
     step = 1 / (frequency * SAMPLES_PER_PERIOD)
@@ -36,7 +40,10 @@ def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, comm
 
     # final amplitude from the last periods
     tail = time >= time[-1] - FINAL_PERIODS * period
-    final = fit_tone(time[tail], output[tail], frequency).amplitude
+    try:
+        final = fit_tone(time[tail], output[tail], frequency).amplitude
+    except MeasureError as error:
+        raise NotSettled(f"start-up record: no final tone ({error})") from None
 
     # judge one period at a time
     grid, wave = _uniform(time, output, frequency)
@@ -51,5 +58,5 @@ def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, comm
         if missed:
             last_miss = grid[first + SAMPLES_PER_PERIOD - 1]
     if missed:
-        raise MeasureError("start-up record: the last period still misses, so it never settled")
+        raise NotSettled("start-up record: the last period still misses, so it never settled")
     return 0.0 if last_miss is None else last_miss - time[0]

@@ -45,6 +45,18 @@ The trim set gc = 22, 31, 31 and 14 and fc = 7 at tt, ss_cold, ss_hot and ff_col
 
 The rows on the Verilog-A model, the trim register and its flow are not built yet and stand in signoff/pending, which lists every open item with its reason.
 
+## Drawn core
+
+The gm-C core (gmc_core) is drawn by layout/gmc_core.py, a klayout.db script that writes build/gds/gmc_core.gds from the kit's layers, and no GDS is committed. It measures 682.22 by 738.14 um, 0.504 mm2 (signoff's gmc_core.area_um2). The capacitor array sits above the two gm-C stages, on one vertical axis.
+
+![Drawn gm-C core](doc/gmc_core_layout.png)
+
+The picture is made by layout/picture.py (`make picture`) from the drawn core.
+
+The array holds the Hall and coil capacitors (15 units each), the Hall trim bank (30 units) and the coil copy of its bit 3 (16 units), all 39.38 um MIM units, in an 11 by 7 grid in common centroid, with a ring of 40 dummy units. Each group's centroid is on the array's centre, and the bottom plates alternate between the p and n sides. Top plates are routed on met5 and bottom plates on met2 in a channel beside each column, and the bank switches sit in a row below the array, so nothing but substrate lies under a unit. The Hall OTA sits left of the axis and the coil input OTA right of it, with their devices placed as mirror images (their wiring is not mirrored). The loss OTA takes the mirror places of the Hall OTA's feedback pair. The input pairs are cross-coupled quads, and the degeneration resistors of the two stages are interdigitated on the axis with a dummy segment at each end (the input ones as D A B B A D, the feedback and loss ones as D ABBA ABBA ABBA D). Every current-source unit of the schematic is one drawn device, with dummies at the row ends. Well and substrate taps lie inside the block, vss is its only ground, and every port is labelled on metal in the top cell.
+
+signoff checks the core with the kit's KLayout deck and Magic's full rules (zero errors), matches it in netgen against cells/gmc_core.spice, and extracts its capacitance, which every channel bench then simulates in place of the schematic. The kit's two MIM rules that its deck leaves out (capm.6 and capm.10) are checked by layout/check_capm.py in `make layout`. signoff/gmc_core.toml also holds the core's own row: at fc = 8 the coil corner over the Hall corner stays within 0.9 to 1.1 over 30 mismatch samples, measured by benches/gmc_core.spice on the extracted core.
+
 ## Using it
 
 The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
