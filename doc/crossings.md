@@ -6,7 +6,7 @@ These are the figures of the trim, headroom, stab, startup and idd benches at ea
 
 The trim bench trims each part at 27 C and 1.8 V of the crossing's process and then measures it at the crossing, because a part is always trimmed. The other benches are set up as in the sign-off run. Each figure is held to its row in signoff/ortblend.limits.toml or signoff/ortblend.toml, and where a bench prints a figure more than once, its worst value is shown. A bench that fails is a miss on every row it feeds, with the reason given. Stretch rows gate nothing, and a row that the specification states at fewer corners is judged here for information.
 
-You can regenerate this file with `make crossings`, which took 29 minutes with two simulations at a time. Each run's output is kept in build/crossings/.
+You can regenerate this file with `make crossings`, which took 37 minutes with two simulations at a time. Each run's output is kept in build/crossings/.
 
 ## Crossings
 
@@ -22,9 +22,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 
 ## Misses
 
-| Corner | Figure | Row | Limit | Value | Result |
-|---|---|---|---|---|---|
-| sf_m40_1v62 | startup.settle_us | startup | at most 100 | none | miss (ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.217e-06, timestep = 2.5e-20: trouble with node "vfc0#branch", tran simulation(s) aborted; see build/crossings/sf_m40_1v62/startup/spec/startup/sf_m40_1v62/run.log) |
+Every row was met at every crossing.
 
 ## ss_m40_1v62_low
 
@@ -33,7 +31,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | trim.ripple_db | flatness | at most 1.5 | 0.5621 | dB | pass |
 | trim.ripple_db | flatness_stretch | at most 0.75 | 0.5621 | dB | pass, stretch |
 | trim.bw_mhz | bandwidth | at least 1 | 6.7225 | MHz | pass |
-| trim.settle_us | function | at most 1 | 0.2603 | us | pass |
+| trim.settle_us | function | at most 1 | 0.2593 | us | pass |
 | trim.gain_code |  | no row | 15 |  | recorded |
 | trim.corner_code |  | no row | 7 |  | recorded |
 | headroom.tail_mv | headroom_tail | at least 50 | 55.5 | mV | pass |
@@ -44,8 +42,8 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 82.49 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.68785 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00068785 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.68953 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00068953 |  | recorded |
 
 ## ff_m40_1v98_high
 
@@ -54,7 +52,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | trim.ripple_db | flatness | at most 1.5 | 0.3938 | dB | pass |
 | trim.ripple_db | flatness_stretch | at most 0.75 | 0.3938 | dB | pass, stretch |
 | trim.bw_mhz | bandwidth | at least 1 | 3.7375 | MHz | pass |
-| trim.settle_us | function | at most 1 | 0.2196 | us | pass |
+| trim.settle_us | function | at most 1 | 0.2195 | us | pass |
 | trim.gain_code |  | no row | 35 |  | recorded |
 | trim.corner_code |  | no row | 7 |  | recorded |
 | headroom.tail_mv | headroom_tail | at least 50 | 111.4 | mV | pass |
@@ -65,8 +63,8 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 85.07 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.68612 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00068612 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.69064 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00069064 |  | recorded |
 
 ## ss_125_1v98_low
 
@@ -86,8 +84,8 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 81.14 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.68701 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00068701 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.68956 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00068956 |  | recorded |
 
 ## sf_m40_1v62
 
@@ -96,7 +94,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | trim.ripple_db | flatness | at most 1.5 | 0.3914 | dB | pass |
 | trim.ripple_db | flatness_stretch | at most 0.75 | 0.3914 | dB | pass, stretch |
 | trim.bw_mhz | bandwidth | at least 1 | 5.1496 | MHz | pass |
-| trim.settle_us | function | at most 1 | 0.1982 | us | pass |
+| trim.settle_us | function | at most 1 | 0.1983 | us | pass |
 | trim.gain_code |  | no row | 24 |  | recorded |
 | trim.corner_code |  | no row | 7 |  | recorded |
 | headroom.tail_mv | headroom_tail | at least 50 | 93.5 | mV | pass |
@@ -106,9 +104,9 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_hall_cm_deg | stability_hall_cm | at least 45 | 75.82 | deg | pass |
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 84.7 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
-| startup.settle_us | startup | at most 100 | none | us | miss (ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.217e-06, timestep = 2.5e-20: trouble with node "vfc0#branch", tran simulation(s) aborted; see build/crossings/sf_m40_1v62/startup/spec/startup/sf_m40_1v62/run.log) |
-| idd.idd_ma | idd | at most 1.3 | 0.67176 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00067176 |  | recorded |
+| startup.settle_us | startup | at most 100 | 19.844 | us | pass |
+| idd.idd_ma | idd | at most 1.3 | 0.67328 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00067328 |  | recorded |
 
 ## sf_27_1v62
 
@@ -117,7 +115,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | trim.ripple_db | flatness | at most 1.5 | 0.132 | dB | pass |
 | trim.ripple_db | flatness_stretch | at most 0.75 | 0.132 | dB | pass, stretch |
 | trim.bw_mhz | bandwidth | at least 1 | 4.6562 | MHz | pass |
-| trim.settle_us | function | at most 1 | 0.2095 | us | pass |
+| trim.settle_us | function | at most 1 | 0.2096 | us | pass |
 | trim.gain_code |  | no row | 24 |  | recorded |
 | trim.corner_code |  | no row | 7 |  | recorded |
 | headroom.tail_mv | headroom_tail | at least 50 | 88.8 | mV | pass |
@@ -128,8 +126,8 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 84.04 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.66999 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00066999 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.67147 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00067147 |  | recorded |
 
 ## fs_m40_1v62
 
@@ -138,7 +136,7 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | trim.ripple_db | flatness | at most 1.5 | 0.4573 | dB | pass |
 | trim.ripple_db | flatness_stretch | at most 0.75 | 0.4573 | dB | pass, stretch |
 | trim.bw_mhz | bandwidth | at least 1 | 5.3754 | MHz | pass |
-| trim.settle_us | function | at most 1 | 0.1955 | us | pass |
+| trim.settle_us | function | at most 1 | 0.1954 | us | pass |
 | trim.gain_code |  | no row | 24 |  | recorded |
 | trim.corner_code |  | no row | 7 |  | recorded |
 | headroom.tail_mv | headroom_tail | at least 50 | 100.4 | mV | pass |
@@ -149,8 +147,8 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 83.04 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.69359 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00069359 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.69644 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.00069644 |  | recorded |
 
 ## fs_27_1v62
 
@@ -170,5 +168,5 @@ You can regenerate this file with `make crossings`, which took 29 minutes with t
 | stab.pm_cin_cm_deg | stability_coil_in_cm | at least 45 | 82.58 | deg | pass |
 | stab.pm_loss_cm_deg | stability_loss_cm | at least 45 | 180 | deg | pass |
 | startup.settle_us | startup | at most 100 | 19.844 | us | pass |
-| idd.idd_ma | idd | at most 1.3 | 0.68896 | mA | pass, row holds at tt only |
-| idd.idd_avg |  | no row | -0.00068896 |  | recorded |
+| idd.idd_ma | idd | at most 1.3 | 0.6915 | mA | pass, row holds at tt only |
+| idd.idd_avg |  | no row | -0.0006915 |  | recorded |
