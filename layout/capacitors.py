@@ -2,29 +2,10 @@
 
 import klayout.db as db
 
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "npc": (95, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met5": (72, 20),
-    "capm": (89, 44),
-    "met2.label": (69, 5),
-    "met3.label": (70, 5),
-}
+from units import LAYERS as UNIT_LAYERS
+
+# Layers beyond the unit drawings' own
+LAYERS = dict(UNIT_LAYERS, via3=(70, 44), met4=(71, 20), via4=(71, 44), met5=(72, 20), capm=(89, 44))
 
 # Lengths below are in nm (database units of 1 nm).
 UNIT = 39380

@@ -1,13 +1,13 @@
 # Hall and coil gm-C stages
 
 import os
-import sys
 from collections import defaultdict
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import units as u
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = os.path.join(ROOT, "cells")
 
@@ -458,24 +458,3 @@ def draw_stages(layout):
     if absent:
         raise RuntimeError(f"ports without a pin: {sorted(absent)}")
     return cell, pins
-
-
-def main():
-    output = os.path.abspath(sys.argv[1]) if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "gm_stages.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    print("drawing gm_stages")
-    cell, pins = draw_stages(layout)
-    area = cell.dbbox()
-    print(f"gm_stages {area.width():.2f} x {area.height():.2f} um, "
-          f"x {area.left:.2f} to {area.right:.2f}, y {area.bottom:.2f} to {area.top:.2f}")
-    for net in PORTS:
-        name, pin = pins[net][0]
-        print(f"  {net:9s} {name} x {pin.left:8.2f} to {pin.right:8.2f}  y {pin.bottom:8.2f} to {pin.top:8.2f}")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    layout.write(output)
-    print(f"wrote {output}")
-
-
-if __name__ == "__main__":
-    main()
