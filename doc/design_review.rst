@@ -133,7 +133,9 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
      - ff_hot is a locked corner now. The fixed loads and their reference diode are twice as wide (w = 48
        and 8, l = 2), and the common-mode loads and their diodes are half as long (l = 1), which lowers both
        overdrives and moves the common-mode mirror pole up. Doubling the common-mode loads' width instead
-       cost 7 degrees of that loop's margin at ff_hot.
+       cost 7 degrees of that loop's margin at ff_hot. With the drawn core the smallest margin is 57.6 mV
+       at ff_hot, on the loss OTA's common-mode sense tails, and that loop keeps 68.1 degrees (CI run of
+       the drawn core, extracted core).
      - The headroom bench at five corners (row headroom_tail). The stab bench.
    * - D2
      - The table named a gmc_core block bench for R1 and a garray6 bench for R2, and neither existed.
@@ -142,9 +144,11 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
        inputs and prints both corners at fc = 8, their ratio and the stage gains. R2 is covered by the trim
        bench's bandwidth and flatness at every corner and by the array netlist itself, whose largest
        signal-path resistor is a 56 kOhm unit. No garray6 bench exists.
-     - Row corner_ratio of the core's configuration, 30 mismatch samples on the extracted core.
+     - Row corner_ratio of the core's configuration, 30 mismatch samples on the extracted core (1.0053 to
+       1.0080 at tt in the CI run of the drawn core).
    * - D3
      - Output noise was 348.2 uV at ss_hot against 350 uV, mostly the thermal noise of the two gain arrays.
+       On the extracted core it is 347.7 uV (CI run of the drawn core).
      - thin margin
      - Not freed. At gc = 63 the arrays' noise is set by the signal swing at vh and vc, which R3 holds at
        +-100 mV a side. The five largest contributors and the attempts are in doc/failures.md.

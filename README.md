@@ -19,29 +19,34 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), from one whole run of `make check` on a clean clone, whose `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot and ff_cold, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of the commit that drew the core, whose `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN and `signoff run signoff/gmc_core.toml` SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.52 dB | ff_cold |
-| -3 dB bandwidth after trim | at least 1 MHz | 4.49 MHz | 2.99 MHz | ss_hot |
+| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.58 dB | ff_cold |
+| -3 dB bandwidth after trim | at least 1 MHz | 4.75 MHz | 2.92 MHz | ss_hot |
 | 1 A step settled within 10%, nominal codes | at most 1 us | 0.21 us | 0.21 us | tt only |
 | 1 A step settled within 10%, after trim | at most 1 us | 0.21 us | 0.26 us | ss_hot |
-| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 63.6 dB | 63.6 dB | tt, 30 mismatch samples |
-| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 50.8 dB | 50.8 dB | tt, 30 mismatch samples |
-| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 286 uV | 348 uV | ss_hot |
-| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.1 dBc | -62.5 dBc | ff_cold |
-| Supply current | at most 1.3 mA | 0.68 mA | 0.68 mA | tt only |
-| Phase margin, output amplifier, differential loop | at least 45 deg | 72.9 deg | 67.7 deg | ff_cold |
-| Phase margin, output amplifier, common-mode loop | at least 45 deg | 66.0 deg | 60.6 deg | ff_cold |
-| Phase margin, Hall OTA common-mode loop | at least 45 deg | 72.9 deg | 70.8 deg | ff_cold |
-| Phase margin, coil input OTA common-mode loop | at least 45 deg | 82.9 deg | 81.0 deg | ff_cold |
+| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 54.8 dB | 54.8 dB | tt, 30 mismatch samples |
+| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 48.7 dB | 48.7 dB | tt, 30 mismatch samples |
+| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285 uV | 348 uV | ss_hot |
+| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.1 dBc | -62.7 dBc | ff_hot |
+| Supply current | at most 1.3 mA | 0.69 mA | 0.69 mA | tt only |
+| Phase margin, output amplifier, differential loop | at least 45 deg | 73.0 deg | 62.6 deg | ff_hot |
+| Phase margin, output amplifier, common-mode loop | at least 45 deg | 77.9 deg | 68.1 deg | ff_hot |
+| Phase margin, Hall OTA common-mode loop | at least 45 deg | 73.8 deg | 71.4 deg | ff_hot |
+| Phase margin, coil input OTA common-mode loop | at least 45 deg | 83.2 deg | 81.0 deg | ff_hot |
 | Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
 | Start-up with a 100 kHz tone, after a 10 us supply ramp | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 96.5 mV | 66.6 mV | ss_cold |
-| Overdrive of every closed analog switch | at least 100 mV | 491 mV | 365 mV | ss_cold |
+| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 57.6 mV | ff_hot |
+| Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
+| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
 
-The trim set gc = 22, 31, 31 and 14 and fc = 7 at tt, ss_cold, ss_hot and ff_cold, in three to five captures. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The last two rows are the project's own.
+The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The last three rows are the project's own, the last one in the core's configuration. The three planted faults (the output amplifier's common-mode sense swapped, the bias start-up kick held off, and one Hall capacitor unit drawn on the coil node) were all caught.
+
+At the seven crossings of the specification's ranges that no locked corner covers, every row is met after trim, on the extracted core (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees.
+
+At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 
 The rows on the Verilog-A model, the trim register and its flow are not built yet and stand in signoff/pending, which lists every open item with its reason.
 
@@ -79,9 +84,9 @@ To run the tests, which are the unit tests of the measurements, the trim procedu
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then runs `make check`. CI_TIME_TEXT
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then runs `make check`. A whole run took 15.6 minutes on 8 cores, with 87 minutes of CPU time, so expect about 45 minutes on 2 cores.
 
-`make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about CROSSINGS_TIME and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
+`make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
 ## Pins
 
@@ -95,7 +100,7 @@ CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then 
 | fc0 to fc3 | static digital input | corner code, 0 to 15 |
 | gc0 to gc5 | static digital input | gain code, 0 to 63 |
 
-The nominal codes are gc = 22 and fc = 7. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
+The nominal codes are gc = 24 and fc = 7. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
 
 ## Trim
 

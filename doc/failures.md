@@ -35,11 +35,11 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 
 ## Corners and the drawn core
 
-- **Output amplifier loads in triode at ff_hot.** At ff, 125 C, 1.62 V the first-stage PMOS loads sat 43 mV inside triode (headroom bench, schematic), because the output stage's source-gate voltage is smallest there. Doubling the width of every load and its diode brought the margin to 53 mV but cost the output common-mode loop 7 degrees (57.6 to 50.4 at ff_hot), since the wider mirror gates slowed its diode node. The fixed loads and their reference are now twice as wide and the common-mode loads and their diodes half as long, for 53.4 mV and 68 degrees at ff_hot.
+- **Output amplifier loads in triode at ff_hot.** At ff, 125 C, 1.62 V the first-stage PMOS loads sat 43 mV inside triode (headroom bench, schematic), because the output stage's source-gate voltage is smallest there. Doubling the width of every load and its diode brought the margin to 53 mV but cost the output common-mode loop 7 degrees (57.6 to 50.4 at ff_hot), since the wider mirror gates slowed its diode node. The fixed loads and their reference are now twice as wide and the common-mode loads and their diodes half as long, for 53.4 mV and 68 degrees at ff_hot on the schematic.
 - **Device probes on an extracted block.** The headroom deck read vds and vdsat of schematic instances, and a drawn block's netlist renumbers its devices. The headroom bench now finds each listed device in the simulated netlist by its model, gate and drain-source nets.
 - **A bench hid a cell.** With benches/gmc_core.spice present, ngspice found it in place of cells/gmc_core.spice when the channel fixture included the top level, and the bench's second iref source stopped the run. The top level includes its blocks by their path under cells/.
 - **First DRC runs of the stages.** met1 below its minimum area on the tap landings, diffusion more than 15 um from a tap (LU.2, LU.3) and a gate contact too close to p-diffusion (licon.9 with psdm.5a). Tap columns now stand in every gap between MOS units, the landings are larger and the diffusion moved 50 nm.
 - **MIM rules not run.** The kit's sky130A.lydrc holds capm.6 and capm.10 in its front-end part, which it ships switched off, and signoff's deck has neither, so a known-answer test of an oversized unit passed through the kit's deck. layout/check_capm.py checks both rules directly and has its own known-answer tests.
 - **Two libraries for one resistor.** The kit's libs.tech/ngspice library makes res_high_po_0p35, which Magic extracts for every 0.35 um resistor, a discrete model about 14% above res_high_po at w = 0.35. The combined library that signoff loads wraps res_high_po, so the drawn segment lengths follow it. LVS compares the summed length of a series chain within 1%, so each chain is shortened by at most 0.9% to make up its extra heads.
-- **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 347.7 uV on the extracted core (CI run of the drawn core). The two gain arrays carry 71% of the noise power (coil array 232.8 uV, Hall array 178.8 uV), then the core's resistors (109.2 uV), the feedback resistors (100.4 uV), the core's transistors (85.0 uV) and the amplifier's transistors (73.6 uV). Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV on the schematic. The arrays' noise current is set by the signal current they carry from a +-100 mV swing at vh and vc, so freeing 30 uV needs about 30% more swing there, with the arrays, the loss transconductors and the capacitors rescaled to keep the corners. The headroom at ff_hot (57.6 mV against 50 mV) does not allow that in the present core.
+- **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 347.7 uV on the extracted core (CI run of the drawn core, .noise of the noise bench). The two gain arrays carry 71% of the noise power (coil array 232.8 uV, Hall array 178.8 uV), then the core's resistors (109.2 uV), the feedback resistors (100.4 uV), the core's transistors (85.0 uV) and the amplifier's transistors (73.6 uV). Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV on the schematic. The arrays' noise current is set by the signal current they carry from a +-100 mV swing at vh and vc, so freeing 30 uV needs about 30% more swing there, with the arrays, the loss transconductors and the capacitors rescaled to keep the corners. The headroom at ff_hot (57.6 mV against 50 mV) does not allow that in the present core.
 - **Bias that needed an ideal reference to start.** With the reference current given a PMOS mirror's compliance, so that iref can no longer rise above vdd, the channel never started at any corner: the loop through vpb and vcasn rests with no current. The ideal current source had charged iref far above vdd until leakage started the loop, which also made the start-up deck's time steps collapse near the end of the supply ramp at ff_cold, ss_cold and sf, -40 C. The bias now has a start-up branch (a weak pull-up, a kick device on vpb, and a device that turns the kick off once vcasn rises, about 2.5 uA), and the code pins rise with the supply through 1 kOhm, as a register's outputs would.
