@@ -17,7 +17,7 @@ PORTS = ("vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn vhp vhn vcp vcn "
 HALL_OUTPUTS = ("vhp", "vhn")
 COIL_OUTPUTS = ("vcp", "vcn")
 
-# res_high_po model at tt; Magic's res_high_po_0p35 wraps the same model
+# res_high_po model at tt; the res_high_po_0p35 that Magic extracts wraps it in the combined models
 HEAD_OHM_UM = 345.8312
 SHEET = 317.3885
 LENGTH_MARGIN = 0.009
