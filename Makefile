@@ -1,12 +1,16 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout picture signoff channel crossings
+.PHONY: check test model layout picture signoff channel crossings
 
-check: test layout signoff
+check: test model layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+model:
+	mkdir -p build/model
+	openvaf model/ortblend.va -o build/model/ortblend.osdi
 
 layout:
 	$(PYTHON) layout/gmc_core.py

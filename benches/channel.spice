@@ -1,16 +1,4 @@
-* Channel fixture
+* Channel fixture on the transistors
 .include ../cells/ortblend.spice
-.include sensors.spice
-
+.include fixture.spice
 .include codes.spice
-
-* sensors on one primary current
-xhall ip mid hp hn hall_plate
-xcoil mid 0 cp cn pickup_coil spread={spread}
-
-xdut vdd 0 iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5 ortblend
-
-* output load
-cloadp outp 0 5p
-cloadn outn 0 5p
-rload outp outn 50k

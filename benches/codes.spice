@@ -1,12 +1,7 @@
-* Trim code and reference fixture
+* Trim code fixture
 
 * nominal codes
 .param gcode=24 fcode=7 spread=1
-
-* reference current
-* The chip's reference is a PMOS mirror, so its current falls away as its drop nears
-* zero and the pin never rises above vdd while the bias starts.
-biref vdd iref i=10u*tanh(max(v(vdd)-v(iref), 0)/0.05)
 
 * code supply, the level that the trim register drives the code pins to
 * A bench that ramps vdd sets code_start = 0 and code_rise to its ramp time, so the

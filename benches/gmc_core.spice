@@ -2,9 +2,9 @@
 .include ../cells/gmc_core.spice
 .include ../cells/bias.spice
 .include ../cells/garray6.spice
+.include reference.spice
 
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*tanh(max(v(vdd)-v(iref), 0)/0.05)
 xbias vdd 0 iref vcm ib_hall ib_cin ib_loss vdd bias
 
 * Hall source, 1 kOhm a side at the bridge's 1.0 V common mode

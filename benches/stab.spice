@@ -2,6 +2,7 @@
 .include ../cells/ortblend.spice
 .include sensors.spice
 .include codes.spice
+.include reference.spice
 
 vdd vdd 0 {vdd}
 iprim 0 ip 0

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.op_guard import check_log
-from trim.loop import double_injection, loop_margin_deg
+from benches.loop_gain import double_injection, loop_margin_deg
 from trim.measure import MeasureError, worst
 from trim.wrdata import read_complex
 

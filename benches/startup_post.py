@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trim.measure import worst
-from trim.startup import NotSettled, startup_time
+from benches.startup_settling import NotSettled, startup_time
 from trim.wrdata import read_series
 
 TONE_HZ = 100e3

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trim.loop import double_injection, loop_margin_deg
+from benches.loop_gain import double_injection, loop_margin_deg
 from trim.measure import MeasureError, phase_margin_deg
 
 FREQUENCY = np.logspace(3, 9, 241)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from trim.measure import MeasureError
-from trim.startup import startup_time
+from benches.startup_settling import startup_time
 
 FREQUENCY = 100e3
 

@@ -1,5 +1,6 @@
 """Transistor channel in ngspice"""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -9,6 +10,7 @@ from .wrdata import read_columns, read_complex
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "channel.spice"
+MODEL_FIXTURE = ROOT / "benches" / "fixture.spice"
 CODES = ROOT / "benches" / "codes.spice"
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -44,9 +46,11 @@ class SpiceDevice(Device):
     which keeps the corner's process, res and cap.
     """
 
+    fixtures = (FIXTURE,)
+
     def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), spread=1.0,
                  current_amps=3.0, settling_s=40e-6, periods=4.0, clip_volts=0.6):
-        self.header = Path(header)
+        self.header = None if header is None else Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.temperature = temperature
@@ -67,27 +71,29 @@ class SpiceDevice(Device):
     def set_codes(self, gain, corner):
         self._codes = check_codes(gain, corner)
 
+    def control(self):
+        """Lines that open the deck's control section."""
+        return ["set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+
     def deck(self, title, stimulus, analysis, record):
         """A deck around the channel fixture at the present codes."""
         gain, corner = self._codes
-        conditions = []
+        lines = [f"* {title}"]
+        if self.header is not None:
+            lines.append(f'.include "{self.header}"')
         if self.temperature is not None:
-            conditions.append(f".temp {self.temperature:g}")
+            lines.append(f".temp {self.temperature:g}")
         if self.vdd is not None:
-            conditions.append(f".param vdd={self.vdd:g}")
+            lines.append(f".param vdd={self.vdd:g}")
         return "\n".join([
-            f"* {title}",
-            f'.include "{self.header}"',
-            *conditions,
+            *lines,
             f'.include "{self.netlist}"',
-            f'.include "{FIXTURE}"',
+            *(f'.include "{fixture}"' for fixture in self.fixtures),
             f".param gcode={gain} fcode={corner} spread={self.spread:g}",
             "vdd vdd 0 {vdd}",
             stimulus,
             ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=8",
+            *self.control(),
             analysis,
             f"wrdata {record} v(outp)-v(outn)",
             ".endc",
@@ -113,6 +119,16 @@ class SpiceDevice(Device):
         analysis = f"ac dec {points_per_decade} {start:g} {stop:g}"
         run_ngspice(self.deck("response", stimulus, analysis, "response.txt"), self.folder, "response")
         return read_complex(self.folder / "response.txt")
+
+    def gain_at(self, frequency):
+        """Small-signal output over primary current at one frequency, in V/A, complex."""
+        stimulus = "iprim 0 ip dc 0 ac 1"
+        analysis = f"ac lin 3 {frequency * 0.99:.9g} {frequency * 1.01:.9g}"
+        run_ngspice(self.deck(f"gain at {frequency:g} Hz", stimulus, analysis, "gain.txt"), self.folder, "gain")
+        points, response = read_complex(self.folder / "gain.txt")
+        if not math.isclose(points[1], frequency, rel_tol=1e-6):
+            raise SimulationError(f"gain: the middle point is {points[1]:g} Hz, not {frequency:g} Hz")
+        return complex(response[1])
 
     def step(self, start_s=20e-6, stop_s=80e-6, rise_s=200e-9, amps=1.0):
         """Output against time for a raised-cosine step of the primary current."""

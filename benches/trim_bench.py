@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import bandwidth_hz, ripple_db, settling_time
-from .procedure import TrimError, trim
-from .spice_device import SimulationError, SpiceDevice, nominal_codes
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from trim.measure import bandwidth_hz, ripple_db, settling_time
+from trim.procedure import TrimError, trim
+from trim.spice_device import SimulationError, SpiceDevice, nominal_codes
 
 TRIM_TEMPERATURE = 27
 TRIM_VDD = 1.8

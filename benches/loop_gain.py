@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .measure import MeasureError, phase_margin_deg
+from trim.measure import MeasureError, phase_margin_deg
 
 
 def double_injection(voltage_ratio, current_ratio):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .measure import MeasureError, fit_tone
+from trim.measure import MeasureError, fit_tone
 
 FINAL_PERIODS = 4
 SAMPLES_PER_PERIOD = 64

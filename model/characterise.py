@@ -1,0 +1,558 @@
+"""Model characterisation from block runs"""
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.spice_device import SimulationError, nominal_codes, run_ngspice
+from trim.wrdata import RecordError, read_columns, read_complex, read_series
+
+MODULE = "ortblend_va"
+SOURCE = ROOT / "model" / "ortblend.va"
+
+# fit bands
+STAGE_BAND = (10.0, 5e6)
+AMP_BAND = (10.0, 3e6)
+NOISE_BAND = (10.0, 1e6)
+MAX_RESIDUAL = 0.02
+NOISE_RESIDUAL = 0.25
+
+BANK_CODES = (0, 1, 2, 4, 8)
+GAIN_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+HALL_TIED_CODE = 20
+COIL_SWEEP_VOLTS = 1.0
+COMMON_PROBE_VOLTS = 0.05
+TRIM_TEMPERATURE = 27
+TRIM_VDD = 1.8
+
+
+class FitError(ValueError):
+    """A block response that the model's form does not describe."""
+
+
+# Fits
+
+def fit_rational(frequency, response, zeros, poles, band):
+    """Real coefficients of H(s) = (1 + n1 s + ...) / (a0 + a1 s + ...) over band, and the worst relative error.
+
+    Solving H(s) (a0 + a1 s + ...) - (n1 s + ...) = 1 in the least-squares sense is linear in the
+    coefficients and weights every frequency by its relative error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.ndim != 1:
+        raise FitError("response: frequency and response differ in shape")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise FitError("response: a value is not finite")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3 * (zeros + poles + 1):
+        raise FitError(f"response: {np.count_nonzero(inside)} points in {band[0]:g} to {band[1]:g} Hz")
+    s = 2j * np.pi * frequency[inside]
+    h = response[inside]
+    if np.any(h == 0):
+        raise FitError("response: a point is zero")
+    columns = [h * s ** power for power in range(poles + 1)] + [-s ** power for power in range(1, zeros + 1)]
+    columns = np.stack(columns, axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([np.ones(h.size), np.zeros(h.size)])
+    scale = np.abs(matrix).max(axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    solution = solution / scale
+    denominator = solution[:poles + 1]
+    numerator = np.concatenate([[1.0], solution[poles + 1:]])
+    model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    residual = float(np.max(np.abs(model / h - 1)))
+    return numerator, denominator, residual
+
+
+def split_poles(b1, b2):
+    """Time constants (slow, fast) of (1 + s t1)(1 + s t2) = 1 + b1 s + b2 s^2, fast = 0 for b2 <= 0."""
+    if b1 <= 0:
+        raise FitError(f"poles: first-order term {b1:.3g} is not positive")
+    if b2 <= 0:
+        return b1, 0.0
+    discriminant = b1 * b1 - 4 * b2
+    if discriminant < 0:
+        raise FitError(f"poles: complex pair where a real pair was expected (b1 {b1:.3g}, b2 {b2:.3g})")
+    root = np.sqrt(discriminant)
+    return (b1 + root) / 2, (b1 - root) / 2
+
+
+def fit_stage(frequency, response, band=STAGE_BAND):
+    """Gain, time constants of the main pole, the zero and the late pole of
+    H = gain (1 + s zero) / ((1 + s tau)(1 + s late))."""
+    numerator, denominator, residual = fit_rational(frequency, response, 1, 2, band)
+    if residual > MAX_RESIDUAL:
+        raise FitError(f"stage: fit residual {residual:.2%} is above {MAX_RESIDUAL:.0%}")
+    a0, a1, a2 = denominator
+    tau, late = split_poles(a1 / a0, a2 / a0)
+    return 1 / a0, tau, numerator[1], late, residual
+
+
+def fit_amplifier(frequency, response, band=AMP_BAND):
+    """Gain and b1, b2 of H = gain / (1 + b1 s + b2 s^2)."""
+    _, denominator, residual = fit_rational(frequency, response, 0, 2, band)
+    if residual > MAX_RESIDUAL:
+        raise FitError(f"amplifier: fit residual {residual:.2%} is above {MAX_RESIDUAL:.0%}")
+    a0, a1, a2 = denominator
+    if a1 / a0 <= 0 or a2 / a0 < 0:
+        raise FitError(f"amplifier: unstable or inverted poles (b1 {a1 / a0:.3g}, b2 {a2 / a0:.3g})")
+    return 1 / a0, a1 / a0, a2 / a0, residual
+
+
+def _noise_terms(f, d, exponent):
+    matrix = np.stack([1 / d, 1 / (f ** exponent * d)], axis=1)
+    scale = matrix.max(axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, np.ones(f.size), rcond=None)
+    white, flicker = np.maximum(solution / scale, 0.0)
+    residual = float(np.max(np.abs((white + flicker / f ** exponent) / d - 1)))
+    return float(white), float(flicker), residual
+
+
+def fit_noise(frequency, density, band=NOISE_BAND, exponent=None):
+    """White term W, flicker term K and exponent a of a power density W + K/f^a, on relative error.
+
+    Without an exponent given, the best one from 0.5 to 2 is taken.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise FitError("noise: frequency and density differ in shape")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise FitError("noise: a density is not finite and positive")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 6:
+        raise FitError(f"noise: {np.count_nonzero(inside)} points in {band[0]:g} to {band[1]:g} Hz")
+    f, d = frequency[inside], density[inside]
+    exponents = np.arange(0.5, 2.001, 0.01) if exponent is None else [exponent]
+    fits = [(*_noise_terms(f, d, a), a) for a in exponents]
+    white, flicker, residual, exponent = min(fits, key=lambda fit: fit[2])
+    if white == 0 and flicker == 0:
+        raise FitError("noise: neither a white nor a flicker term fits")
+    if residual > NOISE_RESIDUAL:
+        raise FitError(f"noise: fit residual {residual:.0%} is above {NOISE_RESIDUAL:.0%}")
+    return white, flicker, float(exponent), residual
+
+
+def soft_limit(voltage, gm, limit, knee):
+    """Current of a transconductor that is linear at gm and levels off at +-limit."""
+    drive = gm * np.asarray(voltage, dtype=float) / limit
+    return limit * drive / (1 + np.abs(drive) ** knee) ** (1 / knee)
+
+
+def fit_limit(voltage, current, small=0.05):
+    """gm, limit and knee of soft_limit from a swept transfer, gm from the points within +-small volts."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape or voltage.ndim != 1:
+        raise FitError("limit: voltage and current differ in shape")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise FitError("limit: a value is not finite")
+    near = np.abs(voltage) <= small
+    if np.count_nonzero(near) < 3 or voltage.min() > -4 * small or voltage.max() < 4 * small:
+        raise FitError("limit: the sweep does not cover both sides of zero")
+    current = current - np.interp(0.0, voltage, current)
+    gm = np.polyfit(voltage[near], current[near], 1)[0]
+    if gm <= 0:
+        raise FitError(f"limit: small-signal gm {gm:.3g} is not positive")
+    peak = np.max(np.abs(current))
+    best = None
+    for knee in np.arange(1.0, 12.01, 0.25):
+        for limit in peak * np.linspace(0.9, 1.6, 141):
+            error = np.sum((soft_limit(voltage, gm, limit, knee) - current) ** 2)
+            if best is None or error < best[0]:
+                best = (error, limit, knee)
+    error, limit, knee = best
+    residual = float(np.sqrt(error / voltage.size) / peak)
+    if residual > MAX_RESIDUAL:
+        raise FitError(f"limit: fit residual {residual:.2%} of the peak is above {MAX_RESIDUAL:.0%}")
+    return float(gm), float(limit), float(knee), residual
+
+
+def bit_weights(values):
+    """Weight at code 0 and the step of each bit, from values at code 0 and at each single-bit code."""
+    base = values[0]
+    bits = sorted(code for code in values if code and code & (code - 1) == 0)
+    return base, [values[code] - base for code in bits]
+
+
+def law(base, steps, code):
+    return base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+
+
+# Decks
+
+def _bits(prefix, count, code):
+    return " ".join(f"{prefix}{bit}={code >> bit & 1}" for bit in range(count))
+
+
+def _preamble(title, header, netlist, temperature, vdd):
+    lines = [f"* {title}", f'.include "{header}"']
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    lines.append(f'.include "{netlist}"')
+    return lines
+
+
+REFERENCE = f"""
+vdd vdd 0 {{vdd}}
+.include "{ROOT / 'benches' / 'reference.spice'}"
+xbias vdd 0 iref vcm ib_hall ib_cin ib_loss ib_out bias
+"""
+
+CODE_PINS = """
+vfc0 fc0 0 {vdd*fb0}
+vfc1 fc1 0 {vdd*fb1}
+vfc2 fc2 0 {vdd*fb2}
+vfc3 fc3 0 {vdd*fb3}
+"""
+
+GAIN_PINS = """
+vgc0 gc0 0 {vdd*gb0}
+vgc1 gc1 0 {vdd*gb1}
+vgc2 gc2 0 {vdd*gb2}
+vgc3 gc3 0 {vdd*gb3}
+vgc4 gc4 0 {vdd*gb4}
+vgc5 gc5 0 {vdd*gb5}
+"""
+
+# The stages drive both gain arrays into summing nodes held at the common mode, as the amplifier's loop holds them.
+CORE = """
+vibo ib_out 0 1.0
+
+* Hall drive at the bridge's common mode, coil drive floating on the core's own bias
+vhcm hcm 0 1.0
+vhp hp hcm dc 0 ac 0.5
+vhn hcm hn dc 0 ac 0.5
+vcs cp cn dc 0 ac 1
+
+xcore vdd 0 ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
++ cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
+
+esump sump 0 vcm 0 1
+esumn sumn 0 vcm 0 1
+xhall_array vdd 0 vhp vhn sump sumn {hall_pins} garray6
+xcoil_array vdd 0 vcp vcn sump sumn {coil_pins} garray6
+"""
+
+# The coil outputs are held at the common mode, so the swept current is the input transconductor's alone.
+LIMIT = """
+vibo ib_out 0 1.0
+vhcm hp 0 1.0
+vhcn hn 0 1.0
+
+* coil drive about the core's common mode, raised by cm
+ecm cmd 0 vcm 0 1
+vcmo cmx cmd dc {cm}
+vd vd 0 dc 0
+bcp cpd 0 v=v(cmx)+0.5*v(vd)
+bcn cnd 0 v=v(cmx)-0.5*v(vd)
+vap cpd cp dc 0
+van cnd cn dc 0
+
+* coil outputs held
+ehold hold 0 vcm 0 1
+vmp hold vcp dc 0
+vmn hold vcn dc 0
+
+xcore vdd 0 ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
++ cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
+"""
+
+AMPLIFIER = """
+vibh ib_hall 0 1.0
+vibc ib_cin 0 1.0
+vibl ib_loss 0 1.0
+vddo vddo 0 {vdd}
+
+* stage outputs, ideal about the common mode
+ehc hc 0 vcm 0 1
+vhp vhp hc dc 0 ac {hall_ac}
+vhn hc vhn dc 0 ac {hall_ac}
+vcp vcp hc dc 0 ac {coil_ac}
+vcn hc vcn dc 0 ac {coil_ac}
+
+xout vddo 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn outp outn cm_out cm_out outamp
+
+* output load
+cloadp outp 0 5p
+cloadn outn 0 5p
+rload outp outn 50k
+"""
+
+
+def _tied(code):
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(6))
+
+
+def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
+    lines = _preamble("Core characterisation", header, netlist, temperature, vdd)
+    lines.append(f".param {_bits('fb', 4, corner_code)}")
+    lines += [REFERENCE, CODE_PINS,
+              CORE.format(hall_pins=_tied(HALL_TIED_CODE), coil_pins=_tied(gain_code)),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              "op", "let idd_core = -i(vdd)", "let vcm_bias = v(vcm)", "let v_iref = v(iref)",
+              "print idd_core vcm_bias v_iref",
+              "wrdata core_op.txt idd_core vcm_bias v_iref"]
+    # noise at the nominal corner code, before the bank sweep changes it
+    lines += ["noise v(vhp,vhn) vhp dec 20 10 10meg", "setplot previous",
+              "wrdata noise_hall.txt onoise_spectrum",
+              "noise v(vcp,vcn) vcs dec 20 10 10meg", "setplot previous",
+              "wrdata noise_coil.txt onoise_spectrum",
+              "ac dec 20 10 20meg", "wrdata coil.txt v(vcp)-v(vcn)"]
+    for code in dict.fromkeys([*BANK_CODES, corner_code]):
+        lines += [f"alterparam fb{bit}={code >> bit & 1}" for bit in range(4)]
+        lines += ["reset", "ac dec 20 10 20meg", f"wrdata hall_{code}.txt v(vhp)-v(vhn)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def limit_deck(header, netlist, temperature, vdd, corner_code):
+    lines = _preamble("Coil input limit", header, netlist, temperature, vdd)
+    lines.append(f".param {_bits('fb', 4, corner_code)} cm=0")
+    lines += [REFERENCE, CODE_PINS, LIMIT,
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"dc vd {-COIL_SWEEP_VOLTS:g} {COIL_SWEEP_VOLTS:g} 0.01",
+              "wrdata limit.txt i(vmp) i(vmn)",
+              f"alterparam cm={COMMON_PROBE_VOLTS:g}", "reset", "op",
+              "let i_common = i(vap)+i(van)", "print i_common", "wrdata limit_common.txt i_common",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def amplifier_deck(header, netlist, temperature, vdd, gain_code):
+    lines = _preamble("Output amplifier characterisation", header, netlist, temperature, vdd)
+    lines.append(f".param {_bits('gb', 6, gain_code)} hall_ac=0 coil_ac=0.5")
+    lines += [REFERENCE, GAIN_PINS, AMPLIFIER,
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2",
+              "print idd_amp vcm_out", "wrdata amp_op.txt idd_amp vcm_out"]
+    codes = [*GAIN_CODES, gain_code]
+    for code in dict.fromkeys(codes):
+        lines += [f"alterparam gb{bit}={code >> bit & 1}" for bit in range(6)]
+        lines += ["reset", "ac dec 20 10 20meg", f"wrdata coil_gain_{code}.txt v(outp)-v(outn)"]
+        if code in (0, 63):
+            lines += ["noise v(outp,outn) vcp dec 20 10 10meg", "setplot previous",
+                      f"wrdata noise_out_{code}.txt onoise_spectrum"]
+    lines += [f"alterparam gb{bit}={gain_code >> bit & 1}" for bit in range(6)]
+    lines += ["alterparam hall_ac=0.5", "alterparam coil_ac=0", "reset", "ac dec 20 10 20meg",
+              "wrdata hall_gain.txt v(outp)-v(outn)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Characterisation
+
+@dataclass
+class Conditions:
+    """Where the blocks are run: the corner's header and netlist, with an optional temperature and vdd."""
+
+    header: Path
+    netlist: Path
+    temperature: float | None = None
+    vdd: float | None = None
+
+
+def _run(deck, folder, name):
+    log = run_ngspice(deck, folder, name)
+    if "Transient op" in log:
+        raise SimulationError(f"{name}: the operating point converged only by the transient fallback")
+    return log
+
+
+def read_op(path):
+    """Named values of a one-row wrdata record of operating-point vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise RecordError(f"{path}: not one row under its names")
+    try:
+        values = [float(word) for word in lines[1]]
+    except ValueError as error:
+        raise RecordError(f"{path}: unparsed row ({error})") from None
+    if not all(np.isfinite(values)):
+        raise RecordError(f"{path}: a value is not finite")
+    return dict(zip(lines[0], values))
+
+
+def _shaped(path, denominator):
+    """A noise record's density in V^2/Hz, times |denominator(s)|^2."""
+    frequency, density = read_columns(path)
+    s = 2j * np.pi * frequency
+    return frequency, density ** 2 * np.abs(denominator(s)) ** 2
+
+
+def characterise(conditions, folder, codes=None):
+    """Every model parameter from runs of bias, gmc_core and outamp, as a dict of name to value."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gain_code, corner_code = codes or nominal_codes()
+    where = (conditions.header, conditions.netlist, conditions.temperature, conditions.vdd)
+
+    # run the three block decks
+    print(f"characterise: core, coil limit and output amplifier runs in {folder}", flush=True)
+    _run(core_deck(*where, corner_code, gain_code), folder, "core")
+    _run(limit_deck(*where, corner_code), folder, "limit")
+    _run(amplifier_deck(*where, gain_code), folder, "amplifier")
+    return extract(folder, gain_code, corner_code)
+
+
+def extract(folder, gain_code, corner_code):
+    """Model parameters from the block runs' records in folder."""
+    folder = Path(folder)
+    notes = {}
+
+    # Hall stage and bank law
+    stages = {code: fit_stage(*read_complex(folder / f"hall_{code}.txt")) for code in dict.fromkeys([*BANK_CODES, corner_code])}
+    hall_gain, _, hall_zero, hall_late, _ = stages[corner_code]
+    tau_base, tau_steps = bit_weights({code: stages[code][1] for code in BANK_CODES})
+    predicted = law(tau_base, tau_steps, corner_code)
+    notes["hall_fit_residual"] = max(stage[4] for stage in stages.values())
+    notes["bank_law_error"] = predicted / stages[corner_code][1] - 1
+
+    # coil stage and its input limit
+    coil_gain, coil_tau, coil_zero, coil_late, notes["coil_fit_residual"] = fit_stage(*read_complex(folder / "coil.txt"))
+    sweep, into_p, into_n = read_series(folder / "limit.txt", 2)
+    # The hold sources take the current that the input transconductor pushes out of each output.
+    current = np.sign(coil_gain) * (into_n - into_p) / 2
+    coil_gm, coil_limit, coil_knee, notes["limit_fit_residual"] = fit_limit(sweep, current)
+    coil_loss = coil_gm / abs(coil_gain)
+    probe = read_op(folder / "limit_common.txt")["i_common"]
+    if probe <= 0:
+        raise FitError(f"coil bias: a common-mode probe of {COMMON_PROBE_VOLTS} V drew {probe:.3g} A")
+
+    # output amplifier and gain array law
+    amplifier = {code: fit_amplifier(*read_complex(folder / f"coil_gain_{code}.txt"))
+                 for code in dict.fromkeys([*GAIN_CODES, gain_code])}
+    weight_base, weight_steps = bit_weights({code: amplifier[code][0] for code in GAIN_CODES})
+    notes["gain_law_error"] = max(abs(law(weight_base, weight_steps, code) / amplifier[code][0] - 1)
+                                  for code in (63, gain_code))
+    notes["amplifier_fit_residual"] = max(fit[3] for fit in amplifier.values())
+    hall_weight, *_ = fit_amplifier(*read_complex(folder / "hall_gain.txt"))
+
+    # noise, referred to each stage's input node
+    tau_nominal = stages[corner_code][1]
+    hall_noise = fit_noise(*_shaped(folder / "noise_hall.txt",
+                                    lambda s: (1 + s * tau_nominal) * (1 + s * hall_late) / (1 + s * hall_zero)))
+    coil_noise = fit_noise(*_shaped(folder / "noise_coil.txt",
+                                    lambda s: (1 + s * coil_tau) * (1 + s * coil_late) / (1 + s * coil_zero)))
+    out_noise = {}
+    for code in (63, 0):
+        _, b1, b2, _ = amplifier[code]
+        exponent = out_noise[63][2] if out_noise else None
+        out_noise[code] = fit_noise(*_shaped(folder / f"noise_out_{code}.txt", lambda s: 1 + b1 * s + b2 * s * s),
+                                    exponent=exponent)
+    notes["noise_fit_residual"] = max(fit[3] for fit in [hall_noise, coil_noise, *out_noise.values()])
+
+    core_op = read_op(folder / "core_op.txt")
+    amp_op = read_op(folder / "amp_op.txt")
+    hall_sign = np.sign(hall_gain)
+    coil_sign = np.sign(coil_gain)
+    params = {
+        "idd": core_op["idd_core"] + amp_op["idd_amp"],
+        "iref_resistance": core_op["v_iref"] / 10e-6,
+        "coil_bias_resistance": 2 * COMMON_PROBE_VOLTS / probe,
+        "vcm": core_op["vcm_bias"],
+        "out_common": amp_op["vcm_out"],
+        "hall_gain": abs(hall_gain),
+        "hall_tau0": tau_base,
+        **{f"hall_tau_bit{bit}": step for bit, step in enumerate(tau_steps)},
+        "hall_zero_tau": hall_zero,
+        "hall_late_tau": hall_late,
+        "hall_white": hall_noise[0],
+        "hall_flicker": hall_noise[1],
+        "hall_flicker_exponent": hall_noise[2],
+        "coil_gm": coil_gm,
+        "coil_limit": coil_limit,
+        "coil_knee": coil_knee,
+        "coil_loss": coil_loss,
+        "coil_cap": coil_tau * coil_loss,
+        "coil_zero_tau": coil_zero,
+        "coil_late_tau": coil_late,
+        "coil_white": coil_noise[0],
+        "coil_flicker": coil_noise[1],
+        "coil_flicker_exponent": coil_noise[2],
+        "out_hall_weight": hall_sign * hall_weight,
+        "out_coil_weight0": coil_sign * weight_base,
+        **{f"out_coil_bit{bit}": coil_sign * step for bit, step in enumerate(weight_steps)},
+        "out_b1_low": amplifier[0][1],
+        "out_b1_high": amplifier[63][1],
+        "out_b2_low": amplifier[0][2],
+        "out_b2_high": amplifier[63][2],
+        "out_white_low": out_noise[0][0],
+        "out_white_high": out_noise[63][0],
+        "out_flicker_low": out_noise[0][1],
+        "out_flicker_high": out_noise[63][1],
+        "out_flicker_exponent": out_noise[63][2],
+    }
+    for name, value in notes.items():
+        print(f"characterise: {name} {value:+.3%}", flush=True)
+    return params
+
+
+# Model card
+
+def write_card(params, path, title):
+    """A SPICE file with the model card and an ortblend subcircuit around the Verilog-A device."""
+    pins = "vdd vss iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5"
+    values = "\n".join(f"+ {name}={value:.9g}" for name, value in params.items())
+    text = "\n".join([
+        f"* {title}",
+        "* Generated by model/characterise.py from block runs of bias, gmc_core and outamp.",
+        f".model ortblend_model {MODULE}",
+        values,
+        f".subckt ortblend {pins}",
+        f"nmodel {pins} ortblend_model",
+        ".ends ortblend",
+        "",
+    ])
+    Path(path).write_text(text)
+    return Path(path)
+
+
+def compile_model(folder):
+    """The model compiled by OpenVAF into folder, as the path of its .osdi file."""
+    target = Path(folder) / "ortblend.osdi"
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=300)
+    if done.returncode != 0 or not target.is_file():
+        raise SimulationError(f"openvaf failed on {SOURCE}: {done.stdout}{done.stderr}")
+    return target
+
+
+def conditions_from_signoff(trim=False):
+    """The corner that signoff gives a command bench, or 27 C and 1.8 V of its process for the trim."""
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if trim:
+        return Conditions(header, netlist, TRIM_TEMPERATURE, TRIM_VDD)
+    return Conditions(header, netlist)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the Ortblend model at the corner signoff gives.")
+    parser.add_argument("card", type=Path, help="model card to write")
+    parser.add_argument("--trim", action="store_true", help="at 27 C and 1.8 V of the corner's process")
+    arguments = parser.parse_args()
+    conditions = conditions_from_signoff(arguments.trim)
+    params = characterise(conditions, arguments.card.parent / "blocks")
+    write_card(params, arguments.card, f"Ortblend model, {os.environ.get('SIGNOFF_CORNER', 'corner')}")
+    print(f"characterise: wrote {arguments.card}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, RecordError, SimulationError, KeyError) as error:
+        sys.exit(f"characterise: {error}")

@@ -1,0 +1,132 @@
+// Ortblend channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
+                   fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5);
+    inout vdd, vss, iref, hp, hn, cp, cn, outp, outn;
+    inout fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5;
+    electrical vdd, vss, iref, hp, hn, cp, cn, outp, outn;
+    electrical fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5;
+
+    // Internal states are volts on unit conductances to ground.
+    electrical hall, hall_late, coil, coil_late, out_noise, out_state, out_slope;
+
+    // supply and pins
+    parameter real idd = 0.7e-3 from [0:inf);
+    parameter real iref_resistance = 68e3 from (0:inf);
+    parameter real coil_bias_resistance = 250e3 from (0:inf);
+    parameter real vcm = 1.0;
+    parameter real out_common = 1.0;
+    parameter real logic_width = 0.1 from (0:inf);
+
+    // Hall stage: hall_gain (1 + s hall_zero_tau) / ((1 + s tau(fc)) (1 + s hall_late_tau))
+    parameter real hall_gain = 2.0;
+    parameter real hall_tau0 = 3.5e-6 from (0:inf);
+    parameter real hall_tau_bit0 = 0.1e-6;
+    parameter real hall_tau_bit1 = 0.2e-6;
+    parameter real hall_tau_bit2 = 0.4e-6;
+    parameter real hall_tau_bit3 = 0.8e-6;
+    parameter real hall_zero_tau = 0;
+    parameter real hall_late_tau = 10e-9 from [0:inf);
+    parameter real hall_white = 1e-15 from [0:inf);
+    parameter real hall_flicker = 0 from [0:inf);
+    parameter real hall_flicker_exponent = 1 from (0:inf);
+
+    // coil integrator: soft-limited input transconductor, loss conductance, capacitor
+    parameter real coil_gm = 50e-6 from (0:inf);
+    parameter real coil_limit = 30e-6 from (0:inf);
+    parameter real coil_knee = 4 from [1:inf);
+    parameter real coil_loss = 25e-6 from (0:inf);
+    parameter real coil_cap = 100e-12 from (0:inf);
+    parameter real coil_zero_tau = 0;
+    parameter real coil_late_tau = 10e-9 from [0:inf);
+    parameter real coil_white = 1e-15 from [0:inf);
+    parameter real coil_flicker = 0 from [0:inf);
+    parameter real coil_flicker_exponent = 1 from (0:inf);
+
+    // output amplifier: (hall_weight vh + coil_weight(gc) vc) / (1 + b1 s + b2 s^2)
+    parameter real out_hall_weight = -1.0;
+    parameter real out_coil_weight0 = -0.45;
+    parameter real out_coil_bit0 = -0.03;
+    parameter real out_coil_bit1 = -0.06;
+    parameter real out_coil_bit2 = -0.12;
+    parameter real out_coil_bit3 = -0.24;
+    parameter real out_coil_bit4 = -0.48;
+    parameter real out_coil_bit5 = -0.96;
+    parameter real out_b1_low = 50e-9 from [0:inf);
+    parameter real out_b1_high = 80e-9 from [0:inf);
+    parameter real out_b2_low = 1e-15 from [0:inf);
+    parameter real out_b2_high = 2e-15 from [0:inf);
+    parameter real out_white_low = 1e-14 from [0:inf);
+    parameter real out_white_high = 2e-14 from [0:inf);
+    parameter real out_flicker_low = 0 from [0:inf);
+    parameter real out_flicker_high = 0 from [0:inf);
+    parameter real out_flicker_exponent = 1 from (0:inf);
+
+    real half, f0, f1, f2, f3, g0, g1, g2, g3, g4, g5, code, share;
+    real tau, drive, coil_weight, b1, b2, white, flicker;
+
+    analog begin
+        // code pins against vdd/2
+        half = 0.5 * V(vdd, vss);
+        f0 = 0.5 * (1 + tanh((V(fc0, vss) - half) / logic_width));
+        f1 = 0.5 * (1 + tanh((V(fc1, vss) - half) / logic_width));
+        f2 = 0.5 * (1 + tanh((V(fc2, vss) - half) / logic_width));
+        f3 = 0.5 * (1 + tanh((V(fc3, vss) - half) / logic_width));
+        g0 = 0.5 * (1 + tanh((V(gc0, vss) - half) / logic_width));
+        g1 = 0.5 * (1 + tanh((V(gc1, vss) - half) / logic_width));
+        g2 = 0.5 * (1 + tanh((V(gc2, vss) - half) / logic_width));
+        g3 = 0.5 * (1 + tanh((V(gc3, vss) - half) / logic_width));
+        g4 = 0.5 * (1 + tanh((V(gc4, vss) - half) / logic_width));
+        g5 = 0.5 * (1 + tanh((V(gc5, vss) - half) / logic_width));
+        code = g0 + 2 * g1 + 4 * g2 + 8 * g3 + 16 * g4 + 32 * g5;
+        share = code / 63;
+
+        // capacitor bank law
+        tau = hall_tau0 + f0 * hall_tau_bit0 + f1 * hall_tau_bit1 + f2 * hall_tau_bit2 + f3 * hall_tau_bit3;
+
+        // Hall low-pass
+        I(hall) <+ V(hall) - hall_gain * V(hp, hn) + tau * ddt(V(hall));
+        I(hall) <+ white_noise(hall_white, "hall");
+        I(hall) <+ flicker_noise(hall_flicker, hall_flicker_exponent, "hall");
+        I(hall_late) <+ V(hall_late) - V(hall) - hall_zero_tau * ddt(V(hall)) + hall_late_tau * ddt(V(hall_late));
+
+        // coil integrator
+        drive = coil_gm * V(cp, cn) / coil_limit;
+        drive = coil_limit * drive / pow(1 + pow(abs(drive), coil_knee), 1 / coil_knee);
+        I(coil) <+ (coil_loss * V(coil) - drive + coil_cap * ddt(V(coil))) / coil_loss;
+        I(coil) <+ white_noise(coil_white, "coil");
+        I(coil) <+ flicker_noise(coil_flicker, coil_flicker_exponent, "coil");
+        I(coil_late) <+ V(coil_late) - V(coil) - coil_zero_tau * ddt(V(coil)) + coil_late_tau * ddt(V(coil_late));
+
+        // gain array law
+        coil_weight = out_coil_weight0 + g0 * out_coil_bit0 + g1 * out_coil_bit1 + g2 * out_coil_bit2
+                      + g3 * out_coil_bit3 + g4 * out_coil_bit4 + g5 * out_coil_bit5;
+
+        // output amplifier noise, between its code-0 and code-63 runs
+        white = out_white_low + share * (out_white_high - out_white_low);
+        flicker = out_flicker_low + share * (out_flicker_high - out_flicker_low);
+        I(out_noise) <+ V(out_noise);
+        I(out_noise) <+ white_noise(white, "output");
+        I(out_noise) <+ flicker_noise(flicker, out_flicker_exponent, "output");
+
+        // Closed-loop poles as a second-order state, with the slope state scaled to volts per microsecond.
+        b1 = out_b1_low + share * (out_b1_high - out_b1_low);
+        b2 = out_b2_low + share * (out_b2_high - out_b2_low);
+        I(out_state) <+ 1e-6 * ddt(V(out_state)) - V(out_slope);
+        I(out_slope) <+ 1e6 * b2 * ddt(V(out_slope)) + 1e6 * b1 * V(out_slope) + V(out_state)
+                        - out_hall_weight * V(hall_late) - coil_weight * V(coil_late) - V(out_noise);
+
+        // outputs about the common mode
+        V(outp, vss) <+ out_common + 0.5 * V(out_state);
+        V(outn, vss) <+ out_common - 0.5 * V(out_state);
+
+        // supply, reference and coil bias
+        I(vdd, vss) <+ idd;
+        I(iref, vss) <+ V(iref, vss) / iref_resistance;
+        I(cp, vss) <+ (V(cp, vss) - vcm) / coil_bias_resistance;
+        I(cn, vss) <+ (V(cn, vss) - vcm) / coil_bias_resistance;
+    end
+endmodule

@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.model_bench import error_db
+from model.characterise import compile_model, soft_limit, write_card
+from trim.spice_device import SimulationError, run_ngspice
+from trim.wrdata import read_complex, read_series
+
+PARAMS = {
+    "idd": 0.7e-3, "iref_resistance": 83e3, "coil_bias_resistance": 250e3, "vcm": 1.0, "out_common": 1.01,
+    "hall_gain": 2.0, "hall_tau0": 3.6e-6, "hall_tau_bit0": 0.1e-6, "hall_tau_bit1": 0.2e-6,
+    "hall_tau_bit2": 0.4e-6, "hall_tau_bit3": 0.8e-6, "hall_zero_tau": 10e-9, "hall_late_tau": 5e-9,
+    "hall_white": 1e-14, "hall_flicker": 0, "coil_gm": 27e-6, "coil_limit": 20e-6, "coil_knee": 6,
+    "coil_loss": 13.5e-6, "coil_cap": 60e-12, "coil_zero_tau": 0, "coil_late_tau": 4e-9, "coil_white": 0,
+    "coil_flicker": 0, "out_hall_weight": 2.0, "out_coil_weight0": 0.9, "out_coil_bit0": 0.05,
+    "out_coil_bit1": 0.1, "out_coil_bit2": 0.2, "out_coil_bit3": 0.4, "out_coil_bit4": 0.8,
+    "out_coil_bit5": 1.6, "out_b1_low": 4e-8, "out_b1_high": 7e-8, "out_b2_low": 1e-15, "out_b2_high": 2e-15,
+    "out_white_low": 0, "out_white_high": 0, "out_flicker_low": 0, "out_flicker_high": 0,
+}
+PINS = "vdd 0 iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5"
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    print("compiling the model with OpenVAF", flush=True)
+    return folder, compile_model(folder), write_card(PARAMS, folder / "card.spice", "test card")
+
+
+def deck(osdi, card, gain_code, corner_code, drive, analysis, record):
+    pins = [f"vfc{bit} fc{bit} 0 {1.8 * (corner_code >> bit & 1)}" for bit in range(4)]
+    pins += [f"vgc{bit} gc{bit} 0 {1.8 * (gain_code >> bit & 1)}" for bit in range(6)]
+    return "\n".join([
+        "* model equations", f'.include "{card}"', "vdd vdd 0 1.8", "vref iref 0 0.7", *pins, drive,
+        f"xdut {PINS} ortblend", ".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=8", analysis, f"wrdata {record} v(outp)-v(outn)", ".endc", ".end", ""])
+
+
+def closed_loop(s, code):
+    share = code / 63
+    b1 = 4e-8 + share * 3e-8
+    b2 = 1e-15 + share * 1e-15
+    return 1 / (1 + b1 * s + b2 * s * s)
+
+
+def test_hall_path_follows_its_equation(model):
+    folder, osdi, card = model
+    drive = "vh hp hn dc 0 ac 1\nvhcm hn 0 1.0\nvcp cp 0 1.0\nvcn cn 0 1.0"
+    run_ngspice(deck(osdi, card, 24, 5, drive, "ac dec 10 100 10meg", "hall.txt"), folder, "hall")
+    frequency, response = read_complex(folder / "hall.txt")
+    s = 2j * np.pi * frequency
+    tau = 3.6e-6 + 0.1e-6 + 0.4e-6
+    expected = 2.0 * 2.0 * (1 + s * 10e-9) / ((1 + s * tau) * (1 + s * 5e-9)) * closed_loop(s, 24)
+    assert np.max(np.abs(response / expected - 1)) < 1e-3
+
+
+def test_coil_path_follows_its_equation_and_gain_code(model):
+    folder, osdi, card = model
+    drive = "vhp hp 0 1.0\nvhn hn 0 1.0\nvc cp cn dc 0 ac 1"
+    code = 0b101010
+    run_ngspice(deck(osdi, card, code, 0, drive, "ac dec 10 100 10meg", "coil.txt"), folder, "coil")
+    frequency, response = read_complex(folder / "coil.txt")
+    s = 2j * np.pi * frequency
+    weight = 0.9 + 0.1 + 0.4 + 1.6
+    integrator = 27e-6 / (13.5e-6 + s * 60e-12) / (1 + s * 4e-9)
+    expected = weight * integrator * closed_loop(s, code)
+    assert np.max(np.abs(response / expected - 1)) < 1e-3
+
+
+def test_coil_input_levels_off_at_its_limit(model):
+    folder, osdi, card = model
+    drive = "vhp hp 0 1.0\nvhn hn 0 1.0\nvc cp cn dc 0"
+    run_ngspice(deck(osdi, card, 0, 0, drive, "dc vc -1 1 0.05", "limit.txt"), folder, "limit")
+    voltage, output = read_series(folder / "limit.txt", 1)
+    expected = 0.9 * soft_limit(voltage, 27e-6, 20e-6, 6) / 13.5e-6
+    # ngspice's default relative tolerance bounds the agreement of a dc sweep
+    assert np.all(np.abs(output - expected) <= 1e-3 * np.abs(expected) + 1e-6)
+    assert output[-1] == pytest.approx(0.9 * 20e-6 / 13.5e-6 / (1 + (27 / 20) ** -6) ** (1 / 6), rel=1e-3)
+
+
+def test_model_error_in_db():
+    assert error_db(2.0, 1.0) == pytest.approx(20 * math.log10(2))
+    assert error_db(1.0, 2.0) == pytest.approx(-20 * math.log10(2))
+    assert error_db(-1j, 1.0) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        error_db(0.0, 1.0)
+    with pytest.raises(ValueError):
+        error_db(float("nan"), 1.0)
+
+
+def test_a_broken_card_fails_the_run(model):
+    folder, osdi, _ = model
+    card = folder / "broken.spice"
+    card.write_text(".model ortblend_model ortblend_va hall_gain=\n")
+    with pytest.raises(SimulationError):
+        run_ngspice(deck(osdi, card, 0, 0, "vc cp cn dc 0", "op", "broken.txt"), folder, "broken")
