@@ -117,8 +117,8 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
      - costs margin
      - Reset clears the lock. The chip's logic reloads both codes from its non-volatile storage and locks
        them again before readings are used, and a trim-loaded status bit tells it so.
-     - The trim register's testbench, with reset after lock, reload and relock (*not yet covered*, the
-       trim register is not built yet).
+     - The trim register's testbench, with reset after lock, reload and relock, and lock without a reload
+       (the logic bench). The planted fault of a reset that keeps the lock.
    * - S2
      - Supply rejection measured at nominal codes only passes a part that, trimmed to 1.43 to 1.81 times
        the nominal coil gain, loses 3 to 5 dB of it.

@@ -1,0 +1,74 @@
+// Trim register
+
+module trim_register #(
+    parameter logic [5:0] GAIN_RESET = 6'd24,
+    parameter logic [3:0] CORNER_RESET = 4'd7
+) (
+    input  logic       clk,
+    input  logic       reset,
+    input  logic [1:0] address,
+    input  logic [7:0] wdata,
+    input  logic       write_enable,
+    output logic [7:0] rdata,
+    output logic [5:0] gc,
+    output logic [3:0] fc,
+    output logic       locked,
+    output logic       loaded
+);
+
+    localparam logic [1:0] GAIN = 2'd0;
+    localparam logic [1:0] CORNER = 2'd1;
+    localparam logic [1:0] CONTROL = 2'd2;
+    localparam logic [1:0] STATUS = 2'd3;
+
+    logic gain_written;
+    logic corner_written;
+    logic refused;
+
+    // store writes, refuse code writes while locked
+    always_ff @(posedge clk) begin
+        if (reset) begin
+            gc <= GAIN_RESET;
+            fc <= CORNER_RESET;
+            locked <= 1'b0;
+            gain_written <= 1'b0;
+            corner_written <= 1'b0;
+            refused <= 1'b0;
+        end else if (write_enable) begin
+            case (address)
+                GAIN:
+                    if (locked) begin
+                        refused <= 1'b1;
+                    end else begin
+                        gc <= wdata[5:0];
+                        gain_written <= 1'b1;
+                    end
+                CORNER:
+                    if (locked) begin
+                        refused <= 1'b1;
+                    end else begin
+                        fc <= wdata[3:0];
+                        corner_written <= 1'b1;
+                    end
+                CONTROL:
+                    if (wdata[0]) begin
+                        locked <= 1'b1;
+                    end
+                default: ;
+            endcase
+        end
+    end
+
+    assign loaded = locked & gain_written & corner_written;
+
+    // read back
+    always_comb begin
+        case (address)
+            GAIN: rdata = {2'b00, gc};
+            CORNER: rdata = {4'b0000, fc};
+            CONTROL: rdata = {7'b0000000, locked};
+            default: rdata = {6'b000000, refused, loaded};
+        endcase
+    end
+
+endmodule

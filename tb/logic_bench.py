@@ -1,0 +1,135 @@
+"""Logic bench"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.spice_device import SimulationError, nominal_codes
+
+RTL = ROOT / "rtl" / "trim_register.sv"
+TESTBENCH = ROOT / "tb" / "trim_register_tb.sv"
+RESET_TEST = ROOT / "tb" / "trim_register_reset_tb.sv"
+
+# A guard only, since both testbenches stop themselves by cycle count.
+GUARD_SECONDS = 600
+SHOWN_LINES = 20
+
+RESET_CODES = re.compile(r"^reset codes: gain (\S+), corner (\S+)$", re.M)
+REPORTED = re.compile(r"^(mismatch|directed check failed|unknown)\b.*$", re.M)
+
+
+class LogicError(RuntimeError):
+    """A testbench did not compile, did not finish or printed no usable count."""
+
+
+@dataclass(frozen=True)
+class Tally:
+    checks: int
+    failures: int
+
+
+def total(tallies):
+    return Tally(sum(tally.checks for tally in tallies), sum(tally.failures for tally in tallies))
+
+
+def count(log, name):
+    """The value of the one line 'NAME = N' in a testbench log."""
+    lines = [line.strip() for line in log.splitlines() if re.match(rf"\s*{name}\s*=", line)]
+    if len(lines) != 1:
+        raise LogicError(f"{len(lines)} lines of '{name} =' in the log, one expected")
+    found = re.fullmatch(rf"{name}\s*=\s*(\d+)", lines[0])
+    if not found:
+        raise LogicError(f"garbled count line {lines[0]!r}")
+    return int(found[1])
+
+
+def run(command, folder, what):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=GUARD_SECONDS,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise LogicError(f"{what}: {command[0]} is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{what}: still running after {GUARD_SECONDS} s") from None
+    output = done.stdout + done.stderr
+    if done.returncode != 0:
+        last = output.strip().splitlines()[-3:]
+        raise LogicError(f"{what} failed with exit code {done.returncode}: {' / '.join(last)}")
+    return output
+
+
+def simulate(name, sources, folder, plusargs=()):
+    """Compile the sources with Icarus, run them and return the log."""
+    binary = folder / f"{name}.vvp"
+    log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    print(f"logic: compiling {name}", flush=True)
+    run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], folder, f"{name} compile")
+    print(f"logic: running {name}", flush=True)
+    log = run(["vvp", "-n", str(binary), *plusargs], folder, f"{name} run")
+    log_path.write_text(log)
+    reported = [match.group(0) for match in REPORTED.finditer(log)]
+    for line in reported[:SHOWN_LINES]:
+        print(f"logic: {line}")
+    if len(reported) > SHOWN_LINES:
+        print(f"logic: {len(reported) - SHOWN_LINES} more in {log_path}")
+    return log
+
+
+def reset_codes_check(log, gain, corner):
+    """One check that the register's reset codes are the nominal codes of the code fixture."""
+    found = RESET_CODES.findall(log)
+    if len(found) != 1:
+        raise LogicError(f"{len(found)} lines of reset codes in the log, one expected")
+    text = found[0]
+    if not all(value.isdigit() for value in text):
+        raise LogicError(f"garbled reset codes: gain {text[0]}, corner {text[1]}")
+    codes = (int(text[0]), int(text[1]))
+    if codes != (gain, corner):
+        print(f"logic: the register resets to gain {codes[0]} and corner {codes[1]}, "
+              f"the code fixture states gain {gain} and corner {corner}")
+        return Tally(1, 1)
+    return Tally(1, 0)
+
+
+def register_testbench(folder):
+    gain, corner = nominal_codes()
+    log = simulate("trim_register_tb", [RTL, TESTBENCH], folder,
+                   [f"+gain_nominal={gain}", f"+corner_nominal={corner}"])
+    tally = total([Tally(count(log, "checks"), count(log, "failures")), reset_codes_check(log, gain, corner)])
+    print(f"logic: register testbench, {tally.checks} checks, {tally.failures} failures", flush=True)
+    return tally
+
+
+# parts that add their checks and failures to the totals
+PARTS = [register_testbench]
+
+
+def reset_test(folder):
+    log = simulate("trim_register_reset_tb", [RTL, RESET_TEST], folder)
+    return count(log, "unknowns")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    tally = total([part(folder) for part in PARTS])
+    unknowns = reset_test(folder)
+
+    print(f"failures = {tally.failures}")
+    print(f"checks = {tally.checks}")
+    print(f"unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LogicError, SimulationError, ValueError, OSError) as error:
+        sys.exit(f"logic bench: {error}")

@@ -48,7 +48,7 @@ At the seven crossings of the specification's ranges that no locked corner cover
 
 At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 
-The rows on the Verilog-A model, the trim register and its flow are not built yet and stand in signoff/pending, which lists every open item with its reason.
+The rows on the Verilog-A model are not built yet and stand in signoff/pending, which lists every open item with its reason. The trim register's rows, which that run did not cover, are given under Trim register.
 
 ## Drawn core
 
@@ -62,9 +62,50 @@ The array holds the Hall and coil capacitors (15 units each), the Hall trim bank
 
 signoff checks the core with the kit's KLayout deck and Magic's full rules (zero errors), matches it in netgen against cells/gmc_core.spice, and extracts its capacitance, which every channel bench then simulates in place of the schematic. The kit's two MIM rules that its deck leaves out (capm.6 and capm.10) are checked by layout/check_capm.py in `make layout`. signoff/gmc_core.toml also holds the core's own row: at fc = 8 the coil corner over the Hall corner stays within 0.9 to 1.1 over 30 mismatch samples, measured by benches/gmc_core.spice on the extracted core.
 
+## Trim register
+
+The trim codes are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 2-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice (GAIN_RESET and CORNER_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload both codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
+
+| Address | Name | Bits | Access |
+|---|---|---|---|
+| 0 | GAIN | 5:0 gain code | read and write, writes refused while locked |
+| 1 | CORNER | 3:0 corner code | read and write, writes refused while locked |
+| 2 | CONTROL | 0 LOCK | writing 1 sets it and writing 0 has no effect, only reset clears it |
+| 3 | STATUS | 0 LOADED, 1 REFUSED | read only |
+
+LOADED is 1 while the register is locked, if both GAIN and CORNER were written since reset. REFUSED is set by a write to GAIN or CORNER while locked, and stays set until reset. Unused bits read 0.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk | input | 1 | bus clock, 50 MHz |
+| reset | input | 1 | synchronous reset, active high |
+| address | input | 2 | register address |
+| wdata | input | 8 | write data |
+| write_enable | input | 1 | writes wdata to the addressed register at the rising clock edge |
+| rdata | output | 8 | read data of the addressed register |
+| gc | output | 6 | gain code, to gc0 to gc5 |
+| fc | output | 4 | corner code, to fc0 to fc3 |
+| locked | output | 1 | LOCK |
+| loaded | output | 1 | LOADED |
+
+The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
+
+| Row | Limit | Value |
+|---|---|---|
+| Testbench failures | 0 | 0 |
+| Testbench checks | at least 100 | 30343 |
+| Unknown output bits after reset | 0 | 0 |
+| Routing violations | 0 | 0 |
+| Setup slack, slow corner | at least 0 ns | 9.26 ns |
+| Hold slack, slow corner | at least 0 ns | 0.82 ns |
+| Setup slack, fast corner | at least 0 ns | 11.07 ns |
+| Hold slack, fast corner | at least 0 ns | 0.18 ns |
+
+These figures come from `signoff sim` of the two benches. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+
 ## Using it
 
-The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. The trim register also needs Icarus Verilog, Yosys, OpenROAD, OpenSTA and KLayout, with OpenROAD-flow-scripts under `FLOW_HOME`. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 To draw the core (build/gds/gmc_core.gds) and check the two MIM rules that signoff's deck leaves out, run
 
@@ -78,13 +119,20 @@ To trim the channel at tt and print its response and step figures, run
 make channel
 ```
 
-To run the tests, which are the unit tests of the measurements, the trim procedure and the MIM check, then the layout, then `signoff run` on each configuration in signoff/ (the channel and the drawn core), run
+To run the trim register's testbenches, or its flow and timing alone, run
+
+```
+signoff sim signoff/ortblend.toml logic --corner tt
+signoff sim signoff/ortblend.toml flow --corner tt
+```
+
+To run the tests, which are the unit tests of the measurements, the trim procedure, the MIM check and the logic and flow benches' report readers, then the layout, then `signoff run` on each configuration in signoff/ (the channel and the drawn core), run
 
 ```
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then runs `make check`. A whole run took 15.6 minutes on 8 cores, with 87 minutes of CPU time, so expect about 45 minutes on 2 cores.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run took 15.6 minutes on 8 cores, with 87 minutes of CPU time, so expect about 45 minutes on 2 cores.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
@@ -115,6 +163,9 @@ The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary c
 | benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, short post scripts, the headroom bench and the crossings runner |
 | trim/ | the trim procedure, its measurements and its device back ends |
 | signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings configuration and pending |
+| rtl/ | the trim register in SystemVerilog |
+| tb/ | the trim register's testbench, its reset test and the logic bench |
+| flow/ | the trim register's ORFS configuration, constraints, timing script and the flow bench |
 | tests/ | pytest tests, with planted faults in tests/faults/ |
 | doc/ | the design review table, the failure log, the crossings record and the layout picture |
 
