@@ -20,7 +20,7 @@ SOURCE = ROOT / "model" / "ortblend.va"
 
 # fit bands
 STAGE_BAND = (10.0, 5e6)
-AMP_BAND = (10.0, 3e6)
+AMP_BAND = (10.0, 2e6)
 NOISE_BAND = (10.0, 1e6)
 MAX_RESIDUAL = 0.02
 NOISE_RESIDUAL = 0.25

@@ -94,8 +94,9 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
         I(hall_late) <+ V(hall_late) - V(hall) - hall_zero_tau * ddt(V(hall)) + hall_late_tau * ddt(V(hall_late));
 
         // coil integrator
+        // The floor under drive^2 keeps the derivative of the power finite at zero drive.
         drive = coil_gm * V(cp, cn) / coil_limit;
-        drive = coil_limit * drive / pow(1 + pow(abs(drive), coil_knee), 1 / coil_knee);
+        drive = coil_limit * drive / pow(1 + pow(drive * drive + 1e-12, 0.5 * coil_knee), 1 / coil_knee);
         I(coil) <+ (coil_loss * V(coil) - drive + coil_cap * ddt(V(coil))) / coil_loss;
         I(coil) <+ white_noise(coil_white, "coil");
         I(coil) <+ flicker_noise(coil_flicker, coil_flicker_exponent, "coil");

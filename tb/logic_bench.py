@@ -10,7 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.characterise import FitError
+from tb.cosim import channel_cosim
+from trim.measure import MeasureError
 from trim.spice_device import SimulationError, nominal_codes
+from trim.wrdata import RecordError
 
 RTL = ROOT / "rtl" / "trim_register.sv"
 TESTBENCH = ROOT / "tb" / "trim_register_tb.sv"
@@ -64,13 +68,19 @@ def run(command, folder, what):
     return output
 
 
+def compile_sources(folder, name, sources, options=()):
+    """Compile the sources with Icarus into folder and return the binary's path."""
+    binary = folder / f"{name}.vvp"
+    print(f"logic: compiling {name}", flush=True)
+    run(["iverilog", "-g2012", *options, "-o", str(binary), *map(str, sources)], folder, f"{name} compile")
+    return binary
+
+
 def simulate(name, sources, folder, plusargs=()):
     """Compile the sources with Icarus, run them and return the log."""
-    binary = folder / f"{name}.vvp"
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
-    print(f"logic: compiling {name}", flush=True)
-    run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], folder, f"{name} compile")
+    binary = compile_sources(folder, name, sources)
     print(f"logic: running {name}", flush=True)
     log = run(["vvp", "-n", str(binary), *plusargs], folder, f"{name} run")
     log_path.write_text(log)
@@ -107,8 +117,14 @@ def register_testbench(folder):
     return tally
 
 
+def channel(folder):
+    tally = Tally(*channel_cosim(folder, compile_sources))
+    print(f"logic: register on the channel model, {tally.checks} checks, {tally.failures} failures", flush=True)
+    return tally
+
+
 # parts that add their checks and failures to the totals
-PARTS = [register_testbench]
+PARTS = [register_testbench, channel]
 
 
 def reset_test(folder):
@@ -131,5 +147,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LogicError, SimulationError, ValueError, OSError) as error:
+    except (LogicError, FitError, MeasureError, RecordError, SimulationError, ValueError, OSError, KeyError) as error:
         sys.exit(f"logic bench: {error}")

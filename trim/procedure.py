@@ -143,6 +143,16 @@ class _Session:
             cross = 0.0 if knob is GAIN else -0.5 * self.slopes.get("gain", 0.0)
         return error + self.slopes[knob.name] * (code - at) + cross * (partner - other)
 
+    def gain_error(self, codes):
+        """The 300 kHz error at codes, predicted from a capture at the same gain code where there is one."""
+        gain, corner = codes
+        if (GAIN_HZ, gain, corner) not in self.amplitudes and "gain" in self.slopes:
+            if any(at == gain for at, other, error in self.points(GAIN)):
+                guess = self.predict(GAIN, gain, corner)
+                if guess is not None:
+                    return guess
+        return self.amplitude(GAIN_HZ, codes) / self.reference - 1
+
     # one knob
 
     def search(self, knob):
@@ -213,7 +223,7 @@ class _Session:
         return min(max(step, low + 1, 0), high - 1, knob.top)
 
     def settle_cycle(self, *candidates):
-        errors = [abs(self.amplitude(GAIN_HZ, codes) / self.reference - 1) for codes in candidates]
+        errors = [abs(self.gain_error(codes)) for codes in candidates]
         best = min(range(len(candidates)), key=lambda i: (errors[i], candidates[i]))
         self.device.set_codes(*candidates[best])
 
