@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout picture signoff channel crossings
+.PHONY: check test layout picture signoff channel crossings records datasheet plot-tools
 
 check: test layout signoff
 
@@ -24,3 +24,12 @@ channel:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+records: layout
+	$(PYTHON) -m records.run
+
+datasheet: plot-tools
+	$(PYTHON) -m records.plots
+
+plot-tools:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
