@@ -35,7 +35,7 @@ def main():
     check_log(folder / "run.log")
     frequency, response = read_complex(folder / "small_signal.txt")
 
-    # one pair of figures for each tone
+    # measure each tone
     for label, tone in TONES.items():
         gain = 10 ** (level_db(frequency, response, tone) / 20)
         time, output, drive = read_series(folder / f"tone_{label}.txt", 2)

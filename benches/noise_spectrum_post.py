@@ -69,11 +69,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     check_log(folder / "run.log")
 
-    # band of the same channel
+    # measure the band of the same channel
     frequency, response = read_complex(folder / "response.txt")
     bandwidth = bandwidth_hz(frequency, abs(response))
 
-    # noise over the row's band and over the channel's band
+    # integrate over the row's band and over the channel's band
     frequency, density = read_columns(folder / "density.txt")
     print(f"vn_1m_uv = {integrated_rms(frequency, density, LOW_HZ, HIGH_HZ) * 1e6:.3f}")
     print(f"bw_mhz = {bandwidth / 1e6:.4f}")

@@ -164,13 +164,15 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
        grows with temperature under a flat bias.
      - hazard
      - The datasheet states the drift.
-     - A datasheet run of sensitivity against temperature (*not yet covered*, the datasheet comes later).
+     - The sensitivity record at tt, ss_hot and ff_cold from -40 to 125 C (make records). The datasheet
+       that states the drift comes later.
    * - D6
      - The coil path is linear to about +-0.55 V at its input, so at 10 A full scale THD is -36 dBc at 300 kHz.
      - hazard
      - The datasheet states the linear di/dt, the full-scale frequency and the overload recovery, and the
        model carries the input OTA's limit.
-     - The model's linearity record (*not yet covered*, the model comes later).
+     - The linearity record on the transistors at 300 kHz and 100 kHz and five corners (make records). The
+       model's linearity record, checked against it (*not yet covered*, the model comes later).
    * - D7
      - Fourteen coil-bank MIM units were never switched on and only copied the Hall bank's off-state
        parasitics.

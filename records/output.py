@@ -65,7 +65,7 @@ def parse(text, benches, corner):
         if not line.strip() or line.startswith("row "):
             continue
 
-        # netlists of the run
+        # note the netlists of the run
         if line.startswith(NOT_SIGNOFF):
             if schematic is not None:
                 raise ParseError(f"a second closing line: {line!r}")
@@ -73,7 +73,7 @@ def parse(text, benches, corner):
             schematic = found["cells"].split(", ") if found else []
             continue
 
-        # one summary a bench and point
+        # read one summary a bench and point
         match = label.fullmatch(line)
         if not match:
             raise ParseError(f"unexpected line: {line!r}")

@@ -46,6 +46,8 @@ The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_co
 
 At the seven crossings of the specification's ranges that no locked corner covers, every row is met after trim, on the extracted core (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees.
 
+The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -36.4 dBc at tt and -30.1 dBc at ff_cold, with the fundamental 8.7% and 16.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). At 100 kHz THD is at most -62.9 dBc and the gain error within 0.61% at every corner. At ss_hot and gc = 63 the output noise is 347.7 uV from 100 Hz to 1 MHz, as in the noise row, and 549.2 uV up to the channel's -3 dB bandwidth of 4.05 MHz.
+
 At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 
 The rows on the Verilog-A model, the trim register and its flow are not built yet and stand in signoff/pending, which lists every open item with its reason.
@@ -64,7 +66,7 @@ signoff checks the core with the kit's KLayout deck and Magic's full rules (zero
 
 ## Using it
 
-The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module, the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The tools must be on the path: ngspice 45, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module (and matplotlib for the datasheet plots), the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 To draw the core (build/gds/gmc_core.gds) and check the two MIM rules that signoff's deck leaves out, run
 
@@ -87,6 +89,10 @@ make check
 CI runs `.ci/run`, which installs pytest, NumPy and the klayout module and then runs `make check`. A whole run took 15.6 minutes on 8 cores, with 87 minutes of CPU time, so expect about 45 minutes on 2 cores.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
+
+`make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at tt, ss_hot and ff_cold, the linearity at a 10 A primary current at the five corners, and the output noise spectrum at ss_hot. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. The whole run took RECORDS_MINUTES minutes on 8 cores shared with other work.
+
+`make datasheet` draws the datasheet plots in doc/plots/ (640 by 400 pixels) from the committed CSVs alone, and installs matplotlib first if it is missing. It also needs doc/records/trim_parts.csv, the trim record over many parts, whose first line names its run and whose columns are part, spread, corner_offset, gain_code, corner_code, captures and ripple_db. While that file is missing, the other plots are drawn and the target fails with a plain message.
 
 ## Pins
 
@@ -112,11 +118,12 @@ The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary c
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top level ortblend |
 | layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
-| benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, short post scripts, the headroom bench and the crossings runner |
+| benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, short post scripts, the headroom bench and the crossings runner |
+| records/ | the records runner and the datasheet plots |
 | trim/ | the trim procedure, its measurements and its device back ends |
-| signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings configuration and pending |
+| signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings and records configurations and pending |
 | tests/ | pytest tests, with planted faults in tests/faults/ |
-| doc/ | the design review table, the failure log, the crossings record and the layout picture |
+| doc/ | the design review table, the failure log, the crossings record, the layout picture, the records (doc/records/) and the datasheet plots (doc/plots/) |
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met on the way, with cause and fix, are in doc/failures.md.
 
