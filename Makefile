@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test model layout picture signoff channel crossings
+.PHONY: check test model layout picture signoff channel crossings records datasheet plot-tools
 
 check: test model layout signoff
 
@@ -28,3 +28,12 @@ channel:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+records: layout
+	$(PYTHON) -m records.run
+
+datasheet: plot-tools
+	$(PYTHON) -m records.plots
+
+plot-tools:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
