@@ -15,7 +15,7 @@ SIZE_IN = (6.4, 4.0)
 DPI = 100
 BAND_HZ = (100.0, 500e3)
 FLATNESS_DB = 1.5
-PARTS_COLUMNS = ("part", "spread", "corner_offset", "gain_code", "corner_code", "captures", "ripple_db")
+PARTS_COLUMNS = ("part", "spread", "gain_code", "corner_code", "captures", "ripple_db")
 
 
 # data
@@ -60,6 +60,11 @@ def load_noise(path):
 def load_parts(path):
     """Gain codes, corner codes and ripple of the trimmed parts."""
     comments, header, rows = read_csv(path, PARTS_COLUMNS)
+
+    # A part whose trim did not finish has no codes, and the record's text counts it.
+    rows = [row for row in rows if row[header.index("ripple_db")] != ""]
+    if not rows:
+        raise RecordFileError(f"{path}: no part was trimmed")
     gain = np.array(column(path, header, rows, "gain_code"))
     corner = np.array(column(path, header, rows, "corner_code"))
     ripple = np.array(column(path, header, rows, "ripple_db"))

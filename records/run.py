@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.crossings import ParseError, load
-from records import writers
+from records import model_writers, writers
 from records.output import describe_netlists, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,7 @@ RECORDS = {record.name: record for record in (
     Record("sensitivity", ("sensitivity",), ("tt", "ss_hot", "ff_cold"), writers.write_sensitivity,
            at="temp=-40,0,27,85,125", minutes=3),
     Record("noise_spectrum", ("noise_spectrum", "noise"), ("ss_hot",), writers.write_noise_spectrum, minutes=2),
+    Record("model", ("model_card",), CORNERS, model_writers.write_model, minutes=6),
 )}
 
 

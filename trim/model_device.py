@@ -17,7 +17,7 @@ class ModelDevice(SpiceDevice):
 
     def __init__(self, card, osdi, folder, *, vdd, **options):
         super().__init__(None, card, folder, vdd=vdd, **options)
-        self.osdi = Path(osdi)
+        self.osdi = Path(osdi).resolve()
 
     def control(self):
         return [f"pre_osdi {self.osdi}", *super().control()]

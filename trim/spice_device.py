@@ -50,8 +50,9 @@ class SpiceDevice(Device):
 
     def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), spread=1.0,
                  current_amps=3.0, settling_s=40e-6, periods=4.0, clip_volts=0.6):
-        self.header = None if header is None else Path(header)
-        self.netlist = Path(netlist)
+        # Decks run in their own folder, so every path they include is made absolute.
+        self.header = None if header is None else Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.folder = Path(folder)
         self.temperature = temperature
         self.vdd = vdd
