@@ -313,6 +313,9 @@ def write_trim(record, runs, context):
             found = {name: summary.figure(name) for name in TRIM_FIGURES}
             found["captures"] = captures(run.data("trim", "command.log"))
             frequency, response = read_complex(run.data("trim", "corner", "response.txt"))
+            for corner, (grid, _) in responses.items():
+                if grid.shape != frequency.shape or not np.allclose(grid, frequency):
+                    raise RecordFileError(f"the response is on another frequency grid than at {corner}")
             found["gain_1k_mv_a"] = 10 ** (level_db(frequency, response, 1e3) / 20) * 1e3
             time, value = read_columns(run.data("trim", "corner", "step.txt"))
             steps[run.corner] = resample(time * 1e6, value * 1e3, grid_us)
@@ -340,9 +343,6 @@ def write_trim(record, runs, context):
     step_path = context.documents / "trim_step.csv"
     if done:
         frequency = responses[done[0]][0]
-        for corner in done:
-            if responses[corner][0].shape != frequency.shape or not np.allclose(responses[corner][0], frequency):
-                raise RecordFileError(f"the response at {corner} is on another frequency grid")
         rows = [(number(frequency[i], 6), *(number(responses[corner][1][i], 5) for corner in done))
                 for i in range(frequency.size)]
         written.append(write_csv(response_path, comments(record, runs, context),

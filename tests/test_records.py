@@ -9,7 +9,7 @@ from records.curves import agreement_pct, drift_pct, relative_db, resample, step
 from records.files import RecordFileError, column, read_csv, write_csv
 from records.output import Summary, describe_netlists, parse
 from records.plots import load_curves, load_parts
-from records.writers import captures, write_linearity, write_sensitivity
+from records.writers import captures, write_linearity, write_sensitivity, write_trim
 from trim.measure import MeasureError
 
 CELLS = ["bias", "gmc_core", "outamp"]
@@ -228,6 +228,42 @@ def test_linearity_run_without_a_figure_fails(tmp_path, capsys):
     assert failures == ["tt: linearity_point at tt printed no gain_error_100k_pct"]
     _, _, rows = read_csv(tmp_path / "linearity_point.csv")
     assert [row[2] for row in rows] == ["failed", "failed"]
+
+
+def write_trim_folder(folder, pole_hz=4e6):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("trim: tt, trimming at 27 C and 1.8 V\ntrim: 4 captures in 2 passes\n")
+    (folder / "corner").mkdir()
+    frequency = np.logspace(1, 7, 121)
+    response = 0.04 / (1 + 1j * frequency / pole_hz)
+    rows = "\n".join(f" {f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, response))
+    (folder / "corner" / "response.txt").write_text(" frequency v v\n" + rows + "\n")
+    time = np.linspace(0, 80e-6, 8001)
+    step = np.where(time < 20e-6, 0.0, 0.04)
+    rows = "\n".join(f" {t:.8e} {v:.8e}" for t, v in zip(time, step))
+    (folder / "corner" / "step.txt").write_text(" time v\n" + rows + "\n")
+
+
+def test_trim_corner_without_its_step_is_written_down(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    text = ("trim {corner}: gain_code=24, corner_code=7, ripple_db=0.13, bw_mhz=4.75, settle_us=0.21\n"
+            "Not a sign-off. Schematic of bias, outamp; runs in x\n")
+    runs = []
+    for corner in ("tt", "ss_hot"):
+        write_trim_folder(tmp_path / "build" / corner / "spec" / "trim" / corner)
+        printed = parse(text.format(corner=corner), ["trim"], corner)
+        runs.append(runner.Run("trim", corner, f"build/{corner}", [], printed.summaries, "netlists"))
+    (tmp_path / "build/ss_hot/spec/trim/ss_hot/corner/step.txt").unlink()
+    record = runner.Record("trim", ("trim",), ("tt", "ss_hot"), write_trim)
+    _, failures = write_trim(record, runs, context(tmp_path / "doc"))
+    assert len(failures) == 1 and failures[0].startswith("ss_hot") and "step.txt" in failures[0]
+    _, header, rows = read_csv(tmp_path / "doc" / "trim_codes.csv")
+    assert [(row[0], row[1], row[2], row[4]) for row in rows] == [("tt", "ok", "24", "4"), ("ss_hot", "failed", "", "")]
+    frequency, curves, _ = load_curves(tmp_path / "doc" / "trim_response.csv", "frequency_hz", "_db")
+    assert list(curves) == ["tt"]
+    assert np.interp(4e6, frequency, curves["tt"]) == pytest.approx(-3.01, abs=0.02)
+    time, steps, _ = load_curves(tmp_path / "doc" / "trim_step.csv", "time_us", "_mv")
+    assert steps["tt"][0] == 0.0 and steps["tt"][-1] == pytest.approx(40.0)
 
 
 def test_unknown_record_is_refused():
