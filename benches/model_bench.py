@@ -1,7 +1,6 @@
 """Model against the transistors"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.characterise import Conditions, FitError, characterise, compile_model, write_card
+from model.characterise import FitError, characterise, compile_model, signoff_bench, write_card
 from trim.measure import worst
 from trim.model_device import ModelDevice
 from trim.spice_device import SimulationError, SpiceDevice, nominal_codes
@@ -28,22 +27,18 @@ def error_db(model, transistors):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = signoff_bench()
     codes = nominal_codes()
 
     # build the model at the corner
-    print(f"model: characterising at {corner}", flush=True)
-    osdi = compile_model(folder)
-    card = write_card(characterise(Conditions(header, netlist), folder / "blocks", codes), folder / "model.spice",
-                      f"Ortblend model at {corner}")
+    print(f"model: characterising at {bench.corner}", flush=True)
+    osdi = compile_model(bench.folder)
+    card = write_card(characterise(bench.conditions(), bench.folder / "blocks", codes), bench.folder / "model.spice",
+                      f"Ortblend model at {bench.corner}")
 
     # compare at nominal codes
-    transistors = SpiceDevice(header, netlist, folder / "transistors", codes=codes)
-    model = ModelDevice(card, osdi, folder / "model", vdd=vdd, codes=codes)
+    transistors = SpiceDevice(bench.header, bench.netlist, bench.folder / "transistors", codes=codes)
+    model = ModelDevice(card, osdi, bench.folder / "model", vdd=bench.vdd, codes=codes)
     error = error_db(model.gain_at(MATCH_HZ), transistors.gain_at(MATCH_HZ))
     print(f"model: at 37 kHz the model is {error:+.4f} dB from the transistors", flush=True)
 

@@ -1,13 +1,12 @@
 """Model cards at a corner and at its trim conditions"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.characterise import (TRIM_TEMPERATURE, TRIM_VDD, Conditions, FitError, characterise, write_card)
+from model.characterise import TRIM_TEMPERATURE, TRIM_VDD, FitError, characterise, signoff_bench, write_card
 from records.model_runs import compression_volts
 from trim.spice_device import SimulationError, nominal_codes
 from trim.wrdata import RecordError
@@ -19,18 +18,15 @@ def corner_khz(params, code):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    bench = signoff_bench()
     codes = nominal_codes()
 
     # characterise at the corner and at 27 C and 1.8 V of its process
-    params = characterise(Conditions(header, netlist), folder / "blocks_corner", codes)
-    write_card(params, folder / "model_corner.spice", f"Ortblend model at {corner}")
-    trimming = characterise(Conditions(header, netlist, TRIM_TEMPERATURE, TRIM_VDD), folder / "blocks_trim", codes)
-    write_card(trimming, folder / "model_trim.spice",
-               f"Ortblend model at {TRIM_TEMPERATURE} C and {TRIM_VDD} V of {corner}'s process")
+    params = characterise(bench.conditions(), bench.folder / "blocks_corner", codes)
+    write_card(params, bench.folder / "model_corner.spice", f"Ortblend model at {bench.corner}")
+    trimming = characterise(bench.conditions(trim=True), bench.folder / "blocks_trim", codes)
+    write_card(trimming, bench.folder / "model_trim.spice",
+               f"Ortblend model at {TRIM_TEMPERATURE} C and {TRIM_VDD} V of {bench.corner}'s process")
 
     # main figures of the corner's card
     print(f"hall_corner_khz = {corner_khz(params, codes[1]):.4f}")

@@ -72,14 +72,15 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
      - gm R >= 8 at tt, drift budgeted at -0.7 dB at 125 C. The model's trim row trims the model built at
        27 C and 1.8 V of the corner's process and measures the model built at the corner. ss, 125 C, res
        low is one of the crossings.
-     - The trim bench at ss_hot. The model_trim bench (*not yet covered*, the model is not built yet).
+     - The trim bench at ss_hot. The model_trim bench at every corner (row model_trim).
    * - R8
      - The gain span had about 2% to spare at its top once the 300 kHz trim makes up for the Hall plate's
        500 kHz pole, and the step row lost about 6% of its 10% band to that pole.
      - costs margin
      - Gain law from 0.45 or less to 2.2 or more. The nominal codes are the typical chain's trim result,
        pole included.
-     - The trim bench's codes at every corner. model_trim at 0.7 times M at ss (*not yet covered*).
+     - The trim bench's codes at every corner. The model_trim bench at 0.7 to 1.3 times M at every corner,
+       whose trim at ss_cold takes gc = 54 for 0.7 times M.
    * - R9
      - Noise at nominal codes understates trimmed parts, whose coil path and amplifier noise grow with the
        gain code (about 354 uV at a gain of 1.9 with the first allocation).
@@ -150,9 +151,13 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
      - Output noise was 348.2 uV at ss_hot against 350 uV, mostly the thermal noise of the two gain arrays.
        On the extracted core it is 347.7 uV (CI run of the drawn core).
      - thin margin
-     - Not freed. At gc = 63 the arrays' noise is set by the signal swing at vh and vc, which R3 holds at
-       +-100 mV a side. The five largest contributors and the attempts are in doc/failures.md.
-     - The noise bench at five corners (*open*, the margin stays under 30 uV).
+     - Not freed, because no change short of a new core does it. The arrays make up about 80% of each
+       stage node's conductance (11.2 of 13.9 uS, model card at tt), so their noise over the signal grows
+       as the node conductance over the root of their own: wider arrays are worse, and narrower ones need
+       the core's transconductors and capacitors rescaled and the core redrawn. The output amplifier cannot
+       free it alone: without its transistors and feedback resistors the total would still be 324.7 uV,
+       and a 300 uA tail gave 346.9 uV. The contributors and attempts are in doc/failures.md.
+     - The noise bench at five corners (row noise, met with 2.3 uV to spare at ss_hot).
    * - D4
      - At the crossings with nominal codes the 1 A step settled in 3.0 to 4.1 us, because an untrimmed part
        at an RC extreme has its coil gain up to 39% off.
@@ -163,16 +168,17 @@ from its netlists, waveforms and extra runs at the crossings and outside the loc
      - The 1 kHz sensitivity falls 2.8% (tt) to 3.9% (ff) from -40 to 125 C, because the input pairs' 2/gm
        grows with temperature under a flat bias.
      - hazard
-     - The datasheet states the drift.
-     - The sensitivity record at tt, ss_hot and ff_cold from -40 to 125 C (make records). The datasheet
-       that states the drift comes later.
+     - The datasheet states the drift, -2.39% at tt, -3.22% with ss_hot's process and supply and -3.10%
+       with ff_cold's, on the extracted core.
+     - The sensitivity record at tt, ss_hot and ff_cold from -40 to 125 C (make records), and the datasheet.
    * - D6
      - The coil path is linear to about +-0.55 V at its input, so at 10 A full scale THD is -36 dBc at 300 kHz.
      - hazard
-     - The datasheet states the linear di/dt, the full-scale frequency and the overload recovery, and the
-       model carries the input OTA's limit.
-     - The linearity record on the transistors at 300 kHz and 100 kHz and five corners (make records). The
-       model's linearity record, checked against it (*not yet covered*, the model comes later).
+     - The datasheet states the linear di/dt (14.5 A/us at ff_cold, 17.1 at tt), the full-scale frequency
+       (238 kHz at ff_cold) and the overload recovery (13.2 us at ss_hot). The model carries the input OTA's
+       limit, fitted to a swept transfer of the extracted core.
+     - The linearity record on the transistors at 300 kHz and 100 kHz and five corners, and the model's
+       linearity record, whose THD at 10 A and 300 kHz lies within 1.1 to 1.6 dB of it (make records).
    * - D7
      - Fourteen coil-bank MIM units were never switched on and only copied the Hall bank's off-state
        parasitics.

@@ -1,6 +1,5 @@
 """Model characterisation from block runs"""
 
-import argparse
 import os
 import subprocess
 import sys
@@ -531,28 +530,24 @@ def compile_model(folder):
     return target
 
 
-def conditions_from_signoff(trim=False):
-    """The corner that signoff gives a command bench, or 27 C and 1.8 V of its process for the trim."""
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if trim:
-        return Conditions(header, netlist, TRIM_TEMPERATURE, TRIM_VDD)
-    return Conditions(header, netlist)
+@dataclass(frozen=True)
+class Bench:
+    """What signoff gives a command bench: the corner's header and netlist, its run folder, name and supply."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+
+    def conditions(self, trim=False):
+        """The corner itself, or 27 C and 1.8 V of its process for the trim."""
+        if trim:
+            return Conditions(self.header, self.netlist, TRIM_TEMPERATURE, TRIM_VDD)
+        return Conditions(self.header, self.netlist)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Characterise the Ortblend model at the corner signoff gives.")
-    parser.add_argument("card", type=Path, help="model card to write")
-    parser.add_argument("--trim", action="store_true", help="at 27 C and 1.8 V of the corner's process")
-    arguments = parser.parse_args()
-    conditions = conditions_from_signoff(arguments.trim)
-    params = characterise(conditions, arguments.card.parent / "blocks")
-    write_card(params, arguments.card, f"Ortblend model, {os.environ.get('SIGNOFF_CORNER', 'corner')}")
-    print(f"characterise: wrote {arguments.card}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (FitError, RecordError, SimulationError, KeyError) as error:
-        sys.exit(f"characterise: {error}")
+def signoff_bench():
+    return Bench(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                 Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?"),
+                 float(os.environ["SIGNOFF_VDD"]))

@@ -58,8 +58,17 @@ def corner_samples(folder):
     return pairs
 
 
-def _shown(value, digits=4):
-    return "none below -40 dBc" if value is None else number(value, digits)
+def _slope(slopes, frequency):
+    """A linear di/dt, or a lower bound where the sweep's largest amplitude stays below the THD limit."""
+    if slopes[frequency] is None:
+        return f"above {number(2 * np.pi * frequency * max(runs_on_model.AMPLITUDES) / 1e6, 3)}"
+    return number(slopes[frequency], 3)
+
+
+def _full_scale(full_scale):
+    if full_scale is None:
+        return f"above {number(max(runs_on_model.FREQUENCIES) / 1e3, 4)}"
+    return number(full_scale / 1e3, 4)
 
 
 def write_model(record, runs, context):
@@ -119,8 +128,8 @@ def _linearity(record, runs, context, found, osdi, folder, codes):
     limit_lines, check_lines = [], []
     for corner, (slopes, full_scale, recovery) in limits.items():
         linear_v = found[corner]["figures"].figure("coil_linear_v")
-        limit_lines.append((corner, *(_shown(slopes[frequency], 3) for frequency in SHOWN_FREQUENCIES),
-                            _shown(None if full_scale is None else full_scale / 1e3, 4),
+        limit_lines.append((corner, *(_slope(slopes, frequency) for frequency in SHOWN_FREQUENCIES),
+                            _full_scale(full_scale),
                             number(recovery * 1e6, 3), number(linear_v, 3)))
         for tone in POINT_TONES:
             model = next(point for point in points[corner] if point.frequency == tone and point.amps == 10.0)
@@ -163,8 +172,8 @@ def _linearity(record, runs, context, found, osdi, folder, codes):
     written.append(write_markdown(context.documents / "model_linearity.md", generated(record, runs, context),
                                   "Linearity on the model", paragraphs))
     for corner, (slopes, full_scale, recovery) in limits.items():
-        print(f"records: model linearity at {corner}: di/dt at 300 kHz {_shown(slopes[300e3], 3)} A/us, "
-              f"full scale to {_shown(None if full_scale is None else full_scale / 1e3, 4)} kHz, "
+        print(f"records: model linearity at {corner}: di/dt at 300 kHz {_slope(slopes, 300e3)} A/us, "
+              f"full scale to {_full_scale(full_scale)} kHz, "
               f"recovery {recovery * 1e6:.2f} us", flush=True)
     return written
 

@@ -1,11 +1,10 @@
 """Trim register on the channel model"""
 
-import os
 from pathlib import Path
 
 import numpy as np
 
-from model.characterise import Conditions, characterise, compile_model, write_card
+from model.characterise import characterise, compile_model, signoff_bench, write_card
 from trim.measure import fit_tone
 from trim.model_device import ModelDevice
 from trim.spice_device import MODEL_FIXTURE, nominal_codes, run_ngspice
@@ -82,15 +81,14 @@ def channel_cosim(folder, compile_register):
     """Checks and failures of the register driving the model's code pins with a 300 kHz tone running."""
     folder = Path(folder) / "cosim"
     folder.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    bench = signoff_bench()
+    vdd = bench.vdd
     gain, corner = nominal_codes()
 
     # build the model and the register
     print("logic: cosim, characterising the model", flush=True)
     osdi = compile_model(folder)
-    card = write_card(characterise(Conditions(header, netlist), folder / "blocks", (gain, corner)),
+    card = write_card(characterise(bench.conditions(), folder / "blocks", (gain, corner)),
                       folder / "model.spice", "Ortblend model for the register co-simulation")
     register = compile_register(folder, "cosim_top", SOURCES,
                                 [f"-Pcosim_top.WRITE_US={WRITE_US}", f"-Pcosim_top.WRITTEN_GAIN={WRITTEN_GAIN}"])

@@ -96,3 +96,15 @@ def test_a_broken_card_fails_the_run(model):
     card.write_text(".model ortblend_model ortblend_va hall_gain=\n")
     with pytest.raises(SimulationError):
         run_ngspice(deck(osdi, card, 0, 0, "vc cp cn dc 0", "op", "broken.txt"), folder, "broken")
+
+
+@pytest.mark.parametrize("frequency", [1e3, 37e3, 300e3])
+def test_model_capture_holds_four_whole_periods(model, frequency):
+    from trim.measure import fit_tone
+    from trim.model_device import ModelDevice
+    folder, osdi, card = model
+    device = ModelDevice(card, osdi, folder / f"capture_{frequency:g}", vdd=1.8, codes=(24, 7))
+    capture = device.capture(frequency)
+    span = capture.time[-1] - capture.time[0] + np.median(np.diff(capture.time))
+    assert span * frequency >= 4
+    assert fit_tone(capture.time, capture.value, frequency).amplitude > 0

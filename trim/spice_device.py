@@ -106,10 +106,12 @@ class SpiceDevice(Device):
         self.captures += 1
         name = f"capture{self.captures:02d}"
         period = 1 / frequency
-        stop = self.settling_s + self.periods * period
         step = period / 200
+
+        # ngspice's first saved point can fall up to a step after the start, so run two steps longer.
+        stop = self.settling_s + self.periods * period + 2 * step
         stimulus = f"iprim 0 ip dc 0 sin(0 {self.current_amps:g} {frequency:g})"
-        analysis = f"tran {step:.4g} {stop:.6g} {self.settling_s:.6g} {step:.4g}"
+        analysis = f"tran {step:.4g} {stop:.9g} {self.settling_s:.9g} {step:.4g}"
         run_ngspice(self.deck(f"capture at {frequency:g} Hz", stimulus, analysis, f"{name}.txt"), self.folder, name)
         time, value = read_columns(self.folder / f"{name}.txt")
         return Capture(time, value, float(frequency))

@@ -158,7 +158,7 @@ The nominal codes are gc = 24 and fc = 7. They are the codes that the trim sets 
 
 ## Trim
 
-The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with three back ends: the transistor channel in ngspice (trim/spice_device.py), a synthetic device for the tests, and the Verilog-A model, which is not built yet.
+The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with three back ends: the transistor channel in ngspice (trim/spice_device.py), the Verilog-A model in ngspice (trim/model_device.py) and a synthetic device for the tests. Where a gain code comes back with another corner code, the procedure takes the 300 kHz error at that pair from a capture at the same gain code and its learned slope, so that a part lying half way between two gain codes does not spend its captures swapping both codes.
 
 ## Repository
 
@@ -166,15 +166,16 @@ The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary c
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top level ortblend |
 | layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
-| benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, short post scripts, the headroom bench and the crossings runner |
-| records/ | the records runner and the datasheet plots |
+| benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, the trim and model benches, short post scripts with the loop-gain and start-up measurements, the headroom bench and the crossings runner |
+| records/ | the records runner, the records on the model and the datasheet plots |
 | trim/ | the trim procedure, its measurements and its device back ends |
+| model/ | the Verilog-A model of the channel and its characterisation from block runs |
 | signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings and records configurations and pending |
 | rtl/ | the trim register in SystemVerilog |
 | tb/ | the trim register's testbench, its reset test and the logic bench |
 | flow/ | the trim register's ORFS configuration, constraints, timing script and the flow bench |
 | tests/ | pytest tests, with planted faults in tests/faults/ |
-| doc/ | the design review table, the failure log, the crossings record, the layout picture, the records (doc/records/) and the datasheet plots (doc/plots/) |
+| doc/ | the datasheet, the design review table, the failure log, the crossings record, the layout picture, the records (doc/records/) and the datasheet plots (doc/plots/) |
 
 The design review, with the test or run that covers each finding, is in doc/design_review.rst. Design failures met on the way, with cause and fix, are in doc/failures.md.
 

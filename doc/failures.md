@@ -41,7 +41,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **First DRC runs of the stages.** met1 below its minimum area on the tap landings, diffusion more than 15 um from a tap (LU.2, LU.3) and a gate contact too close to p-diffusion (licon.9 with psdm.5a). Tap columns now stand in every gap between MOS units, the landings are larger and the diffusion moved 50 nm.
 - **MIM rules not run.** The kit's sky130A.lydrc holds capm.6 and capm.10 in its front-end part, which it ships switched off, and signoff's deck has neither, so a known-answer test of an oversized unit passed through the kit's deck. layout/check_capm.py checks both rules directly and has its own known-answer tests.
 - **Two libraries for one resistor.** The kit's libs.tech/ngspice library makes res_high_po_0p35, which Magic extracts for every 0.35 um resistor, a discrete model about 14% above res_high_po at w = 0.35. The combined library that signoff loads wraps res_high_po, so the drawn segment lengths follow it. LVS compares the summed length of a series chain within 1%, so each chain is shortened by at most 0.9% to make up its extra heads.
-- **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 347.7 uV on the extracted core (CI run of the drawn core, .noise of the noise bench). The two gain arrays carry 71% of the noise power (coil array 232.8 uV, Hall array 178.8 uV), then the core's resistors (109.2 uV), the feedback resistors (100.4 uV), the core's transistors (85.0 uV) and the amplifier's transistors (73.6 uV). Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV on the schematic. The arrays' noise current is set by the signal current they carry from a +-100 mV swing at vh and vc, so freeing 30 uV needs about 30% more swing there, with the arrays, the loss transconductors and the capacitors rescaled to keep the corners. The headroom at ff_hot (57.6 mV against 50 mV) does not allow that in the present core.
+- **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 347.7 uV on the extracted core (CI run of the drawn core, .noise of the noise bench). The two gain arrays carry 71% of the noise power (coil array 232.8 uV, Hall array 178.8 uV), then the core's resistors (109.2 uV), the feedback resistors (100.4 uV), the core's transistors (85.0 uV) and the amplifier's transistors (73.6 uV). Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV on the schematic. The arrays' noise current is set by the signal current they carry from a +-100 mV swing at vh and vc, so freeing 30 uV needs about 30% more swing there, with the arrays, the loss transconductors and the capacitors rescaled to keep the corners. The headroom at ff_hot (57.6 mV against 50 mV) does not allow that in the present core. The arrays also make up about 80% of each stage node's conductance (11.2 of 13.9 uS differential, model card at tt), so wider arrays load the node they read and raise the noise over the signal, and narrower ones need the core's transconductors and capacitors rescaled and redrawn. Taking the output amplifier's transistors and feedback resistors out of the sum entirely would leave 324.7 uV, so no change to the output amplifier alone frees 30 uV. The finding stays closed without a fix, and the noise row is met.
 - **Bias that needed an ideal reference to start.** With the reference current given a PMOS mirror's compliance, so that iref can no longer rise above vdd, the channel never started at any corner: the loop through vpb and vcasn rests with no current. The ideal current source had charged iref far above vdd until leakage started the loop, which also made the start-up deck's time steps collapse near the end of the supply ramp at ff_cold, ss_cold and sf, -40 C. The bias now has a start-up branch (a weak pull-up, a kick device on vpb, and a device that turns the kick off once vcasn rises, about 2.5 uA), and the code pins rise with the supply through 1 kOhm, as a register's outputs would.
 
 ## Model and trim register
@@ -53,3 +53,4 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Trim out of captures on the model.** At ff_hot with the coil 15% above nominal, the part lies half way between gain codes 11 and 12 (300 kHz errors of -1.96% and +1.91%), and one gain code moves the best corner code by about 1.6. The trim swapped both codes between passes and stopped at its tenth capture. When a gain code returns with another corner code, the procedure now takes the 300 kHz error at the new pair from a capture at the same gain code and its learned slopes, in place of a new capture, and finishes in nine.
 - **Co-simulated code bits reversed.** d_cosim takes the first node of a vector as its most significant bit, so the register's gain code reached the pins backwards. The deck lists the code pins from fc3 down to gc0.
 - **One analog time point a clock edge.** A 50 MHz clock through the whole 300 us co-simulation forced 320,000 time points (3 minutes). The clock runs in bursts around reset and the write, and the run takes seconds.
+- **A capture a hair short of four periods.** One of the 1000 model parts failed its trim because a 37 kHz capture held 4.00 periods by the fit's count and less than four by its floor. ngspice's first saved point after the start time can fall up to one time step late, and the stop time was written with six digits. Captures now run two steps past four periods, and the stop time is written with nine digits.
