@@ -155,7 +155,7 @@ def plot_parts(plt):
     axes[2].axvline(FLATNESS_DB, color="black", linestyle="--", linewidth=0.8)
     axes[2].set_xlabel("Flatness after trim (dB)")
     axes[0].set_ylabel("Parts")
-    figure.suptitle(f"Trim over {gain.size} parts", fontsize=10)
+    figure.suptitle(f"Trim over {gain.size} model parts", fontsize=10)
     return _save(plt, figure, "trim_parts.png", text)
 
 

@@ -64,6 +64,12 @@ The array holds the Hall and coil capacitors (15 units each), the Hall trim bank
 
 signoff checks the core with the kit's KLayout deck and Magic's full rules (zero errors), matches it in netgen against cells/gmc_core.spice, and extracts its capacitance, which every channel bench then simulates in place of the schematic. The kit's two MIM rules that its deck leaves out (capm.6 and capm.10) are checked by layout/check_capm.py in `make layout`. signoff/gmc_core.toml also holds the core's own row: at fc = 8 the coil corner over the Hall corner stays within 0.9 to 1.1 over 30 mismatch samples, measured by benches/gmc_core.spice on the extracted core.
 
+## Model
+
+model/ortblend.va is a Verilog-A model of the channel for OpenVAF, with the same pins as the ortblend subcircuit, so the channel fixture (benches/fixture.spice) holds either. It reads the code pins against vdd/2 and follows the transfer equations of the blocks: the Hall stage as a gain with one zero over its main pole, set by the bank law of fc, and a late pole; the coil integrator as an input transconductance with a soft limit, a loss conductance and a capacitor, with the same zero and late pole; the gain-array law of gc; and the output amplifier's weights and second-order closed-loop poles, which move with gc. Noise enters as white and flicker sources at each stage node and at the output, the supply draws a fixed current, and the coil pins see the core's bias resistors. The model has no supply rejection, no offset and no other large-signal limit.
+
+model/characterise.py takes every parameter from three block runs at the bench's corner through signoff's header and netlist: bias with the drawn core driving both gain arrays into held summing nodes (AC at the bank's single-bit codes, .noise at both stage outputs, the operating point), bias with the core's coil outputs held while the coil input is swept (the input transconductor's limit and the bias resistance), and bias with the output amplifier driven by ideal stage outputs (AC at gc = 0, every single-bit code and 63, .noise at gc = 0 and 63). Each response is fitted by linear least squares on its relative error and each noise density by a white term plus a flicker term with its own exponent, and a fit whose residual exceeds 2% (25% for noise) fails the run. The model bench builds the model at each corner and compares its gain at 37 kHz with the transistors'. The model_trim bench builds it at 27 C and 1.8 V of the corner's process, trims it for coil sensitivities of 0.7 to 1.3 times nominal, and measures the flatness of the model built at the corner with the held codes.
+
 ## Trim register
 
 The trim codes are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 2-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice (GAIN_RESET and CORNER_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload both codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
@@ -90,7 +96,7 @@ LOADED is 1 while the register is locked, if both GAIN and CORNER were written s
 | locked | output | 1 | LOCK |
 | loaded | output | 1 | LOADED |
 
-The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
+The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of the Verilog-A model, built at tt, with a 300 kHz tone on the primary current. The register resets to the nominal codes, then takes gain code 40 from the bus and locks, and the 300 kHz output amplitude before and after the write must each lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its twelve checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
 
 | Row | Limit | Value |
 |---|---|---|
