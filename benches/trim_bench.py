@@ -7,11 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trim.measure import bandwidth_hz, ripple_db, settling_time
-from trim.procedure import TrimError, trim
+from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD, TrimError, trim
 from trim.spice_device import SimulationError, SpiceDevice, nominal_codes
 
-TRIM_TEMPERATURE = 27
-TRIM_VDD = 1.8
 STEP_START = 20e-6
 
 

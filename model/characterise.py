@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
 from trim.spice_device import SimulationError, nominal_codes, run_ngspice
 from trim.wrdata import RecordError, read_columns, read_complex, read_series
 
@@ -29,8 +30,6 @@ GAIN_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 HALL_TIED_CODE = 20
 COIL_SWEEP_VOLTS = 1.0
 COMMON_PROBE_VOLTS = 0.05
-TRIM_TEMPERATURE = 27
-TRIM_VDD = 1.8
 
 
 class FitError(ValueError):

@@ -2,8 +2,6 @@
 
 from pathlib import Path
 
-import numpy as np
-
 from model.characterise import characterise, compile_model, signoff_bench, write_card
 from trim.measure import fit_tone
 from trim.model_device import ModelDevice

@@ -8,6 +8,10 @@ import numpy as np
 from .device import CORNER_MIDDLE, CORNER_TOP, GAIN_TOP, check_codes
 from .measure import MeasureError, fit_tone
 
+# a part is trimmed once, at these conditions
+TRIM_TEMPERATURE = 27
+TRIM_VDD = 1.8
+
 REFERENCE_HZ = 1e3
 GAIN_HZ = 300e3
 CORNER_HZ = 37e3
