@@ -13,9 +13,11 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
     // Internal states are volts on unit conductances to ground.
     electrical hall, hall_late, coil, coil_late, out_noise, out_state, out_slope;
 
+    // Defaults are round figures of the typical corner, and characterise.py sets every one.
+
     // supply and pins
-    parameter real idd = 0.7e-3 from [0:inf);
-    parameter real iref_resistance = 68e3 from (0:inf);
+    parameter real idd = 0.69e-3 from [0:inf);
+    parameter real iref_resistance = 83e3 from (0:inf);
     parameter real coil_bias_resistance = 250e3 from (0:inf);
     parameter real vcm = 1.0;
     parameter real out_common = 1.0;
@@ -23,11 +25,11 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
 
     // Hall stage: hall_gain (1 + s hall_zero_tau) / ((1 + s tau(fc)) (1 + s hall_late_tau))
     parameter real hall_gain = 2.0;
-    parameter real hall_tau0 = 3.5e-6 from (0:inf);
-    parameter real hall_tau_bit0 = 0.1e-6;
-    parameter real hall_tau_bit1 = 0.2e-6;
-    parameter real hall_tau_bit2 = 0.4e-6;
-    parameter real hall_tau_bit3 = 0.8e-6;
+    parameter real hall_tau0 = 3.64e-6 from (0:inf);
+    parameter real hall_tau_bit0 = 0.11e-6;
+    parameter real hall_tau_bit1 = 0.22e-6;
+    parameter real hall_tau_bit2 = 0.46e-6;
+    parameter real hall_tau_bit3 = 0.92e-6;
     parameter real hall_zero_tau = 0;
     parameter real hall_late_tau = 10e-9 from [0:inf);
     parameter real hall_white = 1e-15 from [0:inf);
@@ -35,11 +37,11 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
     parameter real hall_flicker_exponent = 1 from (0:inf);
 
     // coil integrator: soft-limited input transconductor, loss conductance, capacitor
-    parameter real coil_gm = 50e-6 from (0:inf);
-    parameter real coil_limit = 30e-6 from (0:inf);
-    parameter real coil_knee = 4 from [1:inf);
-    parameter real coil_loss = 25e-6 from (0:inf);
-    parameter real coil_cap = 100e-12 from (0:inf);
+    parameter real coil_gm = 27.6e-6 from (0:inf);
+    parameter real coil_limit = 20e-6 from (0:inf);
+    parameter real coil_knee = 8 from [1:inf);
+    parameter real coil_loss = 13.9e-6 from (0:inf);
+    parameter real coil_cap = 63e-12 from (0:inf);
     parameter real coil_zero_tau = 0;
     parameter real coil_late_tau = 10e-9 from [0:inf);
     parameter real coil_white = 1e-15 from [0:inf);
@@ -47,14 +49,14 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
     parameter real coil_flicker_exponent = 1 from (0:inf);
 
     // output amplifier: (hall_weight vh + coil_weight(gc) vc) / (1 + b1 s + b2 s^2)
-    parameter real out_hall_weight = -1.0;
-    parameter real out_coil_weight0 = -0.45;
-    parameter real out_coil_bit0 = -0.03;
-    parameter real out_coil_bit1 = -0.06;
-    parameter real out_coil_bit2 = -0.12;
-    parameter real out_coil_bit3 = -0.24;
-    parameter real out_coil_bit4 = -0.48;
-    parameter real out_coil_bit5 = -0.96;
+    parameter real out_hall_weight = 2.0;
+    parameter real out_coil_weight0 = 0.88;
+    parameter real out_coil_bit0 = 0.055;
+    parameter real out_coil_bit1 = 0.11;
+    parameter real out_coil_bit2 = 0.22;
+    parameter real out_coil_bit3 = 0.44;
+    parameter real out_coil_bit4 = 0.89;
+    parameter real out_coil_bit5 = 1.78;
     parameter real out_b1_low = 50e-9 from [0:inf);
     parameter real out_b1_high = 80e-9 from [0:inf);
     parameter real out_b2_low = 1e-15 from [0:inf);
