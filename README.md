@@ -144,7 +144,7 @@ CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks t
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
-`make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at tt, ss_hot and ff_cold, the linearity at a 10 A primary current at the five corners, the output noise spectrum at ss_hot, and, on the model built at each corner, the linearity over 1 to 15 A and 1 kHz to 1 MHz with the overload recovery, checked against the transistor points, and the trim of 1000 model parts. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. The records on the transistors took 25 minutes on 8 cores shared with other work (49 minutes of CPU time), and the model record 18.3 minutes, of which the model cards at the five corners took 15 and the 1000 parts, four at a time, about 3.
+`make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at tt, ss_hot and ff_cold, the linearity at a 10 A primary current at the five corners, the output noise spectrum at ss_hot, and, on the model built at each corner, the linearity over 1 to 15 A and 1 kHz to 1 MHz with the overload recovery, checked against the transistor points, and the trim of 1000 model parts. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. The records on the transistors took 25 minutes on 8 cores shared with other work (49 minutes of CPU time), and the model record 18.3 minutes on its own (model cards at the five corners, two at a time, then the linearity sweeps, the core's mismatch run and the 1000 parts, four at a time).
 
 `make datasheet` draws the datasheet plots in doc/plots/ (640 by 400 pixels) from the committed CSVs alone, and installs matplotlib first if it is missing. The datasheet itself is doc/datasheet.md.
 
