@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -108,3 +109,16 @@ def test_model_capture_holds_four_whole_periods(model, frequency):
     span = capture.time[-1] - capture.time[0] + np.median(np.diff(capture.time))
     assert span * frequency >= 4
     assert fit_tone(capture.time, capture.value, frequency).amplitude > 0
+
+
+def test_trim_of_a_part_between_two_gain_codes(model):
+    # The card is the model at 27 C and 1.8 V of ff_hot's process, and a coil 15% high puts the part
+    # half way between gain codes 11 and 12, where the trim once spent its ten captures.
+    from trim.model_device import ModelDevice
+    from trim.procedure import trim
+    folder, osdi, _ = model
+    card = Path(__file__).parent / "cases" / "model_ff_hot_trim.spice"
+    device = ModelDevice(card, osdi, folder / "between_codes", vdd=1.8, codes=(24, 7), spread=1.15)
+    result = trim(device)
+    assert (result.gain, result.corner) == (11, 6)
+    assert result.captures <= 10
