@@ -31,22 +31,28 @@ def main():
                              bench.folder / "model_corner.spice", f"Ortblend model at {bench.corner}")
 
     # trim each part, then measure it at the corner with the held codes
-    ripples = []
+    # A part whose trim does not finish keeps the codes it had, so it is measured with those and counted.
+    ripples, unfinished = [], 0
     for spread in SPREADS:
         name = f"{spread:.2f}".replace(".", "p")
         part = ModelDevice(trim_card, osdi, bench.folder / f"trim_{name}", vdd=TRIM_VDD, codes=codes, spread=spread)
-        result = trim(part)
-        held = ModelDevice(corner_card, osdi, bench.folder / f"corner_{name}", vdd=bench.vdd,
-                           codes=(result.gain, result.corner), spread=spread)
+        try:
+            result = trim(part)
+            story = f"trims to gc {result.gain}, fc {result.corner} in {result.captures} captures"
+        except TrimError as error:
+            unfinished += 1
+            story = f"does not finish its trim ({error}) and keeps gc {part.codes[0]}, fc {part.codes[1]}"
+        held = ModelDevice(corner_card, osdi, bench.folder / f"corner_{name}", vdd=bench.vdd, codes=part.codes,
+                           spread=spread)
         frequency, response = held.response()
         ripples.append(ripple_db(frequency, abs(response)))
-        print(f"model_trim: coil at {spread:g} times nominal trims to gc {result.gain}, fc {result.corner} "
-              f"in {result.captures} captures, ripple {ripples[-1]:.3f} dB at {bench.corner}", flush=True)
+        print(f"model_trim: coil at {spread:g} times nominal {story}, ripple {ripples[-1]:.3f} dB at {bench.corner}",
+              flush=True)
     print(f"ripple_db = {worst(ripples, 'max'):.4f}")
-
+    print(f"unfinished = {unfinished}")
 
 if __name__ == "__main__":
     try:
         main()
-    except (FitError, RecordError, SimulationError, TrimError, ValueError, KeyError) as error:
+    except (FitError, RecordError, SimulationError, ValueError, KeyError) as error:
         sys.exit(f"model_trim bench: {error}")

@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of the commit that drew the core, whose `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN and `signoff run signoff/gmc_core.toml` SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit a22072c, whose `signoff run signoff/ortblend.toml` printed every row below as met and `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -41,8 +41,16 @@ All figures below come from one whole run of `.ci/run` on a clean clone of the c
 | Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 57.6 mV | ff_hot |
 | Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
 | Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
+| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.19 dB | 0.75 dB | ff_hot |
+| Model against transistors, gain at 37 kHz (model and extracted core) | at most 0.3 dB | 0.010 dB | 0.020 dB | ff_hot |
+| Trim register testbench failures | 0 | 0 | | no analog corner |
+| Trim register testbench checks | at least 100 | 30355 | | no analog corner |
+| Unknown output bits after reset, Icarus | 0 | 0 | | no analog corner |
+| Routing violations of the trim register | 0 | 0 | | sky130hd |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 9.26 and 0.82 ns | | ss, 100 C, 1.60 V |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.07 and 0.18 ns | | ff, -40 C, 1.95 V |
 
-The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The last three rows are the project's own, the last one in the core's configuration. The three planted faults (the output amplifier's common-mode sense swapped, the bias start-up kick held off, and one Hall capacitor unit drawn on the coil node) were all caught.
+The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. Rows 16 to 18 are the project's own, the last of them in the core's configuration. The project also counts the model_trim bench's parts whose trim does not finish (none at any corner), because such a part is measured with the codes it kept. The five planted faults are caught: the output amplifier's common-mode sense swapped (function row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), and a reset that keeps the trim register's lock (logic_failures row).
 
 At the seven crossings of the specification's ranges that no locked corner covers, every row is met after trim, on the extracted core (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees.
 
@@ -50,7 +58,7 @@ The records (`make records`) add figures that no row holds, on the same netlists
 
 At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 
-The rows on the Verilog-A model are not built yet and stand in signoff/pending, which lists every open item with its reason. The trim register's rows, which that run did not cover, are given under Trim register.
+signoff/pending now holds only the check that signoff cannot make (the two MIM rules, with the own check that stands in) and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
 
 ## Drawn core
 

@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias and output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI, and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias and output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit a22072c), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -132,4 +132,4 @@ The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor ar
 
 ## Model
 
-model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.3 dB of the transistors at every corner (model bench, CI run). The model has no supply rejection, no offset and no large-signal limit other than the coil input's.
+model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.020 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ff_hot), and within 0.07 dB from 100 Hz to 1 MHz at every corner (0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model has no supply rejection, no offset and no large-signal limit other than the coil input's.
