@@ -109,7 +109,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Row | Limit | Value |
 |---|---|---|
 | Testbench failures | 0 | 0 |
-| Testbench checks | at least 100 | 30343 |
+| Testbench checks | at least 100 | 30355 |
 | Unknown output bits after reset | 0 | 0 |
 | Routing violations | 0 | 0 |
 | Setup slack, slow corner | at least 0 ns | 9.26 ns |
@@ -117,7 +117,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Setup slack, fast corner | at least 0 ns | 11.07 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from `signoff sim` of the two benches. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit a22072c. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -148,7 +148,7 @@ To run the tests, which are the unit tests of the measurements, the trim procedu
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run took 15.6 minutes on 8 cores, with 87 minutes of CPU time, so expect about 45 minutes on 2 cores.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit a22072c took 27.9 minutes on 8 cores, with 152 minutes of CPU time, so expect well over an hour on 2 cores. The model and model_trim benches, the logic bench's co-simulation and the flow bench added about 65 minutes of CPU time to the run of the drawn core, of which the planted model fault reruns model_trim at five corners.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
