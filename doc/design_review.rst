@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, independently of its design and against the
 requirements alone. Concrete cases were worked through it at the worst corner and its budgets were
-recomputed. Every finding below was fixed in the plan, and each row names the test or run that covers it.
-A row marked *not yet covered* waits for a part that is not built yet, and stands in signoff/pending.
+recomputed. Each finding below has its fix, or the reason for none, and the test or run that covers it.
 
 A second reading of the plan and the specification added cases S1 and S2. A review of the first channel,
 from its netlists, waveforms and extra runs at the crossings and outside the locked corners, added D1 to D11.
