@@ -29,6 +29,7 @@ BANK_CODES = (0, 1, 2, 4, 8)
 GAIN_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 HALL_TIED_CODE = 20
 COIL_SWEEP_VOLTS = 1.0
+COIL_SWEEP_SECONDS = 2e-3
 COMMON_PROBE_VOLTS = 0.05
 
 
@@ -243,7 +244,8 @@ xhall_array vdd 0 vhp vhn sump sumn {hall_pins} garray6
 xcoil_array vdd 0 vcp vcn sump sumn {coil_pins} garray6
 """
 
-# The coil outputs are held at the common mode, so the swept current is the input transconductor's alone.
+# The coil outputs are shorted together, so the swept current is the input transconductor's alone, while
+# both common-mode loops keep their node.
 LIMIT = """
 vibo ib_out 0 1.0
 vhcm hp 0 1.0
@@ -252,16 +254,14 @@ vhcn hn 0 1.0
 * coil drive about the core's common mode, raised by cm
 ecm cmd 0 vcm 0 1
 vcmo cmx cmd dc {cm}
-vd vd 0 dc 0
+vd vd 0 pwl(0 {-sweep} {ramp} {sweep})
 bcp cpd 0 v=v(cmx)+0.5*v(vd)
 bcn cnd 0 v=v(cmx)-0.5*v(vd)
 vap cpd cp dc 0
 van cnd cn dc 0
 
-* coil outputs held
-ehold hold 0 vcm 0 1
-vmp hold vcp dc 0
-vmn hold vcn dc 0
+* coil outputs shorted
+vshort vcp vcn dc 0
 
 xcore vdd 0 ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
 + cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
@@ -317,11 +317,13 @@ def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
 
 def limit_deck(header, netlist, temperature, vdd, corner_code):
     lines = _preamble("Coil input limit", header, netlist, temperature, vdd)
-    lines.append(f".param {_bits('fb', 4, corner_code)} cm=0")
+    lines.append(f".param {_bits('fb', 4, corner_code)} cm=0 sweep={COIL_SWEEP_VOLTS:g} ramp={COIL_SWEEP_SECONDS:g}")
+    # A slow ramp stands in for a dc sweep, which under signoff's HSPICE compatibility mode needs
+    # gmin stepping at every point and takes minutes.
     lines += [REFERENCE, CODE_PINS, LIMIT,
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"dc vd {-COIL_SWEEP_VOLTS:g} {COIL_SWEEP_VOLTS:g} 0.01",
-              "wrdata limit.txt i(vmp) i(vmn)",
+              f"tran {COIL_SWEEP_SECONDS / 200:g} {COIL_SWEEP_SECONDS:g} 0 {COIL_SWEEP_SECONDS / 200:g}",
+              "wrdata limit.txt v(vd) i(vshort)",
               f"alterparam cm={COMMON_PROBE_VOLTS:g}", "reset", "op",
               "let i_common = i(vap)+i(van)", "print i_common", "wrdata limit_common.txt i_common",
               ".endc", ".end", ""]
@@ -421,9 +423,9 @@ def extract(folder, gain_code, corner_code):
 
     # coil stage and its input limit
     coil_gain, coil_tau, coil_zero, coil_late, notes["coil_fit_residual"] = fit_stage(*read_complex(folder / "coil.txt"))
-    sweep, into_p, into_n = read_series(folder / "limit.txt", 2)
-    # The hold sources take the current that the input transconductor pushes out of each output.
-    current = np.sign(coil_gain) * (into_n - into_p) / 2
+    _, sweep, shorted = read_series(folder / "limit.txt", 2)
+    # The short carries the current that the input transconductor pushes out of vcp into vcn.
+    current = np.sign(coil_gain) * shorted
     coil_gm, coil_limit, coil_knee, notes["limit_fit_residual"] = fit_limit(sweep, current)
     coil_loss = coil_gm / abs(coil_gain)
     probe = read_op(folder / "limit_common.txt")["i_common"]

@@ -184,7 +184,7 @@ def synthetic_blocks(folder, gain_code, corner_code):
     _complex(folder / "hall_gain.txt", "v(outp)-v(outn)", amplifier(1.99, b1, 1.0e-15))
     voltage = np.linspace(-1, 1, 201)
     current = soft_limit(voltage, 27.6e-6, 20e-6, 6.0)
-    _real(folder / "limit.txt", ["v-sweep", "i(vmp)", "i(vmn)"], [voltage, -current + 0.1e-6, current + 0.1e-6])
+    _real(folder / "limit.txt", ["time", "v(vd)", "i(vshort)"], [(voltage + 1) * 1e-3, voltage, current + 0.1e-6])
     _real(folder / "limit_common.txt", ["vdd", "i_common"], [[1.8], [0.4e-6]])
     _real(folder / "core_op.txt", ["vdd", "idd_core", "vcm_bias", "v_iref"], [[1.8], [2.0e-4], [1.0], [0.83]])
     _real(folder / "amp_op.txt", ["vdd", "idd_amp", "vcm_out"], [[1.8], [4.8e-4], [1.01]])

@@ -55,3 +55,4 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **One analog time point a clock edge.** A 50 MHz clock through the whole 300 us co-simulation forced 320,000 time points (3 minutes). The clock runs in bursts around reset and the write, and the run takes seconds.
 - **A capture a hair short of four periods.** One of the 1000 model parts failed its trim because a 37 kHz capture held 4.00 periods by the fit's count and less than four by its floor. ngspice's first saved point after the start time can fall up to one time step late, and the stop time was written with six digits. Captures now run two steps past four periods, and the stop time is written with nine digits.
 - **A planted fault that the sign-off did not count.** With the coil array's top bit wired to gc4, the model_trim bench stopped on the first part whose trim did not finish, so the row gave no value at any corner, and signoff counts a fault as caught only when a measured row goes from pass to fail. A part whose trim does not finish is a real outcome, so the bench now measures such a part with the codes it kept and counts it in a row of its own (model_trim_finished, at most 0). Under the fault the bench gives 6.62 dB at tt, with four of five parts unfinished.
+- **Coil input sweep taking minutes.** Under signoff's start-up file, which selects ngspice's HSPICE compatibility mode, the coil input's dc sweep needed gmin stepping at each of its 201 points and took about 3 minutes a build, twice in every model_trim run, where the same deck without that mode takes 8 s. The sweep is now a 2 ms ramp in a transient, about 5 s in that mode with the same fit (27.61 uS and 20.34 uA), and the coil outputs are shorted together rather than each held at the common mode, so both common-mode loops keep their node.
