@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit a22072c, whose `signoff run signoff/ortblend.toml` printed every row below as met and `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit 0372fce, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ All figures below come from one whole run of `.ci/run` on a clean clone of commi
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 9.26 and 0.82 ns | | ss, 100 C, 1.60 V |
 | Setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.07 and 0.18 ns | | ff, -40 C, 1.95 V |
 
-The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. Rows 16 to 18 are the project's own, the last of them in the core's configuration. The project also counts the model_trim bench's parts whose trim does not finish (none at any corner), because such a part is measured with the codes it kept. The five planted faults are caught: the output amplifier's common-mode sense swapped (function row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), and a reset that keeps the trim register's lock (logic_failures row).
+The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. Rows 16 to 18 are the project's own, the last of them in the core's configuration. The project also counts the model_trim bench's parts whose trim does not finish (none at any corner), because such a part is measured with the codes it kept. The five planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), and a reset that keeps the trim register's lock (logic_failures row).
 
 At the seven crossings of the specification's ranges that no locked corner covers, every row is met after trim, on the extracted core (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees.
 
@@ -117,7 +117,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Setup slack, fast corner | at least 0 ns | 11.07 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit a22072c. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit 0372fce. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -148,7 +148,7 @@ To run the tests, which are the unit tests of the measurements, the trim procedu
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit a22072c took 27.9 minutes on 8 cores, with 152 minutes of CPU time, so expect well over an hour on 2 cores. The model and model_trim benches, the logic bench's co-simulation and the flow bench added about 65 minutes of CPU time to the run of the drawn core, of which the planted model fault reruns model_trim at five corners.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit 0372fce took 24.3 minutes on 8 cores, with 124 minutes of CPU time, so expect about an hour on 2 cores. The model and model_trim benches, the logic bench's co-simulation and the flow bench added about 37 minutes of CPU time to the run of the drawn core, including the planted model fault, which reruns model_trim at five corners.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
