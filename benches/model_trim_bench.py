@@ -51,6 +51,7 @@ def main():
     print(f"ripple_db = {worst(ripples, 'max'):.4f}")
     print(f"unfinished = {unfinished}")
 
+
 if __name__ == "__main__":
     try:
         main()

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
-from trim.spice_device import SimulationError, nominal_codes, run_ngspice
+from trim.spice_device import RECORD_OPTIONS, SimulationError, nominal_codes, run_ngspice
 from trim.wrdata import RecordError, read_columns, read_complex, read_series
 
 MODULE = "ortblend_va"
@@ -298,7 +298,7 @@ def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
     lines.append(f".param {_bits('fb', 4, corner_code)}")
     lines += [REFERENCE, CODE_PINS,
               CORE.format(hall_pins=_tied(HALL_TIED_CODE), coil_pins=_tied(gain_code)),
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              ".control", *RECORD_OPTIONS,
               "op", "let idd_core = -i(vdd)", "let vcm_bias = v(vcm)", "let v_iref = v(iref)",
               "print idd_core vcm_bias v_iref",
               "wrdata core_op.txt idd_core vcm_bias v_iref"]
@@ -321,7 +321,7 @@ def limit_deck(header, netlist, temperature, vdd, corner_code):
     # A slow ramp stands in for a dc sweep, which under signoff's HSPICE compatibility mode needs
     # gmin stepping at every point and takes minutes.
     lines += [REFERENCE, CODE_PINS, LIMIT,
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              ".control", *RECORD_OPTIONS,
               f"tran {COIL_SWEEP_SECONDS / 200:g} {COIL_SWEEP_SECONDS:g} 0 {COIL_SWEEP_SECONDS / 200:g}",
               "wrdata limit.txt v(vd) i(vshort)",
               f"alterparam cm={COMMON_PROBE_VOLTS:g}", "reset", "op",
@@ -334,7 +334,7 @@ def amplifier_deck(header, netlist, temperature, vdd, gain_code):
     lines = _preamble("Output amplifier characterisation", header, netlist, temperature, vdd)
     lines.append(f".param {_bits('gb', 6, gain_code)} hall_ac=0 coil_ac=0.5")
     lines += [REFERENCE, GAIN_PINS, AMPLIFIER,
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              ".control", *RECORD_OPTIONS,
               "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2",
               "print idd_amp vcm_out", "wrdata amp_op.txt idd_amp vcm_out"]
     codes = [*GAIN_CODES, gain_code]

@@ -5,7 +5,7 @@ from pathlib import Path
 from model.characterise import characterise, compile_model, signoff_bench, write_card
 from trim.measure import fit_tone
 from trim.model_device import ModelDevice
-from trim.spice_device import MODEL_FIXTURE, nominal_codes, run_ngspice
+from trim.spice_device import MODEL_FIXTURE, RECORD_OPTIONS, nominal_codes, run_ngspice
 from trim.wrdata import read_series
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +27,7 @@ def deck(card, osdi, register, vdd):
     # d_cosim takes the first node of a vector as its most significant bit
     digital = " ".join(f"{pin}_d" for pin in reversed(CODE_PINS))
     analog = " ".join(f"{pin}_out" for pin in reversed(CODE_PINS))
+    options = "\n".join(RECORD_OPTIONS)
     return f"""* Trim register on the channel model
 .include "{card}"
 .include "{MODEL_FIXTURE}"
@@ -51,9 +52,7 @@ acodes [{digital}] [{analog}] code_bridge
 
 .control
 pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+{options}
 tran 10n {STOP_US}u 0 30n
 wrdata cosim.txt v(outp)-v(outn) {' '.join(f'v({pin})' for pin in CODE_PINS)}
 .endc

@@ -13,6 +13,9 @@ FIXTURE = ROOT / "benches" / "channel.spice"
 MODEL_FIXTURE = ROOT / "benches" / "fixture.spice"
 CODES = ROOT / "benches" / "codes.spice"
 
+# control lines of every deck that writes a wrdata record
+RECORD_OPTIONS = ("set wr_singlescale", "set wr_vecnames", "option numdgt=8")
+
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|undefined parameter|no such command", re.I | re.M)
 
@@ -74,7 +77,7 @@ class SpiceDevice(Device):
 
     def control(self):
         """Lines that open the deck's control section."""
-        return ["set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+        return list(RECORD_OPTIONS)
 
     def deck(self, title, stimulus, analysis, record):
         """A deck around the channel fixture at the present codes."""
