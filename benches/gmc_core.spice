@@ -5,7 +5,7 @@
 .include reference.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 iref vcm ib_hall ib_cin ib_loss vdd bias
+xbias vdd 0 iref vcm ib_hall ib_cin ib_loss vdd vcm_y 0 0 0 0 bias
 
 * Hall source, 1 kOhm a side at the bridge's 1.0 V common mode
 vhcm hcm 0 1.0

@@ -1,11 +1,13 @@
 * Ortblend top level
 .include ../cells/bias.spice
+.include ../cells/coil_clamp.spice
 .include ../cells/gmc_core.spice
 .include ../cells/outamp.spice
 
 .subckt ortblend vdd vss iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5
-xbias vdd vss iref vcm ib_hall ib_cin ib_loss ib_out bias
-xcore vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
+xbias vdd vss iref vcm ib_hall ib_cin ib_loss ib_out vcm_y vss vss vss vss bias
+xclamp vdd vss cp cn gp gn coil_clamp
+xcore vdd vss ib_hall ib_cin ib_loss vcm hp hn gp gn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
 + cm_hall cm_hall cm_cin cm_cin cm_loss cm_loss gmc_core
 xout vdd vss ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn outp outn cm_out cm_out outamp
 .ends ortblend

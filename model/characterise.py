@@ -206,7 +206,7 @@ def _preamble(title, header, netlist, temperature, vdd):
 REFERENCE = f"""
 vdd vdd 0 {{vdd}}
 .include "{ROOT / 'benches' / 'reference.spice'}"
-xbias vdd 0 iref vcm ib_hall ib_cin ib_loss ib_out bias
+xbias vdd 0 iref vcm ib_hall ib_cin ib_loss ib_out vcm_y 0 0 0 0 bias
 """
 
 CODE_PINS = """
