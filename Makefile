@@ -22,7 +22,7 @@ picture: layout
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-channel:
+channel: layout
 	signoff sim signoff/ortblend.toml trim --corner tt
 	signoff sim signoff/ortblend.toml func --corner tt
 

@@ -8,7 +8,7 @@ import numpy as np
 from benches.crossings import ParseError, describe
 from records.curves import agreement_pct, drift_pct, relative_db, resample, step_grid, worst_corner
 from records.files import NETLISTS, RecordFileError, number, table, write_csv, write_markdown
-from trim.measure import MeasureError, level_db
+from trim.measure import MeasureError, level_db, settling_time
 from trim.spice_device import nominal_codes
 from trim.wrdata import RecordError, read_columns, read_complex
 
@@ -288,6 +288,7 @@ def write_linearity(record, runs, context):
 # trimmed response and step
 
 STEP_GRID_US = dict(start=0.0, stop=80.0, edge_start=19.8, edge_stop=22.0, edge_step=0.01, step=1.0)
+STEP_START_S = 20e-6
 TRIM_FIGURES = ("gain_code", "corner_code", "ripple_db", "bw_mhz", "settle_us")
 
 
@@ -318,6 +319,7 @@ def write_trim(record, runs, context):
                     raise RecordFileError(f"the response is on another frequency grid than at {corner}")
             found["gain_1k_mv_a"] = 10 ** (level_db(frequency, response, 1e3) / 20) * 1e3
             time, value = read_columns(run.data("trim", "corner", "step.txt"))
+            found["settle_1pct_us"] = settling_time(time, value, STEP_START_S, tolerance=0.01) * 1e6
             steps[run.corner] = resample(time * 1e6, value * 1e3, grid_us)
             responses[run.corner] = (frequency, relative_db(frequency, response))
             figures[run.corner] = found
@@ -325,7 +327,8 @@ def write_trim(record, runs, context):
             run.error = str(error)
 
     # write the codes and figures
-    names = ("gain_code", "corner_code", "captures", "ripple_db", "bw_mhz", "settle_us", "gain_1k_mv_a")
+    names = ("gain_code", "corner_code", "captures", "ripple_db", "bw_mhz", "settle_us", "settle_1pct_us",
+             "gain_1k_mv_a")
     rows = []
     for run in runs:
         if run.corner in figures:
@@ -361,22 +364,23 @@ def write_trim(record, runs, context):
             found = figures[run.corner]
             lines.append((run.corner, int(found["gain_code"]), int(found["corner_code"]), found["captures"],
                           number(found["ripple_db"], 3), number(found["bw_mhz"], 4), number(found["settle_us"], 3),
-                          number(found["gain_1k_mv_a"], 4)))
+                          number(found["settle_1pct_us"], 3), number(found["gain_1k_mv_a"], 4)))
         else:
-            lines.append((run.corner, *["failed"] * 7))
+            lines.append((run.corner, *["failed"] * 8))
     paragraphs = [
         "The trim bench trims the channel at 27 C and 1.8 V of each corner's process and then measures the "
         "trimmed part at the corner itself: its response from 10 Hz to 10 MHz (20 points a decade) and its "
-        "output for a 1 A raised-cosine step of primary current (200 ns edge at 20 us). These are the curves "
+        "output for a 1 A raised-cosine step of primary current (200 ns edge at 20 us), from which it takes the "
+        "time to settle within 10% (the function row) and within 1% of the step. These are the curves "
         f"that the datasheet plots. {_source(runs)}",
         "## Results",
         table(("Corner", "gc", "fc", "Captures", "Flatness (dB)", "-3 dB bandwidth (MHz)", "Settling to 10% (us)",
-               "Gain at 1 kHz (mV/A)"), lines),
+               "Settling to 1% (us)", "Gain at 1 kHz (mV/A)"), lines),
         *failure_section(runs),
         "## Data",
         "The files beside this one hold one column a corner that finished. trim_codes.csv holds one row a corner "
         "with the columns corner, status (ok or failed), gain_code, corner_code, captures, ripple_db, bw_mhz, "
-        "settle_us, gain_1k_mv_a and reason. trim_response.csv holds frequency_hz and the magnitude in dB "
+        "settle_us, settle_1pct_us, gain_1k_mv_a and reason. trim_response.csv holds frequency_hz and the magnitude in dB "
         "relative to 1 kHz at each corner (tt_db and so on). trim_step.csv holds time_us and the differential "
         "output in mV at each corner (tt_mv and so on), read every 10 ns from 19.8 to 22 us and every 1 us "
         "elsewhere.",
@@ -387,5 +391,6 @@ def write_trim(record, runs, context):
         found = figures[corner]
         print(f"records: trim at {corner}: gc {int(found['gain_code'])}, fc {int(found['corner_code'])}, "
               f"{found['captures']} captures, flatness {found['ripple_db']:.3f} dB, bandwidth {found['bw_mhz']:.3f} MHz, "
-              f"settling {found['settle_us']:.3f} us, {found['gain_1k_mv_a']:.2f} mV/A at 1 kHz", flush=True)
+              f"settling {found['settle_us']:.3f} us (10%) and {found['settle_1pct_us']:.3f} us (1%), "
+              f"{found['gain_1k_mv_a']:.2f} mV/A at 1 kHz", flush=True)
     return written, [f"{run.corner}: {run.error}" for run in runs if run.error]

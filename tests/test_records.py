@@ -230,7 +230,7 @@ def test_linearity_run_without_a_figure_fails(tmp_path, capsys):
     assert [row[2] for row in rows] == ["failed", "failed"]
 
 
-def write_trim_folder(folder, pole_hz=4e6):
+def write_trim_folder(folder, pole_hz=4e6, tau_s=2e-6):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("trim: tt, trimming at 27 C and 1.8 V\ntrim: 4 captures in 2 passes\n")
     (folder / "corner").mkdir()
@@ -239,7 +239,7 @@ def write_trim_folder(folder, pole_hz=4e6):
     rows = "\n".join(f" {f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, response))
     (folder / "corner" / "response.txt").write_text(" frequency v v\n" + rows + "\n")
     time = np.linspace(0, 80e-6, 8001)
-    step = np.where(time < 20e-6, 0.0, 0.04)
+    step = np.where(time < 20e-6, 0.0, 0.04 * (1 - np.exp(-(time - 20e-6) / tau_s)))
     rows = "\n".join(f" {t:.8e} {v:.8e}" for t, v in zip(time, step))
     (folder / "corner" / "step.txt").write_text(" time v\n" + rows + "\n")
 
@@ -264,6 +264,25 @@ def test_trim_corner_without_its_step_is_written_down(tmp_path, monkeypatch, cap
     assert np.interp(4e6, frequency, curves["tt"]) == pytest.approx(-3.01, abs=0.02)
     time, steps, _ = load_curves(tmp_path / "doc" / "trim_step.csv", "time_us", "_mv")
     assert steps["tt"][0] == 0.0 and steps["tt"][-1] == pytest.approx(40.0)
+
+
+def test_trim_record_gives_both_settling_times(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
+    text = ("trim {corner}: gain_code=24, corner_code=7, ripple_db=0.13, bw_mhz=4.75, settle_us=0.21\n"
+            "Not a sign-off. Schematic of bias, outamp; runs in x\n")
+    runs = []
+    for corner, tau_s in (("tt", 1e-6), ("ss_hot", 3e-6)):
+        write_trim_folder(tmp_path / "build" / corner / "spec" / "trim" / corner, tau_s=tau_s)
+        printed = parse(text.format(corner=corner), ["trim"], corner)
+        runs.append(runner.Run("trim", corner, f"build/{corner}", [], printed.summaries, "netlists"))
+    record = runner.Record("trim", ("trim",), ("tt", "ss_hot"), write_trim)
+    _, failures = write_trim(record, runs, context(tmp_path / "doc"))
+    assert failures == []
+    _, header, rows = read_csv(tmp_path / "doc" / "trim_codes.csv")
+    column = header.index("settle_1pct_us")
+
+    # an exponential step settles to 1% after tau ln 100
+    assert [float(row[column]) for row in rows] == [pytest.approx(4.605, abs=0.02), pytest.approx(13.82, abs=0.05)]
 
 
 def test_unknown_record_is_refused():
