@@ -2,12 +2,13 @@
 .include ../cells/ortblend.spice
 .include fixture.spice
 .include codes.spice
-.param spread=1.3
+.param spread=1.3 edge=50n amps=10
+.param rise={edge} step={amps}
 
 vdd vdd 0 {vdd}
 
 * 10 A raised-cosine step over 50 ns at 5 us
-bprim 0 ip i={time < 5u ? 0 : (time > 5.05u ? 10 : 5*(1 - cos(pi*(time - 5u)/50n)))}
+bprim 0 ip i={time < 5u ? 0 : (time > 5u + rise ? step : step/2*(1 - cos(pi*(time - 5u)/rise)))}
 
 .save v(vdd) v(cp) v(cn) v(xdut.gp) v(xdut.gn)
 .save @r.xdut.xclamp.xdpp.rsky130_fd_pr__diode_pd2nw_05v5_esd[i] @r.xdut.xclamp.xdpn.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]

@@ -42,6 +42,8 @@ RECORDS = {record.name: record for record in (
            at="temp=-40,0,27,85,125", minutes=3),
     Record("noise_spectrum", ("noise_spectrum", "noise"), ("ss_hot",), writers.write_noise_spectrum, minutes=2),
     Record("model", ("model_card",), CORNERS, model_writers.write_model, minutes=6),
+    Record("clamp", ("clamp",), CORNERS, writers.write_clamp, config=CHANNEL_CONFIG,
+           at="edge=2e-8,5e-8,1e-7,2e-7,3e-7,5e-7", minutes=4),
 )}
 
 

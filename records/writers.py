@@ -130,11 +130,15 @@ def write_noise_spectrum(record, runs, context):
 
 # sensitivity over temperature
 
-def _temperatures(record):
+def _sweep(record, parameter):
     name, _, values = record.at.partition("=")
-    if name != "temp" or not values:
-        raise ValueError(f"record {record.name} must sweep temp, not {record.at!r}")
+    if name != parameter or not values:
+        raise ValueError(f"record {record.name} must sweep {parameter}, not {record.at!r}")
     return [float(value) for value in values.split(",")]
+
+
+def _temperatures(record):
+    return _sweep(record, "temp")
 
 
 def write_sensitivity(record, runs, context):
@@ -283,6 +287,76 @@ def write_linearity(record, runs, context):
                               f"{figures[run.corner][label]['gain_error']:+.3f}%" for label, tone in LINEARITY_TONES)
             print(f"records: linearity_point at {run.corner}: {shown}", flush=True)
     return written, [f"{run.corner}: {run.error}" for run in runs if run.error]
+
+
+# coil input protection over the edge time
+
+CLAMP_FIGURES = ("emf_peak", "gate_high", "gate_low", "gate_margin_mv", "vdd_clamp_ma", "vss_clamp_ma")
+
+
+def write_clamp(record, runs, context):
+    edges = _sweep(record, "edge")
+    figures = {}
+    failures = []
+    for run in runs:
+        for edge in edges:
+            try:
+                if run.error:
+                    raise ParseError(run.error)
+                summary = run.summary("clamp", edge=edge)
+                figures[run.corner, edge] = {name: summary.figure(name) for name in CLAMP_FIGURES}
+            except PROBLEMS as error:
+                figures[run.corner, edge] = str(error)
+                failures.append(f"{run.corner} at a {edge * 1e9:g} ns edge: {error}")
+
+    # write the data
+    rows = []
+    for run in runs:
+        for edge in edges:
+            found = figures[run.corner, edge]
+            if isinstance(found, str):
+                rows.append((run.corner, number(edge * 1e9), "failed", *[""] * len(CLAMP_FIGURES), found))
+            else:
+                rows.append((run.corner, number(edge * 1e9), "ok", *(number(found[name], 5) for name in CLAMP_FIGURES),
+                             ""))
+    header = ("corner", "edge_ns", "status", *CLAMP_FIGURES, "reason")
+    written = [write_csv(context.documents / "clamp.csv", comments(record, runs, context), header, rows)]
+
+    # write the document
+    def cell(found, name):
+        return "failed" if isinstance(found, str) else number(found[name], 4)
+
+    margins = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "gate_margin_mv") for run in runs))
+               for edge in edges]
+    currents = [(f"{edge * 1e9:g}", *(f"{cell(figures[run.corner, edge], 'vdd_clamp_ma')} / "
+                                      f"{cell(figures[run.corner, edge], 'vss_clamp_ma')}" for run in runs))
+                for edge in edges]
+    emf = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "emf_peak") for run in runs)) for edge in edges]
+    corners = [run.corner for run in runs]
+    paragraphs = [
+        "Each run steps the primary current by 10 A with a raised-cosine edge of the given length, with the "
+        "coil at 1.3 times its nominal M, and records the coil input pair's gates, the coil EMF across the pins "
+        "and the clamp diodes' currents into vdd and out of vss. The gate margin is the smaller of "
+        "vdd + 0.3 V less the highest gate and the lowest gate less (vss - 0.3 V), so a negative margin means "
+        f"that a gate left that range. {_source(runs)}",
+        "## Results",
+        "Gate margin in mV:",
+        table(("Edge (ns)", *corners), margins),
+        "Peak coil EMF across the pins in V:",
+        table(("Edge (ns)", *corners), emf),
+        "Peak clamp current into vdd and out of vss in mA:",
+        table(("Edge (ns)", *corners), currents),
+        *failure_section(runs),
+        "## Data",
+        "clamp.csv beside this file holds one row a corner and edge, with the columns corner, edge_ns, status "
+        f"(ok or failed), {', '.join(CLAMP_FIGURES)} and reason. The gate voltages are in V.",
+    ]
+    written.append(write_markdown(context.documents / "clamp.md", generated(record, runs, context),
+                                  "Coil input protection over the edge time", paragraphs))
+    for run in runs:
+        shown = [f"{edge * 1e9:g} ns {cell(figures[run.corner, edge], 'gate_margin_mv')} mV" for edge in edges]
+        print(f"records: clamp at {run.corner}: gate margin {', '.join(shown)}", flush=True)
+    return written, failures
 
 
 # trimmed response and step

@@ -9,7 +9,7 @@ from records.curves import agreement_pct, drift_pct, relative_db, resample, step
 from records.files import RecordFileError, column, read_csv, write_csv
 from records.output import Summary, describe_netlists, parse
 from records.plots import load_curves, load_parts
-from records.writers import captures, write_linearity, write_sensitivity, write_trim
+from records.writers import captures, write_clamp, write_linearity, write_sensitivity, write_trim
 from trim.measure import MeasureError
 
 CELLS = ["bias", "gmc_core", "outamp"]
@@ -288,3 +288,42 @@ def test_trim_record_gives_both_settling_times(tmp_path, monkeypatch):
 def test_unknown_record_is_refused():
     with pytest.raises(SystemExit):
         runner.main(["no_such_record"])
+
+
+CLAMP = """clamp {corner} edge=5e-08: emf_peak=17.6, gate_high={high50}, gate_low=0.30, gate_margin_mv={margin50}, vdd_clamp_ma=0.061, vss_clamp_ma=0.069
+clamp {corner} edge=2e-07: emf_peak=4.41, gate_high=2.03, gate_low=0.35, gate_margin_mv={margin200}, vdd_clamp_ma=0.0075, vss_clamp_ma=0.008
+Not a sign-off. Schematic of bias, outamp; runs in x
+"""
+
+
+def test_clamp_record_keeps_each_edge_apart(tmp_path, capsys):
+    record = runner.Record("clamp", ("clamp",), ("tt", "ss_hot"), write_clamp, at="edge=5e-8,2e-7")
+    runs = []
+    for corner, margin50, margin200 in (("tt", 380.3, -12.5), ("ss_hot", 110.7, 45.0)):
+        text = CLAMP.format(corner=corner, high50=1.72, margin50=margin50, margin200=margin200)
+        runs.append(runner.Run("clamp", corner, "x", [], parse(text, ["clamp"], corner).summaries,
+                               describe_netlists(CELLS, ["bias", "outamp"])))
+    written, failures = write_clamp(record, runs, context(tmp_path))
+    assert failures == []
+    _, header, rows = read_csv(tmp_path / "clamp.csv")
+    margin = header.index("gate_margin_mv")
+    assert [(row[0], row[1], row[margin]) for row in rows] == [
+        ("tt", "50", "380.3"), ("tt", "200", "-12.5"), ("ss_hot", "50", "110.7"), ("ss_hot", "200", "45")]
+    assert "| 200 | -12.5 | 45 |" in (tmp_path / "clamp.md").read_text()
+
+
+def test_clamp_record_without_an_edge_fails_that_edge(tmp_path, capsys):
+    record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="edge=5e-8,1e-7")
+    text = CLAMP.format(corner="tt", high50=1.72, margin50=380.3, margin200=-12.5)
+    run = runner.Run("clamp", "tt", "x", [], parse(text, ["clamp"], "tt").summaries,
+                     describe_netlists(CELLS, ["bias", "outamp"]))
+    _, failures = write_clamp(record, [run], context(tmp_path))
+    assert len(failures) == 1 and "100 ns" in failures[0]
+    _, _, rows = read_csv(tmp_path / "clamp.csv")
+    assert [row[2] for row in rows] == ["ok", "failed"]
+
+
+def test_clamp_record_refuses_another_sweep():
+    record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="temp=-40,125")
+    with pytest.raises(ValueError):
+        write_clamp(record, [], None)
