@@ -1,4 +1,4 @@
-// Trim register
+// Trim register of both channels
 
 module trim_register #(
     parameter logic [5:0] GAIN_RESET = 6'd24,
@@ -6,23 +6,29 @@ module trim_register #(
 ) (
     input  logic       clk,
     input  logic       reset,
-    input  logic [1:0] address,
+    input  logic [2:0] address,
     input  logic [7:0] wdata,
     input  logic       write_enable,
     output logic [7:0] rdata,
     output logic [5:0] gc,
     output logic [3:0] fc,
+    output logic [5:0] gc_y,
+    output logic [3:0] fc_y,
     output logic       locked,
     output logic       loaded
 );
 
-    localparam logic [1:0] GAIN = 2'd0;
-    localparam logic [1:0] CORNER = 2'd1;
-    localparam logic [1:0] CONTROL = 2'd2;
-    localparam logic [1:0] STATUS = 2'd3;
+    localparam logic [2:0] GAIN = 3'd0;
+    localparam logic [2:0] CORNER = 3'd1;
+    localparam logic [2:0] CONTROL = 3'd2;
+    localparam logic [2:0] STATUS = 3'd3;
+    localparam logic [2:0] GAIN_Y = 3'd4;
+    localparam logic [2:0] CORNER_Y = 3'd5;
 
     logic gain_written;
     logic corner_written;
+    logic gain_y_written;
+    logic corner_y_written;
     logic refused;
 
     // store writes, refuse code writes while locked
@@ -30,9 +36,13 @@ module trim_register #(
         if (reset) begin
             gc <= GAIN_RESET;
             fc <= CORNER_RESET;
+            gc_y <= GAIN_RESET;
+            fc_y <= CORNER_RESET;
             locked <= 1'b0;
             gain_written <= 1'b0;
             corner_written <= 1'b0;
+            gain_y_written <= 1'b0;
+            corner_y_written <= 1'b0;
             refused <= 1'b0;
         end else if (write_enable) begin
             case (address)
@@ -54,12 +64,26 @@ module trim_register #(
                     if (wdata[0]) begin
                         locked <= 1'b1;
                     end
+                GAIN_Y:
+                    if (locked) begin
+                        refused <= 1'b1;
+                    end else begin
+                        gc_y <= wdata[5:0];
+                        gain_y_written <= 1'b1;
+                    end
+                CORNER_Y:
+                    if (locked) begin
+                        refused <= 1'b1;
+                    end else begin
+                        fc_y <= wdata[3:0];
+                        corner_y_written <= 1'b1;
+                    end
                 default: ;
             endcase
         end
     end
 
-    assign loaded = locked & gain_written & corner_written;
+    assign loaded = locked & gain_written & corner_written & gain_y_written & corner_y_written;
 
     // read back
     always_comb begin
@@ -67,7 +91,11 @@ module trim_register #(
             GAIN: rdata = {2'b00, gc};
             CORNER: rdata = {4'b0000, fc};
             CONTROL: rdata = {7'b0000000, locked};
-            default: rdata = {6'b000000, refused, loaded};
+            STATUS: rdata = {6'b000000, refused, loaded};
+            GAIN_Y: rdata = {2'b00, gc_y};
+            CORNER_Y: rdata = {4'b0000, fc_y};
+            // unused addresses 6 and 7 read as zero
+            default: rdata = 8'h00;
         endcase
     end
 

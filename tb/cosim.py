@@ -1,25 +1,62 @@
-"""Trim register on the channel model"""
+"""Trim register on the models of both channels"""
 
+import re
 from pathlib import Path
 
 from model.characterise import characterise, compile_model, signoff_bench, write_card
 from trim.measure import fit_tone
 from trim.model_device import ModelDevice
-from trim.spice_device import MODEL_FIXTURE, RECORD_OPTIONS, nominal_codes, run_ngspice
+from trim.spice_device import MODEL_FIXTURE, RECORD_OPTIONS, SimulationError, nominal_codes, run_ngspice
 from trim.wrdata import read_series
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tb" / "cosim_top.sv", ROOT / "rtl" / "trim_register.sv"]
 
 TONE_HZ = 300e3
-WRITTEN_GAIN = 40
+WRITTEN_GAIN = {"x": 40, "y": 12}
 WRITE_US = 150
 STOP_US = 300
 BEFORE_S = (60e-6, 140e-6)
 AFTER_S = (200e-6, 300e-6)
 GAIN_TOLERANCE = 0.01
 PIN_TOLERANCE = 0.05
-CODE_PINS = [f"gc{bit}" for bit in range(6)] + [f"fc{bit}" for bit in range(4)]
+CHANNELS = ("x", "y")
+
+# code pins of both channels in the order of the register's output vector, least significant bit first
+CODE_PINS = [f"{name}{bit}_{channel}" for channel in CHANNELS for name, width in (("gc", 6), ("fc", 4))
+             for bit in range(width)]
+
+# the channel fixture's nodes that a channel subcircuit takes from outside, the code pins last
+FIXTURE_PORTS = ["vdd", "iref", "ip", "outp", "outn", *(f"fc{bit}" for bit in range(4)),
+                 *(f"gc{bit}" for bit in range(6))]
+INCLUDE = re.compile(r'^\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.I)
+
+
+def channel_subcircuit(fixture=MODEL_FIXTURE):
+    """The channel fixture as the subcircuit 'channel' on FIXTURE_PORTS, and the files it includes.
+
+    Each channel of the deck is one instance of the same fixture that the static gains are
+    computed through, so the two cannot drift apart. The fixture's includes move to the top level,
+    so that both channels share one reference current, as on the chip.
+    """
+    fixture = Path(fixture)
+    includes, body = [], []
+    for line in fixture.read_text().splitlines():
+        found = INCLUDE.match(line.strip())
+        if found:
+            includes.append((fixture.parent / found[1]).resolve())
+        elif line.strip().lower().startswith((".subckt", ".ends", ".end", ".inc", ".lib")):
+            raise SimulationError(f"{fixture}: the channel fixture cannot be wrapped, it holds {line.strip()!r}")
+        else:
+            body.append(line)
+    text = "\n".join([f".subckt channel {' '.join(FIXTURE_PORTS)}", *body, ".ends channel"])
+    return includes, text
+
+
+def channel_nodes(channel):
+    """The deck's nodes on FIXTURE_PORTS of one channel's instance."""
+    shared = {"vdd": "vdd", "iref": "iref"}
+    return [shared.get(port, f"{port}_{channel}") for port in FIXTURE_PORTS]
 
 
 def deck(card, osdi, register, vdd):
@@ -27,23 +64,31 @@ def deck(card, osdi, register, vdd):
     # d_cosim takes the first node of a vector as its most significant bit
     digital = " ".join(f"{pin}_d" for pin in reversed(CODE_PINS))
     analog = " ".join(f"{pin}_out" for pin in reversed(CODE_PINS))
+    includes, subcircuit = channel_subcircuit()
+    included = "\n".join(f'.include "{path}"' for path in includes)
+    channels = "\n".join(f"iprim_{channel} 0 ip_{channel} dc 0 sin(0 1 {TONE_HZ:g})\n"
+                         f"xchannel_{channel} {' '.join(channel_nodes(channel))} channel" for channel in CHANNELS)
+    outputs = " ".join(f"v(outp_{channel})-v(outn_{channel})" for channel in CHANNELS)
     options = "\n".join(RECORD_OPTIONS)
-    return f"""* Trim register on the channel model
+    return f"""* Trim register on the models of both channels
 .include "{card}"
-.include "{MODEL_FIXTURE}"
+{included}
 .param vdd={vdd:g} spread=1
 vdd vdd 0 {{vdd}}
-iprim 0 ip dc 0 sin(0 1 {TONE_HZ:g})
+
+* one model instance for each channel, each in the channel fixture on its own primary current
+{subcircuit}
+{channels}
 
 * bus clock, 50 MHz
-* The clock runs only in bursts around reset and the write, because every edge forces an
+* The clock runs only in bursts around reset and the writes, because every edge forces an
 * analog time point, and the register's outputs do not move between bus transfers.
 vburst_reset clock burst pulse(0 {{vdd}} 0 1n 1n 9n 20n 16)
-vburst_write burst 0 pulse(0 {{vdd}} {WRITE_US - 0.1:g}u 1n 1n 9n 20n 16)
+vburst_write burst 0 pulse(0 {{vdd}} {WRITE_US - 0.1:g}u 1n 1n 9n 20n 24)
 aclock [clock] [clock_d] clock_bridge
 .model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
 
-* register, its outputs on the code pins through 1 kOhm each
+* register, its outputs on the code pins of both channels through 1 kOhm each
 aregister [clock_d] [{digital}] register
 .model register d_cosim simulation="ivlng" sim_args=["{register}"]
 acodes [{digital}] [{analog}] code_bridge
@@ -54,7 +99,7 @@ acodes [{digital}] [{analog}] code_bridge
 pre_osdi {osdi}
 {options}
 tran 10n {STOP_US}u 0 30n
-wrdata cosim.txt v(outp)-v(outn) {' '.join(f'v({pin})' for pin in CODE_PINS)}
+wrdata cosim.txt {outputs} {' '.join(f'v({pin})' for pin in CODE_PINS)}
 .endc
 .end
 """
@@ -74,8 +119,26 @@ def within(name, measured, expected, tolerance):
     return passed
 
 
+def pin_levels(pins, codes, vdd):
+    """One check for each code pin: its last level within PIN_TOLERANCE of its bit of codes.
+
+    pins maps each name of CODE_PINS to its levels against time, and codes maps each channel to
+    its final (gain, corner).
+    """
+    passed = []
+    for pin in CODE_PINS:
+        name, channel = pin.split("_")
+        code = codes[channel][0 if name.startswith("gc") else 1]
+        bit = code >> int(name[2:]) & 1
+        level = pins[pin][-1]
+        passed.append(abs(level - bit * vdd) <= PIN_TOLERANCE)
+        if not passed[-1]:
+            print(f"logic: cosim pin {pin} ends at {level:.3f} V, bit {bit} expected", flush=True)
+    return passed
+
+
 def channel_cosim(folder, compile_register):
-    """Checks and failures of the register driving the model's code pins with a 300 kHz tone running."""
+    """Checks and failures of the register driving both models' code pins with a 300 kHz tone running."""
     folder = Path(folder) / "cosim"
     folder.mkdir(parents=True, exist_ok=True)
     bench = signoff_bench()
@@ -88,31 +151,31 @@ def channel_cosim(folder, compile_register):
     card = write_card(characterise(bench.conditions(), folder / "blocks", (gain, corner)),
                       folder / "model.spice", "Ortblend model for the register co-simulation")
     register = compile_register(folder, "cosim_top", SOURCES,
-                                [f"-Pcosim_top.WRITE_US={WRITE_US}", f"-Pcosim_top.WRITTEN_GAIN={WRITTEN_GAIN}"])
+                                [f"-Pcosim_top.WRITE_US={WRITE_US}", f"-Pcosim_top.WRITTEN_GAIN={WRITTEN_GAIN['x']}",
+                                 f"-Pcosim_top.WRITTEN_GAIN_Y={WRITTEN_GAIN['y']}"])
 
-    # run the register and the channel together
-    print(f"logic: cosim, writing gain code {WRITTEN_GAIN} at {WRITE_US} us", flush=True)
+    # run the register and both channels together
+    print(f"logic: cosim, writing gain codes {WRITTEN_GAIN['x']} (x) and {WRITTEN_GAIN['y']} (y) at {WRITE_US} us",
+          flush=True)
     run_ngspice(deck(card, osdi, register, vdd), folder, "cosim")
-    time, output, *pins = read_series(folder / "cosim.txt", 1 + len(CODE_PINS))
+    time, *series = read_series(folder / "cosim.txt", len(CHANNELS) + len(CODE_PINS))
+    outputs = dict(zip(CHANNELS, series))
+    pins = dict(zip(CODE_PINS, series[len(CHANNELS):]))
 
-    # expected gains from the model's own law at static codes
+    # expected gains from the model's own law at static codes, the same for both channels at reset
     static = ModelDevice(card, osdi, folder / "static", vdd=vdd, codes=(gain, corner))
     before = abs(static.gain_at(TONE_HZ))
-    static.set_codes(WRITTEN_GAIN, corner)
-    after = abs(static.gain_at(TONE_HZ))
-
-    passed = [
-        within(f"300 kHz gain at reset (gc {gain})", amplitude(time, output, BEFORE_S), before, GAIN_TOLERANCE),
-        within(f"300 kHz gain after the write (gc {WRITTEN_GAIN})", amplitude(time, output, AFTER_S), after,
-               GAIN_TOLERANCE),
-    ]
-    final = {"gc": WRITTEN_GAIN, "fc": corner}
-    for pin, level in zip(CODE_PINS, pins):
-        bit = final[pin[:2]] >> int(pin[2:]) & 1
-        error = abs(level[-1] - bit * vdd)
-        passed.append(error <= PIN_TOLERANCE)
-        if not passed[-1]:
-            print(f"logic: cosim pin {pin} ends at {level[-1]:.3f} V, bit {bit} expected", flush=True)
-    print(f"logic: cosim, gain ratio {after / before:.4f} by the law, "
-          f"{amplitude(time, output, AFTER_S) / amplitude(time, output, BEFORE_S):.4f} in the run", flush=True)
+    passed = []
+    for channel in CHANNELS:
+        static.set_codes(WRITTEN_GAIN[channel], corner)
+        after = abs(static.gain_at(TONE_HZ))
+        measured = amplitude(time, outputs[channel], BEFORE_S), amplitude(time, outputs[channel], AFTER_S)
+        passed += [
+            within(f"channel {channel} 300 kHz gain at reset (gc {gain})", measured[0], before, GAIN_TOLERANCE),
+            within(f"channel {channel} 300 kHz gain after the write (gc {WRITTEN_GAIN[channel]})", measured[1],
+                   after, GAIN_TOLERANCE),
+        ]
+        print(f"logic: cosim channel {channel}, gain ratio {after / before:.4f} by the law, "
+              f"{measured[1] / measured[0]:.4f} in the run", flush=True)
+    passed += pin_levels(pins, {channel: (WRITTEN_GAIN[channel], corner) for channel in CHANNELS}, vdd)
     return len(passed), passed.count(False)

@@ -24,7 +24,8 @@ RESET_TEST = ROOT / "tb" / "trim_register_reset_tb.sv"
 GUARD_SECONDS = 600
 SHOWN_LINES = 20
 
-RESET_CODES = re.compile(r"^reset codes: gain (\S+), corner (\S+)$", re.M)
+RESET_CODES = re.compile(r"^reset codes (\S+): gain (\S+), corner (\S+)$", re.M)
+CHANNELS = ("x", "y")
 REPORTED = re.compile(r"^(mismatch|directed check failed|unknown)\b.*$", re.M)
 
 
@@ -93,19 +94,22 @@ def simulate(name, sources, folder, plusargs=()):
 
 
 def reset_codes_check(log, gain, corner):
-    """One check that the register's reset codes are the nominal codes of the code fixture."""
+    """One check for each channel that the register resets to the nominal codes of the code fixture."""
     found = RESET_CODES.findall(log)
-    if len(found) != 1:
-        raise LogicError(f"{len(found)} lines of reset codes in the log, one expected")
-    text = found[0]
-    if not all(value.isdigit() for value in text):
-        raise LogicError(f"garbled reset codes: gain {text[0]}, corner {text[1]}")
-    codes = (int(text[0]), int(text[1]))
-    if codes != (gain, corner):
-        print(f"logic: the register resets to gain {codes[0]} and corner {codes[1]}, "
-              f"the code fixture states gain {gain} and corner {corner}")
-        return Tally(1, 1)
-    return Tally(1, 0)
+    channels = [line[0] for line in found]
+    if sorted(channels) != sorted(CHANNELS):
+        raise LogicError(f"reset codes of channels {', '.join(channels) or 'none'} in the log, "
+                         f"one line for each of {', '.join(CHANNELS)} expected")
+    failures = 0
+    for channel, *text in found:
+        if not all(value.isdigit() for value in text):
+            raise LogicError(f"garbled reset codes of channel {channel}: gain {text[0]}, corner {text[1]}")
+        codes = (int(text[0]), int(text[1]))
+        if codes != (gain, corner):
+            print(f"logic: channel {channel} resets to gain {codes[0]} and corner {codes[1]}, "
+                  f"the code fixture states gain {gain} and corner {corner}")
+            failures += 1
+    return Tally(len(found), failures)
 
 
 def register_testbench(folder):
@@ -119,7 +123,7 @@ def register_testbench(folder):
 
 def channel(folder):
     tally = Tally(*channel_cosim(folder, compile_sources))
-    print(f"logic: register on the channel model, {tally.checks} checks, {tally.failures} failures", flush=True)
+    print(f"logic: register on both channels' models, {tally.checks} checks, {tally.failures} failures", flush=True)
     return tally
 
 

@@ -6,15 +6,18 @@ module trim_register_reset_tb;
 
     localparam int RESET_CYCLES = 2;
     localparam int SAMPLE_CYCLES = 4;
+    localparam int ADDRESSES = 8;
 
     logic clk = 1'b0;
     logic reset = 1'b1;
-    logic [1:0] address = 2'd0;
+    logic [2:0] address = 3'd0;
     logic [7:0] wdata = 8'h00;
     logic write_enable = 1'b0;
     logic [7:0] rdata;
     logic [5:0] gc;
     logic [3:0] fc;
+    logic [5:0] gc_y;
+    logic [3:0] fc_y;
     logic locked;
     logic loaded;
 
@@ -29,6 +32,8 @@ module trim_register_reset_tb;
         .rdata(rdata),
         .gc(gc),
         .fc(fc),
+        .gc_y(gc_y),
+        .fc_y(fc_y),
         .locked(locked),
         .loaded(loaded)
     );
@@ -53,14 +58,16 @@ module trim_register_reset_tb;
         reset = 1'b0;
 
         // sample every address
-        $display("trim_register_reset_tb: sampling %0d cycles at every address", SAMPLE_CYCLES);
+        $display("trim_register_reset_tb: sampling %0d cycles at each of %0d addresses", SAMPLE_CYCLES, ADDRESSES);
         for (int cycle = 0; cycle < SAMPLE_CYCLES; cycle++) begin
-            for (int where = 0; where < 4; where++) begin
+            for (int where = 0; where < ADDRESSES; where++) begin
                 address = where;
                 #1;
                 check_bits("rdata", rdata, 8, cycle);
                 check_bits("gc", {2'b00, gc}, 6, cycle);
                 check_bits("fc", {4'h0, fc}, 4, cycle);
+                check_bits("gc_y", {2'b00, gc_y}, 6, cycle);
+                check_bits("fc_y", {4'h0, fc_y}, 4, cycle);
                 check_bits("locked", {7'h00, locked}, 1, cycle);
                 check_bits("loaded", {7'h00, loaded}, 1, cycle);
             end

@@ -8,19 +8,25 @@ module trim_register_tb;
     localparam int CYCLE_LIMIT = 8000;
     localparam int RESETS_PER_THOUSAND = 4;
 
-    localparam logic [1:0] GAIN = 2'd0;
-    localparam logic [1:0] CORNER = 2'd1;
-    localparam logic [1:0] CONTROL = 2'd2;
-    localparam logic [1:0] STATUS = 2'd3;
+    localparam logic [2:0] GAIN = 3'd0;
+    localparam logic [2:0] CORNER = 3'd1;
+    localparam logic [2:0] CONTROL = 3'd2;
+    localparam logic [2:0] STATUS = 3'd3;
+    localparam logic [2:0] GAIN_Y = 3'd4;
+    localparam logic [2:0] CORNER_Y = 3'd5;
+    localparam logic [2:0] UNUSED_6 = 3'd6;
+    localparam logic [2:0] UNUSED_7 = 3'd7;
 
     logic clk = 1'b0;
     logic reset = 1'b1;
-    logic [1:0] address = GAIN;
+    logic [2:0] address = GAIN;
     logic [7:0] wdata = 8'h00;
     logic write_enable = 1'b0;
     logic [7:0] rdata;
     logic [5:0] gc;
     logic [3:0] fc;
+    logic [5:0] gc_y;
+    logic [3:0] fc_y;
     logic locked;
     logic loaded;
 
@@ -30,6 +36,8 @@ module trim_register_tb;
     int cycle = 0;
     int checks = 0;
     int failures = 0;
+    int refused_writes = 0;
+    int refused_y_writes = 0;
 
     trim_register dut (
         .clk(clk),
@@ -40,6 +48,8 @@ module trim_register_tb;
         .rdata(rdata),
         .gc(gc),
         .fc(fc),
+        .gc_y(gc_y),
+        .fc_y(fc_y),
         .locked(locked),
         .loaded(loaded)
     );
@@ -58,43 +68,66 @@ module trim_register_tb;
     logic model_started = 1'b0;
     logic [5:0] model_gain;
     logic [3:0] model_corner;
+    logic [5:0] model_gain_y;
+    logic [3:0] model_corner_y;
     logic model_lock;
     logic model_refused;
     logic model_gain_reloaded;
     logic model_corner_reloaded;
+    logic model_gain_y_reloaded;
+    logic model_corner_y_reloaded;
 
     function automatic logic model_loaded();
-        return model_lock && model_gain_reloaded && model_corner_reloaded;
+        return model_lock && model_gain_reloaded && model_corner_reloaded && model_gain_y_reloaded &&
+               model_corner_y_reloaded;
     endfunction
 
-    function automatic logic [7:0] model_read(input logic [1:0] where);
+    function automatic logic is_code(input logic [2:0] where);
+        return where == GAIN || where == CORNER || where == GAIN_Y || where == CORNER_Y;
+    endfunction
+
+    function automatic logic [7:0] model_read(input logic [2:0] where);
         logic [7:0] value;
         value = 8'h00;
         if (where == GAIN) value[5:0] = model_gain;
         else if (where == CORNER) value[3:0] = model_corner;
         else if (where == CONTROL) value[0] = model_lock;
-        else value[1:0] = {model_refused, model_loaded()};
+        else if (where == STATUS) value[1:0] = {model_refused, model_loaded()};
+        else if (where == GAIN_Y) value[5:0] = model_gain_y;
+        else if (where == CORNER_Y) value[3:0] = model_corner_y;
         return value;
     endfunction
 
-    task automatic model_edge(input logic reset_in, input logic write_in, input logic [1:0] where,
+    task automatic model_edge(input logic reset_in, input logic write_in, input logic [2:0] where,
                               input logic [7:0] value);
         if (reset_in) begin
             model_started = 1'b1;
             model_gain = gain_nominal[5:0];
             model_corner = corner_nominal[3:0];
+            model_gain_y = gain_nominal[5:0];
+            model_corner_y = corner_nominal[3:0];
             model_lock = 1'b0;
             model_refused = 1'b0;
             model_gain_reloaded = 1'b0;
             model_corner_reloaded = 1'b0;
-        end else if (write_in && (where == GAIN || where == CORNER) && model_lock) begin
+            model_gain_y_reloaded = 1'b0;
+            model_corner_y_reloaded = 1'b0;
+        end else if (write_in && is_code(where) && model_lock) begin
             model_refused = 1'b1;
+            refused_writes++;
+            if (where == GAIN_Y || where == CORNER_Y) refused_y_writes++;
         end else if (write_in && where == GAIN) begin
             model_gain = value[5:0];
             model_gain_reloaded = 1'b1;
         end else if (write_in && where == CORNER) begin
             model_corner = value[3:0];
             model_corner_reloaded = 1'b1;
+        end else if (write_in && where == GAIN_Y) begin
+            model_gain_y = value[5:0];
+            model_gain_y_reloaded = 1'b1;
+        end else if (write_in && where == CORNER_Y) begin
+            model_corner_y = value[3:0];
+            model_corner_y_reloaded = 1'b1;
         end else if (write_in && where == CONTROL && value[0]) begin
             model_lock = 1'b1;
         end
@@ -114,6 +147,8 @@ module trim_register_tb;
         if (model_started) begin
             compare("gc", {2'b00, gc}, {2'b00, model_gain});
             compare("fc", {4'h0, fc}, {4'h0, model_corner});
+            compare("gc_y", {2'b00, gc_y}, {2'b00, model_gain_y});
+            compare("fc_y", {4'h0, fc_y}, {4'h0, model_corner_y});
             compare("rdata", rdata, model_read(address));
             compare("locked", {7'h00, locked}, {7'h00, model_lock});
             compare("loaded", {7'h00, loaded}, {7'h00, model_loaded()});
@@ -130,7 +165,7 @@ module trim_register_tb;
     endtask
 
     // bus cycles
-    task automatic drive(input logic reset_in, input logic write_in, input logic [1:0] where,
+    task automatic drive(input logic reset_in, input logic write_in, input logic [2:0] where,
                          input logic [7:0] value);
         reset = reset_in;
         write_enable = write_in;
@@ -146,7 +181,7 @@ module trim_register_tb;
         @(negedge clk);
     endtask
 
-    task automatic bus_cycle(input logic reset_in, input logic write_in, input logic [1:0] where,
+    task automatic bus_cycle(input logic reset_in, input logic write_in, input logic [2:0] where,
                              input logic [7:0] value);
         drive(reset_in, write_in, where, value);
         finish_cycle();
@@ -157,39 +192,58 @@ module trim_register_tb;
         bus_cycle(1'b1, 1'b0, GAIN, 8'h00);
     endtask
 
-    task automatic write_register(input logic [1:0] where, input logic [7:0] value);
+    task automatic write_register(input logic [2:0] where, input logic [7:0] value);
         bus_cycle(1'b0, 1'b1, where, value);
     endtask
 
-    task automatic read_expect(input string what, input logic [1:0] where, input logic [7:0] wanted);
+    task automatic read_expect(input string what, input logic [2:0] where, input logic [7:0] wanted);
         drive(1'b0, 1'b0, where, 8'h00);
         expect_value(what, rdata, wanted);
         finish_cycle();
     endtask
 
     task automatic expect_pins(input string what, input logic [5:0] gain, input logic [3:0] corner,
-                               input logic lock, input logic load);
+                               input logic [5:0] gain_y, input logic [3:0] corner_y, input logic lock,
+                               input logic load);
         expect_value({what, ", gc"}, {2'b00, gc}, {2'b00, gain});
         expect_value({what, ", fc"}, {4'h0, fc}, {4'h0, corner});
+        expect_value({what, ", gc_y"}, {2'b00, gc_y}, {2'b00, gain_y});
+        expect_value({what, ", fc_y"}, {4'h0, fc_y}, {4'h0, corner_y});
         expect_value({what, ", locked"}, {7'h00, locked}, {7'h00, lock});
         expect_value({what, ", loaded"}, {7'h00, loaded}, {7'h00, load});
+    endtask
+
+    // One check that the random traffic reached a state at least once.
+    task automatic expect_reached(input string what, input int times);
+        checks++;
+        if (times == 0) begin
+            failures++;
+            $display("directed check failed at cycle %0d: random traffic never %s", cycle, what);
+        end
     endtask
 
     task automatic random_traffic();
         int pick;
         int resets;
-        logic [1:0] where;
+        int loaded_cycles;
+        int refused_before;
+        int refused_y_before;
+        logic [2:0] where;
         logic [7:0] value;
         resets = 0;
+        loaded_cycles = 0;
+        refused_before = refused_writes;
+        refused_y_before = refused_y_writes;
         for (int step = 0; step < RANDOM_CYCLES; step++) begin
             pick = $unsigned($random(seed)) % 1000;
             where = $random(seed);
             value = $random(seed);
 
-            // Lock on one CONTROL write in eight, so that unlocked stretches last long enough to
-            // load both codes between resets.
-            if (where == CONTROL && $unsigned($random(seed)) % 8 != 0) value[0] = 1'b0;
+            // Lock on one CONTROL write in four, so that unlocked stretches last long enough to
+            // load all four codes between resets.
+            if (where == CONTROL && $unsigned($random(seed)) % 4 != 0) value[0] = 1'b0;
 
+            if (model_loaded()) loaded_cycles++;
             if (pick < RESETS_PER_THOUSAND) begin
                 resets++;
                 bus_cycle(1'b1, $random(seed), where, value);
@@ -197,12 +251,19 @@ module trim_register_tb;
                 bus_cycle(1'b0, $random(seed), where, value);
             end
         end
-        $display("trim_register_tb: random traffic done, %0d cycles with %0d resets", RANDOM_CYCLES, resets);
+        $display("trim_register_tb: random traffic done, %0d cycles with %0d resets, %0d cycles loaded, %s",
+                 RANDOM_CYCLES, resets, loaded_cycles,
+                 $sformatf("%0d writes refused, %0d of them to channel y", refused_writes - refused_before,
+                           refused_y_writes - refused_y_before));
+        expect_reached("set LOADED", loaded_cycles);
+        expect_reached("refused a channel y write", refused_y_writes - refused_y_before);
     endtask
 
     initial begin
         logic [5:0] gain;
         logic [3:0] corner;
+        logic [2:0] code_addresses[4];
+        logic [2:0] where;
 
         if (!$value$plusargs("gain_nominal=%d", gain_nominal) ||
             !$value$plusargs("corner_nominal=%d", corner_nominal)) begin
@@ -210,16 +271,22 @@ module trim_register_tb;
         end
         gain = gain_nominal[5:0];
         corner = corner_nominal[3:0];
+        code_addresses = '{GAIN, CORNER, GAIN_Y, CORNER_Y};
 
         // reset values
         $display("trim_register_tb: reset values");
         reset_register();
-        $display("reset codes: gain %0d, corner %0d", gc, fc);
-        expect_pins("after reset", gain, corner, 1'b0, 1'b0);
+        $display("reset codes x: gain %0d, corner %0d", gc, fc);
+        $display("reset codes y: gain %0d, corner %0d", gc_y, fc_y);
+        expect_pins("after reset", gain, corner, gain, corner, 1'b0, 1'b0);
         read_expect("GAIN after reset", GAIN, {2'b00, gain});
         read_expect("CORNER after reset", CORNER, {4'h0, corner});
         read_expect("CONTROL after reset", CONTROL, 8'h00);
         read_expect("STATUS after reset", STATUS, 8'h00);
+        read_expect("GAIN_Y after reset", GAIN_Y, {2'b00, gain});
+        read_expect("CORNER_Y after reset", CORNER_Y, {4'h0, corner});
+        read_expect("address 6 after reset", UNUSED_6, 8'h00);
+        read_expect("address 7 after reset", UNUSED_7, 8'h00);
 
         // write and read back
         $display("trim_register_tb: write and read back");
@@ -235,65 +302,139 @@ module trim_register_tb;
         read_expect("STATUS after a write to it", STATUS, 8'h00);
         write_register(CONTROL, 8'hfe);
         read_expect("CONTROL after writing fe", CONTROL, 8'h00);
-        expect_pins("written", 6'd63, 4'd12, 1'b0, 1'b0);
+        expect_pins("x written", 6'd63, 4'd12, gain, corner, 1'b0, 1'b0);
+
+        // channel y codes, apart from channel x
+        $display("trim_register_tb: channel y write and read back");
+        write_register(GAIN_Y, 8'd17);
+        read_expect("GAIN_Y written 17", GAIN_Y, 8'd17);
+        read_expect("GAIN after a GAIN_Y write", GAIN, 8'h3f);
+        write_register(GAIN_Y, 8'hc5);
+        read_expect("GAIN_Y written c5", GAIN_Y, 8'h05);
+        write_register(CORNER_Y, 8'h5a);
+        read_expect("CORNER_Y written 5a", CORNER_Y, 8'h0a);
+        read_expect("CORNER after a CORNER_Y write", CORNER, 8'h0c);
+        write_register(CORNER_Y, 8'h06);
+        read_expect("CORNER_Y written 06", CORNER_Y, 8'h06);
+        write_register(GAIN, 8'd50);
+        read_expect("GAIN_Y after a GAIN write", GAIN_Y, 8'h05);
+        write_register(CORNER, 8'd11);
+        read_expect("CORNER_Y after a CORNER write", CORNER_Y, 8'h06);
+        write_register(UNUSED_6, 8'hff);
+        read_expect("address 6 after a write to it", UNUSED_6, 8'h00);
+        write_register(UNUSED_7, 8'hff);
+        read_expect("address 7 after a write to it", UNUSED_7, 8'h00);
+        expect_pins("all four written", 6'd50, 4'd11, 6'd5, 4'd6, 1'b0, 1'b0);
+        read_expect("STATUS with all four codes written and no lock", STATUS, 8'h00);
 
         // lock
         $display("trim_register_tb: lock");
         write_register(CONTROL, 8'h01);
         read_expect("CONTROL after lock", CONTROL, 8'h01);
         read_expect("STATUS after lock", STATUS, 8'h01);
-        expect_pins("locked", 6'd63, 4'd12, 1'b1, 1'b1);
+        expect_pins("locked", 6'd50, 4'd11, 6'd5, 4'd6, 1'b1, 1'b1);
+
+        // writes that are not refused while locked
+        $display("trim_register_tb: writes to other addresses while locked");
+        write_register(UNUSED_6, 8'hff);
+        write_register(UNUSED_7, 8'hff);
+        write_register(STATUS, 8'hff);
+        read_expect("STATUS after writes to 3, 6 and 7 while locked", STATUS, 8'h01);
 
         // refused writes while locked
         $display("trim_register_tb: refused writes");
         write_register(GAIN, 8'd5);
-        read_expect("GAIN after a refused write", GAIN, 8'h3f);
+        read_expect("GAIN after a refused write", GAIN, 8'd50);
         read_expect("STATUS after a refused GAIN write", STATUS, 8'h03);
         write_register(CORNER, 8'd2);
-        read_expect("CORNER after a refused write", CORNER, 8'h0c);
+        read_expect("CORNER after a refused write", CORNER, 8'd11);
+        write_register(GAIN_Y, 8'd30);
+        read_expect("GAIN_Y after a refused write", GAIN_Y, 8'h05);
+        write_register(CORNER_Y, 8'd1);
+        read_expect("CORNER_Y after a refused write", CORNER_Y, 8'h06);
         write_register(CONTROL, 8'h00);
         read_expect("CONTROL after writing 0 while locked", CONTROL, 8'h01);
-        expect_pins("refused", 6'd63, 4'd12, 1'b1, 1'b1);
+        read_expect("STATUS after refused writes", STATUS, 8'h03);
+        read_expect("address 6 while locked and refused", UNUSED_6, 8'h00);
+        read_expect("address 7 while locked and refused", UNUSED_7, 8'h00);
+        expect_pins("refused", 6'd50, 4'd11, 6'd5, 4'd6, 1'b1, 1'b1);
 
         // reset after lock
         $display("trim_register_tb: reset after lock");
         reset_register();
-        expect_pins("reset after lock", gain, corner, 1'b0, 1'b0);
+        expect_pins("reset after lock", gain, corner, gain, corner, 1'b0, 1'b0);
         read_expect("CONTROL after reset", CONTROL, 8'h00);
         read_expect("STATUS after reset", STATUS, 8'h00);
+        read_expect("GAIN_Y after reset after lock", GAIN_Y, {2'b00, gain});
+        read_expect("CORNER_Y after reset after lock", CORNER_Y, {4'h0, corner});
         write_register(CORNER, 8'd9);
         read_expect("CORNER writable after reset", CORNER, 8'd9);
+        write_register(CORNER_Y, 8'd8);
+        read_expect("CORNER_Y writable after reset", CORNER_Y, 8'd8);
 
-        // reload both codes and relock
+        // reload all four codes and relock
         $display("trim_register_tb: reload and relock");
         write_register(GAIN, 8'd33);
+        write_register(GAIN_Y, 8'd21);
         write_register(CONTROL, 8'h01);
         read_expect("STATUS after reload and relock", STATUS, 8'h01);
-        expect_pins("reloaded", 6'd33, 4'd9, 1'b1, 1'b1);
+        expect_pins("reloaded", 6'd33, 4'd9, 6'd21, 4'd8, 1'b1, 1'b1);
 
         // lock without a reload
         $display("trim_register_tb: lock without a reload");
         reset_register();
         write_register(CONTROL, 8'h01);
         read_expect("STATUS after lock with no writes", STATUS, 8'h00);
-        expect_pins("locked with no reload", gain, corner, 1'b1, 1'b0);
-        reset_register();
-        write_register(GAIN, 8'd40);
-        write_register(CONTROL, 8'h03);
-        read_expect("STATUS after lock with GAIN alone", STATUS, 8'h00);
-        write_register(CORNER, 8'd1);
-        read_expect("STATUS after a refused CORNER write", STATUS, 8'h02);
-        expect_pins("locked with GAIN alone", 6'd40, corner, 1'b1, 1'b0);
-        reset_register();
-        write_register(CORNER, 8'd3);
-        write_register(CONTROL, 8'h01);
-        read_expect("STATUS after lock with CORNER alone", STATUS, 8'h00);
+        expect_pins("locked with no reload", gain, corner, gain, corner, 1'b1, 1'b0);
+
+        // LOADED needs all four codes: leave out each in turn
+        $display("trim_register_tb: lock with one code left out");
+        foreach (code_addresses[left_out]) begin
+            where = code_addresses[left_out];
+            reset_register();
+            foreach (code_addresses[index]) begin
+                if (index != left_out) write_register(code_addresses[index], 8'd3 + 8'(index));
+            end
+            write_register(CONTROL, 8'h03);
+            read_expect($sformatf("STATUS after lock without address %0d", where), STATUS, 8'h00);
+            expect_value($sformatf("loaded after lock without address %0d", where), {7'h00, loaded}, 8'h00);
+            write_register(where, 8'd1);
+            read_expect($sformatf("STATUS after a refused write to address %0d", where), STATUS, 8'h02);
+            // the corner codes sit at the odd addresses 1 and 5, the gain codes at 0 and 4
+            read_expect($sformatf("address %0d after its refused write", where), where,
+                        where[0] ? {4'h0, corner} : {2'b00, gain});
+        end
+
+        // refusal of each channel y code alone
+        $display("trim_register_tb: refused channel y writes");
+        foreach (code_addresses[index]) begin
+            where = code_addresses[index];
+            if (where == GAIN_Y || where == CORNER_Y) begin
+                reset_register();
+                write_register(GAIN, 8'd44);
+                write_register(CORNER, 8'd5);
+                write_register(GAIN_Y, 8'd12);
+                write_register(CORNER_Y, 8'd10);
+                write_register(CONTROL, 8'h01);
+                read_expect($sformatf("STATUS before a write to address %0d while locked", where), STATUS, 8'h01);
+                write_register(where, 8'd2);
+                read_expect($sformatf("STATUS after a refused write to address %0d", where), STATUS, 8'h03);
+                expect_pins($sformatf("after a refused write to address %0d", where), 6'd44, 4'd5, 6'd12, 4'd10,
+                            1'b1, 1'b1);
+            end
+        end
 
         // reset wins over a write
         $display("trim_register_tb: reset during a write");
         reset_register();
         bus_cycle(1'b1, 1'b1, GAIN, 8'd11);
         read_expect("GAIN after reset during a write", GAIN, {2'b00, gain});
+        bus_cycle(1'b1, 1'b1, GAIN_Y, 8'd11);
+        read_expect("GAIN_Y after reset during a write", GAIN_Y, {2'b00, gain});
+        bus_cycle(1'b1, 1'b1, CORNER_Y, 8'd2);
+        read_expect("CORNER_Y after reset during a write", CORNER_Y, {4'h0, corner});
+        bus_cycle(1'b1, 1'b1, CONTROL, 8'h01);
+        read_expect("CONTROL after reset during a write", CONTROL, 8'h00);
 
         // random traffic
         $display("trim_register_tb: random traffic, seed %0d", seed);
