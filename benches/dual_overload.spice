@@ -1,0 +1,53 @@
+* Ortblend dual overload crosstalk and coil gates
+.include dual.spice
+.param spread_x=1.3
+.param event=1 burst_start=2u burst_hz=100k burst_periods=3 step_start=45u step_edge=50n
+
+vsupply vsupply 0 {vdd}
+
+* Start the operating point from its design levels. Without them ngspice finds it only by
+* gmin stepping, which takes several times as long. The guess at iref is the one that matters.
+.nodeset v(iref)=0.8
+.nodeset v(xdut.vcm_x)=1 v(xdut.gp_x)=1 v(xdut.gn_x)=1 v(xdut.vhp_x)=1 v(xdut.vhn_x)=1
++ v(xdut.vcp_x)=1 v(xdut.vcn_x)=1 v(outp_x)=1 v(outn_x)=1
+.nodeset v(xdut.vcm_y)=1 v(xdut.gp_y)=1 v(xdut.gn_y)=1 v(xdut.vhp_y)=1 v(xdut.vhn_y)=1
++ v(xdut.vcp_y)=1 v(xdut.vcn_y)=1 v(outp_y)=1 v(outn_y)=1
+
+* y carries 1 A at 1 kHz from its crest, where the coil's EMF is zero, so that the run starts at rest
+iprim_y 0 ip_y dc 0 sin(0 1 1k 0 0 90)
+
+* x takes a 15 A burst, then a 10 A raised-cosine step
+bburst_x 0 ip_x i={event}*(time > burst_start && time < burst_start + burst_periods/burst_hz
++ ? 15*sin(2*pi*burst_hz*(time - burst_start)) : 0)
+bstep_x 0 ip_x i={event}*(time < step_start ? 0 : (time > step_start + step_edge ? 10
++ : 5*(1 - cos(pi*(time - step_start)/step_edge))))
+
+* Mark the events and every tenth of the edge as breakpoints, because a behavioural source sets none.
+vmark mark 0 pwl(0 0 {burst_start} 0 {burst_start + burst_periods/burst_hz} 0
++ {step_start} 0 {step_start + 0.1*step_edge} 0 {step_start + 0.2*step_edge} 0 {step_start + 0.3*step_edge} 0
++ {step_start + 0.4*step_edge} 0 {step_start + 0.5*step_edge} 0 {step_start + 0.6*step_edge} 0
++ {step_start + 0.7*step_edge} 0 {step_start + 0.8*step_edge} 0 {step_start + 0.9*step_edge} 0
++ {step_start + step_edge} 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save outp_y outn_y xdut.gp_x xdut.gn_x vdd vss
+
+* x takes both events
+tran 50n 60u
+let out_y = v(outp_y)-v(outn_y)
+let gate_p = v(xdut.gp_x)
+let gate_n = v(xdut.gn_x)
+let supply_high = v(vdd)
+let supply_low = v(vss)
+wrdata overload_event.txt out_y gate_p gate_n supply_high supply_low
+
+* x held at zero
+alterparam event=0
+reset
+tran 50n 60u
+let out_y = v(outp_y)-v(outn_y)
+wrdata overload_reference.txt out_y
+.endc
