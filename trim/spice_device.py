@@ -46,10 +46,15 @@ class SpiceDevice(Device):
 
     header and netlist are the corner's model header and the cells, as signoff writes them. With
     temperature and vdd set, each deck overrides the header's own (the last .temp and .param win),
-    which keeps the corner's process, res and cap.
+    which keeps the corner's process, res and cap. Another fixture differs only in fixtures, supply,
+    primary, idle_primaries, output and parameters.
     """
 
     fixtures = (FIXTURE,)
+    supply = "vdd vdd 0 {vdd}"
+    primary = "ip"
+    idle_primaries = ()
+    output = ("outp", "outn")
 
     def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), spread=1.0,
                  current_amps=3.0, settling_s=40e-6, periods=4.0, clip_volts=0.6):
@@ -79,9 +84,19 @@ class SpiceDevice(Device):
         """Lines that open the deck's control section."""
         return list(RECORD_OPTIONS)
 
-    def deck(self, title, stimulus, analysis, record):
-        """A deck around the channel fixture at the present codes."""
+    def parameters(self):
+        """Fixture parameters at the present codes, by name."""
         gain, corner = self._codes
+        return {"gcode": gain, "fcode": corner, "spread": self.spread}
+
+    def sources(self, name, value):
+        """The primary current source, with every other primary held at zero."""
+        held = [f"ihold_{node} 0 {node} dc 0" for node in self.idle_primaries]
+        return [f"{name} 0 {self.primary} {value}", *held]
+
+    def deck(self, title, source, analysis, record):
+        """A deck around the fixture at the present codes, with source (name, value) on the primary."""
+        positive, negative = self.output
         lines = [f"* {title}"]
         if self.header is not None:
             lines.append(f'.include "{self.header}"')
@@ -93,13 +108,13 @@ class SpiceDevice(Device):
             *lines,
             f'.include "{self.netlist}"',
             *(f'.include "{fixture}"' for fixture in self.fixtures),
-            f".param gcode={gain} fcode={corner} spread={self.spread:g}",
-            "vdd vdd 0 {vdd}",
-            stimulus,
+            ".param " + " ".join(f"{name}={value:g}" for name, value in self.parameters().items()),
+            self.supply,
+            *self.sources(*source),
             ".control",
             *self.control(),
             analysis,
-            f"wrdata {record} v(outp)-v(outn)",
+            f"wrdata {record} v({positive})-v({negative})",
             ".endc",
             ".end",
             "",
@@ -113,24 +128,24 @@ class SpiceDevice(Device):
 
         # ngspice's first saved point can fall up to a step after the start, so run two steps longer.
         stop = self.settling_s + self.periods * period + 2 * step
-        stimulus = f"iprim 0 ip dc 0 sin(0 {self.current_amps:g} {frequency:g})"
+        source = ("iprim", f"dc 0 sin(0 {self.current_amps:g} {frequency:g})")
         analysis = f"tran {step:.4g} {stop:.9g} {self.settling_s:.9g} {step:.4g}"
-        run_ngspice(self.deck(f"capture at {frequency:g} Hz", stimulus, analysis, f"{name}.txt"), self.folder, name)
+        run_ngspice(self.deck(f"capture at {frequency:g} Hz", source, analysis, f"{name}.txt"), self.folder, name)
         time, value = read_columns(self.folder / f"{name}.txt")
         return Capture(time, value, float(frequency))
 
     def response(self, start=10.0, stop=10e6, points_per_decade=20):
         """Small-signal output over primary current, in V/A, as (frequency, complex)."""
-        stimulus = "iprim 0 ip dc 0 ac 1"
+        source = ("iprim", "dc 0 ac 1")
         analysis = f"ac dec {points_per_decade} {start:g} {stop:g}"
-        run_ngspice(self.deck("response", stimulus, analysis, "response.txt"), self.folder, "response")
+        run_ngspice(self.deck("response", source, analysis, "response.txt"), self.folder, "response")
         return read_complex(self.folder / "response.txt")
 
     def gain_at(self, frequency):
         """Small-signal output over primary current at one frequency, in V/A, complex."""
-        stimulus = "iprim 0 ip dc 0 ac 1"
+        source = ("iprim", "dc 0 ac 1")
         analysis = f"ac lin 3 {frequency * 0.99:.9g} {frequency * 1.01:.9g}"
-        run_ngspice(self.deck(f"gain at {frequency:g} Hz", stimulus, analysis, "gain.txt"), self.folder, "gain")
+        run_ngspice(self.deck(f"gain at {frequency:g} Hz", source, analysis, "gain.txt"), self.folder, "gain")
         points, response = read_complex(self.folder / "gain.txt")
         if not math.isclose(points[1], frequency, rel_tol=1e-6):
             raise SimulationError(f"gain: the middle point is {points[1]:g} Hz, not {frequency:g} Hz")
@@ -139,16 +154,21 @@ class SpiceDevice(Device):
     def step(self, start_s=20e-6, stop_s=80e-6, rise_s=200e-9, amps=1.0):
         """Output against time for a raised-cosine step of the primary current."""
         end = start_s + rise_s
-        stimulus = (f"bprim 0 ip i={{time < {start_s:g} ? 0 : (time > {end:g} ? {amps:g} : "
-                    f"{amps / 2:g}*(1 - cos(pi*(time - {start_s:g})/{rise_s:g})))}}")
+        source = ("bprim", f"i={{time < {start_s:g} ? 0 : (time > {end:g} ? {amps:g} : "
+                           f"{amps / 2:g}*(1 - cos(pi*(time - {start_s:g})/{rise_s:g})))}}")
         analysis = f"tran 10n {stop_s:g}"
-        run_ngspice(self.deck("step", stimulus, analysis, "step.txt"), self.folder, "step")
+        run_ngspice(self.deck("step", source, analysis, "step.txt"), self.folder, "step")
         return read_columns(self.folder / "step.txt")
 
 
-def nominal_codes(fixture=CODES):
-    """The nominal (gain, corner) codes, as the code fixture states them."""
-    found = re.search(r"(?im)^\.param\s+gcode=(\d+)\s+fcode=(\d+)", Path(fixture).read_text())
-    if not found:
-        raise SimulationError(f"{fixture}: no nominal codes")
-    return check_codes(int(found[1]), int(found[2]))
+def nominal_codes(fixture=CODES, suffix=""):
+    """The nominal (gain, corner) codes, as the code fixture states them, of the channel whose code
+    parameters end in suffix ("_x" in the two-axis fixture)."""
+    text = Path(fixture).read_text()
+    codes = []
+    for name in ("gcode", "fcode"):
+        found = re.search(rf"(?im)^\.param\b[^\n]*?\s{name}{re.escape(suffix)}=(\d+)\b", text)
+        if not found:
+            raise SimulationError(f"{fixture}: no nominal {name}{suffix}")
+        codes.append(int(found[1]))
+    return check_codes(*codes)
