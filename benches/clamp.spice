@@ -17,6 +17,10 @@ bprim 0 ip i={time < 5u ? 0 : (time > 5u + rise ? step : step/2*(1 - cos(pi*(tim
 .tran 1n 7u
 .control
 option numdgt=8
+
+* Gear integration, because the trapezoidal rule rings on the clamp diodes' edges and
+* stalled for minutes at ff_cold with a 200 ns edge.
+option method=gear
 run
 
 * gates of the coil input pair against the rails
