@@ -217,3 +217,92 @@ These were also worked through and found sound: the 10 A level chain and 40 mV/A
 model's Q and resonance, the separation of the three trim tones and the convergence of the searches in either
 order, the disagreement current between the two common-mode controls on vc (about 0.35 uA), the supply current
 split, the Hall offset's effect on the tone fits, and the MIM area of floating capacitors within the core budget.
+
+Second and third reviews
+------------------------
+
+A review of the drawn core, the model and the trim register added E1 to E6. A review of the plan for the
+second channel, the enable and the offset trim, read against the landed netlists and the kit's mismatch
+coefficients, added P1 to P5. Each of them changed the plan before that work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - On a fresh clone, ``make channel`` stopped at once because the core's layout did not exist yet. Only
+       ``make check`` drew it.
+     - blocks a new user
+     - The channel target draws the core first. The README's set-up is ``make channel`` and then
+       ``make check``, each of which works on a fresh clone.
+     - Both commands run in that order on a fresh clone.
+   * - E2
+     - No figure states the output offset at zero primary current.
+     - missing figure
+     - Waits for the offset trim (P1), the next piece of work.
+     - The offset rows, once built.
+   * - E3
+     - The datasheet explained the sensitivity drift by the input pairs' 2/gm alone. About 80% of each stage
+       node's conductance is the gain array, a plain resistor, so equal 2/(gm R) fractions cannot cancel it.
+     - wrong explanation
+     - The datasheet now gives that cause.
+     - Reading the datasheet.
+   * - E4
+     - The core measures 682 by 738 um, about twice the plan's area, and the stage region under the array is
+       about half empty.
+     - area
+     - None yet. The output amplifier, the bias and the input protection go into that space when they are
+       drawn, a later piece of work.
+     - The drawn macro's area, once drawn.
+   * - E5
+     - CI took 124 CPU minutes before any two-axis bench, about an hour on two cores.
+     - budget
+     - Every new bench was timed at tt before it was added. The README states CI's wall and CPU time.
+     - CI's time in the README.
+   * - E6
+     - After the 1 A step the output dips about 4% below its final value at 125 C and creeps back, and no
+       document gave the 1% settling that a control loop sees.
+     - missing figure
+     - The trim record takes the 1% settling at every corner beside the 10% figure, and the datasheet
+       states both. The drift work later shrinks it.
+     - The trim record.
+   * - P1
+     - An output offset limit of 0.1 A cannot be met. Tail and load mismatch in each stage and the output
+       amplifier's pair give about 0.4 A at one sigma, and 12 samples at tt spanned -0.92 to +0.64 A.
+     - blocks
+     - An offset code for each channel, set by the trim. Waits for the power-down and offset work.
+     - The offset rows over 30 samples, once built.
+   * - P2
+     - A sensitivity drift within 0.5% cannot be reached by matching 2/(gm R) between the pairs, because the
+       gain array carries most of each node's conductance.
+     - blocks
+     - The drift row is left out of the next two pieces of work. A later one keeps 2/gm flat with a share of
+       each pair's current proportional to absolute temperature.
+     - The sensitivity record, and a drift row later.
+   * - P3
+     - With every channel disabled, the bias start-up branch stays armed, and its kick either sinks 0.1 to
+       0.2 mA against a power-down hold or restarts the bias.
+     - blocks
+     - Power-down turns the pull-up off and holds the kick node at vss. Waits for the power-down work.
+     - The power-down supply current and wake-up rows, once built.
+   * - P4
+     - On ideal supplies, two mirror-image channels turn a shared disturbance into common mode, so no
+       crosstalk row could fail. A 10 A edge of 50 ns gives 17.6 V of coil EMF at 1.3 times M, which the
+       bias resistors alone split to about +7.8 and -5.8 V on 1.8 V gates.
+     - blocks
+     - Every two-axis bench drives the macro through 1 Ohm and 1 nH in each supply line, with channel y
+       carrying its own tone, and the crosstalk row runs over 30 samples. Each channel has a coil protection
+       cell (series res_high_po, the kit's ESD diodes to both rails and across the lines, a gate filter).
+     - The clamp row at five corners, the overload and gate rows, the crosstalk row over samples.
+   * - P5
+     - The two-axis benches would cost about 100 CPU minutes over five corners, near 250 for CI.
+     - costs margin
+     - One two-axis start-up run was timed at tt first. The interaction rows run at tt and ss_hot only, the
+       overload run shares one reference run between both events, and the start-up bench starts the two
+       channels' coil nodes from opposite rails in one run.
+     - CI's CPU time in the README.

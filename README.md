@@ -19,46 +19,65 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit 0372fce, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias and the output amplifier from their schematics, since they are not drawn yet. The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples at tt for supply rejection. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit c60a594, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection and the output amplifier from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.58 dB | ff_cold |
-| -3 dB bandwidth after trim | at least 1 MHz | 4.75 MHz | 2.92 MHz | ss_hot |
-| 1 A step settled within 10%, nominal codes | at most 1 us | 0.21 us | 0.21 us | tt only |
-| 1 A step settled within 10%, after trim | at most 1 us | 0.21 us | 0.26 us | ss_hot |
-| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 54.8 dB | 54.8 dB | tt, 30 mismatch samples |
-| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 48.7 dB | 48.7 dB | tt, 30 mismatch samples |
-| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285 uV | 348 uV | ss_hot |
-| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.1 dBc | -62.7 dBc | ff_hot |
-| Supply current | at most 1.3 mA | 0.69 mA | 0.69 mA | tt only |
+| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.49 dB | ff_hot |
+| -3 dB bandwidth after trim | at least 1 MHz | 2.82 MHz | 1.79 MHz | ss_hot |
+| 1 A step settled within 10%, nominal codes | at most 1 us | 0.28 us | 0.28 us | tt only |
+| 1 A step settled within 10%, after trim | at most 1 us | 0.28 us | 0.36 us | ss_hot |
+| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 54.0 dB | 54.0 dB | tt, 30 mismatch samples |
+| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 45.7 dB | 45.7 dB | tt, 30 mismatch samples |
+| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285 uV | 348.2 uV | ss_hot |
+| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.5 dBc | -63.1 dBc | ff_cold |
+| Supply current | at most 1.3 mA | 0.696 mA | 0.696 mA | tt only |
 | Phase margin, output amplifier, differential loop | at least 45 deg | 73.0 deg | 62.6 deg | ff_hot |
 | Phase margin, output amplifier, common-mode loop | at least 45 deg | 77.9 deg | 68.1 deg | ff_hot |
 | Phase margin, Hall OTA common-mode loop | at least 45 deg | 73.8 deg | 71.4 deg | ff_hot |
 | Phase margin, coil input OTA common-mode loop | at least 45 deg | 83.2 deg | 81.0 deg | ff_hot |
 | Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
 | Start-up with a 100 kHz tone, after a 10 us supply ramp | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 57.6 mV | ff_hot |
-| Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
-| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
 | Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.19 dB | 0.75 dB | ff_hot |
-| Model against transistors, gain at 37 kHz (model and extracted core) | at most 0.3 dB | 0.010 dB | 0.020 dB | ff_hot |
+| Model against transistors, gain at 37 kHz (model and transistors) | at most 0.3 dB | 0.014 dB | 0.032 dB | ss_hot |
 | Trim register testbench failures | 0 | 0 | | no analog corner |
-| Trim register testbench checks | at least 100 | 30355 | | no analog corner |
+| Trim register testbench checks | at least 100 | 43207 | | no analog corner |
 | Unknown output bits after reset, Icarus | 0 | 0 | | no analog corner |
 | Routing violations of the trim register | 0 | 0 | | sky130hd |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 9.26 and 0.82 ns | | ss, 100 C, 1.60 V |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 11.07 and 0.18 ns | | ff, -40 C, 1.95 V |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.56 and 0.81 ns | | ss, 100 C, 1.60 V |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.85 and 0.18 ns | | ff, -40 C, 1.95 V |
 
-The trim set gc = 24, 33, 33, 16 and 16 and fc = 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to eight captures. The stretch row for supply rejection at 1 MHz is missed (48.7 dB against 50), since the output amplifier's loads were widened to stay saturated at ff_hot. Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. Rows 16 to 18 are the project's own, the last of them in the core's configuration. The project also counts the model_trim bench's parts whose trim does not finish (none at any corner), because such a part is measured with the codes it kept. The five planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), and a reset that keeps the trim register's lock (logic_failures row).
+The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm and 1 nH in each supply line, shared by both channels, with each channel on its own primary current and channel y carrying a 1 A, 1 kHz tone while x is driven.
 
-At the seven crossings of the specification's ranges that no locked corner covers, every row is met after trim, on the extracted core (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees.
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 58.2 mV | ff_hot |
+| Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
+| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 380.3 mV | 110.7 mV | ss_cold |
+| Model parts whose trim did not finish | 0 | 0 | 0 | every corner |
+| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
+| Two-axis supply current | at most 1.5 mA | 1.340 mA | 1.340 mA | tt only |
+| Two-axis start-up, both channels, one coil pair from vss and the other from vdd | at most 100 us | 19.8 us | 19.8 us | every corner |
+| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | -160.6 dB | -160.6 dB | tt and ss_hot, 30 mismatch samples each |
+| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.00026 mV | 0.00026 mV | tt and ss_hot |
+| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 379 mV | 379 mV | tt and ss_hot |
+| Two-axis flatness after trim, channel x and channel y | at most 1.5 dB | 0.127 and 0.127 dB | | tt only |
+| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.82 and 2.82 MHz | | tt only |
+| Two-axis 1 A step after trim, channel x and channel y | at most 1 us | 0.28 and 0.28 us | | tt only |
 
-The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -36.4 dBc at tt and -30.1 dBc at ff_cold, with the fundamental 8.7% and 16.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). At 100 kHz THD is at most -62.9 dBc and the gain error within 0.61% at every corner. At ss_hot and gc = 63 the output noise is 347.7 uV from 100 Hz to 1 MHz, as in the noise row, and 549.2 uV up to the channel's -3 dB bandwidth of 4.05 MHz.
+The trim set gc = 24, 34, 34, 16 and 16 and fc = 7, 8, 8, 7 and 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to seven captures, and gc = 24, fc = 7 on both channels of the two-axis macro at tt. The stretch row for supply rejection at 1 MHz is missed (45.7 dB against 50). Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The six planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current, 30.7 mA).
 
-At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
+The coil protection, added to every channel, costs bandwidth and a little supply rejection. Against the run before it (commit 0372fce), the trimmed bandwidth at ss_hot fell from 2.92 to 1.79 MHz, the supply rejection at 1 MHz from 48.7 to 45.7 dB, and the output noise rose from 347.7 to 348.2 uV. The two channels of the macro couple far below the -60 dB limit, because a fully differential channel draws almost no signal current from the shared supply, and the other channel rejects the rest by its supply rejection.
 
-signoff/pending now holds only the check that signoff cannot make (the two MIM rules, with the own check that stands in) and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
+In the single channel the bias's second set of branch outputs is tied to vss, where it carries no current, and its second VCM leg runs unloaded. The headroom rows are the same as before the second set was added (97.4 mV and 491.5 mV at tt), and the supply current rose by that leg's 10 uA, from 0.686 to 0.696 mA at tt. The per-channel enable, the next piece of work, turns the leg off.
+
+At the seven crossings of the specification's ranges that no locked corner covers, every row was met after trim, on the extracted core, before the coil protection was added (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees. The crossings were not run again with the protection.
+
+The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5; record made before the coil protection). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). At 100 kHz THD is at most -63.2 dBc and the gain error within 0.60% at every corner. After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending. The noise spectrum record at ss_hot (347.7 uV to 1 MHz, 549.2 uV up to the channel's -3 dB bandwidth of 4.05 MHz) was made before the coil protection.
+
+At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core before the coil protection, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
+
+signoff/pending now holds the check that signoff cannot make (the two MIM rules, with the own check that stands in), the coil gates' excursion for 100 to 300 ns edges at ss_cold, and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
 
 ## Drawn core
 
@@ -80,31 +99,36 @@ model/characterise.py takes every parameter from three block runs at the bench's
 
 ## Trim register
 
-The trim codes are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 2-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice (GAIN_RESET and CORNER_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload both codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
+The trim codes of both channels are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice into both channels (GAIN_RESET and CORNER_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload the codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
 
 | Address | Name | Bits | Access |
 |---|---|---|---|
-| 0 | GAIN | 5:0 gain code | read and write, writes refused while locked |
-| 1 | CORNER | 3:0 corner code | read and write, writes refused while locked |
+| 0 | GAIN | 5:0 gain code of channel x | read and write, writes refused while locked |
+| 1 | CORNER | 3:0 corner code of channel x | read and write, writes refused while locked |
 | 2 | CONTROL | 0 LOCK | writing 1 sets it and writing 0 has no effect, only reset clears it |
 | 3 | STATUS | 0 LOADED, 1 REFUSED | read only |
+| 4 | GAIN_Y | 5:0 gain code of channel y | read and write, writes refused while locked |
+| 5 | CORNER_Y | 3:0 corner code of channel y | read and write, writes refused while locked |
+| 6, 7 | | | read 0, writes ignored and never refused |
 
-LOADED is 1 while the register is locked, if both GAIN and CORNER were written since reset. REFUSED is set by a write to GAIN or CORNER while locked, and stays set until reset. Unused bits read 0.
+LOADED is 1 while the register is locked, if all four codes were written since reset. REFUSED is set by a write to any of the four codes while locked, and stays set until reset. Unused bits read 0. The single channel uses addresses 0 to 3 alone.
 
 | Port | Direction | Width | Use |
 |---|---|---|---|
 | clk | input | 1 | bus clock, 50 MHz |
 | reset | input | 1 | synchronous reset, active high |
-| address | input | 2 | register address |
+| address | input | 3 | register address |
 | wdata | input | 8 | write data |
 | write_enable | input | 1 | writes wdata to the addressed register at the rising clock edge |
 | rdata | output | 8 | read data of the addressed register |
 | gc | output | 6 | gain code, to gc0 to gc5 |
 | fc | output | 4 | corner code, to fc0 to fc3 |
+| gc_y | output | 6 | channel y's gain code, to gc0_y to gc5_y |
+| fc_y | output | 4 | channel y's corner code, to fc0_y to fc3_y |
 | locked | output | 1 | LOCK |
 | loaded | output | 1 | LOADED |
 
-The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of the Verilog-A model, built at tt, with a 300 kHz tone on the primary current. The register resets to the nominal codes, then takes gain code 40 from the bus and locks, and the 300 kHz output amplitude before and after the write must each lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its twelve checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
+The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of two instances of the Verilog-A model, one a channel, built at tt, each with a 300 kHz tone on its primary current. The register resets to the nominal codes, then takes gain code 40 for channel x and 12 for channel y from the bus and locks, and each channel's 300 kHz output amplitude before and after the writes must lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its 24 checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
 
 | Row | Limit | Value |
 |---|---|---|
@@ -123,23 +147,10 @@ These figures come from the CI run of commit 0372fce. The flow takes about three
 
 The tools must be on the path: ngspice 45 with its d_cosim code model, OpenVAF, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module (and matplotlib for the datasheet plots), the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. The trim register also needs Icarus Verilog, Yosys, OpenROAD, OpenSTA and KLayout, with OpenROAD-flow-scripts under `FLOW_HOME`. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-To draw the core (build/gds/gmc_core.gds) and check the two MIM rules that signoff's deck leaves out, run
-
-```
-make layout
-```
-
-To trim the channel at tt and print its response and step figures, run
+On a fresh clone, two commands do the main work. To draw the core (build/gds/gmc_core.gds), check the two MIM rules that signoff's deck leaves out, and then trim the channel at tt and print its response and step figures, run
 
 ```
 make channel
-```
-
-To run the trim register's testbenches, or its flow and timing alone, run
-
-```
-signoff sim signoff/ortblend.toml logic --corner tt
-signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
 To run the tests, which are the unit tests of the measurements, the trim procedure, the MIM check and the logic and flow benches' report readers, then the layout, then `signoff run` on each configuration in signoff/ (the channel and the drawn core), run
@@ -148,7 +159,14 @@ To run the tests, which are the unit tests of the measurements, the trim procedu
 make check
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit 0372fce took 24.3 minutes on 8 cores, with 124 minutes of CPU time, so expect about an hour on 2 cores. The model and model_trim benches, the logic bench's co-simulation and the flow bench added about 37 minutes of CPU time to the run of the drawn core, including the planted model fault, which reruns model_trim at five corners.
+To draw the core alone, run `make layout`. To run the trim register's testbenches, or its flow and timing alone, once the core is drawn, run
+
+```
+signoff sim signoff/ortblend.toml logic --corner tt
+signoff sim signoff/ortblend.toml flow --corner tt
+```
+
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit c60a594, with shared/ beside it, took 25.9 minutes on 8 cores and 101 minutes of CPU time (user and system time of the whole run, from /usr/bin/time), so expect about an hour on 2 cores. Each two-axis bench was timed before it was added, and by those runs they cost about 36 CPU minutes over their corners and samples: the crosstalk row's 60 mismatch runs about 16, the two-axis trim 10, the start-up at five corners 6.4, the overload runs 2.5 and the supply current 0.3. The first two-axis start-up deck, with both coil-node starts in two 160 us runs at a 20 ns step, took 3.9 CPU minutes at tt, so the bench now starts the two channels' coil nodes from opposite rails in one 140 us run at a 40 ns step (1.2 CPU minutes at tt, with the same figure).
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
@@ -163,22 +181,24 @@ CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks t
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 125 C |
 | iref | analog input | 10 uA sunk by the macro from a reference that is flat with temperature |
 | hp, hn | analog input | Hall plate, +-100 mV differential at full scale, common mode 0.95 to 1.1 V |
-| cp, cn | analog input | pick-up coil, biased to VCM inside the macro through 250 kOhm res_high_po |
+| cp, cn | analog input | pick-up coil, through the coil protection (cells/coil_clamp.spice) and biased to VCM inside the macro through 250 kOhm res_high_po |
 | outp, outn | analog output | +-0.4 V differential at full scale, common mode VCM, for 5 pF on each pin and 50 kOhm across |
 | fc0 to fc3 | static digital input | corner code, 0 to 15 |
 | gc0 to gc5 | static digital input | gain code, 0 to 63 |
 
 The nominal codes are gc = 24 and fc = 7. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
 
+The two-axis macro ortblend_xy (cells/ortblend_xy.spice) has the same pins for each of its channels, with the suffix _x or _y (hp_x, cp_y, gc0_x and so on), and shares vdd, vss and iref. Its benches use benches/fixture_xy.spice, which puts 1 Ohm and 1 nH in each supply line, and benches/codes_xy.spice, which holds both channels' nominal codes.
+
 ## Trim
 
-The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with three back ends: the transistor channel in ngspice (trim/spice_device.py), the Verilog-A model in ngspice (trim/model_device.py) and a synthetic device for the tests. Where a gain code comes back with another corner code, the procedure takes the 300 kHz error at that pair from a capture at the same gain code and its learned slope, so that a part lying half way between two gain codes does not spend its captures swapping both codes.
+The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with four back ends: the transistor channel in ngspice (trim/spice_device.py), one channel of the two-axis macro in ngspice with the other channel's codes held (trim/dual_device.py), the Verilog-A model in ngspice (trim/model_device.py) and a synthetic device for the tests. Where a gain code comes back with another corner code, the procedure takes the 300 kHz error at that pair from a capture at the same gain code and its learned slope, so that a part lying half way between two gain codes does not spend its captures swapping both codes.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top level ortblend |
+| cells/ | one block a file, hand-written SPICE: bias, coil_clamp, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top levels ortblend and ortblend_xy |
 | layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
 | benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, the trim and model benches, short post scripts with the loop-gain and start-up measurements, the headroom bench and the crossings runner |
 | records/ | the records runner, the records on the model and the datasheet plots |

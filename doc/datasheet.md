@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias and output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 0372fce), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit c60a594), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -27,12 +27,22 @@ Every figure below names the run that made it and whether it comes from the extr
 | vss | supply | input | ground |
 | iref | analog | input | 10 uA sunk by the macro, from a reference that is flat with temperature |
 | hp, hn | analog | input | Hall plate, +-100 mV differential at full scale, common mode 0.95 to 1.1 V, gate inputs |
-| cp, cn | analog | input | pick-up coil, biased to VCM inside the macro through 250 kOhm each; linear to about +-0.47 V differential at ff and +-0.54 V at tt (see Limits of operation) |
+| cp, cn | analog | input | pick-up coil, through the coil protection (1 kOhm in series, diodes to both rails and across the pins) and biased to VCM inside the macro through 250 kOhm each; linear to about +-0.47 V differential at ff and +-0.54 V at tt (see Limits of operation and Absolute maximum ratings) |
 | outp, outn | analog | output | +-0.4 V differential at full scale (0.8 Vpp), common mode VCM (about 1.0 V); for 5 pF on each pin and 50 kOhm across |
 | fc0 to fc3 | static digital | input | corner code, 0 to 15, CMOS levels of vdd |
 | gc0 to gc5 | static digital | input | gain code, 0 to 63, CMOS levels of vdd |
 
 The code pins are static. Drive them from the trim register below, or from any register whose outputs rise with vdd.
+
+The two-axis macro ortblend_xy (cells/ortblend_xy.spice) holds two such channels, x and y, on one bias. Its pins are the single channel's, each channel's with the suffix _x or _y.
+
+| Pin | Use |
+|---|---|
+| vdd, vss, iref | shared by both channels, as on the single channel |
+| hp_x, hn_x, cp_x, cn_x, outp_x, outn_x | channel x's Hall plate, coil and output |
+| fc0_x to fc3_x, gc0_x to gc5_x | channel x's corner and gain codes |
+| hp_y, hn_y, cp_y, cn_y, outp_y, outn_y | channel y's Hall plate, coil and output |
+| fc0_y to fc3_y, gc0_y to gc5_y | channel y's corner and gain codes |
 
 ## Operating conditions
 
@@ -47,6 +57,25 @@ The code pins are static. Drive them from the trim register below, or from any r
 
 The coil's mutual inductance may lie anywhere within +-30% of nominal, and the trim takes it up. The bench sensors are the four-resistor Hall bridge with a 500 kHz pole and the 1 uH coil with 10 Ohm in series and 10 pF across, as in benches/sensors.spice.
 
+## Absolute maximum ratings
+
+A short circuit in the motor drive steps the primary current by about 10 A in some tens of ns, and the coil then delivers M di/dt, 17.6 V for a 50 ns raised-cosine edge with the coil 30% above nominal. Each coil input passes through its own protection cell (cells/coil_clamp.spice) on its way to the coil input pair. A 1 kOhm res_high_po in each line limits the current, the kit's ESD diodes clamp each line to vdd and vss, two diodes in series each way clamp the lines to each other, and a 1.6 kOhm resistor in each line with 9.3 pF across the gates holds the gates back for the length of the edge. The cell adds a pole near 5 MHz to the coil path and about 0.5 uV to the output noise (noise bench at ss_hot, before and after).
+
+The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 0.3 V. They come from the clamp bench (a 10 A step of primary current with the coil at 1.3 times its nominal M) and from the clamp record, which repeats it with the edge from 20 to 500 ns at the five corners. Both simulate the clamp, bias and output amplifier from their schematics and the core from its extracted layout.
+
+| Rating | Value | Worst corner | Source |
+|---|---|---|---|
+| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare | ss_cold | clamp record (the clamp row gives 110.7 mV in the CI run) |
+| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare | ss_cold | clamp record |
+| Coil EMF held for any length of time | 1.75 V (31.4 A/us at 1.3 times M, 40.8 A/us at nominal M), 36 mV to spare | ss_cold | clamp record, 500 ns edge |
+| 10 A step, edge of 100 to 300 ns (coil EMF 2.9 to 9 V) | not held, up to 108 mV beyond vdd + 0.3 V | ss_cold | clamp record |
+| Peak clamp current into vdd and out of vss | 0.64 mA (20 ns edge), 0.084 mA (50 ns edge) | ss_cold | clamp record |
+| Largest linear di/dt, THD at -40 dBc, 300 kHz | 14.5 A/us | ff_cold | model linearity record (see Limits of operation) |
+
+At every other corner the gates stay in range for every edge from 20 to 500 ns, with at least 206 mV to spare. Only at -40 C and 1.62 V does an edge of 100 to 300 ns leave the gates out of range. Such an edge gives a few volts of EMF for longer than the gate filter holds, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit there is VCM plus 0.92 V. If your drive's fault edges can be that slow while the part sits at -40 C and 1.62 V, choose a coil whose EMF stays below 1.75 V for them. This case stays on the list of open items (signoff/pending).
+
+The clamp's currents are small because the diodes across the lines carry most of the current between the two coil pins, and the rail diodes only take what the lines' common mode leaves.
+
 ## Electrical characteristics
 
 Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with res and cap high at ss and low at ff, unless stated. Min and max are the worst of those corners, typ is tt.
@@ -54,15 +83,16 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Sensitivity | 1 kHz | 38.27 | 39.75 | 39.95 | mV/A | trim record, extracted core |
-| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.13 | 0.58 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 2.92 | 4.75 | | MHz | CI run, trim bench, extracted core |
-| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.21 | 0.26 | us | CI run, trim bench, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63 | | 285 | 348 | uV rms | CI run, noise bench (.noise), extracted core |
-| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core |
-| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.1 | -62.7 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.8 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 48.7 | | | dB | CI run, psrr bench, extracted core |
-| Supply current | tt | | 0.69 | | mA | CI run, idd bench, extracted core |
+| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.13 | 0.49 | dB | CI run, trim bench, extracted core |
+| -3 dB bandwidth | relative to 1 kHz | 1.79 | 2.82 | | MHz | CI run, trim bench, extracted core |
+| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.36 | us | CI run, trim bench, extracted core |
+| Step settling | as above, to within 1% | | 2.25 | 10.3 | us | trim record, extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63 | | 285 | 348.2 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core, before the coil protection |
+| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.5 | -63.1 | dBc | CI run, thd bench, extracted core |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.0 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 1 MHz, as above | 45.7 | | | dB | CI run, psrr bench, extracted core |
+| Supply current | tt | | 0.696 | | mA | CI run, idd bench, extracted core |
 | Start-up | 10 us supply ramp, 100 kHz tone running | | 19.8 | 19.8 | us | CI run, startup bench, extracted core |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
@@ -70,15 +100,48 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 
 The output noise includes the gain arrays' thermal noise at gc = 63, the largest code, where it is highest. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone, and a real part can show more.
 
+The 1 A step reaches 10% of its final value within a few hundred ns at every corner, but away from 27 C the held trim leaves the Hall and coil paths' gains and corners slightly apart, so the output then creeps to its final value with the gm-C stages' time constant. A control loop that needs 1% should allow for the slower figure.
+
+| Corner | Within 10% (us) | Within 1% (us) |
+|---|---|---|
+| tt | 0.279 | 2.25 |
+| ss_cold | 0.296 | 5.88 |
+| ss_hot | 0.364 | 10.3 |
+| ff_cold | 0.224 | 4.88 |
+| ff_hot | 0.263 | 5.53 |
+
+These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of each corner's process, 1 A step with a 200 ns raised-cosine edge).
+
 ![Response after trim at five corners](plots/trim_response.png)
 
 ![1 A step after trim](plots/trim_step.png)
 
 ![Output noise density at ss_hot](plots/noise_density.png)
 
+## Two-axis macro
+
+ortblend_xy holds two channels, x and y, each exactly the single channel with its coil protection, its gm-C core and its output amplifier, on one bias. The bias has one reference mirror from iref and, for each channel, its own four branch currents (Hall OTA, coil input OTA, loss OTA and output amplifier) and its own VCM leg from the shared PMOS gate, so one channel reaches the other only through the shared mirror gates and the supply. The single channel uses the same bias cell. There the second channel's four branch outputs are tied to vss, where they carry no current, and its VCM leg runs unloaded and draws its 10 uA.
+
+Each channel is trimmed alone by the same procedure, through a device that selects the channel and holds the other channel's codes, and the trim register holds both channels' codes (see Trim register).
+
+Crosstalk through a shared supply only shows when the supply has an impedance, so every two-axis figure below is measured with the macro behind the supply network that a chip gives it: 1 Ohm in series with 1 nH in each of vdd and vss, shared by both channels. Each channel has its own bench Hall plate and coil on its own primary current, and the references, code drivers and loads sit on the bench's ground.
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Supply current | both channels at rest, tt | 1.340 mA | at most 1.5 mA | CI run, dual_idd bench |
+| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 19.8 us at every corner | at most 100 us | CI run, dual_startup bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.6 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
+| Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.26 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
+| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 379 mV to spare (tt) | at least 0 | CI run, dual_overload bench |
+| Flatness after trim | each channel trimmed alone, tt | 0.127 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.82 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
+
+All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set gc = 24 and fc = 7 on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (54 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 7 ppm of that.
+
 ## Sensitivity over temperature
 
-The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature. It falls from -40 to 125 C because the input pairs' 2/gm, about a tenth of the degeneration, grows with temperature under a flat bias. Your reference current must itself be flat with temperature.
+The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature. Each stage's gain is its input transconductance over the conductance of its output node. The input transconductance is 1/(R + 2/gm), and 2/gm grows with absolute temperature under a flat bias, so it falls as the part warms. About 80% of the node conductance is the gain array, a plain resistor with no 2/gm term, so the feedback pair's matching 2/gm cannot cancel the fall, and the sensitivity drops from -40 to 125 C. Your reference current must itself be flat with temperature.
 
 | Temperature | tt (mV/A) | ss_hot process and supply (mV/A) | ff_cold process and supply (mV/A) |
 |---|---|---|---|
@@ -91,15 +154,17 @@ These come from the sensitivity record (extracted core, nominal codes, each corn
 
 ## Limits of operation
 
-The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model's THD at 10 A and 300 kHz lies within 1.1 to 1.6 dB of the transistors' (linearity_point record, extracted core), and on the pessimistic side.
+The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model leaves out the coil protection. Against the channel's transistors before the protection was added, its THD at 10 A and 300 kHz lay within 1.1 to 1.6 dB, and on the pessimistic side (model linearity record against the linearity_point record of commit 57e79c3, extracted core). The transistor rows below are from the linearity record with the protection.
 
 | Limit | Worst corner | tt | Unit |
 |---|---|---|---|
 | Largest linear di/dt, THD at -40 dBc | 14.5 (ff_cold) | 17.1 | A/us |
 | Full-scale frequency, 10 A sine at -40 dBc | 238 (ff_cold) | 275 | kHz |
-| THD at 10 A, 300 kHz, transistors | -30.1 (ff_cold) | -36.4 | dBc |
-| THD at 10 A, 100 kHz, transistors | -62.9 (ff_cold) | -66.5 | dBc |
+| THD at 10 A, 300 kHz, transistors | -30.6 (ff_cold) | -37.0 | dBc |
+| THD at 10 A, 100 kHz, transistors | -63.2 (ff_cold) | -66.9 | dBc |
 | Recovery after a 10 A step with a 50 ns edge (200 A/us), to within 10% | 13.2 (ss_hot) | 10.2 | us |
+
+The coil protection does not narrow this range. With it in the channel, THD at 10 A and 300 kHz on the transistors moved by -0.3 to -0.8 dB at tt, ss_cold, ff_cold and ff_hot and by +1.1 dB at ss_hot (linearity record before and after, extracted core), where the diodes across the lines start to conduct at 125 C. At ss_hot THD reaches -40 dBc at 10.79 A of a 300 kHz sine with the protection and at 10.99 A without it (linearity bench at 10 and 11 A, interpolated on log amplitude), so the linear di/dt there falls by 1.8%, from 20.7 to 20.3 A/us.
 
 Small signals are flat to 500 kHz, but a full-scale sine is only linear to about 240 kHz. A faster edge saturates the coil path, and the output then recovers with the gm-C stages' time constant, so an overload shows as a slow tail of about 10 us rather than a wrong steady value.
 
@@ -113,23 +178,26 @@ The trim record over many parts ran the procedure on the model for 1000 parts, w
 
 ## Trim register
 
-The trim codes are held in a small register (rtl/trim_register.sv) that your chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 2-bit address and an 8-bit data bus, and its read data follow the address without a clock. Reset loads the nominal codes and clears LOCK, LOADED and REFUSED. After every reset, your logic must reload both codes from non-volatile memory and set LOCK before readings are used, and LOADED tells it that the reload is complete.
+The trim codes of both channels are held in a small register (rtl/trim_register.sv) that your chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus, and its read data follow the address without a clock. Reset loads the nominal codes into both channels and clears LOCK, LOADED and REFUSED. After every reset, your logic must reload the codes from non-volatile memory and set LOCK before readings are used, and LOADED tells it that the reload is complete. The single-channel macro uses addresses 0 to 3 alone, and its channel is channel x.
 
 | Address | Name | Bits | Access |
 |---|---|---|---|
-| 0 | GAIN | 5:0 gain code | read and write, writes refused while locked |
-| 1 | CORNER | 3:0 corner code | read and write, writes refused while locked |
+| 0 | GAIN | 5:0 gain code of channel x | read and write, writes refused while locked |
+| 1 | CORNER | 3:0 corner code of channel x | read and write, writes refused while locked |
 | 2 | CONTROL | 0 LOCK | writing 1 sets it and writing 0 has no effect, only reset clears it |
 | 3 | STATUS | 0 LOADED, 1 REFUSED | read only |
+| 4 | GAIN_Y | 5:0 gain code of channel y | read and write, writes refused while locked |
+| 5 | CORNER_Y | 3:0 corner code of channel y | read and write, writes refused while locked |
+| 6, 7 | | | read 0, writes ignored and never refused |
 
-LOADED is 1 while the register is locked, if both GAIN and CORNER were written since reset. REFUSED is set by a write to GAIN or CORNER while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate (flow bench, CI run).
+LOADED is 1 while the register is locked, if all four codes (GAIN, CORNER, GAIN_Y and CORNER_Y) were written since reset. REFUSED is set by a write to any of the four codes while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate, with at least 8.56 ns of setup and 0.18 ns of hold slack (flow bench, CI run).
 
 ## Layout
 
-The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias and the output amplifier are not drawn yet.
+The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
 
 ![Drawn gm-C core](gmc_core_layout.png)
 
 ## Model
 
-model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.020 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ff_hot), and within 0.07 dB from 100 Hz to 1 MHz at every corner (0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model has no supply rejection, no offset and no large-signal limit other than the coil input's.
+model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.032 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ss_hot). Before the coil protection was added it was within 0.020 dB there, and within 0.07 dB from 100 Hz to 1 MHz at every corner (model record, 0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model has no supply rejection, no offset and no large-signal limit other than the coil input's. It also leaves out the coil protection (2.6 kOhm in each line against the 250 kOhm bias resistors, and a pole near 5 MHz). With the protection in the transistors, the 37 kHz agreement moved from 0.011 to 0.032 dB at ss_hot and from 0.020 to 0.015 dB at ff_hot.

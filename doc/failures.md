@@ -56,3 +56,10 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **A capture a hair short of four periods.** One of the 1000 model parts failed its trim because a 37 kHz capture held 4.00 periods by the fit's count and less than four by its floor. ngspice's first saved point after the start time can fall up to one time step late, and the stop time was written with six digits. Captures now run two steps past four periods, and the stop time is written with nine digits.
 - **A planted fault that the sign-off did not count.** With the coil array's top bit wired to gc4, the model_trim bench stopped on the first part whose trim did not finish, so the row gave no value at any corner, and signoff counts a fault as caught only when a measured row goes from pass to fail. A part whose trim does not finish is a real outcome, so the bench now measures such a part with the codes it kept and counts it in a row of its own (model_trim_finished, at most 0). Under the fault the bench gives 6.62 dB at tt, with four of five parts unfinished.
 - **Coil input sweep taking minutes.** Under signoff's start-up file, which selects ngspice's HSPICE compatibility mode, the coil input's dc sweep needed gmin stepping at each of its 201 points and took about 3 minutes a build, twice in every model_trim run, where the same deck without that mode takes 8 s. The sweep is now a 2 ms ramp in a transient, about 5 s in that mode with the same fit (27.61 uS and 20.34 uA), and the coil outputs are shorted together rather than each held at the common mode, so both common-mode loops keep their node.
+
+## Coil input protection and the second channel
+
+- **Clamp diode that ngspice cannot solve.** With the kit's plain pd2nw diode on each coil line, the operating point either failed or settled both lines near 0.08 V and pulled VCM from 1.0 to 0.75 V, although the diode's own current printed as picoamps. The kit gives that model a 600 pOhm series resistance, so ngspice adds an internal node with about 1.7 GS to ground through the junction, and its currents are lost to rounding. A 250 kOhm source into the diode alone shows it. The kit's ESD variants of both diodes carry their 1.1 Ohm series resistor outside the junction model and solve normally, so coil_clamp uses them.
+- **Gate filter that cost half the bandwidth.** The first cut held the gates back with 1.6 kOhm and 18.6 pF across them (60 ns) behind rail diodes alone. It kept the gates in range at every corner (104 mV to spare at ff_cold), but cut the trimmed bandwidth at ss_hot from 2.92 to 1.09 MHz and raised the flatness there to 0.88 dB (trim bench, schematic clamp). The rail diodes leave each line about 1.0 V beyond its rail at -40 C, so the filter had to hold a 2 V step for the whole edge, and with 9.3 pF the gates went 349 mV out of range at ff_cold. Two diodes in series each way across the lines now hold the lines within about 2.1 V of each other, so a 9.3 pF filter suffices: 110.7 mV to spare at ss_cold and 1.79 MHz at ss_hot. The same diodes placed across the gates instead of the lines left only 29 mV.
+- **Gates out of range for slower edges.** A 10 A step with an edge of 100 to 400 ns at -40 C and 1.62 V takes the highest gate up to 108 mV above vdd + 0.3 V (clamp bench with the edge swept, coil at 1.3 times M). Such an edge gives 2 to 9 V of EMF for long enough that the filter passes it, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit at 1.62 V is VCM plus 0.92 V. One diode each way would hold them, but at 125 C it conducts within the coil input's linear range (0.87 V of EMF at ss_hot), and larger diodes do the same. The 50 ns edge of the specification's fault case and faster ones are held at every corner, as is any EMF below about 1.9 V. It stays listed in signoff/pending.
+- **Supply current of the single channel.** The second VCM leg in the bias runs in the single channel too, because it has no pin to turn it off, and adds its 10 uA (0.686 to 0.696 mA at tt, idd bench). The per-channel enable of the next piece of work turns it off.
