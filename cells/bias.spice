@@ -2,7 +2,8 @@
 .subckt bias vdd vss iref vcm ib_hall ib_cin ib_loss ib_out
 + vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
 * The second set (_y) serves the second channel of ortblend_xy. The single channel ties the
-* four _y sinks to vss, where they carry no current, and leaves vcm_y unloaded on its own leg.
+* four _y sinks to vss, where they carry no current, and leaves vcm_y unloaded on its own
+* leg, which still draws its 10 uA.
 
 * reference mirror, wide-swing cascode
 xm0 nref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at 0.2 V overdrive

@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit c60a594, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection and the output amplifier from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit 33411df (the commits after it change comments and documents only), in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection and the output amplifier from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm
 |---|---|---|---|---|
 | Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 58.2 mV | ff_hot |
 | Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
-| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 380.3 mV | 110.7 mV | ss_cold |
+| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 381.0 mV | 111.8 mV | ss_cold |
 | Model parts whose trim did not finish | 0 | 0 | 0 | every corner |
 | Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
 | Two-axis supply current | at most 1.5 mA | 1.340 mA | 1.340 mA | tt only |
@@ -128,20 +128,20 @@ LOADED is 1 while the register is locked, if all four codes were written since r
 | locked | output | 1 | LOCK |
 | loaded | output | 1 | LOADED |
 
-The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of two instances of the Verilog-A model, one a channel, built at tt, each with a 300 kHz tone on its primary current. The register resets to the nominal codes, then takes gain code 40 for channel x and 12 for channel y from the bus and locks, and each channel's 300 kHz output amplitude before and after the writes must lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its 24 checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
+The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then about 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of two instances of the Verilog-A model, one a channel, built at tt, each with a 300 kHz tone on its primary current. The register resets to the nominal codes, then takes gain code 40 for channel x and 12 for channel y from the bus and locks, and each channel's 300 kHz output amplitude before and after the writes must lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its 24 checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
 
 | Row | Limit | Value |
 |---|---|---|
 | Testbench failures | 0 | 0 |
-| Testbench checks | at least 100 | 30355 |
+| Testbench checks | at least 100 | 43207 |
 | Unknown output bits after reset | 0 | 0 |
 | Routing violations | 0 | 0 |
-| Setup slack, slow corner | at least 0 ns | 9.26 ns |
-| Hold slack, slow corner | at least 0 ns | 0.82 ns |
-| Setup slack, fast corner | at least 0 ns | 11.07 ns |
+| Setup slack, slow corner | at least 0 ns | 8.56 ns |
+| Hold slack, slow corner | at least 0 ns | 0.81 ns |
+| Setup slack, fast corner | at least 0 ns | 10.85 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit 0372fce. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit 33411df. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -166,7 +166,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit c60a594, with shared/ beside it, took 25.9 minutes on 8 cores and 101 minutes of CPU time (user and system time of the whole run, from /usr/bin/time), so expect about an hour on 2 cores. Each two-axis bench was timed before it was added, and by those runs they cost about 36 CPU minutes over their corners and samples: the crosstalk row's 60 mismatch runs about 16, the two-axis trim 10, the start-up at five corners 6.4, the overload runs 2.5 and the supply current 0.3. The first two-axis start-up deck, with both coil-node starts in two 160 us runs at a 20 ns step, took 3.9 CPU minutes at tt, so the bench now starts the two channels' coil nodes from opposite rails in one 140 us run at a 40 ns step (1.2 CPU minutes at tt, with the same figure).
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit 33411df, with shared/ beside it, took 25.7 minutes on 8 cores and 99 minutes of CPU time (user and system time of the whole run, from /usr/bin/time), so expect about an hour on 2 cores. Each two-axis bench was timed before it was added, and by those runs they cost about 36 CPU minutes over their corners and samples: the crosstalk row's 60 mismatch runs about 16, the two-axis trim 10, the start-up at five corners 6.4, the overload runs 2.5 and the supply current 0.3. The first two-axis start-up deck, with both coil-node starts in two 160 us runs at a 20 ns step, took 3.9 CPU minutes at tt, so the bench now starts the two channels' coil nodes from opposite rails in one 140 us run at a 40 ns step (1.2 CPU minutes at tt, with the same figure).
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 

@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit c60a594), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 33411df), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 
 
 | Rating | Value | Worst corner | Source |
 |---|---|---|---|
-| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare | ss_cold | clamp record (the clamp row gives 110.7 mV in the CI run) |
+| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare | ss_cold | clamp record, and the clamp row of the CI run |
 | 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare | ss_cold | clamp record |
 | Coil EMF held for any length of time | 1.75 V (31.4 A/us at 1.3 times M, 40.8 A/us at nominal M), 36 mV to spare | ss_cold | clamp record, 500 ns edge |
 | 10 A step, edge of 100 to 300 ns (coil EMF 2.9 to 9 V) | not held, up to 108 mV beyond vdd + 0.3 V | ss_cold | clamp record |

@@ -63,3 +63,5 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Gate filter that cost half the bandwidth.** The first cut held the gates back with 1.6 kOhm and 18.6 pF across them (60 ns) behind rail diodes alone. It kept the gates in range at every corner (104 mV to spare at ff_cold), but cut the trimmed bandwidth at ss_hot from 2.92 to 1.09 MHz and raised the flatness there to 0.88 dB (trim bench, schematic clamp). The rail diodes leave each line about 1.0 V beyond its rail at -40 C, so the filter had to hold a 2 V step for the whole edge, and with 9.3 pF the gates went 349 mV out of range at ff_cold. Two diodes in series each way across the lines now hold the lines within about 2.1 V of each other, so a 9.3 pF filter suffices: 110.7 mV to spare at ss_cold and 1.79 MHz at ss_hot. The same diodes placed across the gates instead of the lines left only 29 mV.
 - **Gates out of range for slower edges.** A 10 A step with an edge of 100 to 400 ns at -40 C and 1.62 V takes the highest gate up to 108 mV above vdd + 0.3 V (clamp bench with the edge swept, coil at 1.3 times M). Such an edge gives 2 to 9 V of EMF for long enough that the filter passes it, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit at 1.62 V is VCM plus 0.92 V. One diode each way would hold them, but at 125 C it conducts within the coil input's linear range (0.87 V of EMF at ss_hot), and larger diodes do the same. The 50 ns edge of the specification's fault case and faster ones are held at every corner, as is any EMF below about 1.9 V. It stays listed in signoff/pending.
 - **Supply current of the single channel.** The second VCM leg in the bias runs in the single channel too, because it has no pin to turn it off, and adds its 10 uA (0.686 to 0.696 mA at tt, idd bench). The per-channel enable of the next piece of work turns it off.
+- **Clamp run that stalled.** In the clamp record, the run at ff_cold with a 200 ns edge was still in its transient after 11 CPU minutes, where the other runs take under one, and was stopped. The trapezoidal rule rings on the clamp diodes' edges and ngspice kept cutting its step. With Gear integration the same run takes 1.3 minutes, so the clamp bench uses Gear at every corner, and the record was run again whole.
+- **Two-axis start-up too costly for CI.** The first two-axis start-up deck ran both coil-node starts of the single channel's bench, two 160 us runs at a 20 ns step, and took 3.9 CPU minutes at tt, 20 over five corners. The two channels are identical, so one run now starts channel x's coil nodes at vss and channel y's at vdd, for 140 us at a 40 ns step, 1.0 to 1.4 CPU minutes a corner with the same 19.84 us at tt and ss_cold.
