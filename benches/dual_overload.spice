@@ -1,4 +1,4 @@
-* Ortblend dual overload crosstalk and coil gates
+* Ortblend dual overload and enable crosstalk, and coil gates
 .include dual.spice
 .param spread_x=1.3
 .param event=1 burst_start=2u burst_hz=100k burst_periods=3 step_start=45u step_edge=50n
@@ -13,7 +13,9 @@ vsupply vsupply 0 {vdd}
 .nodeset v(xdut.vcm_y)=1 v(xdut.gp_y)=1 v(xdut.gn_y)=1 v(xdut.vhp_y)=1 v(xdut.vhn_y)=1
 + v(xdut.vcp_y)=1 v(xdut.vcn_y)=1 v(outp_y)=1 v(outn_y)=1
 
-* y carries 1 A at 1 kHz from its crest, where the coil's EMF is zero, so that the run starts at rest
+* Each channel carries 1 A at 1 kHz from its crest, where the coil's EMF is zero, so that the run
+* starts at rest. Each is the victim of the other's events.
+iprim_x 0 ip_x dc 0 sin(0 1 1k 0 0 90)
 iprim_y 0 ip_y dc 0 sin(0 1 1k 0 0 90)
 
 * x takes a 15 A burst, then a 10 A raised-cosine step
@@ -33,7 +35,7 @@ vmark mark 0 pwl(0 0 {burst_start} 0 {burst_start + burst_periods/burst_hz} 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp_y outn_y xdut.gp_x xdut.gn_x vdd vss
+save outp_x outn_x outp_y outn_y xdut.gp_x xdut.gn_x vdd vss
 
 * x takes both events
 tran 50n 60u
@@ -44,10 +46,19 @@ let supply_high = v(vdd)
 let supply_low = v(vss)
 wrdata overload_event.txt out_y gate_p gate_n supply_high supply_low
 
-* x held at zero
+* no event, the reference of both
 alterparam event=0
 reset
 tran 50n 60u
+let out_x = v(outp_x)-v(outn_x)
 let out_y = v(outp_y)-v(outn_y)
-wrdata overload_reference.txt out_y
+wrdata overload_reference.txt out_x out_y
+
+* y disabled and enabled again while x runs
+alterparam off_y=5u
+alterparam on_y=25u
+reset
+tran 50n 60u
+let out_x = v(outp_x)-v(outn_x)
+wrdata enable_event.txt out_x
 .endc

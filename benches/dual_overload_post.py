@@ -1,4 +1,4 @@
-"""Overload crosstalk and coil gate margin from the dual_overload deck's records."""
+"""Overload and enable crosstalk and coil gate margin from the dual_overload deck's records."""
 
 import os
 import sys
@@ -12,9 +12,11 @@ from trim.measure import MeasureError
 from trim.wrdata import read_series
 
 BURST_START = 2e-6
+DISABLE_START = 5e-6
 GATE_ALLOWANCE = 0.3
 EVENT = "overload_event.txt"
 REFERENCE = "overload_reference.txt"
+ENABLE = "enable_event.txt"
 
 
 def _series(name, *arrays):
@@ -57,13 +59,15 @@ def gate_margin(gate_p, gate_n, supply_high, supply_low, allowance=GATE_ALLOWANC
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     time, out_y, gate_p, gate_n, supply_high, supply_low = read_series(folder / EVENT, 5)
-    reference = read_series(folder / REFERENCE, 1)
+    reference_time, reference_x, reference_y = read_series(folder / REFERENCE, 2)
 
-    deviation = overload_deviation((time, out_y), reference, BURST_START)
+    deviation = overload_deviation((time, out_y), (reference_time, reference_y), BURST_START)
+    enable = overload_deviation(read_series(folder / ENABLE, 1), (reference_time, reference_x), DISABLE_START)
     margin = gate_margin(gate_p, gate_n, supply_high, supply_low)
     print(f"dual_overload: gates span {min(gate_p.min(), gate_n.min()):.3f} to {max(gate_p.max(), gate_n.max()):.3f} V", flush=True)
     print(f"overload_mv = {deviation * 1e3:.6f}")
     print(f"gate_margin_mv = {margin * 1e3:.2f}")
+    print(f"enable_mv = {enable * 1e3:.6f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,9 @@ xcoil_y mid_y 0 cp_y cn_y pickup_coil spread={spread_y}
 
 xdut vdd vss iref
 + hp_x hn_x cp_x cn_x outp_x outn_x fc0_x fc1_x fc2_x fc3_x gc0_x gc1_x gc2_x gc3_x gc4_x gc5_x
++ oc0_x oc1_x oc2_x oc3_x oc4_x oc5_x oc6_x oc7_x en_x
 + hp_y hn_y cp_y cn_y outp_y outn_y fc0_y fc1_y fc2_y fc3_y gc0_y gc1_y gc2_y gc3_y gc4_y gc5_y
++ oc0_y oc1_y oc2_y oc3_y oc4_y oc5_y oc6_y oc7_y en_y
 + ortblend_xy
 
 * output loads

@@ -3,10 +3,12 @@
 
 vdd vdd 0 {vdd}
 
-* 1 A raised-cosine step over 200 ns at 20 us
-bprim 0 ip i={time < 20u ? 0 : (time > 20.2u ? 1 : 0.5*(1 - cos(pi*(time - 20u)/200n)))}
+* 1 A raised-cosine step over 200 ns at 5 us
+* The run starts from its operating point, so the step needs no lead-in, and 40 us after it
+* give the final value.
+bprim 0 ip i={time < 5u ? 0 : (time > 5.2u ? 1 : 0.5*(1 - cos(pi*(time - 5u)/200n)))}
 
-.tran 10n 80u
+.tran 10n 45u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@
 .include reference.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 iref vcm ib_hall ib_cin ib_loss vdd vcm_y 0 0 0 0 bias
+xbias vdd 0 iref vdd 0 vcm ib_hall ib_cin ib_loss ib_out vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y bias
 
 * Hall source, 1 kOhm a side at the bridge's 1.0 V common mode
 vhcm hcm 0 1.0

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from trim.measure import settling_time
 from trim.wrdata import read_columns
 
-STEP_START = 20e-6
+STEP_START = 5e-6
 
 
 def main():

@@ -10,15 +10,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Bisect the gain code until the 300 kHz gain meets the 1 kHz gain.
+* Bisect the gain code until the 300 kHz gain meets the 1 kHz gain. The codes move by alter on
+* their sources, which keeps the parsed circuit.
 * Each sweep takes three linear points, because ngspice returns a single row for two.
 set low = 0
 set high = 63
 let span = 63
 while span > 1
   let middle = floor(($low + $high)/2)
-  alterparam gcode = $&middle
-  reset
+  alter vgcode dc = $&middle
   ac lin 3 1k 300k
   let gain = abs(v(outp)-v(outn))
   let ratio = gain[2]/gain[0]
@@ -31,14 +31,12 @@ while span > 1
 end
 
 * nearer of the two bracketing codes
-alterparam gcode = $low
-reset
+alter vgcode dc = $low
 ac lin 3 1k 300k
 let gain = abs(v(outp)-v(outn))
 let error = abs(gain[2]/gain[0] - 1)
 set error_low = "$&error"
-alterparam gcode = $high
-reset
+alter vgcode dc = $high
 ac lin 3 1k 300k
 let gain = abs(v(outp)-v(outn))
 let error = abs(gain[2]/gain[0] - 1)
@@ -51,13 +49,11 @@ let thd_gain_code = $chosen
 print thd_gain_code
 
 * drive level for 0.4 V differential peak at 100 kHz
-alterparam gcode = $chosen
-reset
+alter vgcode dc = $chosen
 ac lin 3 1k 100k
 let gain = abs(v(outp)-v(outn))
 let drive = 0.4/gain[2]
-alterparam iamp = $&drive
-reset
-tran 10n 160u 60u 10n
+alter @iprim[sin] = [ 0 $&drive 100k ]
+tran 10n 110u 60u 10n
 wrdata tone.txt v(outp)-v(outn)
 .endc

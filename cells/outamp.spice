@@ -1,8 +1,9 @@
 * Summing output amplifier
 
 .include garray6.spice
+.include offdac.spice
 
-.subckt outamp_core vdd vss ib vcm inp inn outp outn cmo cmi
+.subckt outamp_core vdd vss ib vcm inp inn outp outn cmo cmi en enb
 
 * bias diodes
 xmpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10u reference, wide for a low load overdrive
@@ -50,6 +51,14 @@ xmc2 cmd vcm tc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmco cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10u, drives load gates
 xmcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances pair
 
+* power-down
+* The first-stage outputs are pulled to vdd so the output PMOS stays off while the bias
+* is gone, and the outputs are pulled to vss so the reading is zero.
+xmxp xp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output PMOS off
+xmxn xn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output PMOS off
+xmop outp enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reading held at zero
+xmon outn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reading held at zero
+
 cwire_xp xp vss 10f $ estimated wire load
 cwire_xn xn vss 10f $ estimated wire load
 cwire_tail tail vss 10f $ estimated wire load
@@ -58,9 +67,14 @@ cwire_nb nb vss 20f $ estimated wire load
 
 .ends outamp_core
 
-.subckt outamp vdd vss ib vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn fbp fbn cmo cmi
+.subckt outamp vdd vss ib vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
++ outp outn fbp fbn cmo cmi
 
-xcore vdd vss ib vcm sump sumn outp outn cmo cmi outamp_core
+* enable inverter
+xmpie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+xmnie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
+xcore vdd vss ib vcm sump sumn outp outn cmo cmi en enb outamp_core
 
 * feedback, 200k a side, from the output pins joined at the top level
 xrfp1 fbn fp1 vss sky130_fd_pr__res_high_po w=1 l=152.77 $ 50k each
@@ -77,6 +91,9 @@ xcfn fbp sumn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
 * hall input at code 20, coil input by gain code
 xhall vdd vss vhp vhn sump sumn vss vss vdd vss vdd vss garray6
 xcoil vdd vss vcp vcn sump sumn gc0 gc1 gc2 gc3 gc4 gc5 garray6
+
+* offset code
+xoffset vdd vss ib sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 offdac
 
 cwire_sump sump vss 20f $ estimated wire load
 cwire_sumn sumn vss 20f $ estimated wire load

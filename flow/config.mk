@@ -16,8 +16,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5 5 75 75
 export PLACE_DENSITY = 0.5
 
 export NUM_CORES = 2

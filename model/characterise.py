@@ -27,6 +27,8 @@ NOISE_RESIDUAL = 0.25
 
 BANK_CODES = (0, 1, 2, 4, 8)
 GAIN_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+OFFSET_CODES = (0, 1, 2, 4, 8, 16, 32, 64, -64)
+OFFSET_TOLERANCE = 0.5
 HALL_TIED_CODE = 20
 COIL_SWEEP_VOLTS = 1.0
 COIL_SWEEP_SECONDS = 2e-3
@@ -187,6 +189,31 @@ def law(base, steps, code):
     return base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
 
 
+def fit_offset(outputs, tolerance=OFFSET_TOLERANCE):
+    """Output volts per step of the offset code, and the worst departure of a code from that many steps, in steps.
+
+    outputs maps each code of OFFSET_CODES to the differential output there. The step is the least-squares
+    slope through code 0, and every code must lie within tolerance steps of its share, so that the bits are
+    binary and the sign bit mirrors the magnitude.
+    """
+    missing = [code for code in OFFSET_CODES if code not in outputs]
+    if missing:
+        raise FitError(f"offset: no output at code {', '.join(str(code) for code in missing)}")
+    if not all(np.isfinite(outputs[code]) for code in OFFSET_CODES):
+        raise FitError("offset: an output is not finite")
+    codes = np.array([code for code in OFFSET_CODES if code], dtype=float)
+    shifts = np.array([outputs[code] - outputs[0] for code in OFFSET_CODES if code])
+    step = float(np.sum(codes * shifts) / np.sum(codes * codes))
+    if step <= 0:
+        raise FitError(f"offset: a positive code moves the output by {step * 1e3:+.4g} mV a step, not up")
+    errors = shifts / step - codes
+    worst = int(np.argmax(np.abs(errors)))
+    if abs(errors[worst]) > tolerance:
+        raise FitError(f"offset: code {codes[worst]:+.0f} lies {errors[worst]:+.2f} steps from its share "
+                       f"(step {step * 1e3:.4f} mV), beyond the {tolerance:g} step of a binary code")
+    return step, float(errors[worst])
+
+
 # Decks
 
 def _bits(prefix, count, code):
@@ -206,7 +233,8 @@ def _preamble(title, header, netlist, temperature, vdd):
 REFERENCE = f"""
 vdd vdd 0 {{vdd}}
 .include "{ROOT / 'benches' / 'reference.spice'}"
-xbias vdd 0 iref vcm ib_hall ib_cin ib_loss ib_out vcm_y 0 0 0 0 bias
+ven en 0 {{vdd}}
+xbias vdd 0 iref en 0 vcm ib_hall ib_cin ib_loss ib_out vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y bias
 """
 
 CODE_PINS = """
@@ -224,6 +252,8 @@ vgc3 gc3 0 {vdd*gb3}
 vgc4 gc4 0 {vdd*gb4}
 vgc5 gc5 0 {vdd*gb5}
 """
+
+OFFSET_PINS = "\n".join(f"voc{bit} oc{bit} 0 {{vdd*ob{bit}}}" for bit in range(8))
 
 # The stages drive both gain arrays into summing nodes held at the common mode, as the amplifier's loop holds them.
 CORE = """
@@ -280,7 +310,8 @@ vhn hc vhn dc 0 ac {hall_ac}
 vcp vcp hc dc 0 ac {coil_ac}
 vcn hc vcn dc 0 ac {coil_ac}
 
-xout vddo 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 outp outn outp outn cm_out cm_out outamp
+xout vddo 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
++ outp outn outp outn cm_out cm_out outamp
 
 * output load
 cloadp outp 0 5p
@@ -291,6 +322,16 @@ rload outp outn 50k
 
 def _tied(code):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(6))
+
+
+def _offset_bits(code):
+    """Sign and magnitude bits ob0 to ob7 of a signed offset code."""
+    magnitude = abs(code)
+    return {**{f"ob{bit}": magnitude >> bit & 1 for bit in range(7)}, "ob7": int(code < 0)}
+
+
+def offset_label(code):
+    return f"m{-code}" if code < 0 else f"{code}"
 
 
 def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
@@ -332,11 +373,19 @@ def limit_deck(header, netlist, temperature, vdd, corner_code):
 
 def amplifier_deck(header, netlist, temperature, vdd, gain_code):
     lines = _preamble("Output amplifier characterisation", header, netlist, temperature, vdd)
-    lines.append(f".param {_bits('gb', 6, gain_code)} hall_ac=0 coil_ac=0.5")
-    lines += [REFERENCE, GAIN_PINS, AMPLIFIER,
+    offset = " ".join(f"{name}={value}" for name, value in _offset_bits(0).items())
+    lines.append(f".param {_bits('gb', 6, gain_code)} {offset} hall_ac=0 coil_ac=0.5")
+    lines += [REFERENCE, GAIN_PINS, OFFSET_PINS, AMPLIFIER,
               ".control", *RECORD_OPTIONS,
               "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2",
               "print idd_amp vcm_out", "wrdata amp_op.txt idd_amp vcm_out"]
+
+    # operating point at each offset code, then back to code 0
+    for code in OFFSET_CODES:
+        lines += [f"alterparam {name}={value}" for name, value in _offset_bits(code).items()]
+        lines += ["reset", "op", "let offset_out = v(outp)-v(outn)",
+                  f"wrdata offset_{offset_label(code)}.txt offset_out"]
+    lines += [f"alterparam {name}={value}" for name, value in _offset_bits(0).items()]
     codes = [*GAIN_CODES, gain_code]
     for code in dict.fromkeys(codes):
         lines += [f"alterparam gb{bit}={code >> bit & 1}" for bit in range(6)]
@@ -441,6 +490,12 @@ def extract(folder, gain_code, corner_code):
     notes["amplifier_fit_residual"] = max(fit[3] for fit in amplifier.values())
     hall_weight, *_ = fit_amplifier(*read_complex(folder / "hall_gain.txt"))
 
+    # offset DAC
+    outputs = {code: read_op(folder / f"offset_{offset_label(code)}.txt")["offset_out"] for code in OFFSET_CODES}
+    offset_step, offset_error = fit_offset(outputs)
+    print(f"characterise: offset step {offset_step * 1e3:.4f} mV, worst code {offset_error:+.3f} steps from its "
+          f"share, output at code 0 {outputs[0] * 1e3:+.4f} mV", flush=True)
+
     # noise, referred to each stage's input node
     tau_nominal = stages[corner_code][1]
     hall_noise = fit_noise(*_shaped(folder / "noise_hall.txt",
@@ -495,6 +550,7 @@ def extract(folder, gain_code, corner_code):
         "out_flicker_low": out_noise[0][1],
         "out_flicker_high": out_noise[63][1],
         "out_flicker_exponent": out_noise[63][2],
+        "offset_step": offset_step,
     }
     for name, value in notes.items():
         print(f"characterise: {name} {value:+.3%}", flush=True)
@@ -505,7 +561,8 @@ def extract(folder, gain_code, corner_code):
 
 def write_card(params, path, title):
     """A SPICE file with the model card and an ortblend subcircuit around the Verilog-A device."""
-    pins = "vdd vss iref hp hn cp cn outp outn fc0 fc1 fc2 fc3 gc0 gc1 gc2 gc3 gc4 gc5"
+    pins = " ".join(["vdd vss iref hp hn cp cn outp outn", *(f"fc{bit}" for bit in range(4)),
+                     *(f"gc{bit}" for bit in range(6)), *(f"oc{bit}" for bit in range(8)), "en"])
     values = "\n".join(f"+ {name}={value:.9g}" for name, value in params.items())
     text = "\n".join([
         f"* {title}",

@@ -4,11 +4,14 @@
 `include "disciplines.vams"
 
 module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
-                   fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5);
+                   fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5,
+                   oc0, oc1, oc2, oc3, oc4, oc5, oc6, oc7, en);
     inout vdd, vss, iref, hp, hn, cp, cn, outp, outn;
     inout fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5;
+    inout oc0, oc1, oc2, oc3, oc4, oc5, oc6, oc7, en;
     electrical vdd, vss, iref, hp, hn, cp, cn, outp, outn;
     electrical fc0, fc1, fc2, fc3, gc0, gc1, gc2, gc3, gc4, gc5;
+    electrical oc0, oc1, oc2, oc3, oc4, oc5, oc6, oc7, en;
 
     // Internal states are volts on unit conductances to ground.
     electrical hall, hall_late, coil, coil_late, out_noise, out_state, out_slope;
@@ -22,6 +25,7 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
     parameter real vcm = 1.0;
     parameter real out_common = 1.0;
     parameter real logic_width = 0.1 from (0:inf);
+    parameter real off_resistance = 1e3 from (0:inf);
 
     // Hall stage: hall_gain (1 + s hall_zero_tau) / ((1 + s tau(fc)) (1 + s hall_late_tau))
     parameter real hall_gain = 2.0;
@@ -67,7 +71,11 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
     parameter real out_flicker_high = 0 from [0:inf);
     parameter real out_flicker_exponent = 1 from (0:inf);
 
+    // offset DAC: offset_step volts at the output for each step of the signed code
+    parameter real offset_step = 0.98e-3;
+
     real half, f0, f1, f2, f3, g0, g1, g2, g3, g4, g5, code, share;
+    real o0, o1, o2, o3, o4, o5, o6, o7, offset_code, on;
     real tau, drive, coil_weight, b1, b2, white, flicker;
 
     analog begin
@@ -85,6 +93,18 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
         g5 = 0.5 * (1 + tanh((V(gc5, vss) - half) / logic_width));
         code = g0 + 2 * g1 + 4 * g2 + 8 * g3 + 16 * g4 + 32 * g5;
         share = code / 63;
+
+        // offset code in sign and magnitude, and the enable
+        o0 = 0.5 * (1 + tanh((V(oc0, vss) - half) / logic_width));
+        o1 = 0.5 * (1 + tanh((V(oc1, vss) - half) / logic_width));
+        o2 = 0.5 * (1 + tanh((V(oc2, vss) - half) / logic_width));
+        o3 = 0.5 * (1 + tanh((V(oc3, vss) - half) / logic_width));
+        o4 = 0.5 * (1 + tanh((V(oc4, vss) - half) / logic_width));
+        o5 = 0.5 * (1 + tanh((V(oc5, vss) - half) / logic_width));
+        o6 = 0.5 * (1 + tanh((V(oc6, vss) - half) / logic_width));
+        o7 = 0.5 * (1 + tanh((V(oc7, vss) - half) / logic_width));
+        offset_code = (1 - 2 * o7) * (o0 + 2 * o1 + 4 * o2 + 8 * o3 + 16 * o4 + 32 * o5 + 64 * o6);
+        on = 0.5 * (1 + tanh((V(en, vss) - half) / logic_width));
 
         // capacitor bank law
         tau = hall_tau0 + f0 * hall_tau_bit0 + f1 * hall_tau_bit1 + f2 * hall_tau_bit2 + f3 * hall_tau_bit3;
@@ -120,16 +140,19 @@ module ortblend_va(vdd, vss, iref, hp, hn, cp, cn, outp, outn,
         b2 = out_b2_low + share * (out_b2_high - out_b2_low);
         I(out_state) <+ 1e-6 * ddt(V(out_state)) - V(out_slope);
         I(out_slope) <+ 1e6 * b2 * ddt(V(out_slope)) + 1e6 * b1 * V(out_slope) + V(out_state)
-                        - out_hall_weight * V(hall_late) - coil_weight * V(coil_late) - V(out_noise);
+                        - out_hall_weight * V(hall_late) - coil_weight * V(coil_late) - V(out_noise)
+                        - offset_step * offset_code;
 
         // outputs about the common mode
-        V(outp, vss) <+ out_common + 0.5 * V(out_state);
-        V(outn, vss) <+ out_common - 0.5 * V(out_state);
+        // Each output is a source whose resistance goes from zero when enabled to off_resistance when
+        // disabled, where it pulls the pin to vss.
+        V(outp, vss) <+ on * (out_common + 0.5 * V(out_state)) + (1 - on) * off_resistance * I(outp, vss);
+        V(outn, vss) <+ on * (out_common - 0.5 * V(out_state)) + (1 - on) * off_resistance * I(outn, vss);
 
-        // supply, reference and coil bias
-        I(vdd, vss) <+ idd;
-        I(iref, vss) <+ V(iref, vss) / iref_resistance;
-        I(cp, vss) <+ (V(cp, vss) - vcm) / coil_bias_resistance;
-        I(cn, vss) <+ (V(cn, vss) - vcm) / coil_bias_resistance;
+        // supply and reference off when disabled, coil bias to vss
+        I(vdd, vss) <+ on * idd;
+        I(iref, vss) <+ on * V(iref, vss) / iref_resistance;
+        I(cp, vss) <+ (V(cp, vss) - on * vcm) / coil_bias_resistance;
+        I(cn, vss) <+ (V(cn, vss) - on * vcm) / coil_bias_resistance;
     end
 endmodule

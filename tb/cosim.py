@@ -14,21 +14,25 @@ SOURCES = [ROOT / "tb" / "cosim_top.sv", ROOT / "rtl" / "trim_register.sv"]
 
 TONE_HZ = 300e3
 WRITTEN_GAIN = {"x": 40, "y": 12}
+WRITTEN_OFFSET = {"x": 40, "y": -25}
 WRITE_US = 150
 STOP_US = 300
 BEFORE_S = (60e-6, 140e-6)
 AFTER_S = (200e-6, 300e-6)
 GAIN_TOLERANCE = 0.01
+OFFSET_TOLERANCE = 0.01
 PIN_TOLERANCE = 0.05
 CHANNELS = ("x", "y")
 
-# code pins of both channels in the order of the register's output vector, least significant bit first
-CODE_PINS = [f"{name}{bit}_{channel}" for channel in CHANNELS for name, width in (("gc", 6), ("fc", 4))
-             for bit in range(width)]
+# code pins of each channel in the order of its port of cosim_top, least significant bit first
+CODE_FIELDS = (("gc", 6), ("fc", 4), ("oc", 8))
+CHANNEL_PINS = {channel: [f"{name}{bit}_{channel}" for name, width in CODE_FIELDS for bit in range(width)]
+                for channel in CHANNELS}
+CODE_PINS = [pin for channel in CHANNELS for pin in CHANNEL_PINS[channel]]
 
-# the channel fixture's nodes that a channel subcircuit takes from outside, the code pins last
+# the channel fixture's nodes that a channel subcircuit takes from outside, the code pins and enable last
 FIXTURE_PORTS = ["vdd", "iref", "ip", "outp", "outn", *(f"fc{bit}" for bit in range(4)),
-                 *(f"gc{bit}" for bit in range(6))]
+                 *(f"gc{bit}" for bit in range(6)), *(f"oc{bit}" for bit in range(8)), "en"]
 INCLUDE = re.compile(r'^\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.I)
 
 
@@ -53,6 +57,13 @@ def channel_subcircuit(fixture=MODEL_FIXTURE):
     return includes, text
 
 
+def sign_magnitude(code):
+    """The offset code as its eight pins take it, bit 7 the sign and bits 6 to 0 the magnitude."""
+    if isinstance(code, bool) or int(code) != code or abs(code) > 127:
+        raise ValueError(f"offset code {code!r} is outside -127 to 127")
+    return (128 if code < 0 else 0) | abs(int(code))
+
+
 def channel_nodes(channel):
     """The deck's nodes on FIXTURE_PORTS of one channel's instance."""
     shared = {"vdd": "vdd", "iref": "iref"}
@@ -61,12 +72,14 @@ def channel_nodes(channel):
 
 def deck(card, osdi, register, vdd):
     drives = "\n".join(f"r{pin} {pin}_out {pin} 1k" for pin in CODE_PINS)
-    # d_cosim takes the first node of a vector as its most significant bit
-    digital = " ".join(f"{pin}_d" for pin in reversed(CODE_PINS))
-    analog = " ".join(f"{pin}_out" for pin in reversed(CODE_PINS))
+    # d_cosim joins the module's output ports in order, each most significant bit first
+    vector = [pin for channel in CHANNELS for pin in reversed(CHANNEL_PINS[channel])]
+    digital = " ".join(f"{pin}_d" for pin in vector)
+    analog = " ".join(f"{pin}_out" for pin in vector)
     includes, subcircuit = channel_subcircuit()
     included = "\n".join(f'.include "{path}"' for path in includes)
     channels = "\n".join(f"iprim_{channel} 0 ip_{channel} dc 0 sin(0 1 {TONE_HZ:g})\n"
+                         f"ren_{channel} vdd en_{channel} 1k\n"
                          f"xchannel_{channel} {' '.join(channel_nodes(channel))} channel" for channel in CHANNELS)
     outputs = " ".join(f"v(outp_{channel})-v(outn_{channel})" for channel in CHANNELS)
     options = "\n".join(RECORD_OPTIONS)
@@ -76,7 +89,7 @@ def deck(card, osdi, register, vdd):
 .param vdd={vdd:g} spread=1
 vdd vdd 0 {{vdd}}
 
-* one model instance for each channel, each in the channel fixture on its own primary current
+* one model instance for each channel, each in the channel fixture on its own primary current and enabled
 {subcircuit}
 {channels}
 
@@ -84,7 +97,7 @@ vdd vdd 0 {{vdd}}
 * The clock runs only in bursts around reset and the writes, because every edge forces an
 * analog time point, and the register's outputs do not move between bus transfers.
 vburst_reset clock burst pulse(0 {{vdd}} 0 1n 1n 9n 20n 16)
-vburst_write burst 0 pulse(0 {{vdd}} {WRITE_US - 0.1:g}u 1n 1n 9n 20n 24)
+vburst_write burst 0 pulse(0 {{vdd}} {WRITE_US - 0.1:g}u 1n 1n 9n 20n 32)
 aclock [clock] [clock_d] clock_bridge
 .model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
 
@@ -105,9 +118,26 @@ wrdata cosim.txt {outputs} {' '.join(f'v({pin})' for pin in CODE_PINS)}
 """
 
 
-def amplitude(time, value, window):
+def register_options():
+    """Icarus options that set the codes and the time of cosim_top's writes."""
+    values = {"WRITE_US": WRITE_US, "WRITTEN_GAIN": WRITTEN_GAIN["x"], "WRITTEN_GAIN_Y": WRITTEN_GAIN["y"],
+              "WRITTEN_OFFSET": sign_magnitude(WRITTEN_OFFSET["x"]),
+              "WRITTEN_OFFSET_Y": sign_magnitude(WRITTEN_OFFSET["y"])}
+    return [f"-Pcosim_top.{name}={value}" for name, value in values.items()]
+
+
+def tone(time, value, window):
     inside = (time >= window[0]) & (time <= window[1])
-    return fit_tone(time[inside], value[inside], TONE_HZ).amplitude
+    return fit_tone(time[inside], value[inside], TONE_HZ)
+
+
+def amplitude(time, value, window):
+    return tone(time, value, window).amplitude
+
+
+def mean(time, value, window):
+    """The output's DC in the window, fitted beside the tone."""
+    return tone(time, value, window).offset
 
 
 def within(name, measured, expected, tolerance):
@@ -123,12 +153,16 @@ def pin_levels(pins, codes, vdd):
     """One check for each code pin: its last level within PIN_TOLERANCE of its bit of codes.
 
     pins maps each name of CODE_PINS to its levels against time, and codes maps each channel to
-    its final (gain, corner).
+    its final (gain, corner, offset), the offset signed.
     """
+    fields = [name for name, _ in CODE_FIELDS]
     passed = []
     for pin in CODE_PINS:
         name, channel = pin.split("_")
-        code = codes[channel][0 if name.startswith("gc") else 1]
+        field = fields.index(name[:2])
+        code = codes[channel][field]
+        if name.startswith("oc"):
+            code = sign_magnitude(code)
         bit = code >> int(name[2:]) & 1
         level = pins[pin][-1]
         passed.append(abs(level - bit * vdd) <= PIN_TOLERANCE)
@@ -138,7 +172,11 @@ def pin_levels(pins, codes, vdd):
 
 
 def channel_cosim(folder, compile_register):
-    """Checks and failures of the register driving both models' code pins with a 300 kHz tone running."""
+    """Checks and failures of the register driving both models' code pins with a 300 kHz tone running.
+
+    The expected gains come from static runs of the model at each channel's codes, and the expected
+    move of each output's DC from the model's characterised offset step times the written code.
+    """
     folder = Path(folder) / "cosim"
     folder.mkdir(parents=True, exist_ok=True)
     bench = signoff_bench()
@@ -148,15 +186,14 @@ def channel_cosim(folder, compile_register):
     # build the model and the register
     print("logic: cosim, characterising the model", flush=True)
     osdi = compile_model(folder)
-    card = write_card(characterise(bench.conditions(), folder / "blocks", (gain, corner)),
-                      folder / "model.spice", "Ortblend model for the register co-simulation")
-    register = compile_register(folder, "cosim_top", SOURCES,
-                                [f"-Pcosim_top.WRITE_US={WRITE_US}", f"-Pcosim_top.WRITTEN_GAIN={WRITTEN_GAIN['x']}",
-                                 f"-Pcosim_top.WRITTEN_GAIN_Y={WRITTEN_GAIN['y']}"])
+    params = characterise(bench.conditions(), folder / "blocks", (gain, corner))
+    offset_step = params["offset_step"]
+    card = write_card(params, folder / "model.spice", "Ortblend model for the register co-simulation")
+    register = compile_register(folder, "cosim_top", SOURCES, register_options())
 
     # run the register and both channels together
-    print(f"logic: cosim, writing gain codes {WRITTEN_GAIN['x']} (x) and {WRITTEN_GAIN['y']} (y) at {WRITE_US} us",
-          flush=True)
+    print(f"logic: cosim, writing gain codes {WRITTEN_GAIN['x']} (x) and {WRITTEN_GAIN['y']} (y) and offset codes "
+          f"{WRITTEN_OFFSET['x']:+d} (x) and {WRITTEN_OFFSET['y']:+d} (y) at {WRITE_US} us", flush=True)
     run_ngspice(deck(card, osdi, register, vdd), folder, "cosim")
     time, *series = read_series(folder / "cosim.txt", len(CHANNELS) + len(CODE_PINS))
     outputs = dict(zip(CHANNELS, series))
@@ -177,5 +214,12 @@ def channel_cosim(folder, compile_register):
         ]
         print(f"logic: cosim channel {channel}, gain ratio {after / before:.4f} by the law, "
               f"{measured[1] / measured[0]:.4f} in the run", flush=True)
-    passed += pin_levels(pins, {channel: (WRITTEN_GAIN[channel], corner) for channel in CHANNELS}, vdd)
+
+        # compare the move of the output's DC with the offset law
+        shift = mean(time, outputs[channel], AFTER_S) - mean(time, outputs[channel], BEFORE_S)
+        passed.append(within(f"channel {channel} output DC move after the write (oc {WRITTEN_OFFSET[channel]:+d})",
+                             shift, WRITTEN_OFFSET[channel] * offset_step, OFFSET_TOLERANCE))
+
+    written = {channel: (WRITTEN_GAIN[channel], corner, WRITTEN_OFFSET[channel]) for channel in CHANNELS}
+    passed += pin_levels(pins, written, vdd)
     return len(passed), passed.count(False)

@@ -4,10 +4,13 @@
 module cosim_top #(
     parameter int WRITE_US = 150,
     parameter logic [5:0] WRITTEN_GAIN = 6'd40,
-    parameter logic [5:0] WRITTEN_GAIN_Y = 6'd12
+    parameter logic [5:0] WRITTEN_GAIN_Y = 6'd12,
+    parameter logic [7:0] WRITTEN_OFFSET = 8'h28,
+    parameter logic [7:0] WRITTEN_OFFSET_Y = 8'h99
 ) (
     input  logic [0:0]  clock,
-    output logic [19:0] codes
+    output logic [17:0] codes_x,
+    output logic [17:0] codes_y
 );
 
     logic       reset = 1'b1;
@@ -18,7 +21,9 @@ module cosim_top #(
     logic       locked;
     logic       loaded;
 
-    // codes, least significant bit first: gc of x, fc of x, gc of y, fc of y
+    // codes of each channel, least significant bit first: gc, fc, oc
+    // Each channel has a port of its own, because d_cosim's Icarus shim stalls on a port wider
+    // than 32 bits.
     trim_register register (
         .clk(clock[0]),
         .reset(reset),
@@ -26,10 +31,12 @@ module cosim_top #(
         .wdata(wdata),
         .write_enable(write_enable),
         .rdata(rdata),
-        .gc(codes[5:0]),
-        .fc(codes[9:6]),
-        .gc_y(codes[15:10]),
-        .fc_y(codes[19:16]),
+        .gc(codes_x[5:0]),
+        .fc(codes_x[9:6]),
+        .oc(codes_x[17:10]),
+        .gc_y(codes_y[5:0]),
+        .fc_y(codes_y[9:6]),
+        .oc_y(codes_y[17:10]),
         .locked(locked),
         .loaded(loaded)
     );
@@ -43,7 +50,7 @@ module cosim_top #(
         write_enable = 1'b0;
     endtask
 
-    // release reset, then write both gain codes and lock at WRITE_US
+    // release reset, then write the gain and offset codes and lock at WRITE_US
     initial begin
         repeat (4) @(posedge clock[0]);
         @(negedge clock[0]);
@@ -51,9 +58,11 @@ module cosim_top #(
         #(WRITE_US * 1000);
         write(3'd0, {2'b00, WRITTEN_GAIN});
         write(3'd4, {2'b00, WRITTEN_GAIN_Y});
+        write(3'd6, WRITTEN_OFFSET);
+        write(3'd7, WRITTEN_OFFSET_Y);
         write(3'd2, 8'd1);
-        $display("cosim: gain codes %0d (x) and %0d (y) written and locked at %0t", codes[5:0], codes[15:10],
-                 $time);
+        $display("cosim: gain codes %0d (x) and %0d (y), offset codes %h (x) and %h (y) written and locked at %0t",
+                 codes_x[5:0], codes_y[5:0], codes_x[17:10], codes_y[17:10], $time);
     end
 
 endmodule

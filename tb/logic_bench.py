@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model.characterise import FitError
 from tb.cosim import channel_cosim
 from trim.measure import MeasureError
-from trim.spice_device import SimulationError, nominal_codes
+from trim.spice_device import CODES, SimulationError, nominal_codes
 from trim.wrdata import RecordError
 
 RTL = ROOT / "rtl" / "trim_register.sv"
@@ -24,7 +24,9 @@ RESET_TEST = ROOT / "tb" / "trim_register_reset_tb.sv"
 GUARD_SECONDS = 600
 SHOWN_LINES = 20
 
-RESET_CODES = re.compile(r"^reset codes (\S+): gain (\S+), corner (\S+)$", re.M)
+RESET_CODES = re.compile(r"^reset codes (\S+): gain (\S+), corner (\S+), offset (\S+)$", re.M)
+NOMINAL_OFFSET = re.compile(r"(?im)^\.param\b[^\n]*?\socode=(-?\d+)\b")
+OFFSET_LIMIT = 127
 CHANNELS = ("x", "y")
 REPORTED = re.compile(r"^(mismatch|directed check failed|unknown)\b.*$", re.M)
 
@@ -93,7 +95,18 @@ def simulate(name, sources, folder, plusargs=()):
     return log
 
 
-def reset_codes_check(log, gain, corner):
+def nominal_offset(fixture=CODES):
+    """The nominal offset code that the code fixture states."""
+    found = NOMINAL_OFFSET.findall(Path(fixture).read_text())
+    if len(found) != 1:
+        raise LogicError(f"{fixture}: {len(found)} nominal offset codes (ocode), one expected")
+    offset = int(found[0])
+    if abs(offset) > OFFSET_LIMIT:
+        raise LogicError(f"{fixture}: nominal offset code {offset} lies outside -{OFFSET_LIMIT} to {OFFSET_LIMIT}")
+    return offset
+
+
+def reset_codes_check(log, gain, corner, offset):
     """One check for each channel that the register resets to the nominal codes of the code fixture."""
     found = RESET_CODES.findall(log)
     channels = [line[0] for line in found]
@@ -102,21 +115,24 @@ def reset_codes_check(log, gain, corner):
                          f"one line for each of {', '.join(CHANNELS)} expected")
     failures = 0
     for channel, *text in found:
-        if not all(value.isdigit() for value in text):
-            raise LogicError(f"garbled reset codes of channel {channel}: gain {text[0]}, corner {text[1]}")
-        codes = (int(text[0]), int(text[1]))
-        if codes != (gain, corner):
-            print(f"logic: channel {channel} resets to gain {codes[0]} and corner {codes[1]}, "
-                  f"the code fixture states gain {gain} and corner {corner}")
+        if not (text[0].isdigit() and text[1].isdigit() and re.fullmatch(r"-?\d+", text[2])):
+            raise LogicError(f"garbled reset codes of channel {channel}: gain {text[0]}, corner {text[1]}, "
+                             f"offset {text[2]}")
+        codes = tuple(map(int, text))
+        if codes != (gain, corner, offset):
+            print(f"logic: channel {channel} resets to gain {codes[0]}, corner {codes[1]} and offset {codes[2]}, "
+                  f"the code fixture states gain {gain}, corner {corner} and offset {offset}")
             failures += 1
     return Tally(len(found), failures)
 
 
 def register_testbench(folder):
     gain, corner = nominal_codes()
+    offset = nominal_offset()
     log = simulate("trim_register_tb", [RTL, TESTBENCH], folder,
-                   [f"+gain_nominal={gain}", f"+corner_nominal={corner}"])
-    tally = total([Tally(count(log, "checks"), count(log, "failures")), reset_codes_check(log, gain, corner)])
+                   [f"+gain_nominal={gain}", f"+corner_nominal={corner}", f"+offset_nominal={offset}"])
+    tally = total([Tally(count(log, "checks"), count(log, "failures")),
+                   reset_codes_check(log, gain, corner, offset)])
     print(f"logic: register testbench, {tally.checks} checks, {tally.failures} failures", flush=True)
     return tally
 

@@ -18,6 +18,8 @@ module trim_register_reset_tb;
     logic [3:0] fc;
     logic [5:0] gc_y;
     logic [3:0] fc_y;
+    logic [7:0] oc;
+    logic [7:0] oc_y;
     logic locked;
     logic loaded;
 
@@ -34,6 +36,8 @@ module trim_register_reset_tb;
         .fc(fc),
         .gc_y(gc_y),
         .fc_y(fc_y),
+        .oc(oc),
+        .oc_y(oc_y),
         .locked(locked),
         .loaded(loaded)
     );
@@ -68,6 +72,8 @@ module trim_register_reset_tb;
                 check_bits("fc", {4'h0, fc}, 4, cycle);
                 check_bits("gc_y", {2'b00, gc_y}, 6, cycle);
                 check_bits("fc_y", {4'h0, fc_y}, 4, cycle);
+                check_bits("oc", oc, 8, cycle);
+                check_bits("oc_y", oc_y, 8, cycle);
                 check_bits("locked", {7'h00, locked}, 1, cycle);
                 check_bits("loaded", {7'h00, loaded}, 1, cycle);
             end

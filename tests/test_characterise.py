@@ -2,14 +2,17 @@ import numpy as np
 import pytest
 
 from model.characterise import (
+    OFFSET_CODES,
     FitError,
     bit_weights,
     extract,
     fit_amplifier,
     fit_limit,
     fit_noise,
+    fit_offset,
     fit_stage,
     law,
+    offset_label,
     read_op,
     soft_limit,
     split_poles,
@@ -141,6 +144,67 @@ def test_bit_weights_and_law():
     assert law(base, steps, 63) == pytest.approx(0.88 + sum(steps))
 
 
+def offset_outputs(step, base=0.0, bit_errors=None):
+    """Differential output at each offset code, with each magnitude bit off by its error in steps."""
+    bit_errors = bit_errors or {}
+    outputs = {}
+    for code in OFFSET_CODES:
+        magnitude = sum((1 << bit) + bit_errors.get(1 << bit, 0) for bit in range(7) if abs(code) >> bit & 1)
+        outputs[code] = base + (1 if code >= 0 else -1) * magnitude * step
+    return outputs
+
+
+def test_offset_fit_recovers_the_step():
+    step, worst = fit_offset(offset_outputs(0.98e-3, base=-2.1e-3))
+    assert step == pytest.approx(0.98e-3, rel=1e-9)
+    assert abs(worst) < 1e-9
+
+
+def test_offset_fit_finds_the_worst_code_in_either_order():
+    # The slope through code 0 moves by the codes' errors times the codes over 9557, the sum of the codes squared.
+    _, worst = fit_offset(offset_outputs(1.1e-3, bit_errors={2: 0.2, 32: -0.3}))
+    assert worst == pytest.approx((32 - 0.3) / (1 - 9.2 / 9557) - 32, abs=1e-9)
+    _, worst = fit_offset(offset_outputs(1.1e-3, bit_errors={2: -0.3, 32: 0.2}))
+    assert worst == pytest.approx((2 - 0.3) / (1 + 5.8 / 9557) - 2, abs=1e-9)
+
+
+def test_offset_fit_refuses_a_swapped_sign():
+    outputs = {code: -value for code, value in offset_outputs(0.98e-3).items()}
+    with pytest.raises(FitError, match="not up"):
+        fit_offset(outputs)
+
+
+def test_offset_fit_refuses_bits_that_are_not_binary():
+    with pytest.raises(FitError, match="code \\+8"):
+        fit_offset(offset_outputs(0.98e-3, bit_errors={8: 0.8}))
+    with pytest.raises(FitError, match="code \\+1 "):
+        fit_offset(offset_outputs(0.98e-3, bit_errors={1: 0.55}))
+    with pytest.raises(FitError, match="code \\+4"):
+        fit_offset(offset_outputs(0.98e-3, bit_errors={4: -4}))
+
+
+def test_offset_fit_refuses_a_sign_bit_that_does_not_mirror():
+    # The off bits leak into the positive side, so code 0 sits two steps up and -64 is four steps short.
+    outputs = {code: value + 2 * 0.98e-3 * (code >= 0) for code, value in offset_outputs(0.98e-3).items()}
+    with pytest.raises(FitError, match="code -64"):
+        fit_offset(outputs)
+    outputs = offset_outputs(0.98e-3)
+    outputs[-64] = outputs[64]
+    with pytest.raises(FitError):
+        fit_offset(outputs)
+
+
+def test_offset_fit_refuses_a_missing_or_garbled_code():
+    outputs = offset_outputs(0.98e-3)
+    del outputs[16]
+    with pytest.raises(FitError, match="no output at code 16"):
+        fit_offset(outputs)
+    outputs = offset_outputs(0.98e-3)
+    outputs[-64] = float("nan")
+    with pytest.raises(FitError):
+        fit_offset(outputs)
+
+
 # Records
 
 def test_read_op(tmp_path):
@@ -188,6 +252,8 @@ def synthetic_blocks(folder, gain_code, corner_code):
     _real(folder / "limit_common.txt", ["vdd", "i_common"], [[1.8], [0.4e-6]])
     _real(folder / "core_op.txt", ["vdd", "idd_core", "vcm_bias", "v_iref"], [[1.8], [2.0e-4], [1.0], [0.83]])
     _real(folder / "amp_op.txt", ["vdd", "idd_amp", "vcm_out"], [[1.8], [4.8e-4], [1.01]])
+    for code, output in offset_outputs(0.97e-3, base=0.4e-3, bit_errors={2: 0.1}).items():
+        _real(folder / f"offset_{offset_label(code)}.txt", ["vdd", "offset_out"], [[1.8], [output]])
     white = (1.3e-14 + 1e-11 / FREQUENCY) * np.abs((1 + S * 11e-9) / ((1 + S * taus[corner_code]) * (1 + S * 5e-9))) ** 2
     _real(folder / "noise_hall.txt", ["frequency", "onoise_spectrum"], [FREQUENCY, np.sqrt(white)])
     white = (1.2e-14 + 2e-11 / FREQUENCY) * np.abs((1 + S * 11e-9) / ((1 + S * 4.5e-6) * (1 + S * 5e-9))) ** 2
@@ -211,6 +277,7 @@ def test_extract_recovers_every_parameter(tmp_path):
         "out_b1_low": 4.6e-8, "out_b1_high": 6.2e-8, "out_b2_low": 1.0e-15, "out_b2_high": 1.0e-15,
         "hall_white": 1.3e-14, "coil_white": 1.2e-14, "coil_flicker": 2e-11,
         "out_white_low": 3.4e-14, "out_white_high": 6.7e-14, "out_flicker_high": 1e-10,
+        "offset_step": 0.97e-3,
     }
     for name, value in expected.items():
         assert params[name] == pytest.approx(value, rel=0.01), name
@@ -218,8 +285,16 @@ def test_extract_recovers_every_parameter(tmp_path):
     assert params["out_flicker_exponent"] == pytest.approx(1.16, abs=0.01)
 
 
-def test_extract_fails_on_a_missing_record(tmp_path):
+@pytest.mark.parametrize("record", ["coil_gain_16.txt", "offset_m64.txt"])
+def test_extract_fails_on_a_missing_record(tmp_path, record):
     synthetic_blocks(tmp_path, 24, 7)
-    (tmp_path / "coil_gain_16.txt").unlink()
+    (tmp_path / record).unlink()
+    with pytest.raises(RecordError):
+        extract(tmp_path, 24, 7)
+
+
+def test_extract_fails_on_a_garbled_offset_record(tmp_path):
+    synthetic_blocks(tmp_path, 24, 7)
+    (tmp_path / "offset_8.txt").write_text(" vdd offset_out\n 1.8 -\n")
     with pytest.raises(RecordError):
         extract(tmp_path, 24, 7)

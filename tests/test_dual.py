@@ -166,3 +166,38 @@ def test_gate_margin_of_unequal_series_fails():
     gate_p, gate_n, supply_high, supply_low = gates()
     with pytest.raises(MeasureError):
         gate_margin(gate_p, gate_n[:3], supply_high, supply_low)
+
+
+# the post's own records
+
+def write_records(folder, victim_x_bump=0.0, victim_y_bump=0.0):
+    time = np.linspace(0, 60e-6, 601)
+    reading = 0.04 * np.cos(2 * np.pi * 1e3 * time)
+    gate = np.full_like(time, 0.9)
+    high, low = np.full_like(time, 1.8), np.zeros_like(time)
+    bump = lambda start, size: size * np.exp(-(((time - start) / 1e-6) ** 2))
+    np.savetxt(folder / "overload_event.txt", np.column_stack(
+        [time, reading + bump(45e-6, victim_y_bump), gate, gate, high, low]), header="time out_y gp gn h l", comments="")
+    np.savetxt(folder / "overload_reference.txt", np.column_stack([time, reading, reading]),
+               header="time out_x out_y", comments="")
+    np.savetxt(folder / "enable_event.txt", np.column_stack([time, reading + bump(5.2e-6, victim_x_bump)]),
+               header="time out_x", comments="")
+
+
+def test_post_reads_each_victim_against_its_own_reference(tmp_path, monkeypatch, capsys):
+    import benches.dual_overload_post as post
+    write_records(tmp_path, victim_x_bump=1.5e-3, victim_y_bump=-0.5e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main()
+    printed = capsys.readouterr().out
+    assert "overload_mv = 0.5" in printed
+    assert "enable_mv = 1.5" in printed
+
+
+def test_post_fails_without_the_enable_record(tmp_path, monkeypatch):
+    import benches.dual_overload_post as post
+    write_records(tmp_path)
+    (tmp_path / "enable_event.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception):
+        post.main()

@@ -50,7 +50,8 @@ def runs(monkeypatch):
 
 
 def dual(tmp_path, channel, **options):
-    settings = dict(channel=channel, held=(12, 13), codes=(31, 4), spread=1.2, held_spread=0.8)
+    settings = dict(channel=channel, held=(12, 13), held_offset=-5, codes=(31, 4), offset=17, spread=1.2,
+                    held_spread=0.8)
     settings.update(options)
     return DualDevice(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / channel, **settings)
 
@@ -68,7 +69,7 @@ def test_channel_x_deck(tmp_path, runs):
     deck = lines(runs.decks[0])
     assert f'.include "{DUAL_FIXTURE}"' in deck
     assert f'.include "{FIXTURE}"' not in deck
-    assert ".param gcode_x=31 fcode_x=4 spread_x=1.2 gcode_y=12 fcode_y=13 spread_y=0.8" in deck
+    assert ".param gcode_x=31 fcode_x=4 ocode_x=17 spread_x=1.2 gcode_y=12 fcode_y=13 ocode_y=-5 spread_y=0.8" in deck
     assert "vsupply vsupply 0 {vdd}" in deck
     assert "iprim 0 ip_x dc 0 sin(0 3 37000)" in deck
     assert "ihold_ip_y 0 ip_y dc 0" in deck
@@ -82,7 +83,7 @@ def test_channel_y_deck(tmp_path, runs):
     runs.write = tone_record
     dual(tmp_path, "y").capture(300e3)
     deck = lines(runs.decks[0])
-    assert ".param gcode_x=12 fcode_x=13 spread_x=0.8 gcode_y=31 fcode_y=4 spread_y=1.2" in deck
+    assert ".param gcode_x=12 fcode_x=13 ocode_x=-5 spread_x=0.8 gcode_y=31 fcode_y=4 ocode_y=17 spread_y=1.2" in deck
     assert "iprim 0 ip_y dc 0 sin(0 3 300000)" in deck
     assert "ihold_ip_x 0 ip_x dc 0" in deck
     assert "wrdata capture01.txt v(outp_y)-v(outn_y)" in deck
@@ -100,6 +101,31 @@ def test_set_codes_moves_the_selected_channel_alone(tmp_path, runs, channel, oth
     assert f"gcode_{channel}=40 fcode_{channel}=11" in deck
     assert f"gcode_{other}=12 fcode_{other}=13" in deck
     assert device.codes == (40, 11) and device.held == (12, 13)
+
+
+@pytest.mark.parametrize("channel, other", [("x", "y"), ("y", "x")])
+def test_set_offset_moves_the_selected_channel_alone(tmp_path, runs, channel, other):
+    print(f"checking that set_offset moves channel {channel} alone")
+    runs.write = tone_record
+    device = dual(tmp_path, channel)
+    device.set_offset(-127)
+    device.capture(1e3)
+    device.set_offset(127)
+    device.capture(1e3)
+    first, second = runs.decks
+    assert f"ocode_{channel}=-127 " in first and f"ocode_{other}=-5 " in first
+    assert f"ocode_{channel}=127 " in second and f"ocode_{other}=-5 " in second
+    assert device.offset == 127 and device.held_offset == -5 and device.codes == (31, 4)
+
+
+def test_held_offset_defaults_to_zero(tmp_path, runs):
+    print("checking that the held offset code defaults to zero")
+    runs.write = tone_record
+    device = DualDevice(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "x", channel="x",
+                        held=(12, 13), codes=(31, 4))
+    device.capture(1e3)
+    assert "ocode_x=0 " in runs.decks[0] and "ocode_y=0 " in runs.decks[0]
+    assert device.offset == device.held_offset == 0
 
 
 @pytest.mark.parametrize("channel, other", [("x", "y"), ("y", "x")])
@@ -125,11 +151,22 @@ def test_single_channel_deck_is_unchanged(tmp_path, runs):
     SpiceDevice(None, tmp_path / "cells.spice", tmp_path, codes=(24, 7)).capture(1e3)
     deck = lines(runs.decks[0])
     assert f'.include "{FIXTURE}"' in deck
-    assert ".param gcode=24 fcode=7 spread=1" in deck
+    assert ".param gcode=24 fcode=7 ocode=0 spread=1" in deck
     assert "vdd vdd 0 {vdd}" in deck
     assert "iprim 0 ip dc 0 sin(0 3 1000)" in deck
     assert "wrdata capture01.txt v(outp)-v(outn)" in deck
     assert not any(line.startswith(("ihold", "vsupply")) for line in deck)
+
+
+@pytest.mark.parametrize("code", [-127, -1, 1, 127])
+def test_single_channel_offset_code(tmp_path, runs, code):
+    print(f"checking the single channel's deck at offset code {code}")
+    runs.write = tone_record
+    device = SpiceDevice(None, tmp_path / "cells.spice", tmp_path, codes=(24, 7), offset=-code)
+    device.set_offset(code)
+    device.capture(1e3)
+    assert f".param gcode=24 fcode=7 ocode={code} spread=1" in lines(runs.decks[0])
+    assert device.offset == code
 
 
 # records
@@ -164,6 +201,7 @@ def test_garbled_record_fails_the_trim_and_keeps_the_codes(tmp_path, runs):
     with pytest.raises(RecordError):
         trim(device)
     assert device.codes == (31, 4) and device.held == (12, 13)
+    assert device.offset == 17 and device.held_offset == -5
 
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
@@ -184,6 +222,23 @@ def test_bad_channel_or_held_codes_fail(tmp_path, options):
     print(f"checking that {options} is refused")
     with pytest.raises(ValueError):
         dual(tmp_path, **{"channel": "x", **options})
+
+
+@pytest.mark.parametrize("name", ["offset", "held_offset"])
+@pytest.mark.parametrize("code", [128, -128, 2.5, True, "3"])
+def test_bad_offset_codes_fail(tmp_path, name, code):
+    print(f"checking that {name} {code!r} is refused")
+    with pytest.raises((ValueError, TypeError)):
+        dual(tmp_path, "x", **{name: code})
+
+
+@pytest.mark.parametrize("code", [128, -128, 0.5, False, None])
+def test_bad_offset_code_is_refused_and_kept(tmp_path, code):
+    print(f"checking that set_offset({code!r}) is refused")
+    device = dual(tmp_path, "y")
+    with pytest.raises((ValueError, TypeError)):
+        device.set_offset(code)
+    assert device.offset == 17
 
 
 # nominal codes

@@ -12,12 +12,13 @@ import pytest
 import trim.dual_device
 from benches import dual_trim_bench
 from trim import SyntheticDevice, TrimError, ripple_db
+from trim.device import gain_law
 
 BENCH = Path(dual_trim_bench.__file__)
 FREQUENCY = np.logspace(1, 7, 241)
 
-# coil spread, late pole and step time constant of each channel
-PARTS = {"x": (0.8, 3e6, 0.1e-6), "y": (1.25, 6e6, 0.2e-6)}
+# coil spread, late pole, step time constant and Hall stage offset of each channel
+PARTS = {"x": (0.8, 3e6, 0.1e-6, 20e-3), "y": (1.25, 6e6, 0.2e-6, -45e-3)}
 
 
 class FakeDual:
@@ -27,14 +28,17 @@ class FakeDual:
     garble = {}
     log = "Doing analysis at TEMP = 27.0\n"
 
-    def __init__(self, header, netlist, folder, *, channel, held, codes, temperature=None, vdd=None):
+    def __init__(self, header, netlist, folder, *, channel, held, codes, held_offset=0, offset=0, temperature=None,
+                 vdd=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        spread, self.pole_hz, self.tau_s = PARTS[channel]
-        self.part = SyntheticDevice(coil_spread=spread, codes=codes, garble=self.garble.get(channel))
+        spread, self.pole_hz, self.tau_s, hall_offset = PARTS[channel]
+        self.part = SyntheticDevice(coil_spread=spread, hall_offset_volts=hall_offset, codes=codes, offset=offset,
+                                    garble=self.garble.get(channel))
         self.clip_volts = self.part.clip_volts
-        self.channel, self.held, self.temperature, self.vdd = channel, held, temperature, vdd
-        self.start = codes
+        self.channel, self.held, self.held_offset = channel, held, held_offset
+        self.temperature, self.vdd = temperature, vdd
+        self.start = (codes, offset)
         FakeDual.made.append(self)
 
     @property
@@ -44,6 +48,13 @@ class FakeDual:
     def set_codes(self, gain, corner):
         self.part.set_codes(gain, corner)
 
+    @property
+    def offset(self):
+        return self.part.offset
+
+    def set_offset(self, code):
+        self.part.set_offset(code)
+
     def capture(self, frequency):
         return self.part.capture(frequency)
 
@@ -51,8 +62,9 @@ class FakeDual:
         (self.folder / "response.log").write_text(self.log)
         return FREQUENCY, self.part.response(FREQUENCY) / (1 + 1j * FREQUENCY / self.pole_hz)
 
-    def step(self, start_s):
-        time = np.arange(0, 80e-6, 10e-9)
+    def step(self, start_s, stop_s):
+        assert stop_s - start_s >= 40e-6
+        time = np.arange(0, stop_s, 10e-9)
         value = 0.04 * (1 - np.exp(-np.clip(time - start_s, 0, None) / self.tau_s))
         return time, value
 
@@ -79,24 +91,43 @@ def figures(text):
     return found
 
 
-def test_channels_trimmed_in_turn_and_measured_together(bench, capsys):
+def made(bench, kind, channel):
+    found = [device for device in bench.made if device.folder.name == f"{kind}_{channel}"]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_channels_trimmed_side_by_side_and_measured_together(bench, capsys):
     print("running the bench on two synthetic channels")
     dual_trim_bench.main()
     printed = figures(capsys.readouterr().out)
-    trim_x, trim_y, corner_x, corner_y = bench.made
+    assert len(bench.made) == 4
+    trim_x, trim_y = made(bench, "trim", "x"), made(bench, "trim", "y")
+    corner_x, corner_y = made(bench, "corner", "x"), made(bench, "corner", "y")
 
-    # trim x with y nominal, then y with x trimmed, at 27 C and 1.8 V
+    # trim each with the other at its nominal codes, at 27 C and 1.8 V
     codes_x = (int(printed["gain_code_x"]), int(printed["corner_code_x"]))
     codes_y = (int(printed["gain_code_y"]), int(printed["corner_code_y"]))
+    offset_x, offset_y = int(printed["offset_code_x"]), int(printed["offset_code_y"])
     assert codes_y[0] < codes_x[0] - 10
-    assert (trim_x.channel, trim_x.start, trim_x.held) == ("x", (24, 7), (24, 7))
-    assert (trim_y.channel, trim_y.start, trim_y.held) == ("y", (24, 7), codes_x)
+    assert (trim_x.channel, trim_x.start, trim_x.held, trim_x.held_offset) == ("x", ((24, 7), 0), (24, 7), 0)
+    assert (trim_y.channel, trim_y.start, trim_y.held, trim_y.held_offset) == ("y", ((24, 7), 0), (24, 7), 0)
     assert trim_x.codes == codes_x and trim_y.codes == codes_y
+    assert (trim_x.offset, trim_y.offset) == (offset_x, offset_y)
     assert {(device.temperature, device.vdd) for device in (trim_x, trim_y)} == {(27, 1.8)}
+
+    # offset codes from each channel's own law, of opposite signs
+    for channel, (gain, _), offset in (("x", codes_x, offset_x), ("y", codes_y, offset_y)):
+        output = PARTS[channel][3] + 8e-3 * gain_law(gain)
+        assert offset == round(-output / 0.98e-3)
+        assert abs(printed[f"offset_residual_{channel}_mv"]) <= 0.49
+    assert offset_x < -20 and offset_y > 20
 
     # measure each at the corner with the other at its trimmed codes
     assert (corner_x.channel, corner_x.codes, corner_x.held) == ("x", codes_x, codes_y)
     assert (corner_y.channel, corner_y.codes, corner_y.held) == ("y", codes_y, codes_x)
+    assert (corner_x.offset, corner_x.held_offset) == (offset_x, offset_y)
+    assert (corner_y.offset, corner_y.held_offset) == (offset_y, offset_x)
     assert {(device.temperature, device.vdd) for device in (corner_x, corner_y)} == {(None, None)}
 
     # known answers of each channel, which a swap would break

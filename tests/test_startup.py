@@ -59,3 +59,36 @@ def test_garbled_record_fails():
         startup_time(time, output, [common], FREQUENCY)
     with pytest.raises(MeasureError):
         startup_time(time[:100], output[:100], [common[:100]], FREQUENCY)
+
+
+# wake-up post
+
+def write_wake(folder, time, output, common):
+    columns = [time, output, common, common, common]
+    np.savetxt(folder / "wake.txt", np.column_stack(columns), header="time out hall_cm coil_cm sum_cm", comments="")
+
+
+def test_wakeup_post_measures_from_the_record_start(tmp_path, monkeypatch, capsys):
+    import benches.wakeup_post as post
+    time, output, common = record(common_start=0.0, stop=90e-6)
+    write_wake(tmp_path, time + 2e-6, output, common)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main()
+    figure = float(capsys.readouterr().out.split("wake_us = ")[1])
+    assert 15 <= figure <= 30
+
+
+def test_wakeup_post_counts_a_record_that_never_settles_as_its_length(tmp_path, monkeypatch, capsys):
+    import benches.wakeup_post as post
+    time, output, common = record(common_tau=1.0, stop=90e-6)
+    write_wake(tmp_path, time, output, common)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main()
+    assert float(capsys.readouterr().out.split("wake_us = ")[1]) == pytest.approx(90.0)
+
+
+def test_wakeup_post_fails_without_its_record(tmp_path, monkeypatch):
+    import benches.wakeup_post as post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception):
+        post.main()

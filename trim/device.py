@@ -9,6 +9,7 @@ import numpy as np
 GAIN_TOP = 63
 CORNER_TOP = 15
 CORNER_MIDDLE = 8
+OFFSET_TOP = 127
 GARBLES = ("nan", "short", "clip", "wrong_tone", "noise")
 
 
@@ -33,6 +34,15 @@ class Device(abc.ABC):
     def set_codes(self, gain: int, corner: int) -> None:
         ...
 
+    @property
+    @abc.abstractmethod
+    def offset(self) -> int:
+        """Present signed offset code."""
+
+    @abc.abstractmethod
+    def set_offset(self, code: int) -> None:
+        ...
+
     @abc.abstractmethod
     def capture(self, frequency: float) -> Capture:
         """Differential output in volts against time, with the primary current a sine at frequency."""
@@ -43,6 +53,12 @@ def check_codes(gain, corner):
         if isinstance(code, bool) or int(code) != code or not 0 <= code <= top:
             raise ValueError(f"{name} code {code!r} is outside 0 to {top}")
     return int(gain), int(corner)
+
+
+def check_offset(code):
+    if isinstance(code, bool) or int(code) != code or not -OFFSET_TOP <= code <= OFFSET_TOP:
+        raise ValueError(f"offset code {code!r} is outside {-OFFSET_TOP} to {OFFSET_TOP}")
+    return int(code)
 
 
 # code laws of the channel
@@ -71,7 +87,9 @@ class SyntheticDevice(Device):
         gain_nominal_factor=1.0,
         corner_unit=0.025,
         current_amps=2.0,
-        offset_volts=2e-3,
+        hall_offset_volts=20e-3,
+        coil_offset_volts=8e-3,
+        offset_step_volts=0.98e-3,
         noise_volts=50e-6,
         seed=1,
         clip_volts=0.8,
@@ -79,6 +97,7 @@ class SyntheticDevice(Device):
         periods=5.0,
         settling_s=20e-6,
         codes=(20, CORNER_MIDDLE),
+        offset=0,
         garble=None,
         garble_from=1,
     ):
@@ -92,7 +111,9 @@ class SyntheticDevice(Device):
         self.gain_nominal_factor = gain_nominal_factor
         self.corner_unit = corner_unit
         self.current_amps = current_amps
-        self.offset_volts = offset_volts
+        self.hall_offset_volts = hall_offset_volts
+        self.coil_offset_volts = coil_offset_volts
+        self.offset_step_volts = offset_step_volts
         self.noise_volts = noise_volts
         self.clip_volts = clip_volts
         self.sample_rate_hz = sample_rate_hz
@@ -103,6 +124,7 @@ class SyntheticDevice(Device):
         self.captures = 0
         self._random = np.random.default_rng(seed)
         self._codes = check_codes(*codes)
+        self._offset = check_offset(offset)
 
     @property
     def codes(self):
@@ -110,6 +132,20 @@ class SyntheticDevice(Device):
 
     def set_codes(self, gain, corner):
         self._codes = check_codes(gain, corner)
+
+    @property
+    def offset(self):
+        return self._offset
+
+    def set_offset(self, code):
+        self._offset = check_offset(code)
+
+    def output_offset(self, gain=None, code=None):
+        """Output DC in volts at the present or the given gain and offset codes."""
+        gain = self._codes[0] if gain is None else gain
+        code = self._offset if code is None else code
+        coil = self.coil_offset_volts * gain_law(gain, self.gain_nominal_factor)
+        return float(self.hall_offset_volts + coil + code * self.offset_step_volts)
 
     def response(self, frequency, codes=None):
         """Output over primary current in V/A at the present or the given codes."""
@@ -135,7 +171,7 @@ class SyntheticDevice(Device):
         # build the settled output
         response = complex(self.response(tone))
         amplitude = abs(response) * current
-        value = amplitude * np.sin(2 * np.pi * tone * time + np.angle(response)) + self.offset_volts
+        value = amplitude * np.sin(2 * np.pi * tone * time + np.angle(response)) + self.output_offset()
         noise = 0.2 * amplitude if garble == "noise" else self.noise_volts
         value += noise * self._random.standard_normal(count)
         value = np.clip(value, -self.clip_volts, self.clip_volts)

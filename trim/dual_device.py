@@ -1,6 +1,6 @@
 """Two-axis channel in ngspice"""
 
-from .device import check_codes
+from .device import check_codes, check_offset
 from .spice_device import ROOT, SpiceDevice, nominal_codes
 
 DUAL_FIXTURE = ROOT / "benches" / "dual.spice"
@@ -26,17 +26,19 @@ def other_channel(channel):
 class DualDevice(SpiceDevice):
     """One channel of ortblend_xy on transistors, through the two-axis fixture and its supply network.
 
-    set_codes moves the selected channel's codes, while the other channel keeps the held codes and its
-    primary current stays at zero. spread is the selected channel's coil spread.
+    set_codes and set_offset move the selected channel's codes, while the other channel keeps the held
+    codes and held offset code, and its primary current stays at zero. spread is the selected channel's
+    coil spread.
     """
 
     fixtures = (DUAL_FIXTURE,)
     supply = "vsupply vsupply 0 {vdd}"
 
-    def __init__(self, header, netlist, folder, *, channel, held, held_spread=1.0, **options):
+    def __init__(self, header, netlist, folder, *, channel, held, held_offset=0, held_spread=1.0, **options):
         self.channel = check_channel(channel)
         self.other = other_channel(channel)
         self.held = check_codes(*held)
+        self.held_offset = check_offset(held_offset)
         super().__init__(header, netlist, folder, **options)
         self.held_spread = held_spread
         self.primary = f"ip_{channel}"
@@ -44,9 +46,11 @@ class DualDevice(SpiceDevice):
         self.output = (f"outp_{channel}", f"outn_{channel}")
 
     def parameters(self):
-        channels = {self.channel: (*self.codes, self.spread), self.other: (*self.held, self.held_spread)}
+        channels = {self.channel: (*self.codes, self.offset, self.spread),
+                    self.other: (*self.held, self.held_offset, self.held_spread)}
         values = {}
         for name in CHANNELS:
-            gain, corner, spread = channels[name]
-            values |= {f"gcode_{name}": gain, f"fcode_{name}": corner, f"spread_{name}": spread}
+            gain, corner, offset, spread = channels[name]
+            values |= {f"gcode_{name}": gain, f"fcode_{name}": corner, f"ocode_{name}": offset,
+                       f"spread_{name}": spread}
         return values

@@ -1,11 +1,12 @@
-"""Gain and corner trim"""
+"""Gain, corner and offset trim"""
 
+import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from .device import CORNER_MIDDLE, CORNER_TOP, GAIN_TOP, check_codes
+from .device import CORNER_MIDDLE, CORNER_TOP, GAIN_TOP, OFFSET_TOP, check_codes, check_offset
 from .measure import MeasureError, fit_tone
 
 # a part is trimmed once, at these conditions
@@ -31,6 +32,10 @@ HALL_RESIDUE = 0.04
 PREDICT_REACH = 3
 REFERENCE_REACH = 8
 
+# offset step at the output before the part's own is known, and the span its own must lie in
+OFFSET_STEP = 0.98e-3
+OFFSET_STEP_SPAN = (0.5, 2.0)
+
 
 class TrimError(Exception):
     """The trim could not finish; the device keeps the codes it had before."""
@@ -38,11 +43,29 @@ class TrimError(Exception):
 
 @dataclass(frozen=True)
 class Result:
+    """The codes that the trim set.
+
+    offset_residual_volts is the output mean at the final codes, from the newest capture at the final
+    gain code moved by the offset step, so it is measured when that capture was made at the final
+    offset code. offset_beyond_span is set when the offset code is held at an end of its range with
+    more than half a step left.
+    """
+
     gain: int
     corner: int
     reference: float
     captures: int
     passes: int
+    offset: int
+    offset_residual_volts: float
+    offset_beyond_span: bool
+
+
+@dataclass(frozen=True)
+class _Reading:
+    gain: int
+    offset: int
+    mean: float
 
 
 @dataclass(frozen=True)
@@ -81,6 +104,7 @@ class _Session:
         self.searched = set()
         self.reference = None
         self.reference_codes = None
+        self.readings = []
 
     # captures
 
@@ -101,6 +125,7 @@ class _Session:
             raise TrimError(
                 f"capture at {frequency:g} Hz fits with {100 * tone.residual:.1f}% residual,"
                 f" above {100 * MAX_RESIDUAL:.0f}%")
+        self.readings.append(_Reading(self.device.codes[0], self.device.offset, tone.offset))
         return tone.amplitude
 
     def amplitude(self, frequency, codes):
@@ -231,12 +256,71 @@ class _Session:
         best = min(range(len(candidates)), key=lambda i: (errors[i], candidates[i]))
         self.device.set_codes(*candidates[best])
 
+    # offset code
+
+    def offset_step(self):
+        """The part's own step in volts a code and True, or the prior step and False."""
+        widest = None
+        for first, second in itertools.combinations(self.readings, 2):
+            span = abs(second.offset - first.offset)
+            if first.gain == second.gain and span and (widest is None or span > widest[0]):
+                widest = (span, (second.mean - first.mean) / (second.offset - first.offset))
+        if widest is None:
+            return OFFSET_STEP, False
+
+        # A step far from the prior means a dead or reversed offset DAC, which no code can correct.
+        low, high = (OFFSET_STEP * factor for factor in OFFSET_STEP_SPAN)
+        if not low <= widest[1] <= high:
+            raise TrimError(
+                f"the offset code moves the output by {widest[1] * 1e3:.3f} mV a code, outside"
+                f" {low * 1e3:.2f} to {high * 1e3:.2f} mV")
+        return widest[1], True
+
+    def offset_target(self, reading, step):
+        """The offset code that zeroes the mean of reading, unclamped."""
+        return reading.offset - int(round(reading.mean / step))
+
+    def preset_offset(self):
+        self.device.set_offset(_clamp_offset(self.offset_target(self.readings[-1], OFFSET_STEP)))
+
+    def correct_offset(self):
+        """Set the offset code for the present gain code, and return the residual in volts and
+        whether the code is held at an end of its range."""
+        gain = self.device.codes[0]
+        while True:
+            # newest capture at this gain code, or one more at the shortest tone
+            readings = [reading for reading in self.readings if reading.gain == gain]
+            if not readings:
+                self.capture(GAIN_HZ)
+                continue
+            reading = readings[-1]
+
+            # move the code and predict its residual
+            step, learned = self.offset_step()
+            target = self.offset_target(reading, step)
+            code = _clamp_offset(target)
+            self.device.set_offset(code)
+            residual = reading.mean + (code - reading.offset) * step
+            beyond = target != code and abs(residual) > step / 2
+
+            # Check a move made with the prior step by capturing again, since the part's own step
+            # can be 15% away from it. The new capture also gives the part's own step.
+            if code == reading.offset or learned or self.captures >= self.max_captures:
+                return residual, beyond
+            self.capture(GAIN_HZ)
+
+
+def _clamp_offset(code):
+    return min(max(code, -OFFSET_TOP), OFFSET_TOP)
+
 
 def trim(device, order=("gain", "corner"), start=None, max_captures=10):
-    """Set the gain and corner codes so the 300 kHz and 37 kHz amplitudes equal the 1 kHz one."""
+    """Set the gain and corner codes so the 300 kHz and 37 kHz amplitudes equal the 1 kHz one, and
+    the offset code so the output's mean is zero at the gain code found."""
     if sorted(order) != ["corner", "gain"]:
         raise ValueError(f"order {order!r} must name gain and corner once each")
     before = check_codes(*device.codes)
+    offset_before = check_offset(device.offset)
     session = _Session(device, max_captures)
 
     try:
@@ -244,6 +328,9 @@ def trim(device, order=("gain", "corner"), start=None, max_captures=10):
         if start is not None:
             device.set_codes(*check_codes(*start))
         session.take_reference()
+
+        # cancel most of the offset from the reference's mean
+        session.preset_offset()
 
         # repeat the pair until neither code moves
         corner_fits = {}
@@ -274,12 +361,20 @@ def trim(device, order=("gain", "corner"), start=None, max_captures=10):
                     break
             if not moved:
                 break
+
+        # The coil stage's offset passes through the gain array, so the offset moves with the gain
+        # code and is corrected again at the final one. This costs no capture when a capture at that
+        # gain code exists and the part's own step is known, one when either is missing, and two at
+        # most. The checking capture is left out when the budget is spent.
+        residual, beyond = session.correct_offset()
     except MeasureError as error:
         device.set_codes(*before)
+        device.set_offset(offset_before)
         raise TrimError(str(error)) from error
     except BaseException:
         device.set_codes(*before)
+        device.set_offset(offset_before)
         raise
 
     gain, corner = device.codes
-    return Result(gain, corner, session.reference, session.captures, passes)
+    return Result(gain, corner, session.reference, session.captures, passes, device.offset, residual, beyond)

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .device import Capture, Device, check_codes
+from .device import Capture, Device, check_codes, check_offset
 from .wrdata import read_columns, read_complex
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,7 +56,7 @@ class SpiceDevice(Device):
     idle_primaries = ()
     output = ("outp", "outn")
 
-    def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), spread=1.0,
+    def __init__(self, header, netlist, folder, *, temperature=None, vdd=None, codes=(20, 8), offset=0, spread=1.0,
                  current_amps=3.0, settling_s=40e-6, periods=4.0, clip_volts=0.6):
         # Decks run in their own folder, so every path they include is made absolute.
         self.header = None if header is None else Path(header).resolve()
@@ -71,6 +71,7 @@ class SpiceDevice(Device):
         self.clip_volts = clip_volts
         self.captures = 0
         self._codes = check_codes(*codes)
+        self._offset = check_offset(offset)
         self.folder.mkdir(parents=True, exist_ok=True)
 
     @property
@@ -80,6 +81,13 @@ class SpiceDevice(Device):
     def set_codes(self, gain, corner):
         self._codes = check_codes(gain, corner)
 
+    @property
+    def offset(self):
+        return self._offset
+
+    def set_offset(self, code):
+        self._offset = check_offset(code)
+
     def control(self):
         """Lines that open the deck's control section."""
         return list(RECORD_OPTIONS)
@@ -87,7 +95,7 @@ class SpiceDevice(Device):
     def parameters(self):
         """Fixture parameters at the present codes, by name."""
         gain, corner = self._codes
-        return {"gcode": gain, "fcode": corner, "spread": self.spread}
+        return {"gcode": gain, "fcode": corner, "ocode": self._offset, "spread": self.spread}
 
     def sources(self, name, value):
         """The primary current source, with every other primary held at zero."""
