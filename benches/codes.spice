@@ -54,6 +54,9 @@ boc7 oc7_drive 0 v=v(vcode)*(v(ocode_set) < -0.5 ? 1 : 0)
 roc7 oc7_drive oc7 1k
 
 * enable, rising at enable_at for a wake-up
-.param enable=1 enable_at=-1
-ben en_drive 0 v={enable}*v(vcode)*min(max((time-{enable_at})/10n, 0), 1)
+* The edge is a PWL source, not a function of time, because a DC sweep hands time its own
+* sweep value.
+.param enable=1 enable_at=-1 enable_from={enable_at > 0 ? 0 : 1}
+ven_edge en_edge 0 pwl(0 {enable_from} {abs(enable_at)} {enable_from} {abs(enable_at) + 10n} 1)
+ben en_drive 0 v={enable}*v(vcode)*v(en_edge)
 ren en_drive en 1k

@@ -93,8 +93,9 @@ boc7_y oc7_y_drive 0 v=v(vcode)*(v(ocode_y_set) < -0.5 ? 1 : 0)
 roc7_y oc7_y_drive oc7_y 1k
 
 * enables, channel y off from off_y until on_y
-.param enable_x=1 enable_y=1 off_y=1 on_y=1
+.param enable_x=1 enable_y=1 off_y=1 on_y=2
 ben_x en_x_drive 0 v={enable_x}*v(vcode)
 ren_x en_x_drive en_x 1k
-ben_y en_y_drive 0 v={enable_y}*v(vcode)*(1 - min(max((time-{off_y})/10n, 0), 1) + min(max((time-{on_y})/10n, 0), 1))
+ven_y_edge en_y_edge 0 pwl(0 1 {off_y} 1 {off_y + 10n} 0 {on_y} 0 {on_y + 10n} 1)
+ben_y en_y_drive 0 v={enable_y}*v(vcode)*v(en_y_edge)
 ren_y en_y_drive en_y 1k

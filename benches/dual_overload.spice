@@ -5,14 +5,6 @@
 
 vsupply vsupply 0 {vdd}
 
-* Start the operating point from its design levels. Without them ngspice finds it only by
-* gmin stepping, which takes several times as long. The guess at iref is the one that matters.
-.nodeset v(iref)=0.8
-.nodeset v(xdut.vcm_x)=1 v(xdut.gp_x)=1 v(xdut.gn_x)=1 v(xdut.vhp_x)=1 v(xdut.vhn_x)=1
-+ v(xdut.vcp_x)=1 v(xdut.vcn_x)=1 v(outp_x)=1 v(outn_x)=1
-.nodeset v(xdut.vcm_y)=1 v(xdut.gp_y)=1 v(xdut.gn_y)=1 v(xdut.vhp_y)=1 v(xdut.vhn_y)=1
-+ v(xdut.vcp_y)=1 v(xdut.vcn_y)=1 v(outp_y)=1 v(outn_y)=1
-
 * Each channel carries 1 A at 1 kHz from its crest, where the coil's EMF is zero, so that the run
 * starts at rest. Each is the victim of the other's events.
 iprim_x 0 ip_x dc 0 sin(0 1 1k 0 0 90)

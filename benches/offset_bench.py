@@ -16,12 +16,6 @@ OFFSET_TOP = 127
 BITS = tuple(2 ** bit for bit in range(7))
 DRIFT_TEMPERATURES = (-40, 125)
 
-NODESETS = """\
-.nodeset v(iref)=0.8 v(xdut.xbias.irefi)=0.8
-.nodeset v(xdut.vcm)=1 v(xdut.gp)=1 v(xdut.gn)=1 v(xdut.vhp)=1 v(xdut.vhn)=1
-+ v(xdut.vcp)=1 v(xdut.vcn)=1 v(outp)=1 v(outn)=1
-"""
-
 LINE = re.compile(r"^offset: (\S+)((?: \S+)+)\s*$", re.M)
 
 
@@ -82,10 +76,9 @@ def deck(header, netlist, mode):
         f'.include "{FIXTURE}"',
         "vdd vdd 0 {vdd}",
         "iprim 0 ip dc 0",
-        NODESETS,
-        "* Newton from the nodesets converges within these iterations, where gmin stepping took",
-        "* about three times as long for every operating point.",
-        ".options itl1=400",
+        "* The default relative tolerance leaves the operating point's outputs about 1 mV apart",
+        "* from one solution to the next, more than a code step.",
+        ".options reltol=1e-5",
         ".control",
         *control(),
         ".endc",

@@ -93,13 +93,13 @@ signoff checks the core with the kit's KLayout deck and Magic's full rules (zero
 
 ## Model
 
-model/ortblend.va is a Verilog-A model of the channel for OpenVAF, with the same pins as the ortblend subcircuit, so the channel fixture (benches/fixture.spice) holds either. It reads the code pins against vdd/2 and follows the transfer equations of the blocks: the Hall stage as a gain with one zero over its main pole, set by the bank law of fc, and a late pole; the coil integrator as an input transconductance with a soft limit, a loss conductance and a capacitor, with the same zero and late pole; the gain-array law of gc; and the output amplifier's weights and second-order closed-loop poles, which move with gc. Noise enters as white and flicker sources at each stage node and at the output, the supply draws a fixed current, and the coil pins see the core's bias resistors. The model has no supply rejection, no offset and no other large-signal limit.
+model/ortblend.va is a Verilog-A model of the channel for OpenVAF, with the same pins as the ortblend subcircuit, so the channel fixture (benches/fixture.spice) holds either. It reads the code pins against vdd/2 and follows the transfer equations of the blocks: the Hall stage as a gain with one zero over its main pole, set by the bank law of fc, and a late pole; the coil integrator as an input transconductance with a soft limit, a loss conductance and a capacitor, with the same zero and late pole; the gain-array law of gc; and the output amplifier's weights and second-order closed-loop poles, which move with gc. Noise enters as white and flicker sources at each stage node and at the output, the supply draws a fixed current, and the coil pins see the core's bias resistors. The offset code adds its signed code times a characterised step at the output amplifier's input, and with en low the model draws nothing and pulls both outputs to vss through 1 kOhm. The model has no supply rejection, no offset of its own and no other large-signal limit.
 
-model/characterise.py takes every parameter from three block runs at the bench's corner through signoff's header and netlist: bias with the drawn core driving both gain arrays into held summing nodes (AC at the bank's single-bit codes, .noise at both stage outputs, the operating point), bias with the core's coil outputs held while the coil input is swept (the input transconductor's limit and the bias resistance), and bias with the output amplifier driven by ideal stage outputs (AC at gc = 0, every single-bit code and 63, .noise at gc = 0 and 63). Each response is fitted by linear least squares on its relative error and each noise density by a white term plus a flicker term with its own exponent, and a fit whose residual exceeds 2% (25% for noise) fails the run. The model bench builds the model at each corner and compares its gain at 37 kHz with the transistors'. The model_trim bench builds it at 27 C and 1.8 V of the corner's process, trims it for coil sensitivities of 0.7 to 1.3 times nominal, and measures the flatness of the model built at the corner with the held codes.
+model/characterise.py takes every parameter from three block runs at the bench's corner through signoff's header and netlist: bias with the drawn core driving both gain arrays into held summing nodes (AC at the bank's single-bit codes, .noise at both stage outputs, the operating point), bias with the core's coil outputs held while the coil input is swept (the input transconductor's limit and the bias resistance), and bias with the output amplifier driven by ideal stage outputs (AC at gc = 0, every single-bit code and 63, .noise at gc = 0 and 63, and the operating point at offset code 0, each single-bit code and -64, from which the offset step is fitted and a code more than half a step off its binary share fails the run). Each response is fitted by linear least squares on its relative error and each noise density by a white term plus a flicker term with its own exponent, and a fit whose residual exceeds 2% (25% for noise) fails the run. The model bench builds the model at each corner and compares its gain at 37 kHz with the transistors'. The model_trim bench builds it at 27 C and 1.8 V of the corner's process, trims it for coil sensitivities of 0.7 to 1.3 times nominal, and measures the flatness of the model built at the corner with the held codes.
 
 ## Trim register
 
-The trim codes of both channels are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice into both channels (GAIN_RESET and CORNER_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload the codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
+The trim codes of both channels are held in a small register (rtl/trim_register.sv) that the chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus. Its read data follow the address and the registers without a clock, so a read has no side effects. Reset loads the nominal codes of benches/codes.spice into both channels (GAIN_RESET, CORNER_RESET and OFFSET_RESET are parameters of the register) and clears LOCK, LOADED and REFUSED. After a reset, the chip's logic must reload the codes from its non-volatile storage and set LOCK again before readings are used, and LOADED tells it that the reload is complete.
 
 | Address | Name | Bits | Access |
 |---|---|---|---|
@@ -109,9 +109,10 @@ The trim codes of both channels are held in a small register (rtl/trim_register.
 | 3 | STATUS | 0 LOADED, 1 REFUSED | read only |
 | 4 | GAIN_Y | 5:0 gain code of channel y | read and write, writes refused while locked |
 | 5 | CORNER_Y | 3:0 corner code of channel y | read and write, writes refused while locked |
-| 6, 7 | | | read 0, writes ignored and never refused |
+| 6 | OFFSET | 7:0 offset code of channel x, bit 7 the sign and 6:0 the magnitude | read and write, writes refused while locked |
+| 7 | OFFSET_Y | 7:0 offset code of channel y, as OFFSET | read and write, writes refused while locked |
 
-LOADED is 1 while the register is locked, if all four codes were written since reset. REFUSED is set by a write to any of the four codes while locked, and stays set until reset. Unused bits read 0. The single channel uses addresses 0 to 3 alone.
+LOADED is 1 while the register is locked, if all six codes were written since reset. REFUSED is set by a write to any of the six codes while locked, and stays set until reset. Unused bits read 0. The single channel uses addresses 0 to 3 and 6 alone. The offset bytes go to the pins as written, so 0x80 (minus zero) gives no offset, as 0x00 does.
 
 | Port | Direction | Width | Use |
 |---|---|---|---|
@@ -125,10 +126,12 @@ LOADED is 1 while the register is locked, if all four codes were written since r
 | fc | output | 4 | corner code, to fc0 to fc3 |
 | gc_y | output | 6 | channel y's gain code, to gc0_y to gc5_y |
 | fc_y | output | 4 | channel y's corner code, to fc0_y to fc3_y |
+| oc | output | 8 | offset code, to oc0 to oc7 |
+| oc_y | output | 8 | channel y's offset code, to oc0_y to oc7_y |
 | locked | output | 1 | LOCK |
 | loaded | output | 1 | LOADED |
 
-The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then about 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of two instances of the Verilog-A model, one a channel, built at tt, each with a 300 kHz tone on its primary current. The register resets to the nominal codes, then takes gain code 40 for channel x and 12 for channel y from the bus and locks, and each channel's 300 kHz output amplitude before and after the writes must lie within 1% of the model's AC gain at those codes, with every code pin at its written level. Its 24 checks join the testbench's. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
+The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog. The first compares every output in every cycle with a reference model of its own, over directed sequences and then about 6000 cycles of random bus traffic with resets mixed in, from a fixed seed. It also checks that the register resets to the nominal codes of benches/codes.spice. The second starts from an unknown state, applies reset and counts the unknown output bits at every address over four cycles. A third part runs the register with ngspice's d_cosim (Icarus Verilog) on the code pins of two instances of the Verilog-A model, one a channel, built at tt, each with a 300 kHz tone on its primary current. The register resets to the nominal codes, then takes gain code 40 and offset code +40 for channel x and gain code 12 and offset code -25 for channel y from the bus and locks. Each channel's 300 kHz output amplitude before and after the writes must lie within 1% of the model's AC gain at those codes, each channel's output mean must move by its offset code times the model's offset step within 1%, and every code pin must sit at its written level. Its 42 checks join the testbench's. The co-simulation gives each channel's codes their own 18-bit port, because d_cosim stalls on a port wider than 32 bits. The flow bench (flow/trim_flow.py) runs the register through OpenROAD-flow-scripts on sky130hd with a 20 ns clock, repairing at a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone, with a 5% derate on cells and nets.
 
 | Row | Limit | Value |
 |---|---|---|
@@ -185,20 +188,22 @@ CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks t
 | outp, outn | analog output | +-0.4 V differential at full scale, common mode VCM, for 5 pF on each pin and 50 kOhm across |
 | fc0 to fc3 | static digital input | corner code, 0 to 15 |
 | gc0 to gc5 | static digital input | gain code, 0 to 63 |
+| oc0 to oc7 | static digital input | offset code, -127 to +127 in sign and magnitude: oc0 to oc6 the magnitude, oc7 set for a negative code, which lowers outp - outn |
+| en | static digital input | enable, active high; low turns the channel off and pulls outp and outn to vss |
 
-The nominal codes are gc = 24 and fc = 7. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
+The nominal codes are gc = 24, fc = 7 and offset code 0. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
 
-The two-axis macro ortblend_xy (cells/ortblend_xy.spice) has the same pins for each of its channels, with the suffix _x or _y (hp_x, cp_y, gc0_x and so on), and shares vdd, vss and iref. Its benches use benches/fixture_xy.spice, which puts 1 Ohm and 1 nH in each supply line, and benches/codes_xy.spice, which holds both channels' nominal codes.
+The two-axis macro ortblend_xy (cells/ortblend_xy.spice) has the same pins for each of its channels, with the suffix _x or _y (hp_x, cp_y, gc0_x, en_y and so on), and shares vdd, vss and iref. The bias's reference mirror and iref stop only when both en_x and en_y are low. Its benches use benches/fixture_xy.spice, which puts 1 Ohm and 1 nH in each supply line, and benches/codes_xy.spice, which holds both channels' nominal codes.
 
 ## Trim
 
-The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference, searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, and each search steps by secant on the code's monotonic law. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with four back ends: the transistor channel in ngspice (trim/spice_device.py), one channel of the two-axis macro in ngspice with the other channel's codes held (trim/dual_device.py), the Verilog-A model in ngspice (trim/model_device.py) and a synthetic device for the tests. Where a gain code comes back with another corner code, the procedure takes the 300 kHz error at that pair from a capture at the same gain code and its learned slope, so that a part lying half way between two gain codes does not spend its captures swapping both codes.
+The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary current. It takes the 1 kHz amplitude as the reference and the capture's mean as the output offset, and sets the offset code from that mean before the gain search. It then searches the gain code until the 300 kHz amplitude equals the reference, then the corner code until the 37 kHz amplitude equals it, and repeats the pair until neither code moves, in three passes at most, each search stepping by secant on the code's monotonic law. The coil stage's offset passes through the coil gain array, so the offset moves with the gain code, and the procedure sets the offset code again at the final gain code from the newest capture there, with the part's own step once two captures at one gain code give it. That costs no capture when both exist, and two at most. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual raises an error, and the codes are left as they were. The procedure (trim/procedure.py) reaches the part through a device interface with four back ends: the transistor channel in ngspice (trim/spice_device.py), one channel of the two-axis macro in ngspice with the other channel's codes held (trim/dual_device.py), the Verilog-A model in ngspice (trim/model_device.py) and a synthetic device for the tests. Where a gain code comes back with another corner code, the procedure takes the 300 kHz error at that pair from a capture at the same gain code and its learned slope, so that a part lying half way between two gain codes does not spend its captures swapping both codes.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, coil_clamp, ota_hall, ota_deg, capbank4, gmc_core, garray6, outamp and the top levels ortblend and ortblend_xy |
+| cells/ | one block a file, hand-written SPICE: bias, coil_clamp, ota_hall, ota_deg, capbank4, gmc_core, garray6, offdac, outamp and the top levels ortblend and ortblend_xy |
 | layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
 | benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, the trim and model benches, short post scripts with the loop-gain and start-up measurements, the headroom bench and the crossings runner |
 | records/ | the records runner, the records on the model and the datasheet plots |

@@ -31,8 +31,10 @@ Every figure below names the run that made it and whether it comes from the extr
 | outp, outn | analog | output | +-0.4 V differential at full scale (0.8 Vpp), common mode VCM (about 1.0 V); for 5 pF on each pin and 50 kOhm across |
 | fc0 to fc3 | static digital | input | corner code, 0 to 15, CMOS levels of vdd |
 | gc0 to gc5 | static digital | input | gain code, 0 to 63, CMOS levels of vdd |
+| oc0 to oc7 | static digital | input | offset code, -127 to +127 in sign and magnitude, CMOS levels of vdd: oc0 to oc6 the magnitude, oc7 set for a negative code |
+| en | static digital | input | enable, active high, CMOS level of vdd |
 
-The code pins are static. Drive them from the trim register below, or from any register whose outputs rise with vdd.
+The code pins and en are static. Drive them from the trim register below, or from any register whose outputs rise with vdd.
 
 The two-axis macro ortblend_xy (cells/ortblend_xy.spice) holds two such channels, x and y, on one bias. Its pins are the single channel's, each channel's with the suffix _x or _y.
 
@@ -40,9 +42,11 @@ The two-axis macro ortblend_xy (cells/ortblend_xy.spice) holds two such channels
 |---|---|
 | vdd, vss, iref | shared by both channels, as on the single channel |
 | hp_x, hn_x, cp_x, cn_x, outp_x, outn_x | channel x's Hall plate, coil and output |
-| fc0_x to fc3_x, gc0_x to gc5_x | channel x's corner and gain codes |
+| fc0_x to fc3_x, gc0_x to gc5_x, oc0_x to oc7_x | channel x's corner, gain and offset codes |
+| en_x | channel x's enable |
 | hp_y, hn_y, cp_y, cn_y, outp_y, outn_y | channel y's Hall plate, coil and output |
-| fc0_y to fc3_y, gc0_y to gc5_y | channel y's corner and gain codes |
+| fc0_y to fc3_y, gc0_y to gc5_y, oc0_y to oc7_y | channel y's corner, gain and offset codes |
+| en_y | channel y's enable |
 
 ## Operating conditions
 

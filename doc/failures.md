@@ -65,3 +65,13 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Supply current of the single channel.** The second VCM leg in the bias runs in the single channel too, because it has no pin to turn it off, and adds its 10 uA (0.686 to 0.696 mA at tt, idd bench). The per-channel enable of the next piece of work turns it off.
 - **Clamp run that stalled.** In the clamp record, the run at ff_cold with a 200 ns edge was still in its transient after 11 CPU minutes, where the other runs take under one, and was stopped. The trapezoidal rule rings on the clamp diodes' edges and ngspice kept cutting its step. With Gear integration the same run takes 1.3 minutes, so the clamp bench uses Gear at every corner, and the record was run again whole.
 - **Two-axis start-up too costly for CI.** The first two-axis start-up deck ran both coil-node starts of the single channel's bench, two 160 us runs at a 20 ns step, and took 3.9 CPU minutes at tt, 20 over five corners. The two channels are identical, so one run now starts channel x's coil nodes at vss and channel y's at vdd, for 140 us at a 40 ns step, 1.0 to 1.4 CPU minutes a corner with the same 19.84 us at tt and ss_cold.
+
+## Enable and offset code
+
+- **Offset code leaking at 125 C.** The first offset DAC switched each bit's drain onto the bus through an lvt PMOS. At 125 C the seven off switches leaked about 240 nA into the summing node, which moved the zero-code output from 8 mV at 27 C to 57 mV (channel operating points at tt). The bit sources are now regular-threshold devices switched at the gate, with their drains tied to the bus, so an off bit sits at zero gate drive and leaks nothing.
+- **Bit weights off by half.** With each bit drawn as one device of 2^k times the least significant width, bit 0 weighed 1.5 steps, because the kit's narrow-width effect gives a 2 um device about twice the current per um of a wide one (a 2 um and an 8 um PMOS at the same gate voltage, 4.8 and 9.6 nA). Every ratio in the DAC is now a count of identical units (m and mult on one unit device), and the bits are binary within 0.003 of a step at every corner (model characterisation).
+- **Step that drifted by half over temperature.** The DAC's reference first copied the output amplifier's 10 uA diode at four times its length, for 2.5 uA. That length ratio moved the step from 0.66 mV at ss_cold to 1.00 mV at ss_hot. The copy now repeats the diode exactly (10 uA) and the division is by unit counts, so the step follows the feedback resistors alone: 0.96 mV at tt, 0.84 mV at ff_hot and 1.16 mV at ss_hot.
+- **Supply rejection lost to the DAC's drains.** The 127 source drains on the bus put their junction capacitance to the well, which sits at vdd, on one summing node only, and the bus carried about 2.5 nA of junction leakage at 125 C into the same node. Supply rejection fell to 35.8 dB at 100 kHz and 16.6 dB at 1 MHz over mismatch, and code 0 read +0.45 mV at ff_hot. An off copy of the array's drains now sits on the other summing node, switched with the sign, so both the capacitance and the leak are common mode (56.8 and 57.0 dB at tt without mismatch).
+- **Reference starved at ss, -40 C.** The power-down switch in the iref path was first a single NMOS. Its source sits at the mirror's 0.8 V, so at ss, -40 C and 1.62 V its gate drive was near its threshold, the pin rose to 1.58 V and the chip's reference source delivered 6.8 uA instead of 10 uA. The supply current fell to 0.475 mA and the clamp row read 264 mV where it had read 112 mV. The switch is now a transmission gate, and the pin sits 25 mV above the mirror at ss_cold.
+- **Enable edge kicking the other channel.** The holds that pull a disabled channel's cascode and VCM gates to their rails conduct against the transmission gates for a moment at each edge of en, and a strong hold pulled the shared vcasn down. Channel x's reading jumped by 1.28 mV when channel y was disabled (dual_overload bench at tt, limit 2 mV). The holds are now long, weak devices.
+- **Co-simulation that stalled.** With all 36 code bits of both channels on one Icarus output port, ngspice's d_cosim stalled and the logic bench ran into its 20 minute limit. The link stalls once a port is wider than 32 bits, so each channel has its own 18-bit port.
