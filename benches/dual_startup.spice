@@ -18,7 +18,7 @@ set wr_vecnames
 option numdgt=8
 save outp_x outn_x xdut.vhp_x xdut.vhn_x xdut.vcp_x xdut.vcn_x xdut.xout_x.sump xdut.xout_x.sumn xdut.vcm_x
 save outp_y outn_y xdut.vhp_y xdut.vhn_y xdut.vcp_y xdut.vcn_y xdut.xout_y.sump xdut.xout_y.sumn xdut.vcm_y
-tran 40n 140u uic
+tran 80n 140u uic
 
 * record channel x
 let out = v(outp_x)-v(outn_x)

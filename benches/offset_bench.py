@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
+from trim.procedure import OFFSET_STEP, TRIM_TEMPERATURE, TRIM_VDD
 from trim.spice_device import FIXTURE, SimulationError, run_ngspice
 
 OFFSET_TOP = 127
@@ -35,25 +35,34 @@ def _offset_and_sensitivity(temperature):
             f'echo "offset: sensitivity {temperature} $sensitivity"']
 
 
+def _set_code(name, update):
+    return [f"let code = {update}",
+            f"if code > {OFFSET_TOP}", f"  let code = {OFFSET_TOP}", "end",
+            f"if code < {-OFFSET_TOP}", f"  let code = {-OFFSET_TOP}", "end",
+            'set code = "$&code"', "alter vocode dc = $code", *_measure("residual"),
+            f'echo "offset: {name} $code $residual"']
+
+
 def trim_lines():
-    """Offset and sensitivity at 27 C, the code set and corrected once, then the code held over temperature."""
+    """Offset and sensitivity at 27 C, the code set from the prior step and corrected once by the part's
+    own, then the code held over temperature."""
     lines = [*_offset_and_sensitivity(TRIM_TEMPERATURE), 'echo "offset: v0 $offset"', 'set v0 = "$offset"',
-             f"alter vocode dc={BITS[-1]}", *_measure("top"),
-             f"let step = ($top - ($v0))/{BITS[-1]}", 'set step = "$&step"', 'echo "offset: step $step"']
+             *_set_code("first", f"floor(-($v0)/{OFFSET_STEP:g} + 0.5)")]
 
-    # set the code from the measured step, then correct it once from its own residual
-    for name, update in (("first", "floor(-($v0)/($step) + 0.5)"),
-                         ("final", "$code - floor(($residual)/($step) + 0.5)")):
-        lines += [f"let code = {update}",
-                  f"if code > {OFFSET_TOP}", f"  let code = {OFFSET_TOP}", "end",
-                  f"if code < {-OFFSET_TOP}", f"  let code = {-OFFSET_TOP}", "end",
-                  'set code = "$&code"', "alter vocode dc = $code", *_measure("residual"),
-                  f'echo "offset: {name} $code $residual"']
+    # correct once with the part's own step, the secant from code 0
+    lines += ["let step = {0}".format(OFFSET_STEP), "if $code <> 0", "  let step = ($residual - ($v0))/$code", "end",
+              'set step = "$&step"', 'echo "offset: step $step"']
+    lines += ["let moved = floor(($residual)/($step) + 0.5)", "if moved = 0",
+              '  echo "offset: final $code $residual"', "else",
+              *(f"  {line}" for line in _set_code("final", "$code - moved")), "end"]
 
-    # hold the code over temperature
-    for temperature in DRIFT_TEMPERATURES:
-        lines += [f"option temp={temperature}", *_offset_and_sensitivity(temperature),
-                  f'echo "offset: held {temperature} $offset"']
+    # hold the code over temperature, in one sweep that continues from each solution to the next
+    low, high = DRIFT_TEMPERATURES
+    lines += [f"dc iprim 0 1 1 temp {low} {high} {high - low}", "let out = v(outp)-v(outn)"]
+    for index, temperature in enumerate(DRIFT_TEMPERATURES):
+        lines += [f"let value = out[{2 * index}]", 'set offset = "$&value"',
+                  f"let value = out[{2 * index + 1}]-out[{2 * index}]", 'set sensitivity = "$&value"',
+                  f'echo "offset: held {temperature} $offset"', f'echo "offset: sensitivity {temperature} $sensitivity"']
     return lines
 
 

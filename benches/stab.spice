@@ -27,6 +27,10 @@ vinj_dmn fbn outn dc 0 ac 0
 iinj_dmp 0 fbp dc 0 ac 0
 iinj_dmn 0 fbn dc 0 ac 0
 
+* Start the operating point from its design levels, as the channel fixture does.
+.nodeset v(iref)=0.8
+.nodeset v(vcm)=1 v(cp)=1 v(cn)=1 v(vhp)=1 v(vhn)=1 v(vcp)=1 v(vcn)=1 v(outp)=1 v(outn)=1
+
 * common-mode injections between each loop's driver and its gates
 vinj_out cmi_out cmo_out dc 0 ac 0
 iinj_out 0 cmi_out dc 0 ac 0
@@ -43,8 +47,7 @@ set wr_vecnames
 option numdgt=8
 
 foreach code 0 63
-  alterparam gcode=$code
-  reset
+  alter vgcode dc=$code
 
   * differential loop, voltage then current injection
   alter @vinj_dmp[acmag] = 0.5

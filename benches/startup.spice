@@ -16,7 +16,7 @@ set wr_vecnames
 option numdgt=8
 
 * coil node starting at vss
-tran 40n 160u uic
+tran 80n 160u uic
 let out = v(outp)-v(outn)
 let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
 let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)
@@ -26,7 +26,7 @@ wrdata start_vss.txt out hall_cm coil_cm sum_cm
 * coil node starting at vdd
 alterparam vcstart=1
 reset
-tran 40n 160u uic
+tran 80n 160u uic
 let out = v(outp)-v(outn)
 let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
 let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)

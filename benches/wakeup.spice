@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save outp outn xdut.vhp xdut.vhn xdut.vcp xdut.vcn xdut.xout.sump xdut.xout.sumn xdut.vcm
-tran 40n 92u 2u
+tran 80n 92u 2u
 let out = v(outp)-v(outn)
 let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
 let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)

@@ -317,6 +317,9 @@ xout vddo 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 o
 cloadp outp 0 5p
 cloadn outn 0 5p
 rload outp outn 50k
+
+* Start the operating point from its design levels, as the channel fixture does.
+.nodeset v(iref)=0.8 v(vcm)=1 v(outp)=1 v(outn)=1
 """
 
 
@@ -341,7 +344,7 @@ def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
               CORE.format(hall_pins=_tied(HALL_TIED_CODE), coil_pins=_tied(gain_code)),
               ".control", *RECORD_OPTIONS,
               "op", "let idd_core = -i(vdd)", "let vcm_bias = v(vcm)", "let v_iref = v(iref)",
-              "print idd_core vcm_bias v_iref",
+              "let high = v(vdd)", 'set high = "$&high"', "print idd_core vcm_bias v_iref",
               "wrdata core_op.txt idd_core vcm_bias v_iref"]
     # noise at the nominal corner code, before the bank sweep changes it
     lines += ["noise v(vhp,vhn) vhp dec 20 10 10meg", "setplot previous",
@@ -350,8 +353,7 @@ def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
               "wrdata noise_coil.txt onoise_spectrum",
               "ac dec 20 10 20meg", "wrdata coil.txt v(vcp)-v(vcn)"]
     for code in dict.fromkeys([*BANK_CODES, corner_code]):
-        lines += [f"alterparam fb{bit}={code >> bit & 1}" for bit in range(4)]
-        lines += ["reset", "ac dec 20 10 20meg", f"wrdata hall_{code}.txt v(vhp)-v(vhn)"]
+        lines += [*_pin_levels("fc", 4, code), "ac dec 20 10 20meg", f"wrdata hall_{code}.txt v(vhp)-v(vhn)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -371,30 +373,39 @@ def limit_deck(header, netlist, temperature, vdd, corner_code):
     return "\n".join(lines)
 
 
+def _pin_levels(prefix, count, code):
+    # Pins move by alter on their sources, which keeps the parsed circuit, to the level of vddo.
+    # Each analysis opens a new plot, so that level is kept in a control variable.
+    return [f"alter v{prefix}{bit} dc = {'$high' if code >> bit & 1 else '0'}" for bit in range(count)]
+
+
+def _offset_levels(code):
+    return [f"alter voc{bit} dc = {'$high' if value else '0'}" for bit, value in
+            ((int(name[2:]), value) for name, value in _offset_bits(code).items())]
+
+
 def amplifier_deck(header, netlist, temperature, vdd, gain_code):
     lines = _preamble("Output amplifier characterisation", header, netlist, temperature, vdd)
     offset = " ".join(f"{name}={value}" for name, value in _offset_bits(0).items())
     lines.append(f".param {_bits('gb', 6, gain_code)} {offset} hall_ac=0 coil_ac=0.5")
     lines += [REFERENCE, GAIN_PINS, OFFSET_PINS, AMPLIFIER,
               ".control", *RECORD_OPTIONS,
-              "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2",
+              "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2", "let high = v(vddo)", 'set high = "$&high"',
               "print idd_amp vcm_out", "wrdata amp_op.txt idd_amp vcm_out"]
 
     # operating point at each offset code, then back to code 0
     for code in OFFSET_CODES:
-        lines += [f"alterparam {name}={value}" for name, value in _offset_bits(code).items()]
-        lines += ["reset", "op", "let offset_out = v(outp)-v(outn)",
+        lines += [*_offset_levels(code), "op", "let offset_out = v(outp)-v(outn)",
                   f"wrdata offset_{offset_label(code)}.txt offset_out"]
-    lines += [f"alterparam {name}={value}" for name, value in _offset_bits(0).items()]
+    lines += _offset_levels(0)
     codes = [*GAIN_CODES, gain_code]
     for code in dict.fromkeys(codes):
-        lines += [f"alterparam gb{bit}={code >> bit & 1}" for bit in range(6)]
-        lines += ["reset", "ac dec 20 10 20meg", f"wrdata coil_gain_{code}.txt v(outp)-v(outn)"]
+        lines += [*_pin_levels("gc", 6, code), "ac dec 20 10 20meg", f"wrdata coil_gain_{code}.txt v(outp)-v(outn)"]
         if code in (0, 63):
             lines += ["noise v(outp,outn) vcp dec 20 10 10meg", "setplot previous",
                       f"wrdata noise_out_{code}.txt onoise_spectrum"]
-    lines += [f"alterparam gb{bit}={gain_code >> bit & 1}" for bit in range(6)]
-    lines += ["alterparam hall_ac=0.5", "alterparam coil_ac=0", "reset", "ac dec 20 10 20meg",
+    lines += [*_pin_levels("gc", 6, gain_code), "alter @vhp[acmag] = 0.5", "alter @vhn[acmag] = 0.5",
+              "alter @vcp[acmag] = 0", "alter @vcn[acmag] = 0", "ac dec 20 10 20meg",
               "wrdata hall_gain.txt v(outp)-v(outn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
