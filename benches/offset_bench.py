@@ -56,13 +56,12 @@ def trim_lines():
               '  echo "offset: final $code $residual"', "else",
               *(f"  {line}" for line in _set_code("final", "$code - moved")), "end"]
 
-    # hold the code over temperature, in one sweep that continues from each solution to the next
-    low, high = DRIFT_TEMPERATURES
-    lines += [f"dc iprim 0 1 1 temp {low} {high} {high - low}", "let out = v(outp)-v(outn)"]
-    for index, temperature in enumerate(DRIFT_TEMPERATURES):
-        lines += [f"let value = out[{2 * index}]", 'set offset = "$&value"',
-                  f"let value = out[{2 * index + 1}]-out[{2 * index}]", 'set sensitivity = "$&value"',
-                  f'echo "offset: held {temperature} $offset"', f'echo "offset: sensitivity {temperature} $sensitivity"']
+    # hold the code over temperature
+    # Each temperature is set by option and swept on its own, because a sweep of temp after the
+    # alters above crashed ngspice at ss_hot (a heap fault).
+    for temperature in DRIFT_TEMPERATURES:
+        lines += [f"option temp={temperature}", *_offset_and_sensitivity(temperature),
+                  f'echo "offset: held {temperature} $offset"']
     return lines
 
 

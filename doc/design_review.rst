@@ -244,8 +244,9 @@ coefficients, added P1 to P5. Each of them changed the plan before that work beg
    * - E2
      - No figure states the output offset at zero primary current.
      - missing figure
-     - Waits for the offset trim (P1), the next piece of work.
-     - The offset rows, once built.
+     - The offset bench prints it over 30 samples at tt, before and after the offset trim, and the
+       datasheet states both with the drift (P1).
+     - The offset_before, offset_after and offset_drift rows.
    * - E3
      - The datasheet explained the sensitivity drift by the input pairs' 2/gm alone. About 80% of each stage
        node's conductance is the gain array, a plain resistor, so equal 2/(gm R) fractions cannot cancel it.
@@ -275,8 +276,14 @@ coefficients, added P1 to P5. Each of them changed the plan before that work beg
      - An output offset limit of 0.1 A cannot be met. Tail and load mismatch in each stage and the output
        amplifier's pair give about 0.4 A at one sigma, and 12 samples at tt spanned -0.92 to +0.64 A.
      - blocks
-     - An offset code for each channel, set by the trim. Waits for the power-down and offset work.
-     - The offset rows over 30 samples, once built.
+     - Each channel has an offset code, a signed 7-bit current DAC from the output amplifier's own bias
+       into its summing nodes, about 24 mA of primary current a step and +-3 A of reach. The trim sets it
+       from the mean of its 1 kHz capture before the gain search and again at the final gain code. A
+       source resistor on the DAC's diode cancels most of the feedback resistors' temperature drift,
+       which first left one sample 61.7 mA off at 125 C against the 50 mA drift row. The code's
+       sources add their shot noise, 371 uV at code -127 against 349 uV at code 0 (ss_hot, gc = 63).
+     - The offset rows over 30 samples at tt (offset, trimmed offset, drift), the offset code's reach
+       and largest step at three processes (offdac bench), and the trim bench's offset code.
    * - P2
      - A sensitivity drift within 0.5% cannot be reached by matching 2/(gm R) between the pairs, because the
        gain array carries most of each node's conductance.
@@ -288,8 +295,12 @@ coefficients, added P1 to P5. Each of them changed the plan before that work beg
      - With every channel disabled, the bias start-up branch stays armed, and its kick either sinks 0.1 to
        0.2 mA against a power-down hold or restarts the bias.
      - blocks
-     - Power-down turns the pull-up off and holds the kick node at vss. Waits for the power-down work.
-     - The power-down supply current and wake-up rows, once built.
+     - With every channel off, the start-up pull-up is turned off and the kick node held at vss, the PMOS
+       gate is held at vdd, the cascode gate at vss, and the iref pin is let go through a transmission
+       gate. Enabling releases them in one edge, so the bias starts as from a supply ramp.
+     - The idd_off row (every channel disabled, at most 1 uA) with its planted fault, the pull-up left
+       armed (startup_armed_off), and the wakeup row at every corner, on which the planted fault with
+       the kick held off is caught.
    * - P4
      - On ideal supplies, two mirror-image channels turn a shared disturbance into common mode, so no
        crosstalk row could fail. A 10 A edge of 50 ns gives 17.6 V of coil EMF at 1.3 times M, which the

@@ -110,7 +110,7 @@ def test_trim_deck_sets_and_corrects_the_code_then_holds_it():
     assert text.count("alter vocode dc = $code") == 2
     assert "floor(-($v0)/0.00098 + 0.5)" in text
     assert "let step = ($residual - ($v0))/$code" in text
-    assert text.index("temp -40 125 165") > text.rindex("alter vocode dc = $code")
+    assert text.index("option temp=-40") > text.rindex("alter vocode dc = $code")
 
 
 def test_dac_deck_weighs_every_bit_and_both_signs():

@@ -122,9 +122,34 @@ These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of ea
 
 ![Output noise density at ss_hot](plots/noise_density.png)
 
+## Enable
+
+Each channel has its own enable, en on the single channel and en_x and en_y on the two-axis macro. Drive it rail to rail from logic on the same vdd, like the code pins. With en low the channel's branch currents, its VCM leg and its offset code stop, its outputs are pulled to vss, so the reading is zero, and its code pins draw nothing but leakage. When every channel is off, the bias also stops its reference mirror and lets the iref pin go, so your reference source stops at its own compliance, and it disarms its start-up circuit. Raising en starts the channel as a supply ramp does.
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Supply current, every channel disabled | tt, single channel, the reference source included | ⟪idd_off⟫ | at most 1 uA | CI run, idd_off bench |
+| Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | ⟪wakeup⟫ | at most 50 us | CI run, wakeup bench |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | ⟪dual_enable⟫ | at most 2 mV | CI run, dual_overload bench |
+
+## Output offset
+
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from the amplifier's own 10 uA bias. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is 0.99 mV at the output at tt (model characterisation, CI run), about 25 mA of primary current, and it follows the feedback resistors over process and temperature. The trim sets the code (see Trim).
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | ⟪offset_before⟫ | printed | CI run, offset bench |
+| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | ⟪offset_after⟫ | at most 25 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | ⟪offset_drift⟫ | at most 50 mA | CI run, offset bench |
+| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | ⟪offset_step⟫ | at most 40 mA | CI run, offdac bench |
+| Reach of the code | the shorter of the two signs, as above | ⟪offset_span⟫ | at least 2 A | CI run, offdac bench |
+| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | ⟪noise_full⟫ | 350 uV at code 0 | CI run, noise bench |
+
+The drift misses its limit in one sample of 30, listed in signoff/pending. The code's current is flat, so its correction grows with the feedback resistors, 7.7% in A at 125 C, while most of the raw offset does not, and a sample that needs a large code drifts by that share of it. The code's sources also add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-6. All figures simulate the core from its extracted layout and the rest from the schematics.
+
 ## Two-axis macro
 
-ortblend_xy holds two channels, x and y, each exactly the single channel with its coil protection, its gm-C core and its output amplifier, on one bias. The bias has one reference mirror from iref and, for each channel, its own four branch currents (Hall OTA, coil input OTA, loss OTA and output amplifier) and its own VCM leg from the shared PMOS gate, so one channel reaches the other only through the shared mirror gates and the supply. The single channel uses the same bias cell. There the second channel's four branch outputs are tied to vss, where they carry no current, and its VCM leg runs unloaded and draws its 10 uA.
+ortblend_xy holds two channels, x and y, each exactly the single channel with its coil protection, its gm-C core and its output amplifier, on one bias. The bias has one reference mirror from iref and, for each channel, its own four branch currents (Hall OTA, coil input OTA, loss OTA and output amplifier) and its own VCM leg from the shared PMOS gate, so one channel reaches the other only through the shared mirror gates and the supply. The single channel uses the same bias cell with the second channel's enable tied low, so the second set of branches and its VCM leg draw nothing.
 
 Each channel is trimmed alone by the same procedure, through a device that selects the channel and holds the other channel's codes, and the trim register holds both channels' codes (see Trim register).
 
@@ -174,7 +199,7 @@ Small signals are flat to 500 kHz, but a full-scale sine is only linear to about
 
 ## Trim
 
-You trim each part once, at 27 C and 1.8 V, with a sine on the primary current and the output captured. The procedure (trim/procedure.py) takes the 1 kHz amplitude as the reference, then searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, stepping each code by secant on its monotonic law, so a part takes at most ten captures. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual stops the trim with an error and leaves the codes as they were. Store the two codes of each channel in the chip's non-volatile memory. On the two-axis macro each channel is trimmed alone, with the other channel's codes held.
+You trim each part once, at 27 C and 1.8 V, with a sine on the primary current and the output captured. The procedure (trim/procedure.py) takes the 1 kHz amplitude as the reference, then searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, stepping each code by secant on its monotonic law, so a part takes at most ten captures. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual stops the trim with an error and leaves the codes as they were. The procedure also takes the mean of the 1 kHz capture as the output offset and sets the offset code from it before the gain search. The coil stage's offset passes through the coil gain array, so the offset moves with the gain code, and the procedure sets the offset code again at the final gain code from the mean of a capture there, with the part's own step once two captures at one gain code give it. That costs no capture when both exist, and two at most. Store the three codes of each channel in the chip's non-volatile memory. On the two-axis macro each channel is trimmed alone, with the other channel's codes held.
 
 The trim record over many parts ran the procedure on the model for 1000 parts, with the coil spread uniformly over +-30% and the Hall and coil corners spread as in the core's mismatch run, trimmed at 27 C and 1.8 V of each corner's process and measured at the corner, 200 parts a corner. Every part trimmed, in 3 to 9 captures (4 or 5 for 82% of them), and met the 1.5 dB flatness limit: the worst part reached 0.74 dB at ff_hot and the median 0.44 dB. The gain codes ran from 8 to 54 and the corner codes from 6 to 8 (trim_parts record, model built from the extracted core).
 
@@ -182,7 +207,7 @@ The trim record over many parts ran the procedure on the model for 1000 parts, w
 
 ## Trim register
 
-The trim codes of both channels are held in a small register (rtl/trim_register.sv) that your chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus, and its read data follow the address without a clock. Reset loads the nominal codes into both channels and clears LOCK, LOADED and REFUSED. After every reset, your logic must reload the codes from non-volatile memory and set LOCK before readings are used, and LOADED tells it that the reload is complete. The single-channel macro uses addresses 0 to 3 alone, and its channel is channel x.
+The trim codes of both channels are held in a small register (rtl/trim_register.sv) that your chip writes from its register bus at 50 MHz. It has a synchronous, active-high reset, a 3-bit address and an 8-bit data bus, and its read data follow the address without a clock. Reset loads the nominal codes into both channels and clears LOCK, LOADED and REFUSED. After every reset, your logic must reload the codes from non-volatile memory and set LOCK before readings are used, and LOADED tells it that the reload is complete. The single-channel macro uses addresses 0 to 3 and 6, and its channel is channel x. Reset loads offset code 0.
 
 | Address | Name | Bits | Access |
 |---|---|---|---|
@@ -192,9 +217,10 @@ The trim codes of both channels are held in a small register (rtl/trim_register.
 | 3 | STATUS | 0 LOADED, 1 REFUSED | read only |
 | 4 | GAIN_Y | 5:0 gain code of channel y | read and write, writes refused while locked |
 | 5 | CORNER_Y | 3:0 corner code of channel y | read and write, writes refused while locked |
-| 6, 7 | | | read 0, writes ignored and never refused |
+| 6 | OFFSET | 7:0 offset code of channel x, bit 7 the sign, 6:0 the magnitude | read and write, writes refused while locked |
+| 7 | OFFSET_Y | 7:0 offset code of channel y, as OFFSET | read and write, writes refused while locked |
 
-LOADED is 1 while the register is locked, if all four codes (GAIN, CORNER, GAIN_Y and CORNER_Y) were written since reset. REFUSED is set by a write to any of the four codes while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate, with at least 8.56 ns of setup and 0.18 ns of hold slack (flow bench, CI run).
+LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET, GAIN_Y, CORNER_Y and OFFSET_Y) were written since reset. REFUSED is set by a write to any of the six codes while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate, with at least 8.56 ns of setup and 0.18 ns of hold slack (flow bench, CI run).
 
 ## Layout
 
@@ -204,4 +230,4 @@ The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor ar
 
 ## Model
 
-model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.032 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ss_hot). Before the coil protection was added it was within 0.020 dB there, and within 0.07 dB from 100 Hz to 1 MHz at every corner (model record, 0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model has no supply rejection, no offset and no large-signal limit other than the coil input's. It also leaves out the coil protection (2.6 kOhm in each line against the 250 kOhm bias resistors, and a pole near 5 MHz). With the protection in the transistors, the 37 kHz agreement moved from 0.011 to 0.032 dB at ss_hot and from 0.020 to 0.015 dB at ff_hot.
+model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.032 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ss_hot). Before the coil protection was added it was within 0.020 dB there, and within 0.07 dB from 100 Hz to 1 MHz at every corner (model record, 0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model carries the offset code's law (its step fitted from the output amplifier's operating points at the single-bit codes) and the enable, which pulls both outputs to vss through 1 kOhm and draws no current. It has no supply rejection, no offset of its own and no large-signal limit other than the coil input's. It also leaves out the coil protection (2.6 kOhm in each line against the 250 kOhm bias resistors, and a pole near 5 MHz). With the protection in the transistors, the 37 kHz agreement moved from 0.011 to 0.032 dB at ss_hot and from 0.020 to 0.015 dB at ff_hot.
