@@ -145,7 +145,7 @@ At zero primary current the output sits away from zero by the mismatch that the 
 | Reach of the code | the shorter of the two signs, as above | ⟪offset_span⟫ | at least 2 A | CI run, offdac bench |
 | Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | ⟪noise_full⟫ | 350 uV at code 0 | CI run, noise bench |
 
-The drift misses its limit in one sample of 30, listed in signoff/pending. The code's current is flat, so its correction grows with the feedback resistors, 7.7% in A at 125 C, while most of the raw offset does not, and a sample that needs a large code drifts by that share of it. The code's sources also add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-6. All figures simulate the core from its extracted layout and the rest from the schematics.
+The drift misses its limit in one sample of 30, listed in signoff/pending. The code's current is flat, so its correction grows with the feedback resistors, 7.7% in A at 125 C, while most of the raw offset does not, and a sample that needs a large code drifts by that share of it. The code's sources also add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5. All figures simulate the core from its extracted layout and the rest from the schematics.
 
 ## Two-axis macro
 
