@@ -19,61 +19,68 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit 33411df (the commits after it change comments, documents and the line numbers of one planted patch only), in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS. The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection and the output amplifier from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit d201877, with shared/ beside it, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS (the commits after it change documents only). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.49 dB | ff_hot |
-| -3 dB bandwidth after trim | at least 1 MHz | 2.82 MHz | 1.79 MHz | ss_hot |
+| -3 dB bandwidth after trim | at least 1 MHz | 2.87 MHz | 1.83 MHz | ss_hot |
 | 1 A step settled within 10%, nominal codes | at most 1 us | 0.28 us | 0.28 us | tt only |
 | 1 A step settled within 10%, after trim | at most 1 us | 0.28 us | 0.36 us | ss_hot |
-| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 54.0 dB | 54.0 dB | tt, 30 mismatch samples |
-| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | 45.7 dB | 45.7 dB | tt, 30 mismatch samples |
-| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285 uV | 348.2 uV | ss_hot |
-| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.5 dBc | -63.1 dBc | ff_cold |
-| Supply current | at most 1.3 mA | 0.696 mA | 0.696 mA | tt only |
-| Phase margin, output amplifier, differential loop | at least 45 deg | 73.0 deg | 62.6 deg | ff_hot |
-| Phase margin, output amplifier, common-mode loop | at least 45 deg | 77.9 deg | 68.1 deg | ff_hot |
-| Phase margin, Hall OTA common-mode loop | at least 45 deg | 73.8 deg | 71.4 deg | ff_hot |
+| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 54.8 dB | tt, 30 mismatch samples |
+| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 47.3 dB | tt, 30 mismatch samples |
+| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285.7 uV | 348.95 uV | ss_hot |
+| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.5 dBc | -63.0 dBc | ff_cold |
+| Supply current | at most 1.3 mA | 0.697 mA | 0.697 mA | tt only |
+| Phase margin, output amplifier, differential loop | at least 45 deg | 70.6 deg | 60.5 deg | ff_hot |
+| Phase margin, output amplifier, common-mode loop | at least 45 deg | 78.0 deg | 68.1 deg | ff_hot |
+| Phase margin, Hall OTA common-mode loop | at least 45 deg | 73.9 deg | 71.5 deg | ff_hot |
 | Phase margin, coil input OTA common-mode loop | at least 45 deg | 83.2 deg | 81.0 deg | ff_hot |
 | Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
 | Start-up with a 100 kHz tone, after a 10 us supply ramp | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.19 dB | 0.75 dB | ff_hot |
+| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.20 dB | 0.75 dB | ff_hot |
 | Model against transistors, gain at 37 kHz (model and transistors) | at most 0.3 dB | 0.014 dB | 0.032 dB | ss_hot |
 | Trim register testbench failures | 0 | 0 | | no analog corner |
-| Trim register testbench checks | at least 100 | 43207 | | no analog corner |
+| Trim register testbench checks | at least 100 | 56196 | | no analog corner |
 | Unknown output bits after reset, Icarus | 0 | 0 | | no analog corner |
 | Routing violations of the trim register | 0 | 0 | | sky130hd |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.56 and 0.81 ns | | ss, 100 C, 1.60 V |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.85 and 0.18 ns | | ff, -40 C, 1.95 V |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.34 and 0.76 ns | | ss, 100 C, 1.60 V |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.79 and 0.18 ns | | ff, -40 C, 1.95 V |
 
-The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm and 1 nH in each supply line, shared by both channels, with each channel on its own primary current and channel y carrying a 1 A, 1 kHz tone while x is driven.
+The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm and 1 nH in each supply line, shared by both channels, with each channel on its own primary current and its own 1 A, 1 kHz tone while the other is the aggressor.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 58.2 mV | ff_hot |
+| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 57.4 mV | ff_hot |
 | Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
 | Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 381.0 mV | 111.8 mV | ss_cold |
 | Model parts whose trim did not finish | 0 | 0 | 0 | every corner |
-| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0053 to 1.0080 | 1.0080 | tt, 30 mismatch samples |
-| Two-axis supply current | at most 1.5 mA | 1.340 mA | 1.340 mA | tt only |
+| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0052 to 1.0082 | 1.0082 | tt, 30 mismatch samples |
+| Supply current with every channel disabled, iref included | at most 1 uA | 0.012 uA | | tt only |
+| Wake-up, en rising with the supply up and a 1 A, 100 kHz tone running | at most 50 us | 9.8 us | 9.8 us | every corner |
+| Output offset before the offset trim, bench Hall plate included | printed | | 0.856 A | tt, 30 mismatch samples |
+| Output offset after the offset trim | at most 25 mA | | 11.6 mA | tt, 30 mismatch samples |
+| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 45.4 mA | tt, 30 mismatch samples |
+| Largest step between neighbouring offset codes | at most 40 mA | 22.2 mA | 26.0 mA | ss process, at 27 C and 1.8 V |
+| Reach of the offset code, the shorter sign | at least 2 A | 2.82 A | 2.34 A | ff process, at 27 C and 1.8 V |
+| Output noise with the offset code at -127, gc = 63 | 350 uV, stretch | 303.4 uV | 370.9 uV | ss_hot, missed |
+| Two-axis supply current | at most 1.5 mA | 1.361 mA | 1.361 mA | tt only |
 | Two-axis start-up, both channels, one coil pair from vss and the other from vdd | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | -160.6 dB | -160.6 dB | tt and ss_hot, 30 mismatch samples each |
-| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.00026 mV | 0.00026 mV | tt and ss_hot |
-| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 379 mV | 379 mV | tt and ss_hot |
+| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | | -160.3 dB | tt and ss_hot, 30 mismatch samples each |
+| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.00019 mV | 0.00019 mV | tt and ss_hot |
+| Two-axis enable, x's reading against a run without y disabled and enabled again | at most 2 mV | 0.42 mV | 0.42 mV | tt and ss_hot |
+| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 380 mV | 380 mV | tt and ss_hot |
 | Two-axis flatness after trim, channel x and channel y | at most 1.5 dB | 0.127 and 0.127 dB | | tt only |
-| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.82 and 2.82 MHz | | tt only |
+| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.87 and 2.87 MHz | | tt only |
 | Two-axis 1 A step after trim, channel x and channel y | at most 1 us | 0.28 and 0.28 us | | tt only |
 
-The trim set gc = 24, 34, 34, 16 and 16 and fc = 7, 8, 8, 7 and 7 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to seven captures, and gc = 24, fc = 7 on both channels of the two-axis macro at tt. The stretch row for supply rejection at 1 MHz is missed (45.7 dB against 50). Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate. The six planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (startup row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current, 30.7 mA).
+The trim set gc = 24, 34, 34, 16 and 16, fc = 7, 8, 8, 7 and 7 and offset code -9, -8, -8, -11 and -11 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to seven captures, and gc = 24, fc = 7 and offset code -9 on both channels of the two-axis macro at tt. The offset code at the nominal part cancels the bench Hall plate's own 2 mV (0.2 A). The stretch row for supply rejection at 1 MHz is missed (47.3 dB against 50), and so is the noise with the offset code at its end, 370.9 uV at ss_hot, because the code's sources add their shot noise (see the datasheet). Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner, and wake-up as the end of the first. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate.
 
-The coil protection, added to every channel, costs bandwidth and a little supply rejection. Against the run before it (commit 0372fce), the trimmed bandwidth at ss_hot fell from 2.92 to 1.79 MHz, the supply rejection at 1 MHz from 48.7 to 45.7 dB, and the output noise rose from 347.7 to 348.2 uV. The two channels of the macro couple far below the -60 dB limit, because a fully differential channel draws almost no signal current from the shared supply, and the other channel rejects the rest by its supply rejection.
+The seven planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (wakeup row), the start-up pull-up left armed with every channel disabled (idd_off row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current).
 
-In the single channel the bias's second set of branch outputs is tied to vss, where it carries no current, and its second VCM leg runs unloaded. The headroom rows are the same as before the second set was added (97.4 mV and 491.5 mV at tt), and the supply current rose by that leg's 10 uA, from 0.686 to 0.696 mA at tt. The per-channel enable, the next piece of work, turns the leg off.
+Each channel's enable stops its branch currents, VCM leg and offset code and pulls its outputs to vss. With every channel off the bias also stops its reference mirror, lets iref go through a transmission gate, turns its start-up pull-up off and holds the kick node at vss (design review, findings P1 and P3). The offset code is a signed 7-bit current DAC from the output amplifier's own bias into its summing nodes, with 0.88 mV a step at the output at tt (model characterisation), and a source resistor on its reference diode holds its correction nearly flat over temperature. The supply current at tt rose from 0.696 to 0.697 mA: the single channel's second VCM leg is now off (-10 uA) and the DAC's reference takes 10.6 uA. The output noise at ss_hot rose from 348.2 to 348.95 uV with the DAC's switches and drains on the summing nodes.
 
-At the seven crossings of the specification's ranges that no locked corner covers, every row was met after trim, on the extracted core, before the coil protection was added (doc/crossings.md): flatness at most 0.57 dB, bandwidth at least 3.74 MHz, margin beyond saturation at least 55.5 mV, and phase margins at least 63.6 degrees. The crossings were not run again with the protection.
-
-The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5; record made before the coil protection). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). At 100 kHz THD is at most -63.2 dBc and the gain error within 0.60% at every corner. After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending. The noise spectrum record at ss_hot (347.7 uV to 1 MHz, 549.2 uV up to the channel's -3 dB bandwidth of 4.05 MHz) was made before the coil protection.
+The records were not run again for this work. The crossings (doc/crossings.md), the sensitivity, noise spectrum and linearity records predate the coil protection and the enable, and the trim and clamp records predate the enable. The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending.
 
 At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core before the coil protection, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 
@@ -136,15 +143,15 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Row | Limit | Value |
 |---|---|---|
 | Testbench failures | 0 | 0 |
-| Testbench checks | at least 100 | 43207 |
+| Testbench checks | at least 100 | 56196 |
 | Unknown output bits after reset | 0 | 0 |
 | Routing violations | 0 | 0 |
-| Setup slack, slow corner | at least 0 ns | 8.56 ns |
-| Hold slack, slow corner | at least 0 ns | 0.81 ns |
-| Setup slack, fast corner | at least 0 ns | 10.85 ns |
+| Setup slack, slow corner | at least 0 ns | 8.34 ns |
+| Hold slack, slow corner | at least 0 ns | 0.76 ns |
+| Setup slack, fast corner | at least 0 ns | 10.79 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit 33411df. The flow takes about three minutes on two cores. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit d201877. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -169,7 +176,9 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. A whole run on a clean clone of commit 33411df, with shared/ beside it, took 25.7 minutes on 8 cores and 99 minutes of CPU time (user and system time of the whole run, from /usr/bin/time), so expect about an hour on 2 cores. Each two-axis bench was timed before it was added, and by those runs they cost about 36 CPU minutes over their corners and samples: the crosstalk row's 60 mismatch runs about 16, the two-axis trim 10, the start-up at five corners 6.4, the overload runs 2.5 and the supply current 0.3. The first two-axis start-up deck, with both coil-node starts in two 160 us runs at a 20 ns step, took 3.9 CPU minutes at tt, so the bench now starts the two channels' coil nodes from opposite rails in one 140 us run at a 40 ns step (1.2 CPU minutes at tt, with the same figure).
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. Two whole runs on clean clones with shared/ beside them, on an 8-core AMD EPYC machine (as lscpu names it), took 12.5 minutes and 69.5 minutes of CPU time (commit 304a51a) and 20.6 minutes and 117.9 minutes of CPU time (commit d201877, the run whose figures are above), user and system time of the whole run from /usr/bin/time. The two commits differ in the offset code's reference and the offset bench's temperature runs, which account for a few CPU minutes, and the benches that neither commit touched took 20% to 55% longer in the second run, so the machine's own speed moved between them. Expect about twice the CPU time on the slower 2.0 GHz kind of machine.
+
+Most of that time goes to operating points. ngspice reaches the channel's operating point from the fixtures' nodesets in a few dozen Newton iterations at tt and ff_hot, and by gmin stepping, about 2000 iterations, at the other corners and in many mismatch samples. The crosstalk row's 60 two-axis runs take the largest share (about 25 to 32 CPU minutes), then the trim at five corners (9 to 12), the offset row's 30 samples (8 to 11), the distortion (6 to 9) and the two-axis trim (5 to 6, both channels trimmed side by side). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
