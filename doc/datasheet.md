@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 33411df), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit d201877), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -88,19 +88,19 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 |---|---|---|---|---|---|---|
 | Sensitivity | 1 kHz | 38.27 | 39.75 | 39.95 | mV/A | trim record, extracted core |
 | Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.13 | 0.49 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 1.79 | 2.82 | | MHz | CI run, trim bench, extracted core |
+| -3 dB bandwidth | relative to 1 kHz | 1.83 | 2.87 | | MHz | CI run, trim bench, extracted core |
 | Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.36 | us | CI run, trim bench, extracted core |
 | Step settling | as above, to within 1% | | 2.25 | 10.3 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63 | | 285 | 348.2 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.7 | 348.95 | uV rms | CI run, noise bench (.noise), extracted core |
 | Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core, before the coil protection |
-| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.5 | -63.1 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.0 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 45.7 | | | dB | CI run, psrr bench, extracted core |
-| Supply current | tt | | 0.696 | | mA | CI run, idd bench, extracted core |
+| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.5 | -63.0 | dBc | CI run, thd bench, extracted core |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.8 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 1 MHz, as above | 47.3 | | | dB | CI run, psrr bench, extracted core |
+| Supply current | tt, enabled | | 0.697 | | mA | CI run, idd bench, extracted core |
 | Start-up | 10 us supply ramp, 100 kHz tone running | | 19.8 | 19.8 | us | CI run, startup bench, extracted core |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
-| Nominal codes | typical chain, nominal sensors | | gc = 24, fc = 7 | | | benches/codes.spice |
+| Nominal codes | typical chain, nominal sensors | | gc = 24, fc = 7, offset code 0 | | | benches/codes.spice |
 
 The output noise includes the gain arrays' thermal noise at gc = 63, the largest code, where it is highest. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone, and a real part can show more.
 
@@ -128,24 +128,24 @@ Each channel has its own enable, en on the single channel and en_x and en_y on t
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current, every channel disabled | tt, single channel, the reference source included | ⟪idd_off⟫ | at most 1 uA | CI run, idd_off bench |
-| Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | ⟪wakeup⟫ | at most 50 us | CI run, wakeup bench |
-| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | ⟪dual_enable⟫ | at most 2 mV | CI run, dual_overload bench |
+| Supply current, every channel disabled | tt, single channel, the reference source included | 0.012 uA | at most 1 uA | CI run, idd_off bench |
+| Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | 9.8 us at every corner | at most 50 us | CI run, wakeup bench |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 0.42 mV (tt), 0.30 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
 
 ## Output offset
 
-At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from the amplifier's own 10 uA bias. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is 0.99 mV at the output at tt (model characterisation, CI run), about 25 mA of primary current, and it follows the feedback resistors over process and temperature. The trim sets the code (see Trim).
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from the amplifier's own 10 uA bias. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is 0.88 mV at the output at tt, about 22 mA of primary current (0.69 to 1.06 mV over the five corners, model characterisation in the CI run), and it follows the feedback resistors over process. A source resistor on the DAC's reference diode lowers the units' current as the part warms, which cancels most of the resistors' temperature drift, so a code held from the trim keeps its correction. The trim sets the code (see Trim).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | ⟪offset_before⟫ | printed | CI run, offset bench |
-| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | ⟪offset_after⟫ | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | ⟪offset_drift⟫ | at most 50 mA | CI run, offset bench |
-| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | ⟪offset_step⟫ | at most 40 mA | CI run, offdac bench |
-| Reach of the code | the shorter of the two signs, as above | ⟪offset_span⟫ | at least 2 A | CI run, offdac bench |
-| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | ⟪noise_full⟫ | 350 uV at code 0 | CI run, noise bench |
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.856 A (0.211 A rms over the samples) | printed | CI run, offset bench |
+| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 11.6 mA | at most 25 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 45.4 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 22.2 mA at tt, 26.0 mA worst (ss) | at most 40 mA | CI run, offdac bench |
+| Reach of the code | the shorter of the two signs, as above | 2.82 A at tt, 2.34 A worst (ff) | at least 2 A | CI run, offdac bench |
+| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 303.4 uV at tt, 370.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
 
-The drift misses its limit in one sample of 30, listed in signoff/pending. The code's current is flat, so its correction grows with the feedback resistors, 7.7% in A at 125 C, while most of the raw offset does not, and a sample that needs a large code drifts by that share of it. The code's sources also add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5. All figures simulate the core from its extracted layout and the rest from the schematics.
+The worst drift comes from a sample trimmed to code -29, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
 
 ## Two-axis macro
 
@@ -157,16 +157,16 @@ Crosstalk through a shared supply only shows when the supply has an impedance, s
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current | both channels at rest, tt | 1.340 mA | at most 1.5 mA | CI run, dual_idd bench |
+| Supply current | both channels at rest, tt | 1.361 mA | at most 1.5 mA | CI run, dual_idd bench |
 | Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 19.8 us at every corner | at most 100 us | CI run, dual_startup bench |
-| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.6 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
-| Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.26 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
-| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 379 mV to spare (tt) | at least 0 | CI run, dual_overload bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
+| Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.19 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
+| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 380 mV to spare (tt) | at least 0 | CI run, dual_overload bench |
 | Flatness after trim | each channel trimmed alone, tt | 0.127 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
-| -3 dB bandwidth after trim | as above | 2.82 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.87 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
 | 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
 
-All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set gc = 24 and fc = 7 on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (54 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 7 ppm of that.
+All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set gc = 24 and fc = 7 on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (54 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
 
 ## Sensitivity over temperature
 
@@ -220,7 +220,7 @@ The trim codes of both channels are held in a small register (rtl/trim_register.
 | 6 | OFFSET | 7:0 offset code of channel x, bit 7 the sign, 6:0 the magnitude | read and write, writes refused while locked |
 | 7 | OFFSET_Y | 7:0 offset code of channel y, as OFFSET | read and write, writes refused while locked |
 
-LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET, GAIN_Y, CORNER_Y and OFFSET_Y) were written since reset. REFUSED is set by a write to any of the six codes while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate, with at least 8.56 ns of setup and 0.18 ns of hold slack (flow bench, CI run).
+LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET, GAIN_Y, CORNER_Y and OFFSET_Y) were written since reset. REFUSED is set by a write to any of the six codes while locked and stays set until reset. Unused bits read 0. The register closes timing on sky130hd with a 20 ns clock at the slow and fast corners with a 5% derate, with at least 8.34 ns of setup and 0.18 ns of hold slack (flow bench, CI run).
 
 ## Layout
 
@@ -230,4 +230,4 @@ The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor ar
 
 ## Model
 
-model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.032 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ss_hot). Before the coil protection was added it was within 0.020 dB there, and within 0.07 dB from 100 Hz to 1 MHz at every corner (model record, 0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model carries the offset code's law (its step fitted from the output amplifier's operating points at the single-bit codes) and the enable, which pulls both outputs to vss through 1 kOhm and draws no current. It has no supply rejection, no offset of its own and no large-signal limit other than the coil input's. It also leaves out the coil protection (2.6 kOhm in each line against the 250 kOhm bias resistors, and a pole near 5 MHz). With the protection in the transistors, the 37 kHz agreement moved from 0.011 to 0.032 dB at ss_hot and from 0.020 to 0.015 dB at ff_hot.
+model/ortblend.va is a Verilog-A model for OpenVAF with the macro's pins, for system simulation in ngspice. It reads the code pins against vdd/2 and carries the Hall low-pass, the coil integrator with its input limit, the bank and gain-array laws, the output amplifier's closed-loop poles, white and flicker output noise, the supply current and the coil bias. model/characterise.py takes every parameter from block runs of the bias, the core and the output amplifier at a corner. At 37 kHz and the nominal codes, the model is within 0.032 dB of the transistors at every corner, against the 0.3 dB that the specification allows (model bench, CI run, worst at ss_hot). Before the coil protection was added it was within 0.020 dB there, and within 0.07 dB from 100 Hz to 1 MHz at every corner (model record, 0.061 dB at ss_hot). Trimmed for coils from 0.7 to 1.3 times nominal, the model stays within 0.75 dB of flat at every corner (model_trim bench, CI run). The model carries the offset code's law (its step fitted from the output amplifier's operating points at the single-bit codes) and the enable, which pulls both outputs to vss through 1 kOhm and draws no current. It has no supply rejection, no offset of its own and no large-signal limit other than the coil input's. It also leaves out the coil protection (2.6 kOhm in each line against the 250 kOhm bias resistors, and a pole near 5 MHz). With the protection in the transistors, the 37 kHz agreement moved from 0.011 to 0.032 dB at ss_hot and from 0.020 to 0.015 dB at ff_hot. Over 100 Hz to 1 MHz the model bench now prints 0.52 dB at tt and 0.85 dB at ss_hot as the model's worst distance from the transistors (CI run). The model leaves out the protection's pole and the offset code's capacitance on the summing nodes, and no run has yet split this distance between them. This band is not a row.

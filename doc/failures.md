@@ -73,7 +73,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Step that drifted by half over temperature.** The DAC's reference first copied the output amplifier's 10 uA diode at four times its length, for 2.5 uA. That length ratio moved the step from 0.66 mV at ss_cold to 1.00 mV at ss_hot. The copy now repeats the diode exactly (10 uA) and the division is by unit counts, so the step follows the feedback resistors alone: 0.96 mV at tt, 0.84 mV at ff_hot and 1.16 mV at ss_hot.
 - **Supply rejection lost to the DAC's drains.** The 127 source drains on the bus put their junction capacitance to the well, which sits at vdd, on one summing node only, and the bus carried about 2.5 nA of junction leakage at 125 C into the same node. Supply rejection fell to 35.8 dB at 100 kHz and 16.6 dB at 1 MHz over mismatch, and code 0 read +0.45 mV at ff_hot. An off copy of the array's drains now sits on the other summing node, switched with the sign, so both the capacitance and the leak are common mode (56.8 and 57.0 dB at tt without mismatch).
 - **Reference starved at ss, -40 C.** The power-down switch in the iref path was first a single NMOS. Its source sits at the mirror's 0.8 V, so at ss, -40 C and 1.62 V its gate drive was near its threshold, the pin rose to 1.58 V and the chip's reference source delivered 6.8 uA instead of 10 uA. The supply current fell to 0.475 mA and the clamp row read 264 mV where it had read 112 mV. The switch is now a transmission gate, and the pin sits 25 mV above the mirror at ss_cold.
-- **Enable edge kicking the other channel.** The holds that pull a disabled channel's cascode and VCM gates to their rails conduct against the transmission gates for a moment at each edge of en, and a strong hold pulled the shared vcasn down. Channel x's reading jumped by 1.28 mV when channel y was disabled (dual_overload bench at tt, limit 2 mV). The holds are now long, weak devices.
+- **Enable edge kicking the other channel.** The holds that pull a disabled channel's cascode and VCM gates to their rails conduct against the transmission gates for a moment at each edge of en, and a strong hold pulled the shared vcasn down. Channel x's reading jumped by 1.28 mV when channel y was disabled (dual_overload bench at tt, limit 2 mV). The holds are now long, weak devices, and the jump is 0.42 mV.
 - **Co-simulation that stalled.** With all 36 code bits of both channels on one Icarus output port, ngspice's d_cosim stalled and the logic bench ran into its 20 minute limit. The link stalls once a port is wider than 32 bits, so each channel has its own 18-bit port.
 - **Operating points found in a dozen gmin steps.** Every channel deck and every trim capture reached its operating point only through gmin stepping, about 1600 Newton iterations each, because the channel fixture set no starting levels (the two-axis decks set their own). The channel and two-axis fixtures now carry the nodesets, and the channel's operating point at tt takes 64 iterations. Mismatch samples of the two-axis macro still fall back to gmin stepping in 45 of 60 crosstalk runs, which no set of starting levels that was tried removed.
 - **Enable low during a DC sweep.** The enable drive first rose with a function of time, and ngspice hands time the sweep value during a DC sweep, so the headroom bench's sweep of the primary from -10 to 10 A turned the channel off at its middle point and printed margins of -428 mV. The edge is now a PWL source.
