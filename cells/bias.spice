@@ -2,7 +2,7 @@
 .subckt bias vdd vss iref en en_y vcm ib_hall ib_cin ib_loss ib_out
 + vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
 * The second set (_y) serves the second channel of ortblend_xy. The single channel ties en_y
-* and the four _y sinks to vss, so the set and its VCM leg draw nothing.
+* to vss and leaves the _y outputs open, so the set and its VCM leg draw nothing.
 
 * enable logic
 xmpie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
