@@ -176,7 +176,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. Two whole runs on clean clones with shared/ beside them, on an 8-core AMD EPYC machine (as lscpu names it), took 12.5 minutes and 69.5 minutes of CPU time (commit 304a51a) and 20.6 minutes and 117.9 minutes of CPU time (commit d201877, the run whose figures are above), user and system time of the whole run from /usr/bin/time. The two commits differ in the offset code's reference and the offset bench's temperature runs, which account for a few CPU minutes, and the benches that neither commit touched took 20% to 55% longer in the second run, so the machine's own speed moved between them. Expect about twice the CPU time on the slower 2.0 GHz kind of machine.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. Three whole runs on clean clones with shared/ beside them, on an 8-core AMD EPYC machine (as lscpu names it), took 12.5 minutes and 69.5 minutes of CPU time (commit 304a51a), 20.6 minutes and 117.9 minutes (commit d201877, the run whose figures are above) and 18.5 minutes and 106.5 minutes (commit 2b0e9fc, which differs from d201877 in documents only), user and system time of the whole run from /usr/bin/time. The benches that the commits share took 20% to 55% longer in the later runs, so the machine's own speed moved between them. At about twice the CPU time on the slower 2.0 GHz kind of machine, the later runs come to about 210 to 240 CPU minutes there, over the 180 that CI must stay under, and CI's time is still open work.
 
 Most of that time goes to operating points. ngspice reaches the channel's operating point from the fixtures' nodesets in a few dozen Newton iterations at tt and ff_hot, and by gmin stepping, about 2000 iterations, at the other corners and in many mismatch samples. The crosstalk row's 60 two-axis runs take the largest share (about 25 to 32 CPU minutes), then the trim at five corners (9 to 12), the offset row's 30 samples (8 to 11), the distortion (6 to 9) and the two-axis trim (5 to 6, both channels trimmed side by side). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
 
