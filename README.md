@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit d201877, with shared/ beside it, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS (the commits after it change documents only). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit b332b76, with shared/ beside it, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS (the commits after it change documents only). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm
 | Wake-up, en rising with the supply up and a 1 A, 100 kHz tone running | at most 50 us | 9.8 us | 9.8 us | every corner |
 | Output offset before the offset trim, bench Hall plate included | printed | | 0.856 A | tt, 30 mismatch samples |
 | Output offset after the offset trim | at most 25 mA | | 11.6 mA | tt, 30 mismatch samples |
-| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 45.4 mA | tt, 30 mismatch samples |
+| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 45.8 mA | tt, 30 mismatch samples |
 | Largest step between neighbouring offset codes | at most 40 mA | 22.2 mA | 26.0 mA | ss process, at 27 C and 1.8 V |
 | Reach of the offset code, the shorter sign | at least 2 A | 2.82 A | 2.34 A | ff process, at 27 C and 1.8 V |
 | Output noise with the offset code at -127, gc = 63 | 350 uV, stretch | 303.4 uV | 370.9 uV | ss_hot, missed |
@@ -151,7 +151,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Setup slack, fast corner | at least 0 ns | 10.79 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit d201877. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit b332b76. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -176,9 +176,11 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. Three whole runs on clean clones with shared/ beside them, on an 8-core AMD EPYC machine (as lscpu names it), took 12.5 minutes and 69.5 minutes of CPU time (commit 304a51a), 20.6 minutes and 117.9 minutes (commit d201877, the run whose figures are above) and 18.5 minutes and 106.5 minutes (commit 2b0e9fc, which differs from d201877 in documents only), user and system time of the whole run from /usr/bin/time. The benches that the commits share took 20% to 55% longer in the later runs, so the machine's own speed moved between them. At about twice the CPU time on the slower 2.0 GHz kind of machine, the later runs come to about 210 to 240 CPU minutes there, over the 180 that CI must stay under, and CI's time is still open work.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit b332b76, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it) took 17.9 minutes and 92.8 minutes of CPU time, user and system time of the whole run from /usr/bin/time. Three earlier whole runs on the same machine took 12.5 and 69.5 (commit 304a51a), 20.6 and 117.9 (d201877) and 18.5 and 106.5 minutes (2b0e9fc, the same code as d201877), so the machine's own speed moves by tens of percent between runs. At about twice the CPU time on the slower 2.0 GHz kind of machine, the last run comes to about 185 CPU minutes there, at or just over the 180 that CI must stay under, and it stays listed in signoff/pending.
 
-Most of that time goes to operating points. ngspice reaches the channel's operating point from the fixtures' nodesets in a few dozen Newton iterations at tt and ff_hot, and by gmin stepping, about 2000 iterations, at the other corners and in many mismatch samples. The crosstalk row's 60 two-axis runs take the largest share (about 25 to 32 CPU minutes), then the trim at five corners (9 to 12), the offset row's 30 samples (8 to 11), the distortion (6 to 9) and the two-axis trim (5 to 6, both channels trimmed side by side). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
+The fixtures start every operating point from the typical one (below), so the two-axis crosstalk row's 60 runs fell from about 25 to 11 CPU minutes. The largest shares are now the offset row's 30 samples (about 13 CPU minutes, each with operating points at three temperatures), the trim at five corners (12), the crosstalk (11), the distortion (7) and the two-axis trim (about 12, its two channels trimmed side by side in 6 minutes of wall time). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
+
+The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 

@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit d201877), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit b332b76), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -140,7 +140,7 @@ At zero primary current the output sits away from zero by the mismatch that the 
 |---|---|---|---|---|
 | Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.856 A (0.211 A rms over the samples) | printed | CI run, offset bench |
 | Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 11.6 mA | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 45.4 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 45.8 mA (125 C) | at most 50 mA | CI run, offset bench |
 | Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 22.2 mA at tt, 26.0 mA worst (ss) | at most 40 mA | CI run, offdac bench |
 | Reach of the code | the shorter of the two signs, as above | 2.82 A at tt, 2.34 A worst (ff) | at least 2 A | CI run, offdac bench |
 | Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 303.4 uV at tt, 370.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |

@@ -75,8 +75,8 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Reference starved at ss, -40 C.** The power-down switch in the iref path was first a single NMOS. Its source sits at the mirror's 0.8 V, so at ss, -40 C and 1.62 V its gate drive was near its threshold, the pin rose to 1.58 V and the chip's reference source delivered 6.8 uA instead of 10 uA. The supply current fell to 0.475 mA and the clamp row read 264 mV where it had read 112 mV. The switch is now a transmission gate, and the pin sits 25 mV above the mirror at ss_cold.
 - **Enable edge kicking the other channel.** The holds that pull a disabled channel's cascode and VCM gates to their rails conduct against the transmission gates for a moment at each edge of en, and a strong hold pulled the shared vcasn down. Channel x's reading jumped by 1.28 mV when channel y was disabled (dual_overload bench at tt, limit 2 mV). The holds are now long, weak devices, and the jump is 0.42 mV.
 - **Co-simulation that stalled.** With all 36 code bits of both channels on one Icarus output port, ngspice's d_cosim stalled and the logic bench ran into its 20 minute limit. The link stalls once a port is wider than 32 bits, so each channel has its own 18-bit port.
-- **Operating points found in a dozen gmin steps.** Every channel deck and every trim capture reached its operating point only through gmin stepping, about 1600 Newton iterations each, because the channel fixture set no starting levels (the two-axis decks set their own). The channel and two-axis fixtures now carry the nodesets, and the channel's operating point at tt takes 64 iterations. Mismatch samples of the two-axis macro still fall back to gmin stepping in 45 of 60 crosstalk runs, which no set of starting levels that was tried removed.
+- **Operating points found in a dozen gmin steps.** Every channel deck and every trim capture reached its operating point only through gmin stepping, about 1600 Newton iterations each, because the channel fixture set no starting levels (the two-axis decks set their own). Nine levels at the channel's main nodes brought tt to 64 iterations, but ss_cold, ss_hot, ff_cold and most mismatch samples still fell back to gmin stepping, 45 of the 60 two-axis crosstalk runs among them, and no other small set of levels helped. The fixtures now start from the whole typical operating point, every node inside the macro, which benches/nodesets.py writes. A mismatch sample at ss_hot then converges in 12 iterations where it took 1689, and none of the 60 crosstalk runs falls back.
 - **Enable low during a DC sweep.** The enable drive first rose with a function of time, and ngspice hands time the sweep value during a DC sweep, so the headroom bench's sweep of the primary from -10 to 10 A turned the channel off at its middle point and printed margins of -428 mV. The edge is now a PWL source.
 - **Offset trim steps a millivolt apart.** With the default relative tolerance, successive operating points of a mismatch sample differed by about 1 mV at the output, more than a code step, so the offset bench's trim of one sample jumped 3 mV between two neighbouring codes and left 54 mA. The bench runs at a relative tolerance of 1e-5, where the steps are 1 mV each.
-- **Offset drift of one sample.** With the code's current flat, from iref, its step at the output follows the feedback resistors and grows 7.7% in A at 125 C, while the raw offset of most samples barely moves (sample 3 of the offset bench moves -8 mA in A with the code at 0). Sample 3, trimmed to code -26, then drifted 61.7 mA at 125 C against the 50 mA row. From the same samples' operating points, a step flat in volts would leave at most 23.3 mA, but the macro has no voltage reference to make one. The DAC's PMOS diode instead got a source resistor, which lifts the units' current by exp(I R / n kT/q) and lifts it less as the part warms. Three drops were run over the 30 samples, with the diode's unit count raised to keep the step: 6.7 mV (54.4 mA worst), 11.7 mV (51.0 mA) and 16 mV (48.0 mA). The cell keeps 19 mV, 45.4 mA worst (sample 3 at 125 C), where the cold side of the samples with the largest codes starts to grow (sample 9, -31 mA at -40 C).
+- **Offset drift of one sample.** With the code's current flat, from iref, its step at the output follows the feedback resistors and grows 7.7% in A at 125 C, while the raw offset of most samples barely moves (sample 3 of the offset bench moves -8 mA in A with the code at 0). Sample 3, trimmed to code -26, then drifted 61.7 mA at 125 C against the 50 mA row. From the same samples' operating points, a step flat in volts would leave at most 23.3 mA, but the macro has no voltage reference to make one. The DAC's PMOS diode instead got a source resistor, which lifts the units' current by exp(I R / n kT/q) and lifts it less as the part warms. Three drops were run over the 30 samples, with the diode's unit count raised to keep the step: 6.7 mV (54.4 mA worst), 11.7 mV (51.0 mA) and 16 mV (48.0 mA). The cell keeps 19 mV, 45.4 mA worst (sample 3 at 125 C; 45.8 mA in the CI run of b332b76), where the cold side of the samples with the largest codes starts to grow (sample 9, -31 mA at -40 C).
 - **Noise of the offset code's sources.** The code's sources run in weak inversion, so their shot noise goes to the output through the 200 kOhm feedback resistors. At ss_hot and gc = 63 the output noise is 348.95 uV at code 0 and 370.9 uV at code -127 (noise bench), so only codes within about +-5 keep the noise under 350 uV there. Any current source that carries the correction adds about as much, and a resistive one that stays on adds more at code 0, so the noise row is held at the nominal code 0 and the figure at the full code is printed beside it.
