@@ -9,10 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.op_guard import OperatingPointError, check_log
+from trim.device import OFFSET_TOP
 from trim.procedure import OFFSET_STEP, TRIM_TEMPERATURE, TRIM_VDD
 from trim.spice_device import FIXTURE, SimulationError, run_ngspice
 
-OFFSET_TOP = 127
 BITS = tuple(2 ** bit for bit in range(7))
 DRIFT_TEMPERATURES = (-40, 125)
 
@@ -191,6 +192,7 @@ def main():
 
     print(f"offset: {corner}, {mode} at {TRIM_TEMPERATURE} C and {TRIM_VDD} V", flush=True)
     log = run_ngspice(deck(header, netlist, mode), folder, f"offset_{mode}")
+    check_log(folder / f"offset_{mode}.log")
     if mode == "trim":
         result = trim_figures(read_log(log, TRIM_KEYS))
         print(f"offset: code {result['code']:+.0f}, held at "
@@ -208,5 +210,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OffsetError, SimulationError) as error:
+    except (OffsetError, SimulationError, OperatingPointError) as error:
         sys.exit(f"offset bench: {error}")

@@ -374,14 +374,13 @@ def limit_deck(header, netlist, temperature, vdd, corner_code):
 
 
 def _pin_levels(prefix, count, code):
-    # Pins move by alter on their sources, which keeps the parsed circuit, to the level of vddo.
+    # Pins move by alter on their sources, which keeps the parsed circuit, to the supply's level.
     # Each analysis opens a new plot, so that level is kept in a control variable.
     return [f"alter v{prefix}{bit} dc = {'$high' if code >> bit & 1 else '0'}" for bit in range(count)]
 
 
 def _offset_levels(code):
-    return [f"alter voc{bit} dc = {'$high' if value else '0'}" for bit, value in
-            ((int(name[2:]), value) for name, value in _offset_bits(code).items())]
+    return [f"alter voc{bit} dc = {'$high' if value else '0'}" for bit, value in enumerate(_offset_bits(code).values())]
 
 
 def amplifier_deck(header, netlist, temperature, vdd, gain_code):
