@@ -5,7 +5,8 @@
 .include reference.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 iref vdd 0 vcm ib_hall ib_cin ib_loss ib_out vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y bias
+xbias vdd 0 iref vdd 0 vcm ib_hall ib_cin ib_loss ib_out ib_dac vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
++ ib_dac_y bias
 
 * Hall source, 1 kOhm a side at the bridge's 1.0 V common mode
 vhcm hcm 0 1.0

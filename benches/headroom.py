@@ -19,7 +19,7 @@ SATURATED = {
     "xcore.xcin": "mtp0 mtn0 mtsa mtra mtsb mtrb mlp0 mln0 m1 m2",
     "xcore.xloss": "mtsp mtsn mtsa mtra mtsb mtrb mlp mln m1 m2",
     "xout.xcore": "mt m1 m2 mlp mln mcp mcn m5p m5n m7p m7n mct mc1 mc2",
-    "xbias": "m1 m2 m3 m4 mc1 mc2 mc3 mc4",
+    "xbias": "m1 m2 m3 m6 m4a ms1 ms2 ms3 ms6 mc1 mc2 mc3 mc4 mc6 mpa mnb0 mpc",
 }
 
 # switches closed at the nominal codes (gain 24, corner 7)
@@ -124,13 +124,19 @@ def vectors(located, kind):
     return lines, names
 
 
-def smallest(folder, records):
-    """The smallest value over every column and row of the records, with its column name."""
-    found = []
+def margins(folder, records):
+    """Each column's smallest value over every row of the records, by column name."""
+    found = {}
     for record in records:
         names, data = read_table(Path(folder) / record)
-        found += zip(data[:, 1:].min(axis=0), names[1:])
-    return min(found)
+        for name, value in zip(names[1:], data[:, 1:].min(axis=0)):
+            found[name] = min(value, found.get(name, value))
+    return found
+
+
+def smallest(folder, records):
+    """The smallest value over every column and row of the records, with its column name."""
+    return min((value, name) for name, value in margins(folder, records).items())
 
 
 def deck(header, netlist, saturated, closed):
@@ -181,6 +187,8 @@ def main():
     run_ngspice(deck(header, netlist, saturated, closed), folder, "headroom")
     for figure, records in {"tail_mv": ("headroom_dc.txt", "headroom_tran.txt"),
                             "switch_mv": ("switch_dc.txt", "switch_tran.txt")}.items():
+        for name, margin in sorted(margins(folder, records).items(), key=lambda item: item[1]):
+            print(f"headroom: {name} {margin * 1000:.1f} mV", flush=True)
         value, name = smallest(folder, records)
         print(f"headroom: {figure} set by {name}", flush=True)
         print(f"{figure} = {value * 1000:.1f}")

@@ -10,10 +10,11 @@ xhall ip mid hp hn hall_plate
 xcoil mid 0 cp cn pickup_coil
 
 * top level with every loop opened at its break ports
-xbias vdd 0 iref en 0 vcm ib_hall ib_cin ib_loss ib_out vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y bias
+xbias vdd 0 iref en 0 vcm ib_hall ib_cin ib_loss ib_out ib_dac vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
++ ib_dac_y bias
 xcore vdd 0 ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn
 + cmo_hall cmi_hall cmo_cin cmi_cin cmo_loss cmi_loss gmc_core
-xout vdd 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
+xout vdd 0 ib_out ib_dac vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
 + outp outn fbp fbn cmo_out cmi_out outamp
 
 * output load

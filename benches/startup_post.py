@@ -1,4 +1,4 @@
-"""Start-up time from the startup deck's two records."""
+"""Start-up time and final amplitude from the startup deck's records."""
 
 import os
 import sys
@@ -6,12 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from trim.measure import worst
-from benches.startup_settling import NotSettled, startup_time
-from trim.wrdata import read_series
+from trim.measure import MeasureError, worst
+from benches.startup_settling import NotSettled, amplitude_ratio, final_amplitude, startup_time
+from trim.wrdata import RecordError, read_series
 
 TONE_HZ = 100e3
-RECORDS = ("start_vss.txt", "start_vdd.txt")
+RECORDS = ("start_vss.txt", "start_vdd.txt", "start_share.txt")
+REFERENCE = "start_reference.txt"
 
 
 def settle(path):
@@ -23,9 +24,14 @@ def settle(path):
         return time[-1] - time[0], str(error)
 
 
+def amplitude(path):
+    time, output, *_ = read_series(path, 4)
+    return final_amplitude(time, output, TONE_HZ)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    times = []
+    times, amplitudes = [], []
     for record in RECORDS:
         seconds, unsettled = settle(folder / record)
         times.append(seconds)
@@ -33,8 +39,16 @@ def main():
             print(f"startup: {record} never settled ({unsettled}); its figure is the record's length", flush=True)
         else:
             print(f"startup: {record} settles after {seconds * 1e6:.2f} us", flush=True)
+        amplitudes.append(amplitude(folder / record))
+    reference = amplitude(folder / REFERENCE)
+    for record, value in zip(RECORDS, amplitudes):
+        print(f"startup: {record} ends at {value / reference:.4f} of the reference amplitude", flush=True)
     print(f"settle_us = {worst(times, 'max') * 1e6:.3f}")
+    print(f"amplitude = {amplitude_ratio(amplitudes, reference):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasureError, RecordError) as error:
+        sys.exit(f"startup: {error}")

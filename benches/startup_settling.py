@@ -60,3 +60,30 @@ def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, comm
     if missed:
         raise NotSettled("start-up record: the last period still misses, so it never settled")
     return 0.0 if last_miss is None else last_miss - time[0]
+
+
+def final_amplitude(time, output, frequency):
+    """Amplitude of the output tone over the record's last periods."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 2:
+        raise MeasureError("amplitude record: one output value is needed for each time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output))):
+        raise MeasureError("amplitude record: a value is not finite")
+    period = 1 / frequency
+    if time[-1] - time[0] < (FINAL_PERIODS + 1) * period:
+        raise MeasureError("amplitude record: too short for a final amplitude")
+    tail = time >= time[-1] - FINAL_PERIODS * period
+    return fit_tone(time[tail], output[tail], frequency).amplitude
+
+
+def amplitude_ratio(amplitudes, reference):
+    """The ratio of a run's final amplitude to the reference's that lies farthest from 1."""
+    if not amplitudes:
+        raise MeasureError("amplitude ratio: no run to compare")
+    if not (np.isfinite(reference) and reference > 0):
+        raise MeasureError(f"amplitude ratio: the reference amplitude is {reference}")
+    ratios = [amplitude / reference for amplitude in amplitudes]
+    if not all(np.isfinite(ratio) and ratio >= 0 for ratio in ratios):
+        raise MeasureError("amplitude ratio: an amplitude is not a finite, non-negative number")
+    return max(ratios, key=lambda ratio: abs(ratio - 1))

@@ -18,4 +18,11 @@ let hall_cm = (v(xdut.vhp)+v(xdut.vhn))/2-v(xdut.vcm)
 let coil_cm = (v(xdut.vcp)+v(xdut.vcn))/2-v(xdut.vcm)
 let sum_cm = (v(xdut.xout.sump)+v(xdut.xout.sumn))/2-v(xdut.vcm)
 wrdata wake.txt out hall_cm coil_cm sum_cm
+
+* reference, enabled from the operating point
+alterparam enable_at=-1
+reset
+tran 80n 60u
+let out = v(outp)-v(outn)
+wrdata wake_reference.txt out out out out
 .endc

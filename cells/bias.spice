@@ -1,6 +1,6 @@
 * Bias distribution
-.subckt bias vdd vss iref en en_y vcm ib_hall ib_cin ib_loss ib_out
-+ vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
+.subckt bias vdd vss iref en en_y vcm ib_hall ib_cin ib_loss ib_out ib_dac
++ vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y ib_dac_y
 * The second set (_y) serves the second channel of ortblend_xy. The single channel ties en_y
 * to vss and leaves the _y outputs open, so the set and its VCM leg draw nothing.
 
@@ -26,37 +26,67 @@ xmrefp iref offall irefi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2
 xmrefoff irefi offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off
 
 * reference mirror, wide-swing cascode
-xm0 nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at 0.2 V overdrive
+* The mirror is built of 3.3 uA units, so each gm-C bias output takes one unit from iref
+* and two thirds of its current from the share.
+xm0a nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.3 uA unit, 0.2 V overdrive
+xm0b nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0c nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc0 irefi vcasn nref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
-* channel x outputs, 10 uA each
-xm1 n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
+* channel x outputs, 10 uA each at 27 C
+xm1 n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ iref part, one unit
+xms1 n1 nsd ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ share part, 6.7 uA at 27 C
+xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=1 l=41.3 $ 13.5 kOhm, 90 mV at 27 C
 xmc1 ib_hall vcasn_x n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
+xm2 n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 n2 nsd ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs2 ns2 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
 xmc2 ib_cin vcasn_x n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
+xm3 n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3 n3 nsd ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs3 ns3 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
 xmc3 ib_loss vcasn_x n3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
+xm6 n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms6 n6 nsd ns6 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs6 ns6 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xmc6 ib_dac vcasn_x n6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ amplifier bias, iref alone
+xm4b n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc4 ib_out vcasn_x n4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* channel y outputs, 10 uA each
-xm6 n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
-xmc6 ib_hall_y vcasn_y n6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7 n7 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
-xmc7 ib_cin_y vcasn_y n7 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 n8 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
-xmc8 ib_loss_y vcasn_y n8 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9 n9 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
-xmc9 ib_out_y vcasn_y n9 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* channel y outputs
+xm1y n1y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms1y n1y nsd ns1y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs1y ns1y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xmc1y ib_hall_y vcasn_y n1y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2y n2y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2y n2y nsd ns2y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs2y ns2y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xmc2y ib_cin_y vcasn_y n2y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3y n3y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3y n3y nsd ns3y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs3y ns3y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xmc3y ib_loss_y vcasn_y n3y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6y n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms6y n6y nsd ns6y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs6y ns6y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xmc6y ib_dac_y vcasn_y n6y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4ay n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4by n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4cy n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc4y ib_out_y vcasn_y n4y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS reference from a diode at vdd
-xm5 n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm0
+xm5a n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc5 vpb vcasn n5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, gate follows vdd
 
 * cascode gate
 xmp1 vcasn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xmcb vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width, one overdrive above xm0
+xmcb vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ room for the share outputs below the cascodes
 
 * common-mode reference of each channel, one lvt threshold plus a resistor drop
 xmp2 vcm vpb_x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
@@ -68,6 +98,33 @@ xrvy vcm_y nvdy vss sky130_fd_pr__res_high_po w=1 l=120 $ as xrv
 xmvy nvdy nvdy vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmv
 xcvy vcm_y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as xcv
 
+* temperature-rising share
+* A weak-inversion beta multiplier gives I = n kT/q ln 8 / Rb, with the lvt devices of the
+* input pairs at their current density. Each pair's gm then follows 1/Rb, and gm R of its
+* degeneration stays flat over temperature and the resistor's spread.
+xmna na na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input pair density
+xmnb0 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight units
+xmnb1 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb2 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb3 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb4 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb5 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb6 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnb7 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrb nr vss vss sky130_fd_pr__res_high_po w=1 l=33.8 $ Rb, 11.3 kOhm
+xmpa na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.7 uA at 27 C
+xmpb pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, gate follows vdd
+xmpc nsd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy to the share diode
+xmdsh nsd nsd nsds vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the share outputs
+xrdsh nsds vss vss sky130_fd_pr__res_high_po w=1 l=41.3 $ as each output
+
+* share start-up
+* The multiplier also rests with no current. A weak pull-up holds vks high and the kick pulls
+* the PMOS gate down until the share diode conducts and pulls vks back to vss.
+xmsu2 vks offall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-up, about 2 uA
+xmsd2 vks nsd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ many times the pull-up once nsd is up
+xmsk2 pg vks vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
+
 * estimated wire loads
 cwire_vcm vcm vss 50f
 cwire_vcm_y vcm_y vss 50f
@@ -75,6 +132,8 @@ cwire_iref irefi vss 20f
 cwire_vcasn vcasn vss 20f
 cwire_vcasn_x vcasn_x vss 10f
 cwire_vcasn_y vcasn_y vss 10f
+cwire_nsd nsd vss 20f
+cwire_pg pg vss 10f
 * start-up
 * The loop through vpb and vcasn also rests with no current, so a weak pull-up holds
 * vsu high and draws the PMOS diode on until the cascode gate rises and pulls vsu down.
@@ -89,6 +148,9 @@ xmsk vpb vsu vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmsh vsu offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick node held
 xmpbh vpb anyon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS gate held at vdd
 xmcnh vcasn offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate held at vss
+xmsh2 vks offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share kick node held
+xmpgh pg anyon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share PMOS gate held at vdd
+xmnah na offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share diode held at vss
 
 * channel x gates
 * Each channel's cascode and VCM gates pass through a transmission gate, so a disabled channel
@@ -106,6 +168,7 @@ xmh1x ib_hall en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmh2x ib_cin en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch held off
 xmh3x ib_loss en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch held off
 xmh4x ib_out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch held off
+xmh6x ib_dac en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch held off
 
 * channel y gates
 xmtny vcasn en_y vcasn_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as channel x
@@ -118,5 +181,6 @@ xmh1y ib_hall_y en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmh2y ib_cin_y en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh3y ib_loss_y en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmh4y ib_out_y en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh6y ib_dac_y en_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

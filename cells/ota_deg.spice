@@ -36,8 +36,8 @@ xmtn5 sn nbias mtn_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40
 xmtn6 sn nbias mtn_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtn7 sn nbias mtn_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrmtn mtn_src vss vss sky130_fd_pr__res_high_po w=1 l=17.3 $ 6 kOhm, degeneration
-xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, low Vgs for tail headroom
-xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, low Vgs for tail headroom
+xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ weak inversion, low Vgs for tail headroom
+xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ weak inversion, low Vgs for tail headroom
 xrdeg sp sn vss sky130_fd_pr__res_high_po w=1 l=83.6 $ sets Gm1 for a DC gain of 2
 
 * loads set by the common-mode loop
@@ -65,15 +65,15 @@ xmtsa sa nbias mtsa_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=4
 xrmtsa mtsa_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
 xmtra ra nbias mtra_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtra mtra_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
-xmsa vdd outp sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs for tail headroom
-xmra cmo vcm ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense device
+xmsa vdd outp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vgs for tail headroom
+xmra cmo vcm ra vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the sense device
 xrca sa ra vss sky130_fd_pr__res_high_po w=0.35 l=80 $ sets the loop gain near 2
 xmtsb sb nbias mtsb_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtsb mtsb_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
 xmtrb rb nbias mtrb_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtrb mtrb_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
-xmsb vdd outn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs for tail headroom
-xmrb cmo vcm rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense device
+xmsb vdd outn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vgs for tail headroom
+xmrb cmo vcm rb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the sense device
 xrcb sb rb vss sky130_fd_pr__res_high_po w=0.35 l=80 $ sets the loop gain near 2
 xmcm0 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA, loads mirror 4 to 1
 xmcm1 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -100,8 +100,8 @@ xmtsp sp nbias mtsp_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=4
 xrmtsp mtsp_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
 xmtsn sn nbias mtsn_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtsn mtsn_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
-xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, gm R about 20
-xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, gm R about 20
+xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, gm R about 20
+xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, gm R about 20
 xrdeg sp sn vss sky130_fd_pr__res_high_po w=0.35 l=364 $ Gm2 about 2.5 uS, 5 uS on each node
 
 * loads set by the common-mode loop
@@ -117,15 +117,15 @@ xmtsa sa nbias mtsa_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=4
 xrmtsa mtsa_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
 xmtra ra nbias mtra_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtra mtra_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
-xmsa vdd outp sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs for tail headroom
-xmra cmo vcm ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense device
+xmsa vdd outp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vgs for tail headroom
+xmra cmo vcm ra vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the sense device
 xrca sa ra vss sky130_fd_pr__res_high_po w=0.35 l=100 $ low common-mode gain
 xmtsb sb nbias mtsb_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtsb mtsb_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
 xmtrb rb nbias mtrb_src vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 uA
 xrmtrb mtrb_src vss vss sky130_fd_pr__res_high_po w=1 l=146.5 $ 48 kOhm, degeneration
-xmsb vdd outn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vgs for tail headroom
-xmrb cmo vcm rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sense device
+xmsb vdd outn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vgs for tail headroom
+xmrb cmo vcm rb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the sense device
 xrcb sb rb vss sky130_fd_pr__res_high_po w=0.35 l=100 $ low common-mode gain
 xmcm0 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA, loads mirror 1 to 2
 xmcm1 cmo cmo mcm_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -67,7 +67,7 @@ cwire_nb nb vss 20f $ estimated wire load
 
 .ends outamp_core
 
-.subckt outamp vdd vss ib vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
+.subckt outamp vdd vss ib ibd vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
 + outp outn fbp fbn cmo cmi
 
 * enable inverter
@@ -93,7 +93,7 @@ xhall vdd vss vhp vhn sump sumn vss vss vdd vss vdd vss garray6
 xcoil vdd vss vcp vcn sump sumn gc0 gc1 gc2 gc3 gc4 gc5 garray6
 
 * offset code
-xoffset vdd vss ib sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 offdac
+xoffset vdd vss ibd sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 offdac
 
 cwire_sump sump vss 20f $ estimated wire load
 cwire_sumn sumn vss 20f $ estimated wire load

@@ -234,7 +234,8 @@ REFERENCE = f"""
 vdd vdd 0 {{vdd}}
 .include "{ROOT / 'benches' / 'reference.spice'}"
 ven en 0 {{vdd}}
-xbias vdd 0 iref en 0 vcm ib_hall ib_cin ib_loss ib_out vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y bias
+xbias vdd 0 iref en 0 vcm ib_hall ib_cin ib_loss ib_out ib_dac vcm_y ib_hall_y ib_cin_y ib_loss_y ib_out_y
++ ib_dac_y bias
 """
 
 CODE_PINS = """
@@ -258,6 +259,7 @@ OFFSET_PINS = "\n".join(f"voc{bit} oc{bit} 0 {{vdd*ob{bit}}}" for bit in range(8
 # The stages drive both gain arrays into summing nodes held at the common mode, as the amplifier's loop holds them.
 CORE = """
 vibo ib_out 0 1.0
+vibd ib_dac 0 1.0
 
 * Hall drive at the bridge's common mode, coil drive floating on the core's own bias
 vhcm hcm 0 1.0
@@ -278,6 +280,7 @@ xcoil_array vdd 0 vcp vcn sump sumn {coil_pins} garray6
 # both common-mode loops keep their node.
 LIMIT = """
 vibo ib_out 0 1.0
+vibd ib_dac 0 1.0
 vhcm hp 0 1.0
 vhcn hn 0 1.0
 
@@ -310,7 +313,7 @@ vhn hc vhn dc 0 ac {hall_ac}
 vcp vcp hc dc 0 ac {coil_ac}
 vcn hc vcn dc 0 ac {coil_ac}
 
-xout vddo 0 ib_out vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
+xout vddo 0 ib_out ib_dac vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en
 + outp outn outp outn cm_out cm_out outamp
 
 * output load

@@ -66,3 +66,25 @@ def test_an_unknown_schematic_device_fails(tmp_path):
     reference = flatten(read_subckts([schematic]), "top")
     with pytest.raises(NetlistError):
         locate(reference, reference, {"xcore.xleaf": "mq"})
+
+
+def _record(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_margins_keep_each_device_smallest_over_both_records(tmp_path):
+    from benches.headroom import margins, smallest
+    _record(tmp_path / "dc.txt", ["v-sweep", "sat_a", "sat_b"], [[0, 0.20, 0.09], [1, 0.15, 0.30]])
+    _record(tmp_path / "tran.txt", ["time", "sat_a", "sat_b"], [[0, 0.12, 0.08], [1e-6, 0.40, 0.50]])
+    found = margins(tmp_path, ("dc.txt", "tran.txt"))
+    assert found == pytest.approx({"sat_a": 0.12, "sat_b": 0.08})
+    assert smallest(tmp_path, ("dc.txt", "tran.txt")) == pytest.approx((0.08, "sat_b"))
+    assert smallest(tmp_path, ("tran.txt", "dc.txt")) == pytest.approx((0.08, "sat_b"))
+
+
+def test_margins_of_a_missing_record_fail(tmp_path):
+    from benches.headroom import margins
+    from trim.wrdata import RecordError
+    with pytest.raises(RecordError):
+        margins(tmp_path, ("absent.txt",))
