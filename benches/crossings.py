@@ -15,7 +15,7 @@ CONFIG = "signoff/crossings/ortblend_crossings.toml"
 CHANNEL = "signoff/ortblend.toml"
 DOCUMENT = "doc/crossings.md"
 OUT = "build/crossings"
-BENCHES = ("trim", "headroom", "stab", "startup", "idd")
+BENCHES = ("trim", "headroom", "stab", "startup", "idd", "clamp")
 CORE = "gmc_core"
 JOBS = 2
 

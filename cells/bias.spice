@@ -26,61 +26,80 @@ xmrefp iref offall irefi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2
 xmrefoff irefi offall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off
 
 * reference mirror, wide-swing cascode
-* The mirror is built of 3.3 uA units, so each gm-C bias output takes one unit from iref
-* and two thirds of its current from the share.
-xm0a nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.3 uA unit, 0.2 V overdrive
-xm0b nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0c nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirror is built of 2.5 uA units. Each gm-C bias output takes three units from iref and
+* a quarter of its current from the share, the most that keeps the offset drift of a held
+* code within its row over the mismatch samples.
+xm0a nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, 0.2 V overdrive
+xm0b nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0c nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0d nref irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc0 irefi vcasn nref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
 * channel x outputs, 10 uA each at 27 C
-xm1 n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ iref part, one unit
-xms1 n1 nsd ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ share part, 6.7 uA at 27 C
-xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=1 l=41.3 $ 13.5 kOhm, 90 mV at 27 C
+xm1 n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ iref part, three units
+xm1b n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c n1 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms1 n1 nsd ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ share part, 2.5 uA at 27 C
+xrs1 ns1 vss vss sky130_fd_pr__res_high_po w=1 l=110.4 $ 36 kOhm, 90 mV at 27 C
 xmc1 ib_hall vcasn_x n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c n2 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 n2 nsd ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs2 ns2 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xrs2 ns2 vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 xmc2 ib_cin vcasn_x n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3c n3 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms3 n3 nsd ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs3 ns3 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xrs3 ns3 vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 xmc3 ib_loss vcasn_x n3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms6 n6 nsd ns6 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs6 ns6 vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xm6 n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset code bias, iref alone
+xm6b n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6c n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6d n6 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc6 ib_dac vcasn_x n6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4a n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ amplifier bias, iref alone
-xm4b n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4c n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4a n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ amplifier bias, iref alone
+xm4b n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d n4 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc4 ib_out vcasn_x n4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * channel y outputs
-xm1y n1y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1y n1y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1by n1y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1cy n1y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms1y n1y nsd ns1y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs1y ns1y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xrs1y ns1y vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 xmc1y ib_hall_y vcasn_y n1y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2y n2y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2y n2y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2by n2y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2cy n2y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2y n2y nsd ns2y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs2y ns2y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xrs2y ns2y vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 xmc2y ib_cin_y vcasn_y n2y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3y n3y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3y n3y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3by n3y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3cy n3y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms3y n3y nsd ns3y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs3y ns3y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xrs3y ns3y vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 xmc3y ib_loss_y vcasn_y n3y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6y n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms6y n6y nsd ns6y vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs6y ns6y vss vss sky130_fd_pr__res_high_po w=1 l=41.3
+xm6y n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6by n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6cy n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6dy n6y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc6y ib_dac_y vcasn_y n6y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4ay n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4by n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4cy n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4ay n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4by n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4cy n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4dy n4y irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc4y ib_out_y vcasn_y n4y vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS reference from a diode at vdd
-xm5a n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5b n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5c n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5a n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5d n5 irefi vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc5 vpb vcasn n5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, gate follows vdd
 
@@ -102,6 +121,9 @@ xcvy vcm_y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as xcv
 * A weak-inversion beta multiplier gives I = n kT/q ln 8 / Rb, with the lvt devices of the
 * input pairs at their current density. Each pair's gm then follows 1/Rb, and gm R of its
 * degeneration stays flat over temperature and the resistor's spread.
+* Each output's share against the 10 uA that iref alone gave before: 0.25 at tt, 0.18 at
+* ss_cold, 0.26 at ss_hot, 0.26 at ff_cold and 0.34 at ff_hot, for whole biases of 1.00, 0.93,
+* 1.01, 1.01 and 1.09 times (operating points of the idd bench, extracted core).
 xmna na na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ input pair density
 xmnb0 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ eight units
 xmnb1 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -111,12 +133,16 @@ xmnb4 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58
 xmnb5 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnb6 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmnb7 pg na nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrb nr vss vss sky130_fd_pr__res_high_po w=1 l=33.8 $ Rb, 11.3 kOhm
-xmpa na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.7 uA at 27 C
+xrb nr vss vss sky130_fd_pr__res_high_po w=1 l=30 $ Rb, 10 kOhm for 7.5 uA
+xmpa na pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA at 27 C
 xmpb pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode, gate follows vdd
 xmpc nsd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy to the share diode
-xmdsh nsd nsd nsds vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the share outputs
-xrdsh nsds vss vss sky130_fd_pr__res_high_po w=1 l=41.3 $ as each output
+xmdsh nsd nsd nsds vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units matched to the outputs
+xrdsh nsds vss vss sky130_fd_pr__res_high_po w=1 l=110.4 $ as each output
+xmdsh1 nsd nsd nsds1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdsh1 nsds1 vss vss sky130_fd_pr__res_high_po w=1 l=110.4
+xmdsh2 nsd nsd nsds2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdsh2 nsds2 vss vss sky130_fd_pr__res_high_po w=1 l=110.4
 
 * share start-up
 * The multiplier also rests with no current. A weak pull-up holds vks high and the kick pulls

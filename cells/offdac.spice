@@ -20,15 +20,20 @@ xmni6 ob6 oc6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmpi7 ob7 oc7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 xmni7 ob7 oc7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 
-* reference, 625 nA from the share-weighted 10 uA input
-* The input carries the gm-C stages' own mix of iref and share, so the correction follows
-* their offsets over temperature. The ratios are set by whole units (m), because the kit's
-* narrow-width effect moves a 2 um device's current by about a factor of two against a wide one.
+* reference, 625 nA from a 10 uA input on iref alone
+* The ratios are set by whole units (m), because the kit's narrow-width effect moves a
+* 2 um device's current by about a factor of two against a wide one.
 xmpi ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input diode, 10 uA
 xmpr nd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy, 10 uA
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 16 units
 xmnm vg nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 625 nA
-xmpd vg vg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=122 mult=122 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 122 LSB units
+
+* The stage offsets grow with the share over temperature while part of the offset (the Hall
+* plate's, and threshold mismatch) stays flat, so the step is set to drift between the two.
+* The diode's source resistor lifts each unit's current by exp(I R / n kT/q), about 1.3 at
+* 27 C and less as the part warms, which cancels about half of the feedback resistors' rise.
+xmpd vg vg vgs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=163 mult=163 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 163 LSB units
+xrpd vdd vgs vss sky130_fd_pr__res_high_po w=1 l=47.1 $ 15.3 kOhm, 9.6 mV at 625 nA
 
 * binary sources, about 5 nA a unit
 * Regular-threshold sources are switched at the gate and tied to the bus for good. An off

@@ -38,7 +38,7 @@ class Record:
 RECORDS = {record.name: record for record in (
     Record("trim", ("trim",), CORNERS, writers.write_trim, config=CHANNEL_CONFIG, minutes=8),
     Record("linearity_point", ("linearity_point",), CORNERS, writers.write_linearity, minutes=5),
-    Record("sensitivity", ("sensitivity",), ("tt", "ss_hot", "ff_cold"), writers.write_sensitivity,
+    Record("sensitivity", ("sensitivity",), CORNERS, writers.write_sensitivity,
            at="temp=-40,0,27,85,125", minutes=3),
     Record("noise_spectrum", ("noise_spectrum", "noise"), ("ss_hot",), writers.write_noise_spectrum, minutes=2),
     Record("model", ("model_card",), CORNERS, model_writers.write_model, minutes=6),

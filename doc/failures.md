@@ -80,3 +80,15 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Offset trim steps a millivolt apart.** With the default relative tolerance, successive operating points of a mismatch sample differed by about 1 mV at the output, more than a code step, so the offset bench's trim of one sample jumped 3 mV between two neighbouring codes and left 54 mA. The bench runs at a relative tolerance of 1e-5, where the steps are 1 mV each.
 - **Offset drift of one sample.** With the code's current flat, from iref, its step at the output follows the feedback resistors and grows 7.7% in A at 125 C, while the raw offset of most samples barely moves (sample 3 of the offset bench moves -8 mA in A with the code at 0). Sample 3, trimmed to code -26, then drifted 61.7 mA at 125 C against the 50 mA row. From the same samples' operating points, a step flat in volts would leave at most 23.3 mA, but the macro has no voltage reference to make one. The DAC's PMOS diode instead got a source resistor, which lifts the units' current by exp(I R / n kT/q) and lifts it less as the part warms. Three drops were run over the 30 samples, with the diode's unit count raised to keep the step: 6.7 mV (54.4 mA worst), 11.7 mV (51.0 mA) and 16 mV (48.0 mA). The cell keeps 19 mV, 45.4 mA worst (sample 3 at 125 C; 45.8 mA in the CI run of b332b76), where the cold side of the samples with the largest codes starts to grow (sample 9, -31 mA at -40 C).
 - **Noise of the offset code's sources.** The code's sources run in weak inversion, so their shot noise goes to the output through the 200 kOhm feedback resistors. At ss_hot and gc = 63 the output noise is 348.95 uV at code 0 and 370.9 uV at code -127 (noise bench), so only codes within about +-5 keep the noise under 350 uV there. Any current source that carries the correction adds about as much, and a resistive one that stays on adds more at code 0, so the noise row is held at the nominal code 0 and the figure at the full code is printed beside it.
+
+## Bias share and sensitivity drift
+
+- **Share alone leaves the low-supply corners.** With two thirds of each gm-C bias from the share, the Hall stage's gain over temperature at 1.8 V became flat within 0.2% at every process, but the drift row still read -2.52% at ss_hot and -1.70% at ff_hot (drift bench, extracted core, before the changes below), against -3.35% and -2.63% without the share. Feeding the Hall stage alone from 1.8 V while the rest ran at 1.62 V removed 0.85% of it, and feeding its PMOS loads and their mirror alone removed all of that. At 1.62 V the loads keep only about 0.37 V across them, and their output conductance at 125 C rises from 5.5e-8 to 1.3e-7 S a unit.
+- **Wider loads made it worse.** Doubling the load width at the same length (32/4) moved ss_hot from -2.52% to -3.22%, because the output conductance grows with the width faster than the saturation voltage falls. Doubling both (32/8) gave -1.47%, and 48/12 no more (-1.45%), since the units then sit at the edge of saturation, where length no longer helps.
+- **Less degeneration on the loads.** Two thirds of the loads' source resistors gave the loads 60 mV more, but lost more of their (1 + gm R) boost: -2.10% at ss_hot, and 350.48 uV of noise. Four thirds gave -1.19% at ss_hot and -2.24% at ff_hot, where the loads then ran short.
+- **Share through the whole stage bias cost headroom at ff_hot.** The share reaches each stage through its ib pin, so the sense and feedback tails carry it too. At ff_hot (share 1.52 times its 27 C tt value) the share outputs in the bias read -35 mV, the common-mode sense tails 0 mV and the feedback and loss tails 27 to 32 mV (headroom bench, schematic). The sense and reference devices were widened from 4 to 16 um and the feedback and loss devices from 10 to 40 um, which lowers their gate-source voltage by about n kT/q ln 4. The share outputs got 90 mV of source drop, and the bias cascode gate was raised.
+- **Higher VCM for the coil tails.** Raising VCM by 20 mV gave the coil input tails their 50 mV at ff_hot but moved ss_hot to -3.24%, so it was taken back. The input pairs were widened from 120 to 180 um instead.
+- **Hall output common mode moved below VCM.** The Hall stage's sense devices are now four times as wide as their reference devices, so its outputs settle about n kT/q ln 4 (45 to 60 mV) below VCM and the loads gain that much. The feedback devices were widened to 160 um to keep their tails' margin. That took ss_hot from -2.68% to -1.54%.
+- **Longer loads and the Hall common-mode loop.** Loads of 32/8 then reached -1.02% at ss_hot, but their gate capacitance cut the Hall common-mode loop's phase margin to 45.0 degrees at ff_hot. Loads of 24/6 keep 54.2 degrees and give -1.10% (schematic) and -1.13% (extracted).
+- **Output amplifier's loop gain.** At ff and 125 C the amplifier's closed-loop gain falls 0.63%, because its loop gain falls from about 160 to 86 (an ideal amplifier in its place gives 0.00%). A first stage of 200/1 input devices and loads twice as long moved ff_hot from -1.55% to -1.42% and cut the differential phase margin at ff_hot from 60 to 51 degrees, so it was not kept.
+- **Share that starts alone.** From the supply-up start with every node at zero and the share's PMOS gate at vdd, the share cell starts within 10 us with its start-up branch disabled, because at these currents the eight-unit device leaks eight times more than the diode. A held-off start-up therefore shows only when the cell rests in its zero state at the operating point, which it does while disabled: after en rises, the share stays off and the amplitude reads 0.88 at ss_cold. The planted fault is judged on the wake-up amplitude row.
