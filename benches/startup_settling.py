@@ -19,11 +19,13 @@ def _uniform(time, value, frequency):
     return grid, np.interp(grid, time, value)
 
 
-def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, common_tolerance=0.05):
-    """Time after which the output tone keeps its final amplitude and every common mode stays near its set point.
+def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, common_tolerance=0.05, common_band=0.15):
+    """Time after which the output tone keeps its final amplitude and every common mode stays near its final level.
 
-    output is the differential output, commons a list of common-mode deviations from their set point (volts).
-    Each period of the tone is judged on its own, so the answer is the end of the last period that misses.
+    output is the differential output, commons a list of common-mode levels (volts). Each common mode is judged
+    against its own mean over the final periods, because the Hall stage settles below VCM by design, and a final
+    level more than common_band from the set point is a stuck loop. Each period of the tone is judged on its own,
+    so the answer is the end of the last period that misses.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -45,9 +47,15 @@ def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, comm
     except MeasureError as error:
         raise NotSettled(f"start-up record: no final tone ({error})") from None
 
-    # judge one period at a time
+    # reject a common mode that ends far from its set point
+    for common in commons:
+        final_level = np.mean(common[tail])
+        if abs(final_level) > common_band:
+            raise NotSettled(f"start-up record: a common mode ends {final_level * 1000:.0f} mV from its set point, so it never settled")
+
+    # judge one period at a time, each common mode against its final level
     grid, wave = _uniform(time, output, frequency)
-    grid_commons = [np.interp(grid, time, common) for common in commons]
+    grid_commons = [np.interp(grid, time, common - np.mean(common[tail])) for common in commons]
     last_miss, missed = None, False
     for first in range(0, grid.size - SAMPLES_PER_PERIOD + 1, SAMPLES_PER_PERIOD):
         window = slice(first, first + SAMPLES_PER_PERIOD)

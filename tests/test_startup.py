@@ -46,10 +46,28 @@ def test_dead_output_fails():
         startup_time(time, 0 * output, [common], FREQUENCY)
 
 
+def ringing(time, level=0.2, frequency=5e3):
+    return level * np.sin(2 * np.pi * frequency * time)
+
+
 def test_never_settled_fails():
-    time, output, common = record(common_tau=1.0)
+    time, output, _ = record()
     with pytest.raises(MeasureError):
-        startup_time(time, output, [common], FREQUENCY)
+        startup_time(time, output, [ringing(time)], FREQUENCY)
+
+
+def test_common_mode_stuck_far_from_vcm_never_settles():
+    time, output, _ = record(common_start=0.0)
+    with pytest.raises(MeasureError):
+        startup_time(time, output, [np.full_like(time, 0.3)], FREQUENCY)
+    with pytest.raises(MeasureError):
+        startup_time(time, output, [np.full_like(time, -0.3)], FREQUENCY)
+
+
+def test_common_mode_held_away_from_vcm_counts_as_settled():
+    time, output, _ = record(common_start=0.0)
+    offset = np.full_like(time, -0.06)
+    assert startup_time(time, output, [offset], FREQUENCY) == startup_time(time, output, [0 * offset], FREQUENCY)
 
 
 def test_garbled_record_fails():
@@ -63,9 +81,12 @@ def test_garbled_record_fails():
 
 # wake-up post
 
-def write_wake(folder, time, output, common):
+def write_wake(folder, time, output, common, reference_amplitude=0.04):
     columns = [time, output, common, common, common]
     np.savetxt(folder / "wake.txt", np.column_stack(columns), header="time out hall_cm coil_cm sum_cm", comments="")
+    tone = reference_amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    np.savetxt(folder / "wake_reference.txt", np.column_stack([time, tone, tone, tone, tone]),
+               header="time out out out out", comments="")
 
 
 def test_wakeup_post_measures_from_the_record_start(tmp_path, monkeypatch, capsys):
@@ -74,17 +95,26 @@ def test_wakeup_post_measures_from_the_record_start(tmp_path, monkeypatch, capsy
     write_wake(tmp_path, time + 2e-6, output, common)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.main()
-    figure = float(capsys.readouterr().out.split("wake_us = ")[1])
+    figure = float(capsys.readouterr().out.split("wake_us = ")[1].split()[0])
     assert 15 <= figure <= 30
 
 
 def test_wakeup_post_counts_a_record_that_never_settles_as_its_length(tmp_path, monkeypatch, capsys):
     import benches.wakeup_post as post
-    time, output, common = record(common_tau=1.0, stop=90e-6)
-    write_wake(tmp_path, time, output, common)
+    time, output, _ = record(stop=90e-6)
+    write_wake(tmp_path, time, output, ringing(time))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.main()
-    assert float(capsys.readouterr().out.split("wake_us = ")[1]) == pytest.approx(90.0)
+    assert float(capsys.readouterr().out.split("wake_us = ")[1].split()[0]) == pytest.approx(90.0)
+
+
+def test_wakeup_post_amplitude_against_its_reference(tmp_path, monkeypatch, capsys):
+    import benches.wakeup_post as post
+    time, output, common = record(common_start=0.0, stop=90e-6)
+    write_wake(tmp_path, time, output, common, reference_amplitude=0.045)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main()
+    assert float(capsys.readouterr().out.split("amplitude = ")[1]) == pytest.approx(0.04 / 0.045, rel=3e-3)
 
 
 def test_wakeup_post_fails_without_its_record(tmp_path, monkeypatch):
