@@ -19,7 +19,7 @@ SATURATED = {
     "xcore.xcin": "mtp0 mtn0 mtsa mtra mtsb mtrb mlp0 mln0 m1 m2",
     "xcore.xloss": "mtsp mtsn mtsa mtra mtsb mtrb mlp mln m1 m2",
     "xout.xcore": "mt m1 m2 mlp mln mcp mcn m5p m5n m7p m7n mct mc1 mc2",
-    "xbias": "m1 m2 m3 m6 m4a ms1 ms2 ms3 ms6 mc1 mc2 mc3 mc4 mc6 mpa mnb0 mpc",
+    "xbias": "m1 m2 m3 m6 m4a ms1 ms2 ms3 mc1 mc2 mc3 mc4 mc6 mpa mnb0 mpc",
 }
 
 # switches closed at the nominal codes (gain 24, corner 7)
