@@ -1,5 +1,6 @@
 """Record files under doc/records"""
 
+import math
 import re
 from pathlib import Path
 
@@ -291,7 +292,58 @@ def write_linearity(record, runs, context):
 
 # coil input protection over the edge time
 
-CLAMP_FIGURES = ("emf_peak", "gate_high", "gate_low", "gate_margin_mv", "vdd_clamp_ma", "vss_clamp_ma")
+SERIES_TABLES = (
+    (("line_p_ma", "line_n_ma"), "Peak current in the series resistor of each line (cp / cn) in mA:"),
+    (("res_p_peak_mw", "res_n_peak_mw"), "Peak power in the series resistor of each line (cp / cn) in mW:"),
+    (("res_p_energy_nj", "res_n_energy_nj"),
+     "Energy taken by the series resistor of each line (cp / cn) from 0.9 to 3 us, in nJ:"),
+)
+SERIES_FIGURES = tuple(name for names, _ in SERIES_TABLES for name in names)
+CLAMP_FIGURES = ("emf_peak", "gate_high", "gate_low", "gate_margin_mv", "vdd_clamp_ma", "vss_clamp_ma",
+                 *SERIES_FIGURES)
+
+
+def check_series(found):
+    """Refuse series-resistor figures that are not finite and above zero."""
+    for name in SERIES_FIGURES:
+        value = found[name]
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} is {value!r}, not a number above zero")
+
+
+def worst_series(figures, corners, edge, names):
+    """The (corner, value) of the larger line's figure at its worst corner, or None if a run at that edge failed."""
+    values = {}
+    for corner in corners:
+        found = figures[corner, edge]
+        if isinstance(found, str):
+            return None
+        values[corner] = max(found[name] for name in names)
+    return worst_corner(values, "max")
+
+
+def rail_share_pct(found):
+    """The larger clamp current into a rail, in percent of the larger line current."""
+    names = ("line_p_ma", "line_n_ma", "vdd_clamp_ma", "vss_clamp_ma")
+    if not all(math.isfinite(found[name]) for name in names):
+        raise MeasureError(f"currents {', '.join(f'{name}={found[name]!r}' for name in names)} are not all numbers")
+    line = max(found["line_p_ma"], found["line_n_ma"])
+    rail = max(found["vdd_clamp_ma"], found["vss_clamp_ma"])
+    if line <= 0:
+        raise MeasureError(f"a line current of {line!r} mA")
+
+    # A peak below zero is the rail diodes' own leakage, with no clamp current at all.
+    return 100 * max(rail, 0.0) / line
+
+
+def _current_path(figures):
+    shares = {point: found["rail_share_pct"] for point, found in figures.items() if not isinstance(found, str)}
+    if not shares:
+        return "No run finished, so the record cannot say where the line current flows."
+    (corner, edge), share = worst_corner(shares, "max")
+    return (f"The current in each line crosses to the other line inside the cell, through the diodes across the "
+            f"lines and the gate filter, and returns through the other line's series resistor, except for what the "
+            f"rail diodes take, at most {share:.2g}% of the line current ({corner}, {edge * 1e9:g} ns edge).")
 
 
 def write_clamp(record, runs, context):
@@ -304,7 +356,10 @@ def write_clamp(record, runs, context):
                 if run.error:
                     raise ParseError(run.error)
                 summary = run.summary("clamp", edge=edge)
-                figures[run.corner, edge] = {name: summary.figure(name) for name in CLAMP_FIGURES}
+                found = {name: summary.figure(name) for name in CLAMP_FIGURES}
+                check_series(found)
+                found["rail_share_pct"] = rail_share_pct(found)
+                figures[run.corner, edge] = found
             except PROBLEMS as error:
                 figures[run.corner, edge] = str(error)
                 failures.append(f"{run.corner} at a {edge * 1e9:g} ns edge: {error}")
@@ -326,19 +381,34 @@ def write_clamp(record, runs, context):
     def cell(found, name):
         return "failed" if isinstance(found, str) else number(found[name], 4)
 
+    def pair(found, names):
+        return " / ".join(cell(found, name) for name in names)
+
+    def worst(edge, names):
+        found = worst_series(figures, corners, edge, names)
+        return "failed" if found is None else f"{number(found[1], 4)} ({found[0]})"
+
+    corners = [run.corner for run in runs]
     margins = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "gate_margin_mv") for run in runs))
                for edge in edges]
-    currents = [(f"{edge * 1e9:g}", *(f"{cell(figures[run.corner, edge], 'vdd_clamp_ma')} / "
-                                      f"{cell(figures[run.corner, edge], 'vss_clamp_ma')}" for run in runs))
+    currents = [(f"{edge * 1e9:g}", *(pair(figures[run.corner, edge], ("vdd_clamp_ma", "vss_clamp_ma"))
+                                      for run in runs))
                 for edge in edges]
     emf = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "emf_peak") for run in runs)) for edge in edges]
-    corners = [run.corner for run in runs]
+    series = []
+    for names, caption in SERIES_TABLES:
+        lines = [(f"{edge * 1e9:g}", *(pair(figures[run.corner, edge], names) for run in runs), worst(edge, names))
+                 for edge in edges]
+        series += [caption, table(("Edge (ns)", *corners, "Larger line, worst corner"), lines)]
     paragraphs = [
         "Each run steps the primary current by 10 A with a raised-cosine edge of the given length, with the "
-        "coil at 1.3 times its nominal M, and records the coil input pair's gates, the coil EMF across the pins "
-        "and the clamp diodes' currents into vdd and out of vss. The gate margin is the smaller of "
+        "coil at 1.3 times its nominal M, and records the coil input pair's gates, the coil EMF across the pins, "
+        "the clamp diodes' currents into vdd and out of vss, and the current, peak power and energy of the 1 kOhm "
+        "series resistor in each line. The gate margin is the smaller of "
         "vdd + 0.3 V less the highest gate and the lowest gate less (vss - 0.3 V), so a negative margin means "
-        f"that a gate left that range. {_source(runs)}",
+        "that a gate left that range. The resistor's power is its instantaneous current times its voltage, "
+        f"summed over the kit's head and body, and its energy is that power integrated over the run from 0.9 "
+        f"to 3 us, which holds the edge and what follows it. {_source(runs)}",
         "## Results",
         "Gate margin in mV:",
         table(("Edge (ns)", *corners), margins),
@@ -346,16 +416,22 @@ def write_clamp(record, runs, context):
         table(("Edge (ns)", *corners), emf),
         "Peak clamp current into vdd and out of vss in mA:",
         table(("Edge (ns)", *corners), currents),
+        "## Series resistors",
+        _current_path(figures),
+        *series,
         *failure_section(runs),
         "## Data",
         "clamp.csv beside this file holds one row a corner and edge, with the columns corner, edge_ns, status "
-        f"(ok or failed), {', '.join(CLAMP_FIGURES)} and reason. The gate voltages are in V.",
+        f"(ok or failed), {', '.join(CLAMP_FIGURES)} and reason. The gate voltages and the EMF are in V, "
+        "currents in mA, powers in mW and energies in nJ.",
     ]
     written.append(write_markdown(context.documents / "clamp.md", generated(record, runs, context),
                                   "Coil input protection over the edge time", paragraphs))
     for run in runs:
         shown = [f"{edge * 1e9:g} ns {cell(figures[run.corner, edge], 'gate_margin_mv')} mV" for edge in edges]
         print(f"records: clamp at {run.corner}: gate margin {', '.join(shown)}", flush=True)
+        shown = [f"{edge * 1e9:g} ns {pair(figures[run.corner, edge], ('line_p_ma', 'line_n_ma'))} mA" for edge in edges]
+        print(f"records: clamp at {run.corner}: line current {', '.join(shown)}", flush=True)
     return written, failures
 
 

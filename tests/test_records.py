@@ -9,7 +9,8 @@ from records.curves import agreement_pct, drift_pct, relative_db, resample, step
 from records.files import RecordFileError, column, read_csv, write_csv
 from records.output import Summary, describe_netlists, parse
 from records.plots import load_curves, load_parts
-from records.writers import captures, write_clamp, write_linearity, write_sensitivity, write_trim
+from records.writers import (captures, check_series, rail_share_pct, worst_series, write_clamp,
+                             write_linearity, write_sensitivity, write_trim)
 from trim.measure import MeasureError
 
 CELLS = ["bias", "gmc_core", "outamp"]
@@ -290,19 +291,26 @@ def test_unknown_record_is_refused():
         runner.main(["no_such_record"])
 
 
-CLAMP = """clamp {corner} edge=5e-08: emf_peak=17.6, gate_high={high50}, gate_low=0.30, gate_margin_mv={margin50}, vdd_clamp_ma=0.061, vss_clamp_ma=0.069
-clamp {corner} edge=2e-07: emf_peak=4.41, gate_high=2.03, gate_low=0.35, gate_margin_mv={margin200}, vdd_clamp_ma=0.0075, vss_clamp_ma=0.008
-Not a sign-off. Schematic of bias, outamp; runs in x
-"""
+SERIES = ("line_p_ma={line_p}, line_n_ma={line_n}, res_p_peak_mw={power_p}, res_n_peak_mw={power_n}, "
+          "res_p_energy_nj={energy_p}, res_n_energy_nj={energy_n}")
+CLAMP = ("clamp {corner} edge=5e-08: emf_peak=17.6, gate_high={high50}, gate_low=0.30, gate_margin_mv={margin50}, "
+         "vdd_clamp_ma=0.061, vss_clamp_ma=0.069, " + SERIES + "\n"
+         "clamp {corner} edge=2e-07: emf_peak=4.41, gate_high=2.03, gate_low=0.35, gate_margin_mv={margin200}, "
+         "vdd_clamp_ma=0.0075, vss_clamp_ma=0.008, " + SERIES.replace("}", "_200}") + "\n"
+         "Not a sign-off. Schematic of bias, outamp; runs in x\n")
+LINES = dict(line_p=7.8, line_n=7.7, power_p=61.5, power_n=60.0, energy_p=1.58, energy_n=1.57,
+             line_p_200=1.2, line_n_200=1.3, power_p_200=1.4, power_n_200=1.7, energy_p_200=0.3, energy_n_200=0.4)
+
+
+def clamp_run(corner, lines=LINES, margin50=380.3, margin200=-12.5):
+    text = CLAMP.format(corner=corner, high50=1.72, margin50=margin50, margin200=margin200, **lines)
+    return runner.Run("clamp", corner, "x", [], parse(text, ["clamp"], corner).summaries,
+                      describe_netlists(CELLS, ["bias", "outamp"]))
 
 
 def test_clamp_record_keeps_each_edge_apart(tmp_path, capsys):
     record = runner.Record("clamp", ("clamp",), ("tt", "ss_hot"), write_clamp, at="edge=5e-8,2e-7")
-    runs = []
-    for corner, margin50, margin200 in (("tt", 380.3, -12.5), ("ss_hot", 110.7, 45.0)):
-        text = CLAMP.format(corner=corner, high50=1.72, margin50=margin50, margin200=margin200)
-        runs.append(runner.Run("clamp", corner, "x", [], parse(text, ["clamp"], corner).summaries,
-                               describe_netlists(CELLS, ["bias", "outamp"])))
+    runs = [clamp_run("tt", margin50=380.3, margin200=-12.5), clamp_run("ss_hot", margin50=110.7, margin200=45.0)]
     written, failures = write_clamp(record, runs, context(tmp_path))
     assert failures == []
     _, header, rows = read_csv(tmp_path / "clamp.csv")
@@ -314,10 +322,7 @@ def test_clamp_record_keeps_each_edge_apart(tmp_path, capsys):
 
 def test_clamp_record_without_an_edge_fails_that_edge(tmp_path, capsys):
     record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="edge=5e-8,1e-7")
-    text = CLAMP.format(corner="tt", high50=1.72, margin50=380.3, margin200=-12.5)
-    run = runner.Run("clamp", "tt", "x", [], parse(text, ["clamp"], "tt").summaries,
-                     describe_netlists(CELLS, ["bias", "outamp"]))
-    _, failures = write_clamp(record, [run], context(tmp_path))
+    _, failures = write_clamp(record, [clamp_run("tt")], context(tmp_path))
     assert len(failures) == 1 and "100 ns" in failures[0]
     _, _, rows = read_csv(tmp_path / "clamp.csv")
     assert [row[2] for row in rows] == ["ok", "failed"]
@@ -327,3 +332,92 @@ def test_clamp_record_refuses_another_sweep():
     record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="temp=-40,125")
     with pytest.raises(ValueError):
         write_clamp(record, [], None)
+
+
+# series resistors of the clamp record
+
+def series_figures(line_p=30.0, line_n=31.0, rail=0.64):
+    return {"line_p_ma": line_p, "line_n_ma": line_n, "vdd_clamp_ma": rail, "vss_clamp_ma": rail / 2,
+            "res_p_peak_mw": 900.0, "res_n_peak_mw": 950.0, "res_p_energy_nj": 20.0, "res_n_energy_nj": 21.0}
+
+
+@pytest.mark.parametrize("larger", ["tt", "ss_cold"])
+def test_worst_series_takes_the_larger_line_at_the_worst_corner(larger):
+    smaller = "ss_cold" if larger == "tt" else "tt"
+    figures = {(larger, 2e-8): series_figures(line_p=33.0, line_n=29.0),
+               (smaller, 2e-8): series_figures(line_p=30.0, line_n=31.0)}
+    assert worst_series(figures, ["tt", "ss_cold"], 2e-8, ("line_p_ma", "line_n_ma")) == (larger, 33.0)
+    assert worst_series(figures, ["tt", "ss_cold"], 2e-8, ("line_n_ma", "line_p_ma")) == (larger, 33.0)
+
+
+def test_worst_series_of_an_edge_with_a_failed_run_is_none():
+    figures = {("tt", 2e-8): series_figures(), ("ss_cold", 2e-8): "signoff sim ran past 120 minutes"}
+    assert worst_series(figures, ["tt", "ss_cold"], 2e-8, ("line_p_ma", "line_n_ma")) is None
+
+
+def test_rail_share_is_the_larger_rail_over_the_larger_line():
+    # 0.64 mA into a rail against 32 mA in the larger line is 2%
+    assert rail_share_pct(series_figures(line_p=32.0, line_n=16.0, rail=0.64)) == pytest.approx(2.0)
+    assert rail_share_pct(series_figures(line_p=16.0, line_n=32.0, rail=0.64)) == pytest.approx(2.0)
+
+
+def test_rail_share_of_leakage_alone_is_zero():
+    assert rail_share_pct(series_figures(rail=-0.001)) == 0
+
+
+@pytest.mark.parametrize("garble", [dict(line_p=0.0, line_n=0.0), dict(line_p=float("nan"), line_n=1.0),
+                                    dict(line_p=1.0, line_n=float("nan")), dict(rail=float("inf"))])
+def test_rail_share_of_a_garbled_run_fails(garble):
+    with pytest.raises(MeasureError):
+        rail_share_pct(series_figures(**garble))
+
+
+@pytest.mark.parametrize("name,value", [("line_n_ma", 0.0), ("res_p_peak_mw", -61.5), ("res_n_energy_nj", float("inf")),
+                                        ("line_p_ma", None)])
+def test_garbled_series_figure_is_refused(name, value):
+    found = series_figures()
+    found[name] = value
+    with pytest.raises(MeasureError):
+        check_series(found)
+
+
+def test_clamp_record_tables_the_series_resistors(tmp_path, capsys):
+    record = runner.Record("clamp", ("clamp",), ("tt", "ss_cold"), write_clamp, at="edge=5e-8,2e-7")
+    # tt is the worse corner at 50 ns and ss_cold at 200 ns, with the larger line changing sides
+    cold = dict(LINES, line_p=7.9, line_n=8.1, power_p=63.0, power_n=66.0, line_p_200=1.0, line_n_200=1.1,
+                power_p_200=1.0, power_n_200=1.2)
+    tt = dict(LINES, line_p=8.3, line_n=8.2, power_p=70.1, power_n=68.0, line_p_200=1.2, line_n_200=1.3,
+              power_p_200=1.4, power_n_200=1.7)
+    cold.update(line_p_200=1.5, power_p_200=2.3)
+    written, failures = write_clamp(record, [clamp_run("tt", tt), clamp_run("ss_cold", cold)], context(tmp_path))
+    assert failures == []
+    text = (tmp_path / "clamp.md").read_text()
+    assert "| 50 | 8.3 / 8.2 | 7.9 / 8.1 | 8.3 (tt) |" in text
+    assert "| 200 | 1.2 / 1.3 | 1.5 / 1.1 | 1.5 (ss_cold) |" in text
+    assert "| 50 | 70.1 / 68 | 63 / 66 | 70.1 (tt) |" in text
+    assert "| 200 | 1.4 / 1.7 | 2.3 / 1.2 | 2.3 (ss_cold) |" in text
+
+    # the largest rail share is 0.069 of 8.1 mA at ss_cold and 50 ns
+    assert "at most 0.85% of the line current (ss_cold, 50 ns edge)" in text
+    _, header, rows = read_csv(tmp_path / "clamp.csv")
+    assert [row[header.index("line_n_ma")] for row in rows] == ["8.2", "1.3", "8.1", "1.1"]
+    assert [row[header.index("res_p_peak_mw")] for row in rows] == ["70.1", "1.4", "63", "2.3"]
+
+
+def test_clamp_record_with_a_garbled_series_figure_fails_that_edge(tmp_path, capsys):
+    record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="edge=5e-8,2e-7")
+    _, failures = write_clamp(record, [clamp_run("tt", dict(LINES, line_n_200=-1.3))], context(tmp_path))
+    assert len(failures) == 1 and "200 ns" in failures[0] and "line_n_ma" in failures[0]
+    _, _, rows = read_csv(tmp_path / "clamp.csv")
+    assert [row[2] for row in rows] == ["ok", "failed"]
+    assert "| 200 | failed / failed | failed |" in (tmp_path / "clamp.md").read_text()
+
+
+def test_clamp_record_without_series_figures_fails(tmp_path, capsys):
+    record = runner.Record("clamp", ("clamp",), ("tt",), write_clamp, at="edge=5e-8")
+    text = CLAMP.format(corner="tt", high50=1.72, margin50=380.3, margin200=-12.5, **LINES)
+    text = text.replace(", res_p_energy_nj=1.58", "")
+    run = runner.Run("clamp", "tt", "x", [], parse(text, ["clamp"], "tt").summaries,
+                     describe_netlists(CELLS, ["bias", "outamp"]))
+    _, failures = write_clamp(record, [run], context(tmp_path))
+    assert len(failures) == 1 and "res_p_energy_nj" in failures[0]
