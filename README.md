@@ -80,7 +80,7 @@ The seven planted faults are all caught in that run: the output amplifier's comm
 
 Each channel's enable stops its branch currents, VCM leg and offset code and pulls its outputs to vss. With every channel off the bias also stops its reference mirror, lets iref go through a transmission gate, turns its start-up pull-up off and holds the kick node at vss (design review, findings P1 and P3). The offset code is a signed 7-bit current DAC from the output amplifier's own bias into its summing nodes, with 0.88 mV a step at the output at tt (model characterisation), and a source resistor on its reference diode holds its correction nearly flat over temperature. The supply current at tt rose from 0.696 to 0.697 mA: the single channel's second VCM leg is now off (-10 uA) and the DAC's reference takes 10.6 uA. The output noise at ss_hot rose from 348.2 to 348.95 uV with the DAC's switches and drains on the summing nodes.
 
-The records were not run again for this work. The crossings (doc/crossings.md), the sensitivity, noise spectrum and linearity records predate the coil protection and the enable, and the trim and clamp records predate the enable. The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending.
+Apart from the clamp record, the records were not run again for this work. The crossings (doc/crossings.md), the sensitivity, noise spectrum and linearity records predate the coil protection and the enable, and the trim record predates the enable. The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending. The clamp record was run again on commit 0af2a70, after the enable, and now also gives each line's series resistor current, peak power and energy. At a 20 ns edge these reach 37.2 mA, 1.17 W and 12.7 nJ (ff_cold), far beyond the range that the kit gives for its resistor model (see the datasheet's absolute maximum ratings).
 
 At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core before the coil protection, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
 

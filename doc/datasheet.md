@@ -69,8 +69,8 @@ The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 
 
 | Rating | Value | Worst corner | Source |
 |---|---|---|---|
-| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare | ss_cold | clamp record, and the clamp row of the CI run |
-| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare | ss_cold | clamp record |
+| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record, and the clamp row of the CI run |
+| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record |
 | Coil EMF held for any length of time | 1.75 V (31.4 A/us at 1.3 times M, 40.8 A/us at nominal M), 36 mV to spare | ss_cold | clamp record, 500 ns edge |
 | 10 A step, edge of 100 to 300 ns (coil EMF 2.9 to 9 V) | not held, up to 108 mV beyond vdd + 0.3 V | ss_cold | clamp record |
 | Peak clamp current into vdd and out of vss | 0.64 mA (20 ns edge), 0.084 mA (50 ns edge) | ss_cold | clamp record |
@@ -78,7 +78,16 @@ The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 
 
 At every other corner the gates stay in range for every edge from 20 to 500 ns, with at least 206 mV to spare. Only at -40 C and 1.62 V does an edge of 100 to 300 ns leave the gates out of range. Such an edge gives a few volts of EMF for longer than the gate filter holds, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit there is VCM plus 0.92 V. If your drive's fault edges can be that slow while the part sits at -40 C and 1.62 V, choose a coil whose EMF stays below 1.75 V for them. This case stays on the list of open items (signoff/pending).
 
-The clamp's currents are small because the diodes across the lines carry most of the current between the two coil pins, and the rail diodes only take what the lines' common mode leaves.
+The rail clamps' currents are small because the current driven by the coil does not go to the rails. It flows through the series resistor of one line, through the diodes across the lines (and, while the gates move, the gate filter) and back through the series resistor of the other line, so both resistors carry the same current and the rail diodes take at most 2.2% of it (ss_cold, 20 ns edge). The table below gives that current and, for each series resistor, its peak power (current times voltage, over the kit's head and body together) and its energy (the power integrated from 0.1 us before the edge to 2 us after its start). The figures come from the clamp record at the five corners, with the clamp, bias and output amplifier simulated from their schematics and the core from its extracted layout. The current is highest at ff, where the resistors sit at their low end (848 Ohm at ff_cold against 1018 Ohm at tt, taken as peak power over the square of peak current).
+
+| Edge of the 10 A step | Peak current in each series resistor | Peak power in each series resistor | Energy in each series resistor |
+|---|---|---|---|
+| 20 ns (coil EMF 67 V) | 37.2 mA (ff_cold), 31.7 mA at tt | 1.17 W (ff_cold), 1.02 W at tt | 12.7 nJ (ff_cold), 11.7 nJ at tt |
+| 50 ns (17.8 V) | 9.08 mA (ff_cold), 7.77 mA at tt | 71.2 mW (ff_hot), 61.5 mW at tt | 1.85 nJ (ff_hot), 1.58 nJ at tt |
+| 100 ns (9.0 V) | 4.06 mA (ff_hot), 3.48 mA at tt | 15.2 mW (ff_hot), 12.3 mW at tt | 0.69 nJ (ff_hot), 0.54 nJ at tt |
+| 200 to 500 ns (4.4 V or less) | 1.66 mA or less (ff_hot) | 2.53 mW or less (ff_hot) | 0.21 nJ or less (ff_hot) |
+
+The kit's documents give no pulse current, current density, power or energy rating for res_high_po, for its contacts or for the diodes in the cell. The only limit found is in the SkyWater SKY130 Process Design Rules, Device Details, section P+ poly precision resistors, which gives the range where the resistor's SPICE model is valid: 0 to 5.0 V across the resistor and currents up to 500 uA per um of width, with 100 uA/um or less preferred. The series resistors are 5 um wide, so that range ends at 2.5 mA (0.5 mA preferred). Edges of 100 ns and faster drive the resistors beyond that current (7.4 mA/um at a 20 ns edge at ff_cold), and edges of 50 ns and faster also beyond that voltage (about 33 V across each resistor at the peak of a 20 ns edge, its peak power over its peak current), so the figures for those edges extrapolate the model. The same section says that the slot licons dominate the head resistance, but it states no current for them. Section Diodes of the same document gives only 0 to 5.0 V as the range of the diode models and the e-test breakdown voltages, with no forward or pulse current, and it does not describe the ESD variants that the cell uses (diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd). The kit's installed model and technology files state no such rating either. The ratings above for edges of 100 ns and faster therefore speak for the gates only. Whether the series resistors, their contacts and the diodes across the lines (5 um squares, which carry nearly all of the line current at these edges) withstand such pulses is established neither by the kit nor by the simulation.
 
 ## Electrical characteristics
 
