@@ -317,3 +317,89 @@ coefficients, added P1 to P5. Each of them changed the plan before that work beg
        overload run shares one reference run between both events, and the start-up bench starts the two
        channels' coil nodes from opposite rails in one run.
      - CI's CPU time in the README.
+
+Reviews of the coil protection and of the drift plan
+----------------------------------------------------
+
+A review of the landed second channel and coil protection, with its CI run on a clean clone, added F1 to F5.
+A review of the plan for the temperature-rising bias share and the drawn leaves, read against the netlists,
+the kit's models and the sign-off command's help, added M1 to M5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The datasheet rated the 10 A step with a 20 ns edge (67 V of coil EMF) as held and gave only the
+       0.64 mA into the rails. Most of the current crosses between the lines and returns through the two
+       1 kOhm series resistors.
+     - hazard
+     - The clamp bench prints each series resistor's peak current, peak power and energy, and the clamp
+       record tabulates them: 37.2 mA, 1.17 W and 12.7 nJ a resistor on the 20 ns edge (ff_cold). The kit's
+       documents give the resistor's model only to 5 V and 500 uA/um and no pulse rating, so the datasheet
+       rates edges of 100 ns and faster for the gates alone.
+     - The clamp record at five corners. The drawn clamp of the next work is sized from it.
+   * - F2
+     - A clean clone's CI took 47.7 minutes and 193.5 CPU minutes on a 2.0 GHz Xeon.
+     - budget
+     - CPU_FIX
+     - CI's wall and CPU time with the CPU model in the README.
+   * - F3
+     - The crossings and the sensitivity, noise spectrum and linearity records predated the coil protection.
+     - missing run
+     - All of them were run again with the protection and the bias share, and the sensitivity record now
+       covers the five corners' processes and supplies.
+     - make records and make crossings, with their commits in the documents they write.
+   * - F4
+     - The crosstalk row reads about -160 dB, because only the supply network and the shared mirror gates
+       couple the channels in the schematic.
+     - blind spot
+     - None yet. The coupling between the channels' wires appears only in the assembled macro's extraction.
+     - Open in signoff/pending until the two-axis macro is assembled.
+   * - F5
+     - The gate filter cut the trimmed bandwidth at ss_hot from 2.92 to 1.79 MHz.
+     - costs margin
+     - None now. The bandwidth row keeps its margin, and the 3 MHz goal stays with later work on the clamp.
+     - The bandwidth row at five corners.
+   * - M1
+     - A share of the form T/R is about 1.5 times its 27 C value at ff_hot. Through each stage's ib it also
+       reaches the common-mode sense tails, and with two thirds of each bias from the share the sense tails
+       kept 0 mV and the share outputs -35 mV at ff_hot.
+     - blocks
+     - The share is a quarter of each bias, the sense and reference devices are four times as wide, the
+       feedback and loss devices and the input pairs wider, and each share output has 90 mV of source drop
+       at 27 C. The share's ratio is stated at every corner in the bias cell and the datasheet.
+     - The headroom bench, which prints every device's margin at every corner, and the noise row at ss_hot.
+   * - M2
+     - Stage offsets grow with the share over temperature after the 27 C trim.
+     - blocks
+     - An offset code fed from the share was tried and does not hold, because part of each sample's
+       offset stays flat (the bench Hall plate's 0.2 A and the thresholds): 136.8 mA worst with two thirds
+       of each bias from the share and 99.6 mA with a third. The share is a quarter of each bias, and the
+       code's reference stays on iref, with a source resistor that cancels about half of the feedback
+       resistors' rise.
+     - The offset drift row over its 30 samples with the share in place.
+   * - M3
+     - With the share stuck at zero the output settles about 11% low, which a settling measure passes.
+     - blocks
+     - Start-up and wake-up amplitude rows against the same deck from its operating point, one start-up
+       run from the supply up with the share's PMOS gate at vdd, and a planted fault holding the share's
+       start-up off. From a start with every node at zero the share starts alone, so the fault shows when
+       the channel is enabled from its disabled operating point.
+     - The startup_amplitude and wakeup_amplitude rows at five corners, and the share_startup_off fault on
+       the wake-up amplitude.
+   * - M4
+     - The clamp's ESD diode wrappers are not extracted by Magic, so LVS of a drawn clamp would fail.
+     - blocks
+     - Taken up with the drawing of the clamp in the next work.
+     - Not run yet.
+   * - M5
+     - Code and enable pins drive gates alone, and signoff runs no antenna rules.
+     - degrades
+     - Taken up with the drawing of the leaves in the next work.
+     - Not run yet.

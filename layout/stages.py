@@ -25,6 +25,7 @@ LENGTH_MARGIN = 0.009
 # placement and routing grid (um)
 GROUP_GAP = 1.4
 MAX_SEGMENT = 75.0
+MAX_FINGER = 20.0
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.38
 TRACK_SPACE = 0.5
@@ -197,9 +198,13 @@ class Builder:
         self.placed.add(device)
         width, length, fingers = float(params["w"]), float(params["l"]), 1
 
-        # Draw each half of an input pair device as six fingers
+        # Draw each half of an input pair device as six fingers, and any other wide device
+        # as fingers of at most 20 um
         if half:
             width, fingers = width / 12, 6
+        elif width > MAX_FINGER:
+            fingers = int(-(-width // MAX_FINGER))
+            width = width / fingers
         unit = self.mos_unit(mos_kind(model), width, length, fingers)
         return [Element(unit, {"S": source, "D": drain, "G": gate})]
 

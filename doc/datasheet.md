@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit b332b76), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit CI_COMMIT), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ Every figure below names the run that made it and whether it comes from the extr
                     | Gm1 input, Gm2 loss, Cc       |     |                              |
                     +-------------------------------+     +------------------------------+
                            ^ fc[3:0] corner code                 ^ gc[5:0] gain code
- iref --> bias: mirrors, cascode voltages, VCM (1.0 V) --> every block
+ iref --> bias: mirrors, cascode voltages, VCM (1.0 V), temperature share --> every block
 ```
 
 ## Pins
@@ -96,20 +96,24 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Sensitivity | 1 kHz | 38.27 | 39.75 | 39.95 | mV/A | trim record, extracted core |
-| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.13 | 0.49 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 1.83 | 2.87 | | MHz | CI run, trim bench, extracted core |
-| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.36 | us | CI run, trim bench, extracted core |
+| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.19 | 0.55 | dB | CI run, trim bench, extracted core |
+| -3 dB bandwidth | relative to 1 kHz | 1.77 | 2.82 | | MHz | CI run, trim bench, extracted core |
+| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.38 | us | CI run, trim bench, extracted core |
 | Step settling | as above, to within 1% | | 2.25 | 10.3 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.7 | 348.95 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.5 | 348.86 | uV rms | CI run, noise bench (.noise), extracted core |
 | Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core, before the coil protection |
-| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.5 | -63.0 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.8 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 47.3 | | | dB | CI run, psrr bench, extracted core |
-| Supply current | tt, enabled | | 0.697 | | mA | CI run, idd bench, extracted core |
-| Start-up | 10 us supply ramp, 100 kHz tone running | | 19.8 | 19.8 | us | CI run, startup bench, extracted core |
+| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.6 | -63.6 | dBc | CI run, thd bench, extracted core |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 53.2 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 1 MHz, as above | 47.9 | | | dB | CI run, psrr bench, extracted core |
+| Supply current | tt, enabled | | 0.732 | | mA | CI run, idd bench, extracted core |
+| Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted core |
+| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | 1.0000 | 1.0001 | | CI run, startup bench, extracted core |
+| Sensitivity drift | 1 kHz, corner against 27 C and 1.8 V of its process, nominal codes | -2.18 | 0 | +0.70 | % | CI run, drift bench, extracted core |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
 | Nominal codes | typical chain, nominal sensors | | gc = 24, fc = 7, offset code 0 | | | benches/codes.spice |
+
+The start-up bench starts the channel three ways with a 1 A, 100 kHz tone running: from a 10 us supply ramp with the coil nodes at vss, the same with them at vdd, and with the supply already up, every node at zero and the share's PMOS gate at vdd, its resting state. A start is settled from the end of the last tone period whose amplitude lies more than 10% from the final amplitude, or in which a stage's common mode lies more than 50 mV from its final level. A common mode that ends more than 150 mV from VCM never settles. The Hall stage's outputs settle about 60 mV below VCM by design (see Sensitivity over temperature). The final amplitude of each start is compared with the same deck started from its operating point, which shows a bias share left at zero.
 
 The output noise includes the gain arrays' thermal noise at gc = 63, the largest code, where it is highest. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone, and a real part can show more.
 
@@ -133,28 +137,29 @@ These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of ea
 
 ## Enable
 
-Each channel has its own enable, en on the single channel and en_x and en_y on the two-axis macro. Drive it rail to rail from logic on the same vdd, like the code pins. With en low the channel's branch currents, its VCM leg and its offset code stop, its outputs are pulled to vss, so the reading is zero, and its code pins draw nothing but leakage. When every channel is off, the bias also stops its reference mirror and lets the iref pin go, so your reference source stops at its own compliance, and it disarms its start-up circuit. Raising en starts the channel as a supply ramp does.
+Each channel has its own enable, en on the single channel and en_x and en_y on the two-axis macro. Drive it rail to rail from logic on the same vdd, like the code pins. With en low the channel's branch currents, its VCM leg and its offset code stop, its outputs are pulled to vss, so the reading is zero, and its code pins draw nothing but leakage. When every channel is off, the bias also stops its reference mirror and lets the iref pin go, so your reference source stops at its own compliance, and it disarms its start-up circuit. Raising en starts the channel as a supply ramp does, the bias share included.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current, every channel disabled | tt, single channel, the reference source included | 0.012 uA | at most 1 uA | CI run, idd_off bench |
+| Supply current, every channel disabled | tt, single channel, the reference source included | 0.013 uA | at most 1 uA | CI run, idd_off bench |
 | Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | 9.8 us at every corner | at most 50 us | CI run, wakeup bench |
-| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 0.42 mV (tt), 0.30 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
+| Final amplitude after wake-up | against the same deck enabled from its operating point | 0.9998 to 1.0000 | 0.98 to 1.02 | CI run, wakeup bench |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 1.45 mV (tt), 1.05 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
 
 ## Output offset
 
-At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from the amplifier's own 10 uA bias. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is 0.88 mV at the output at tt, about 22 mA of primary current (0.69 to 1.06 mV over the five corners, model characterisation in the CI run), and it follows the feedback resistors over process. A source resistor on the DAC's reference diode lowers the units' current as the part warms, which cancels most of the resistors' temperature drift, so a code held from the trim keeps its correction. The trim sets the code (see Trim).
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.96 mV at the output at tt, 24 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by about half the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.856 A (0.211 A rms over the samples) | printed | CI run, offset bench |
-| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 11.6 mA | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 45.8 mA (125 C) | at most 50 mA | CI run, offset bench |
-| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 22.2 mA at tt, 26.0 mA worst (ss) | at most 40 mA | CI run, offdac bench |
-| Reach of the code | the shorter of the two signs, as above | 2.82 A at tt, 2.34 A worst (ff) | at least 2 A | CI run, offdac bench |
-| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 303.4 uV at tt, 370.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.907 A | printed | CI run, offset bench |
+| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 14.7 mA | at most 25 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 38.6 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 24.2 mA at tt, 27.7 mA worst (ss) | at most 40 mA | CI run, offdac bench |
+| Reach of the code | the shorter of the two signs, as above | 3.07 A at tt, 2.60 A worst (ff) | at least 2 A | CI run, offdac bench |
+| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 302.1 uV at tt, 369.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
 
-The worst drift comes from a sample trimmed to code -29, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
+The worst drift comes from a sample trimmed to code -1, at 125 C, whose offset before the trim is small but grows with the share. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
 
 ## Two-axis macro
 
@@ -166,29 +171,46 @@ Crosstalk through a shared supply only shows when the supply has an impedance, s
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current | both channels at rest, tt | 1.361 mA | at most 1.5 mA | CI run, dual_idd bench |
-| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 19.8 us at every corner | at most 100 us | CI run, dual_startup bench |
-| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
+| Supply current | both channels at rest, tt | 1.405 mA | at most 1.5 mA | CI run, dual_idd bench |
+| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us, 19.8 us at ss_cold | at most 100 us | CI run, dual_startup bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.6 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
 | Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.19 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
-| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 380 mV to spare (tt) | at least 0 | CI run, dual_overload bench |
-| Flatness after trim | each channel trimmed alone, tt | 0.127 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
-| -3 dB bandwidth after trim | as above | 2.87 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 386 mV to spare (ss_hot) | at least 0 | CI run, dual_overload bench |
+| Flatness after trim | each channel trimmed alone, tt | 0.19 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.82 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
 | 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
 
-All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set gc = 24 and fc = 7 on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (54 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
+All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set the same codes on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (53 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
 
 ## Sensitivity over temperature
 
-The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature. Each stage's gain is its input transconductance over the conductance of its output node. The input transconductance is 1/(R + 2/gm), and 2/gm grows with absolute temperature under a flat bias, so it falls as the part warms. About 80% of the node conductance is the gain array, a plain resistor with no 2/gm term, so the feedback pair's matching 2/gm cannot cancel the fall, and the sensitivity drops from -40 to 125 C. Your reference current must itself be flat with temperature.
+The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature and supply. Each stage's gain is its input transconductance over the conductance of its output node. The input transconductance is 1/(R + 2/gm), and under a flat bias 2/gm grows with absolute temperature, while about 80% of the node conductance is the gain array, a plain resistor with no 2/gm term. To hold gm R flat, the bias gives each gm-C stage a share of its current from a weak-inversion beta multiplier, whose current n kT/q ln 8 / Rb rises with temperature and follows the res_high_po of the degeneration over process. The share is a quarter of each stage's bias at 27 C and tt. A larger share flattens the temperature part further, but the stage offsets then grow with it after the 27 C offset trim, and the offset drift of a held code leaves its 50 mA row (see Output offset). The output amplifier and the VCM legs stay on iref alone, and so does the offset code. Your reference current must itself be flat with temperature.
 
-| Temperature | tt (mV/A) | ss_hot process and supply (mV/A) | ff_cold process and supply (mV/A) |
+| Corner | Share per stage, against the 10 uA of iref alone | Whole stage bias, against 10 uA |
+|---|---|---|
+| tt | 0.25 | 1.00 |
+| ss_cold | 0.18 | 0.93 |
+| ss_hot | 0.26 | 1.01 |
+| ff_cold | 0.26 | 1.01 |
+| ff_hot | 0.34 | 1.09 |
+
+These are operating points of the idd bench (extracted core). The share's start-up is a kick on the multiplier's PMOS gate, released once the share's own diode conducts, and the enable stops the share with the rest of the bias.
+
+The supply is the larger part of what remains. At 1.62 V the Hall stage's PMOS loads keep only about 0.4 V across them, and their output conductance rises as the part warms. The Hall stage's outputs therefore settle about 60 mV below VCM, set by sense devices four times as wide as their references in its common-mode loop, and its loads are 24/6 units. At 125 C the output amplifier's loop gain also falls, by about half at ff, which lowers its closed-loop gain by 0.6%.
+
+| Corner | Sensitivity at the corner (mV/A) | At 27 C and 1.8 V of its process (mV/A) | Drift |
 |---|---|---|---|
-| -40 C | 40.05 | 39.96 | 39.67 |
-| 27 C | 39.75 | 39.59 | 39.31 |
-| 125 C | 39.09 | 38.67 | 38.44 |
-| Drift, -40 to 125 C | -2.39% | -3.22% | -3.10% |
+| tt | 39.91 | 39.91 | 0 |
+| ss_cold | 40.11 | 40.10 | +0.03% |
+| ss_hot | 39.41 | 40.10 | -1.72% |
+| ff_cold | 39.85 | 39.57 | +0.70% |
+| ff_hot | 38.71 | 39.57 | -2.18% |
 
-These come from the sensitivity record (extracted core, nominal codes, each corner's process, supply and passives with the temperature swept). If your system needs a tighter gain, calibrate the drift out with the chip's temperature sensor.
+These come from the drift bench in the CI run (extracted core, nominal codes). The project's own row asks for +-1%, and ss_hot and ff_hot miss it. They stay on the list of open items (signoff/pending), with the attempts in Design failures (Bias share and sensitivity drift). Before the share the same bench gave -3.35% at ss_hot and -2.63% at ff_hot.
+
+SENSITIVITY_RECORD
+
+If your system needs a tighter gain, calibrate the drift out with the chip's temperature and supply readings.
 
 ## Limits of operation
 
