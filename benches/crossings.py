@@ -249,7 +249,7 @@ def write_document(corners, judged, layout, minutes):
         "",
         "# Ortblend at the crossings",
         "",
-        "These are the figures of the trim, headroom, stab, startup and idd benches at each crossing of the "
+        f"These are the figures of the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches at each crossing of the "
         "specification's ranges that no locked corner covers. The corners are added to the channel's own "
         f"configuration by {CONFIG}, which make check never runs. {source}",
         "",

@@ -11,7 +11,7 @@ from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD, TrimError, trim
 from trim.spice_device import SimulationError, SpiceDevice, nominal_codes
 
 STEP_START = 5e-6
-STEP_STOP = 45e-6
+STEP_STOP = 85e-6
 
 
 def main():

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.trim_bench import STEP_START
 from records.files import GENERATED, RecordFileError, column, read_csv
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,7 +118,7 @@ def plot_step(plt):
         if corner != "tt":
             axes.plot(time, output, linewidth=0.6, alpha=0.8, label=corner)
     axes.plot(time, curves["tt"], color="black", linewidth=1.6, label="tt")
-    axes.set_xlim(18, 40)
+    axes.set_xlim(STEP_START * 1e6 - 2, STEP_START * 1e6 + 20)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("v(outp) - v(outn) (mV)")
     axes.set_title("1 A step of primary current after trim")
@@ -138,6 +139,33 @@ def plot_noise(plt):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     return _save(plt, figure, "noise_density.png", text)
+
+
+def load_sensitivity(path):
+    """Sensitivity against temperature, one curve a corner, from the sensitivity record."""
+    comments, header, rows = read_csv(path, ["corner", "temp_c", "status", "sens_mv_a"])
+    curves = {}
+    for row in rows:
+        record = dict(zip(header, row))
+        if record["status"] != "ok":
+            raise RecordFileError(f"{path}: {record['corner']} at {record['temp_c']} C failed")
+        curves.setdefault(record["corner"], []).append((float(record["temp_c"]), float(record["sens_mv_a"])))
+    if not curves:
+        raise RecordFileError(f"{path}: no rows")
+    return {corner: np.array(sorted(points)) for corner, points in curves.items()}, caption(comments)
+
+
+def plot_sensitivity(plt):
+    curves, text = load_sensitivity(RECORDS / "sensitivity.csv")
+    figure, axes = _figure(plt)
+    for corner, points in curves.items():
+        axes.plot(points[:, 0], points[:, 1], marker="o", markersize=3, linewidth=1.2, label=corner)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Sensitivity at 1 kHz (mV/A)")
+    axes.set_title("Sensitivity over temperature, nominal codes")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    return _save(plt, figure, "sensitivity.png", text)
 
 
 def plot_parts(plt):
@@ -166,7 +194,7 @@ def main():
 
     # Draw every plot that has its data, then fail on any that did not.
     failures = []
-    for plot in (plot_response, plot_step, plot_noise, plot_parts):
+    for plot in (plot_response, plot_step, plot_noise, plot_sensitivity, plot_parts):
         try:
             path = plot(plt)
             print(f"datasheet: wrote {path.relative_to(ROOT)}", flush=True)

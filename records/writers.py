@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.crossings import ParseError, describe
+from benches.trim_bench import STEP_START, STEP_STOP
 from records.curves import agreement_pct, drift_pct, relative_db, resample, step_grid, worst_corner
 from records.files import NETLISTS, RecordFileError, number, table, write_csv, write_markdown
 from trim.measure import MeasureError, level_db, settling_time
@@ -437,8 +438,9 @@ def write_clamp(record, runs, context):
 
 # trimmed response and step
 
-STEP_GRID_US = dict(start=0.0, stop=80.0, edge_start=19.8, edge_stop=22.0, edge_step=0.01, step=1.0)
-STEP_START_S = 20e-6
+STEP_START_S = STEP_START
+STEP_GRID_US = dict(start=0.0, stop=STEP_STOP * 1e6, edge_start=STEP_START * 1e6 - 0.2,
+                    edge_stop=STEP_START * 1e6 + 2.0, edge_step=0.01, step=1.0)
 TRIM_FIGURES = ("gain_code", "corner_code", "ripple_db", "bw_mhz", "settle_us")
 
 
@@ -532,7 +534,8 @@ def write_trim(record, runs, context):
         "with the columns corner, status (ok or failed), gain_code, corner_code, captures, ripple_db, bw_mhz, "
         "settle_us, settle_1pct_us, gain_1k_mv_a and reason. trim_response.csv holds frequency_hz and the magnitude in dB "
         "relative to 1 kHz at each corner (tt_db and so on). trim_step.csv holds time_us and the differential "
-        "output in mV at each corner (tt_mv and so on), read every 10 ns from 19.8 to 22 us and every 1 us "
+        f"output in mV at each corner (tt_mv and so on), read every 10 ns from {STEP_GRID_US['edge_start']:g} to "
+        f"{STEP_GRID_US['edge_stop']:g} us and every 1 us "
         "elsewhere.",
     ]
     written.append(write_markdown(context.documents / "trim.md", generated(record, runs, context),

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.crossings import ParseError
+from benches.trim_bench import STEP_START, STEP_STOP
 from records import run as runner
 from records.curves import agreement_pct, drift_pct, relative_db, resample, step_grid, worst_corner
 from records.files import RecordFileError, column, read_csv, write_csv
@@ -239,8 +240,8 @@ def write_trim_folder(folder, pole_hz=4e6, tau_s=2e-6):
     response = 0.04 / (1 + 1j * frequency / pole_hz)
     rows = "\n".join(f" {f:.8e} {z.real:.8e} {z.imag:.8e}" for f, z in zip(frequency, response))
     (folder / "corner" / "response.txt").write_text(" frequency v v\n" + rows + "\n")
-    time = np.linspace(0, 80e-6, 8001)
-    step = np.where(time < 20e-6, 0.0, 0.04 * (1 - np.exp(-(time - 20e-6) / tau_s)))
+    time = np.linspace(0, STEP_STOP, 8001)
+    step = np.where(time < STEP_START, 0.0, 0.04 * (1 - np.exp(-(time - STEP_START) / tau_s)))
     rows = "\n".join(f" {t:.8e} {v:.8e}" for t, v in zip(time, step))
     (folder / "corner" / "step.txt").write_text(" time v\n" + rows + "\n")
 
