@@ -7,28 +7,117 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.device import CORNER_TOP, GAIN_TOP, OFFSET_TOP
+
 CONFIG = "signoff/ortblend.toml"
 
-# fixture, the bench whose tt run gives the deck, and the file written
+# fixture, the bench whose tt run gives the deck, its code fixture, the channels' suffixes, and the file written
 FIXTURES = (
-    ("channel", "idd", ROOT / "benches" / "channel_nodesets.spice"),
-    ("two-axis", "dual_idd", ROOT / "benches" / "dual_nodesets.spice"),
+    ("channel", "idd", ROOT / "benches" / "codes.spice", ("",), ROOT / "benches" / "channel_nodesets.spice"),
+    ("two-axis", "dual_idd", ROOT / "benches" / "codes_xy.spice", ("_x", "_y"),
+     ROOT / "benches" / "dual_nodesets.spice"),
 )
 
 VALUE = re.compile(r"^(\S+) = (\S+)\s*$")
 PER_LINE = 6
+
+# A node that another code moves by more than this is driven by the code logic.
+CODE_MOVED_VOLTS = 0.2
+MIN_NODES = 100
+
+
+class NodesetError(RuntimeError):
+    """An operating point or a code fixture that the nodesets cannot be taken from."""
 
 
 def run(command, **options):
     print(f"nodesets: {' '.join(command)}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True, **options)
     if done.returncode != 0:
-        sys.exit(f"nodesets: {command[0]} failed:\n{done.stdout}{done.stderr}")
+        raise NodesetError(f"{command[0]} failed:\n{done.stdout}{done.stderr}")
     return done.stdout + done.stderr
 
 
-def operating_point(bench):
-    """Every node voltage of the bench's deck at tt, by name."""
+def code_parameters(text, suffixes):
+    """The nominal gain, corner and offset codes of each channel, by parameter name, from a code fixture."""
+    codes = {}
+    for suffix in suffixes:
+        for name in ("gcode", "fcode", "ocode"):
+            key = f"{name}{suffix}"
+            found = re.search(rf"(?im)^\.param\b[^\n]*?\s{re.escape(key)}=(-?\d+)\b", text)
+            if not found:
+                raise NodesetError(f"the code fixture has no nominal {key}")
+            codes[key] = int(found[1])
+    return codes
+
+
+def other_codes(codes):
+    """Code sets that flip every gain and corner bit, with the offset code at either end of its range."""
+    sets = []
+    for offset in (-OFFSET_TOP, OFFSET_TOP):
+        flipped = {}
+        for key, value in codes.items():
+            if key.startswith("gcode"):
+                flipped[key] = GAIN_TOP - value
+            elif key.startswith("fcode"):
+                flipped[key] = CORNER_TOP - value
+            elif key.startswith("ocode"):
+                flipped[key] = offset
+            else:
+                raise NodesetError(f"{key} is not a gain, corner or offset code")
+        sets.append(flipped)
+    return sets
+
+
+def read_values(log):
+    """Every node voltage inside the macro that 'print all' wrote, by name."""
+    values = {}
+    for line in log.splitlines():
+        found = VALUE.match(line)
+        if found and found[1].startswith("xdut."):
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise NodesetError(f"unparsed operating point line '{line.strip()}'") from None
+    return values
+
+
+def steady_nodes(nominal, others, limit=CODE_MOVED_VOLTS):
+    """The nominal voltages of the nodes to set, in name order.
+
+    A node is left out when another code set moves it by more than limit, because the code logic
+    drives it and a nodeset there holds it against the code. A resistor's head node (.rb) is left
+    out too, since its neighbours fix it and each nodeset costs ngspice a pass over every node.
+    """
+    kept = {}
+    for node, value in sorted(nominal.items()):
+        moved = []
+        for other in others:
+            if node not in other:
+                raise NodesetError(f"{node} is missing from the operating point at other codes")
+            moved.append(abs(other[node] - value))
+        if node.endswith(".rb") or max(moved, default=0.0) > limit:
+            continue
+        kept[node] = value
+    return kept
+
+
+def nodeset_lines(name, bench, values):
+    items = [f"v({node})={value:.5g}" for node, value in values.items()]
+    lines = [f"* Operating point of the {name} fixture at tt, as nodesets",
+             f"* Written by benches/nodesets.py from the {bench} bench, and written again by it",
+             "* whenever a cell or the drawn core changes. Do not edit.",
+             "* Nodes that the codes drive and the resistors' head nodes are left out, so that a",
+             "* trim at other codes still reaches its operating point in a few Newton iterations."]
+    for start in range(0, len(items), PER_LINE):
+        lines.append((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + PER_LINE]))
+    return lines
+
+
+def operating_points(bench, code_sets):
+    """Node voltages of the bench's deck at tt, at its own codes and at each code set given."""
     run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT)
     folder = ROOT / "build" / "signoff" / f"ortblend.sim.{bench}" / "spec" / bench / "tt"
     spice = ROOT / "build" / "signoff" / f"ortblend.sim.{bench}" / "spice"
@@ -37,34 +126,36 @@ def operating_point(bench):
     # keep the circuit, replace the analyses by one operating point
     circuit = deck[:deck.index(".control")]
     circuit = "\n".join(line for line in circuit.splitlines() if not line.lower().startswith(".tran"))
-    (folder / "nodesets.sp").write_text(f"{circuit}\n.control\nop\nprint all\n.endc\n.end\n")
-    log = run(["ngspice", "-b", "nodesets.sp"], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(spice)})
-    if "gmin stepping" in log.lower() and "completed" not in log.lower():
-        sys.exit(f"nodesets: the operating point of {bench} did not converge")
-    values = {}
-    for line in log.splitlines():
-        found = VALUE.match(line)
-        if found and found[1].startswith("xdut."):
-            values[found[1]] = float(found[2])
-    if len(values) < 100:
-        sys.exit(f"nodesets: only {len(values)} nodes inside the macro in the log of {bench}")
-    return values
+    points = []
+    for index, codes in enumerate([{}, *code_sets]):
+        # The last .param wins, so these override the code fixture's.
+        override = ".param " + " ".join(f"{key}={value}" for key, value in codes.items()) if codes else ""
+        name = f"nodesets{index}.sp"
+        (folder / name).write_text(f"{circuit}\n{override}\n.control\nop\nprint all\n.endc\n.end\n")
+        log = run(["ngspice", "-b", name], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(spice)})
+        if "gmin stepping" in log.lower() and "completed" not in log.lower():
+            raise NodesetError(f"the operating point of {bench} did not converge at codes {codes or 'nominal'}")
+        if "Transient op" in log:
+            raise NodesetError(f"the operating point of {bench} came from the transient fallback")
+        values = read_values(log)
+        if len(values) < MIN_NODES:
+            raise NodesetError(f"only {len(values)} nodes inside the macro in the log of {bench}")
+        points.append(values)
+    return points[0], points[1:]
 
 
 def main():
-    for name, bench, target in FIXTURES:
-        values = operating_point(bench)
-        items = [f"v({node})={value:.5g}" for node, value in sorted(values.items())]
-        lines = [f"* Operating point of the {name} fixture at tt, as nodesets",
-                 f"* Written by benches/nodesets.py from the {bench} bench, and written again by it",
-                 "* whenever a cell or the drawn core changes. Do not edit.",
-                 "* From these ngspice reaches the operating point in a few Newton iterations, where a",
-                 "* few levels alone left it to gmin stepping at most corners and mismatch samples."]
-        for start in range(0, len(items), PER_LINE):
-            lines.append((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + PER_LINE]))
-        target.write_text("\n".join(lines) + "\n")
-        print(f"nodesets: {len(items)} nodes of the {name} fixture in {target.relative_to(ROOT)}", flush=True)
+    for name, bench, code_fixture, suffixes, target in FIXTURES:
+        codes = code_parameters(code_fixture.read_text(), suffixes)
+        nominal, others = operating_points(bench, other_codes(codes))
+        values = steady_nodes(nominal, others)
+        target.write_text("\n".join(nodeset_lines(name, bench, values)) + "\n")
+        print(f"nodesets: {len(values)} of {len(nominal)} nodes of the {name} fixture in "
+              f"{target.relative_to(ROOT)}", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except NodesetError as error:
+        sys.exit(f"nodesets: {error}")

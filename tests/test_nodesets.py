@@ -1,0 +1,106 @@
+import pytest
+
+from benches.nodesets import (
+    CODE_MOVED_VOLTS,
+    NodesetError,
+    code_parameters,
+    nodeset_lines,
+    other_codes,
+    read_values,
+    steady_nodes,
+)
+
+CHANNEL_CODES = ".param gcode=24 fcode=7 ocode=0 spread=1\n"
+DUAL_CODES = ".param gcode_x=24 fcode_x=7 gcode_y=20 fcode_y=9 ocode_x=0 ocode_y=-5 spread_x=1 spread_y=1\n"
+
+
+# code fixtures
+
+def test_channel_codes_are_read():
+    assert code_parameters(CHANNEL_CODES, ("",)) == {"gcode": 24, "fcode": 7, "ocode": 0}
+
+
+def test_two_axis_codes_are_read_per_channel():
+    codes = code_parameters(DUAL_CODES, ("_x", "_y"))
+    assert codes == {"gcode_x": 24, "fcode_x": 7, "ocode_x": 0, "gcode_y": 20, "fcode_y": 9, "ocode_y": -5}
+
+
+@pytest.mark.parametrize("text", ["", ".param gcode=24 fcode=7\n", "* gcode=24 fcode=7 ocode=0\n"])
+def test_missing_code_fails(text):
+    with pytest.raises(NodesetError):
+        code_parameters(text, ("",))
+
+
+def test_other_codes_flip_every_bit_and_take_both_offset_ends():
+    first, second = other_codes({"gcode": 24, "fcode": 7, "ocode": 0})
+    assert first == {"gcode": 39, "fcode": 8, "ocode": -127}
+    assert second == {"gcode": 39, "fcode": 8, "ocode": 127}
+    assert 24 ^ first["gcode"] == 63 and 7 ^ first["fcode"] == 15
+
+
+def test_other_codes_of_each_channel_differ_from_its_own():
+    for flipped in other_codes(code_parameters(DUAL_CODES, ("_x", "_y"))):
+        assert flipped["gcode_x"] == 39 and flipped["gcode_y"] == 43
+        assert flipped["fcode_x"] == 8 and flipped["fcode_y"] == 6
+
+
+def test_unknown_code_name_fails():
+    with pytest.raises(NodesetError):
+        other_codes({"gcode": 24, "spread": 1})
+
+
+# operating point log
+
+def test_values_inside_the_macro_are_read():
+    log = "Circuit: x\nxdut.vcm = 1.0006843e+00\nvdd = 1.8\nxdut.xbias.vpb = 1.0157e+00\nnoise = here\n"
+    assert read_values(log) == {"xdut.vcm": pytest.approx(1.0006843), "xdut.xbias.vpb": pytest.approx(1.0157)}
+
+
+def test_garbled_value_fails():
+    with pytest.raises(NodesetError):
+        read_values("xdut.vcm = 1.00.68\n")
+
+
+# node selection
+
+def test_nodes_the_codes_drive_are_left_out():
+    nominal = {"xdut.vcm": 1.0, "xdut.xout.gb0": 1.8, "xdut.xout.xoffset.g0": 1.8, "xdut.outp": 0.99}
+    negative = {"xdut.vcm": 1.0, "xdut.xout.gb0": 0.0, "xdut.xout.xoffset.g0": 0.9, "xdut.outp": 1.03}
+    positive = {"xdut.vcm": 1.0, "xdut.xout.gb0": 0.0, "xdut.xout.xoffset.g0": 1.8, "xdut.outp": 0.95}
+    print("nodesets: codes moving gb0 and g0 by 1.8 and 0.9 V")
+    assert steady_nodes(nominal, [negative, positive]) == {"xdut.outp": 0.99, "xdut.vcm": 1.0}
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_a_move_in_either_code_set_leaves_the_node_out(order):
+    nominal = {"xdut.a": 0.5, "xdut.b": 0.7}
+    still = {"xdut.a": 0.5, "xdut.b": 0.7}
+    moved = {"xdut.a": 0.5 + 2 * CODE_MOVED_VOLTS, "xdut.b": 0.7}
+    others = [moved, still] if order == "first" else [still, moved]
+    assert steady_nodes(nominal, others) == {"xdut.b": 0.7}
+
+
+def test_a_move_within_the_limit_keeps_the_node_in_either_sign():
+    nominal = {"xdut.a": 0.5, "xdut.b": 0.7}
+    others = [{"xdut.a": 0.5 + 0.9 * CODE_MOVED_VOLTS, "xdut.b": 0.7 - 0.9 * CODE_MOVED_VOLTS}]
+    assert steady_nodes(nominal, others) == nominal
+
+
+def test_resistor_head_nodes_are_left_out():
+    nominal = {"xdut.xbias.xrv.rb": 0.99769, "xdut.xbias.vcasn": 1.1843}
+    assert steady_nodes(nominal, [dict(nominal)]) == {"xdut.xbias.vcasn": 1.1843}
+
+
+def test_node_missing_at_other_codes_fails():
+    with pytest.raises(NodesetError):
+        steady_nodes({"xdut.a": 0.5, "xdut.b": 0.7}, [{"xdut.a": 0.5}])
+
+
+def test_lines_hold_every_node_once():
+    values = {f"xdut.n{index}": 0.1 * index for index in range(1, 14)}
+    lines = nodeset_lines("channel", "idd", values)
+    body = [line for line in lines if not line.startswith("*")]
+    assert body[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in body[1:])
+    assert len(body) == 3
+    text = " ".join(body)
+    assert text.count("v(") == 13 and "v(xdut.n13)=1.3" in text and "v(xdut.n1)=0.1" in text
