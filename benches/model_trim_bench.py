@@ -26,9 +26,13 @@ def main():
     print(f"model_trim: characterising at {process}", flush=True)
     trim_card = write_card(characterise(bench.conditions(trim=True), bench.folder / "blocks_trim", codes),
                            bench.folder / "model_trim.spice", f"Ortblend model at {process}")
-    print(f"model_trim: characterising at {bench.corner}", flush=True)
-    corner_card = write_card(characterise(bench.conditions(), bench.folder / "blocks_corner", codes),
-                             bench.folder / "model_corner.spice", f"Ortblend model at {bench.corner}")
+    if bench.at_trim_conditions():
+        print(f"model_trim: {bench.corner} lies at the trim's conditions, so its model is the trim model", flush=True)
+        corner_card = trim_card
+    else:
+        print(f"model_trim: characterising at {bench.corner}", flush=True)
+        corner_card = write_card(characterise(bench.conditions(), bench.folder / "blocks_corner", codes),
+                                 bench.folder / "model_corner.spice", f"Ortblend model at {bench.corner}")
 
     # trim each part, then measure it at the corner with the held codes
     # A part whose trim does not finish keeps the codes it had, so it is measured with those and counted.

@@ -1,6 +1,8 @@
 """Model characterisation from block runs"""
 
+import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -11,6 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.nodesets import NodesetError, steady_nodes
+from trim.device import GAIN_TOP, OFFSET_TOP
 from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
 from trim.spice_device import RECORD_OPTIONS, SimulationError, nominal_codes, run_ngspice
 from trim.wrdata import RecordError, read_columns, read_complex, read_series
@@ -33,6 +37,7 @@ HALL_TIED_CODE = 20
 COIL_SWEEP_VOLTS = 1.0
 COIL_SWEEP_SECONDS = 2e-3
 COMMON_PROBE_VOLTS = 0.05
+LEVEL = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
 class FitError(ValueError):
@@ -383,12 +388,66 @@ def _offset_levels(code):
     return [f"alter voc{bit} dc = {'$high' if value else '0'}" for bit, value in enumerate(_offset_bits(code).values())]
 
 
-def amplifier_deck(header, netlist, temperature, vdd, gain_code):
-    lines = _preamble("Output amplifier characterisation", header, netlist, temperature, vdd)
-    offset = " ".join(f"{name}={value}" for name, value in _offset_bits(0).items())
+def _amplifier_circuit(title, header, netlist, temperature, vdd, gain_code, offset_code=0, nodesets=()):
+    lines = _preamble(title, header, netlist, temperature, vdd)
+    offset = " ".join(f"{name}={value}" for name, value in _offset_bits(offset_code).items())
     lines.append(f".param {_bits('gb', 6, gain_code)} {offset} hall_ac=0 coil_ac=0.5")
-    lines += [REFERENCE, GAIN_PINS, OFFSET_PINS, AMPLIFIER,
-              ".control", *RECORD_OPTIONS,
+    return [*lines, REFERENCE, GAIN_PINS, OFFSET_PINS, AMPLIFIER, *nodesets]
+
+
+def amplifier_levels_deck(header, netlist, temperature, vdd, gain_code, others=False):
+    """Operating points of the amplifier deck's circuit, printed whole: at its own codes, or at two others.
+
+    The others flip every gain bit and put the offset code at either end of its range, which shows the
+    nodes that the code logic drives.
+    """
+    if not others:
+        lines = _amplifier_circuit("Output amplifier levels", header, netlist, temperature, vdd, gain_code)
+        lines += [".control", "op", 'echo "levels: nominal"', "print all"]
+    else:
+        lines = _amplifier_circuit("Output amplifier levels at other codes", header, netlist, temperature, vdd,
+                                   GAIN_TOP - gain_code, -OFFSET_TOP)
+        lines += [".control", "op", f'echo "levels: other {-OFFSET_TOP}"', "print all",
+                  "let high = v(vddo)", 'set high = "$&high"', *_offset_levels(OFFSET_TOP), "op",
+                  f'echo "levels: other {OFFSET_TOP}"', "print all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_levels(log, count):
+    """Node voltages of each operating point that a levels deck printed, in order."""
+    points, values = [], None
+    for line in log.splitlines():
+        if line.startswith("levels: "):
+            values = {}
+            points.append(values)
+            continue
+        found = LEVEL.match(line)
+        if values is not None and found and "#" not in found[1]:
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise SimulationError(f"levels: unparsed line '{line.strip()}'") from None
+    if len(points) != count or not all(points):
+        raise SimulationError(f"levels: {len(points)} operating points printed, not {count}")
+    return points
+
+
+def level_nodesets(nominal, others, per_line=6):
+    """Nodeset lines for the nodes that the codes leave in place."""
+    try:
+        values = steady_nodes(nominal, others)
+    except NodesetError as error:
+        raise SimulationError(f"levels: {error}") from None
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + per_line])
+            for start in range(0, len(items), per_line)]
+
+
+def amplifier_deck(header, netlist, temperature, vdd, gain_code, nodesets=()):
+    lines = _amplifier_circuit("Output amplifier characterisation", header, netlist, temperature, vdd,
+                               gain_code, nodesets=nodesets)
+    lines += [".control", *RECORD_OPTIONS,
               "op", "let idd_amp = -i(vddo)", "let vcm_out = (v(outp)+v(outn))/2", "let high = v(vddo)", 'set high = "$&high"',
               "print idd_amp vcm_out", "wrdata amp_op.txt idd_amp vcm_out"]
 
@@ -463,8 +522,26 @@ def characterise(conditions, folder, codes=None):
     print(f"characterise: core, coil limit and output amplifier runs in {folder}", flush=True)
     _run(core_deck(*where, corner_code, gain_code), folder, "core")
     _run(limit_deck(*where, corner_code), folder, "limit")
-    _run(amplifier_deck(*where, gain_code), folder, "amplifier")
+    _run(amplifier_deck(*where, gain_code, amplifier_nodesets(where, gain_code, folder)), folder, "amplifier")
     return extract(folder, gain_code, corner_code)
+
+
+def amplifier_nodesets(where, gain_code, folder):
+    """Nodesets for the amplifier deck where its first operating point needs gmin stepping, else none.
+
+    At the ss process every one of the deck's twenty-odd operating points fell back to gmin stepping
+    from its few design levels. Starting them from the corner's own levels, taken here, keeps each to
+    a few Newton iterations.
+    """
+    log = _run(amplifier_levels_deck(*where, gain_code), folder, "amplifier_levels")
+    if "gmin stepping" not in log.lower():
+        return []
+    nominal, = read_levels(log, 1)
+    log = _run(amplifier_levels_deck(*where, gain_code, others=True), folder, "amplifier_others")
+    lines = level_nodesets(nominal, read_levels(log, 2))
+    print(f"characterise: amplifier runs from {sum(line.count('v(') for line in lines)} levels of its own",
+          flush=True)
+    return lines
 
 
 def extract(folder, gain_code, corner_code):
@@ -600,13 +677,15 @@ def compile_model(folder):
 
 @dataclass(frozen=True)
 class Bench:
-    """What signoff gives a command bench: the corner's header and netlist, its run folder, name and supply."""
+    """What signoff gives a command bench: the corner's header and netlist, its run folder, name, supply
+    and temperature."""
 
     header: Path
     netlist: Path
     folder: Path
     corner: str
     vdd: float
+    temperature: float
 
     def conditions(self, trim=False):
         """The corner itself, or 27 C and 1.8 V of its process for the trim."""
@@ -614,8 +693,12 @@ class Bench:
             return Conditions(self.header, self.netlist, TRIM_TEMPERATURE, TRIM_VDD)
         return Conditions(self.header, self.netlist)
 
+    def at_trim_conditions(self):
+        """True where the corner itself lies at the trim's temperature and supply, as tt does."""
+        return math.isclose(self.temperature, TRIM_TEMPERATURE) and math.isclose(self.vdd, TRIM_VDD)
+
 
 def signoff_bench():
     return Bench(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                  Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?"),
-                 float(os.environ["SIGNOFF_VDD"]))
+                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))

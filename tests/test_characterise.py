@@ -1,9 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.characterise import (
     OFFSET_CODES,
+    Bench,
     FitError,
+    amplifier_deck,
+    amplifier_levels_deck,
     bit_weights,
     extract,
     fit_amplifier,
@@ -12,11 +17,14 @@ from model.characterise import (
     fit_offset,
     fit_stage,
     law,
+    level_nodesets,
     offset_label,
+    read_levels,
     read_op,
     soft_limit,
     split_poles,
 )
+from trim.spice_device import SimulationError
 from trim.wrdata import RecordError
 
 FREQUENCY = np.logspace(1, 7.3, 127)
@@ -219,6 +227,69 @@ def test_read_op(tmp_path):
         read_op(path)
     with pytest.raises(RecordError):
         read_op(tmp_path / "missing.txt")
+
+
+# Bench conditions
+
+@pytest.mark.parametrize("temperature, vdd, same", [(27, 1.8, True), (125, 1.62, False), (27, 1.62, False),
+                                                     (-40, 1.8, False), (27.0, 1.98, False)])
+def test_corner_at_the_trim_conditions(temperature, vdd, same):
+    bench = Bench(Path("h.spice"), Path("n.spice"), Path("."), "c", vdd, temperature)
+    assert bench.at_trim_conditions() is same
+
+
+# Amplifier levels
+
+LEVELS_LOG = """Circuit: levels
+Trying gmin =   1.0000E-03 Note: One successful gmin step
+levels: other -127
+vcm = 1.0006e+00
+xout.xcore.zp = 1.1163e+00
+xout.xcoil.gb0 = 0.0000e+00
+xout.xrfp1.rb = 1.0057e+00
+vddo#branch = -3.1e-04
+levels: other 127
+vcm = 1.0006e+00
+xout.xcore.zp = 1.0998e+00
+xout.xcoil.gb0 = 0.0000e+00
+xout.xrfp1.rb = 1.0060e+00
+vddo#branch = -3.1e-04
+"""
+
+
+def test_levels_are_read_per_operating_point_without_branch_currents():
+    negative, positive = read_levels(LEVELS_LOG, 2)
+    assert negative == {"vcm": 1.0006, "xout.xcore.zp": 1.1163, "xout.xcoil.gb0": 0.0, "xout.xrfp1.rb": 1.0057}
+    assert positive["xout.xcore.zp"] == pytest.approx(1.0998)
+
+
+@pytest.mark.parametrize("log", ["", "levels: nominal\n", LEVELS_LOG.replace("1.1163e+00", "1.1l63")])
+def test_levels_missing_or_garbled_fail(log):
+    with pytest.raises(SimulationError):
+        read_levels(log, 2)
+
+
+def test_level_nodesets_leave_out_the_code_logic():
+    nominal = {"vcm": 1.0006, "xout.xcore.zp": 1.1102, "xout.xcoil.gb0": 1.8, "xout.xrfp1.rb": 1.0058}
+    lines = level_nodesets(nominal, read_levels(LEVELS_LOG, 2))
+    assert lines == [".nodeset v(vcm)=1.0006 v(xout.xcore.zp)=1.1102"]
+
+
+def test_amplifier_deck_takes_the_nodesets_before_its_analyses():
+    plain = amplifier_deck("h.spice", "n.spice", None, None, 24)
+    started = amplifier_deck("h.spice", "n.spice", None, None, 24, [".nodeset v(vcm)=1.0006"])
+    assert ".nodeset v(vcm)=1.0006" not in plain
+    assert started.index(".nodeset v(vcm)=1.0006") < started.index(".control")
+    assert started.replace(".nodeset v(vcm)=1.0006\n", "") == plain
+
+
+def test_levels_deck_at_other_codes_flips_every_gain_bit_and_both_offset_signs():
+    deck = amplifier_levels_deck("h.spice", "n.spice", 27, 1.8, 24, others=True)
+    assert " gb0=1 gb1=1 gb2=1 gb3=0 gb4=0 gb5=1 " in deck
+    assert " ob0=1 ob1=1 ob2=1 ob3=1 ob4=1 ob5=1 ob6=1 ob7=1 " in deck
+    assert deck.count("\nop\n") == 2 and "alter voc7 dc = 0" in deck
+    nominal = amplifier_levels_deck("h.spice", "n.spice", 27, 1.8, 24)
+    assert " gb0=0 gb1=0 gb2=0 gb3=1 gb4=1 gb5=0 " in nominal and nominal.count("\nop\n") == 1
 
 
 def _complex(path, name, response):
