@@ -15,8 +15,7 @@ let ripple = v(outp)-v(outn)
 wrdata ripple_nominal.txt ripple
 
 * highest gain code
-alterparam gcode=63
-reset
+alter vgcode dc = 63
 ac dec 20 10k 2meg
 let ripple = v(outp)-v(outn)
 wrdata ripple_top.txt ripple
