@@ -1,7 +1,5 @@
 * Ortblend coil input protection under a 10 A edge of 50 ns
-.include ../cells/ortblend.spice
-.include fixture.spice
-.include codes.spice
+.include channel.spice
 .param spread=1.3 edge=50n amps=10
 .param rise={edge} step={amps}
 
