@@ -155,7 +155,9 @@ def deck(header, netlist, saturated, closed):
         *measures,
         f"wrdata headroom_dc.txt {' '.join(sat_names)}",
         f"wrdata switch_dc.txt {' '.join(on_names)}",
-        "tran 20n 80u 60u",
+        # The 10 A tone runs four periods before the two that are judged, after which the margins no
+        # longer move in their printed decimal.
+        "tran 20n 60u 40u",
         *measures,
         f"wrdata headroom_tran.txt {' '.join(sat_names)}",
         f"wrdata switch_tran.txt {' '.join(on_names)}",
