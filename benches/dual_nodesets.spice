@@ -1,8 +1,9 @@
 * Operating point of the two-axis fixture at tt, as nodesets
 * Written by benches/nodesets.py from the dual_idd bench, and written again by it
 * whenever a cell or the drawn core changes. Do not edit.
-* Nodes that the codes drive and the resistors' head nodes are left out, so that a
-* trim at other codes still reaches its operating point in a few Newton iterations.
+* Nodes that the codes drive, resistor head nodes and the extraction's position-named
+* nets are left out, so that a trim at other codes still reaches its operating point
+* in a few Newton iterations.
 .nodeset v(xdut.cm_cin_x)=0.96197 v(xdut.cm_cin_y)=0.96197 v(xdut.cm_hall_x)=0.96196 v(xdut.cm_hall_y)=0.96196 v(xdut.cm_loss_x)=0.96201 v(xdut.cm_loss_y)=0.96201
 + v(xdut.cm_out_x)=1.0274 v(xdut.cm_out_y)=1.0274 v(xdut.gn_x)=1.0007 v(xdut.gn_y)=1.0007 v(xdut.gp_x)=1.0007 v(xdut.gp_y)=1.0007
 + v(xdut.ib_cin_x)=0.96022 v(xdut.ib_cin_y)=0.96022 v(xdut.ib_hall_x)=0.96022 v(xdut.ib_hall_y)=0.96022 v(xdut.ib_loss_x)=0.96022 v(xdut.ib_loss_y)=0.96022
@@ -16,86 +17,68 @@
 + v(xdut.xclamp_x.xdfn1.a1)=1.0007 v(xdut.xclamp_x.xdfp0.a1)=1.0007 v(xdut.xclamp_x.xdfp1.a1)=1.0007 v(xdut.xclamp_x.xdnn.a1)=0.0013615 v(xdut.xclamp_x.xdnp.a1)=0.0013615 v(xdut.xclamp_x.xdpn.a1)=1.0007
 + v(xdut.xclamp_x.xdpp.a1)=1.0007 v(xdut.xclamp_y.an)=1.0007 v(xdut.xclamp_y.ap)=1.0007 v(xdut.xclamp_y.dfn)=1.0007 v(xdut.xclamp_y.dfp)=1.0007 v(xdut.xclamp_y.xdfn0.a1)=1.0007
 + v(xdut.xclamp_y.xdfn1.a1)=1.0007 v(xdut.xclamp_y.xdfp0.a1)=1.0007 v(xdut.xclamp_y.xdfp1.a1)=1.0007 v(xdut.xclamp_y.xdnn.a1)=0.0013615 v(xdut.xclamp_y.xdnp.a1)=0.0013615 v(xdut.xclamp_y.xdpn.a1)=1.0007
-+ v(xdut.xclamp_y.xdpp.a1)=1.0007 v(xdut.xcore_x.cbn)=0.0013615 v(xdut.xcore_x.cbp)=0.0013615 v(xdut.xcore_x.net_102_02_172_425)=1.739 v(xdut.xcore_x.net_104_28_172_425)=1.6794 v(xdut.xcore_x.net_110_2_172_425)=1.739
-+ v(xdut.xcore_x.net_112_46_172_425)=1.6794 v(xdut.xcore_x.net_118_38_149_17)=0.41499 v(xdut.xcore_x.net_11_159_74)=0.44774 v(xdut.xcore_x.net_123_149_17)=0.41499 v(xdut.xcore_x.net_127_62_172_275)=0.061344 v(xdut.xcore_x.net_12_61_159_74)=0.44671
-+ v(xdut.xcore_x.net_133_54_172_275)=0.061019 v(xdut.xcore_x.net_139_46_172_275)=0.061018 v(xdut.xcore_x.net_145_38_172_275)=0.061019 v(xdut.xcore_x.net_151_3_172_275)=0.061018 v(xdut.xcore_x.net_160_88_172_425)=1.7385 v(xdut.xcore_x.net_163_14_172_425)=1.6784
-+ v(xdut.xcore_x.net_169_06_153_925)=1.7092 v(xdut.xcore_x.net_174_98_161_56)=1.0007 v(xdut.xcore_x.net_176_59_161_56)=1.0007 v(xdut.xcore_x.net_178_2_161_56)=1.0007 v(xdut.xcore_x.net_182_82_161_56)=1.0007 v(xdut.xcore_x.net_184_43_161_56)=1.0007
-+ v(xdut.xcore_x.net_186_04_161_56)=1.0007 v(xdut.xcore_x.net_1_34_159_74)=0.4467 v(xdut.xcore_x.net_23_46_139_26)=0.41497 v(xdut.xcore_x.net_28_08_139_26)=0.41497 v(xdut.xcore_x.net_2_95_159_74)=0.44614 v(xdut.xcore_x.net_43_68_172_275)=0.061048
-+ v(xdut.xcore_x.net_49_6_172_275)=0.061048 v(xdut.xcore_x.net_4_56_159_74)=0.44668 v(xdut.xcore_x.net_55_52_172_275)=0.061048 v(xdut.xcore_x.net_61_44_172_275)=0.061048 v(xdut.xcore_x.net_67_36_172_275)=0.061057 v(xdut.xcore_x.net_6_17_159_74)=0.4467
-+ v(xdut.xcore_x.net_73_28_172_275)=0.061057 v(xdut.xcore_x.net_7_78_159_74)=0.4467 v(xdut.xcore_x.net_90_18_153_925)=1.7085 v(xdut.xcore_x.net_96_1_153_925)=1.7092 v(xdut.xcore_x.net_9_39_159_74)=0.44721 v(xdut.xcore_x.net_n0_27_159_74)=0.4467
-+ v(xdut.xcore_x.net_n105_28_97_62)=1.739 v(xdut.xcore_x.net_n107_54_97_62)=1.6794 v(xdut.xcore_x.net_n113_46_97_62)=1.739 v(xdut.xcore_x.net_n115_72_97_62)=1.6794 v(xdut.xcore_x.net_n13_93_141_045)=0.46944 v(xdut.xcore_x.net_n16_19_141_045)=0.46971
-+ v(xdut.xcore_x.net_n1_88_159_74)=0.44561 v(xdut.xcore_x.net_n25_42_97_62)=0.41582 v(xdut.xcore_x.net_n30_04_97_62)=0.41411 v(xdut.xcore_x.net_n46_94_97_62)=0.06105 v(xdut.xcore_x.net_n52_86_97_62)=0.061048 v(xdut.xcore_x.net_n58_78_97_62)=0.061047
-+ v(xdut.xcore_x.net_n64_7_97_62)=0.061047 v(xdut.xcore_x.net_n70_62_97_62)=0.061084 v(xdut.xcore_x.net_n76_54_97_62)=0.061088 v(xdut.xcore_x.net_n93_44_97_62)=1.7085 v(xdut.xcore_x.net_n99_36_97_62)=1.7092 v(xdut.xcore_x.xbank_hall_bn0)=0.0013615
-+ v(xdut.xcore_x.xbank_hall_bn1)=0.0013615 v(xdut.xcore_x.xbank_hall_bn2)=0.0013615 v(xdut.xcore_x.xbank_hall_bn3)=0.0013615 v(xdut.xcore_x.xbank_hall_bp0)=0.0013615 v(xdut.xcore_x.xbank_hall_bp1)=0.0013615 v(xdut.xcore_x.xbank_hall_bp2)=0.0013615
-+ v(xdut.xcore_x.xbank_hall_bp3)=0.0013615 v(xdut.xcore_x.xcin_mcm_src)=1.6197 v(xdut.xcore_x.xcin_mln_src)=1.6199 v(xdut.xcore_x.xcin_mlp_src)=1.6199 v(xdut.xcore_x.xcin_mnb_src)=0.12141 v(xdut.xcore_x.xcin_mpib_src)=1.6188
-+ v(xdut.xcore_x.xcin_mpnb_src)=1.6183 v(xdut.xcore_x.xcin_mtn_src)=0.12089 v(xdut.xcore_x.xcin_mtp_src)=0.12089 v(xdut.xcore_x.xcin_mtra_src)=0.12073 v(xdut.xcore_x.xcin_mtrb_src)=0.12073 v(xdut.xcore_x.xcin_mtsa_src)=0.12074
-+ v(xdut.xcore_x.xcin_mtsb_src)=0.12074 v(xdut.xcore_x.xcin_nbias)=0.79707 v(xdut.xcore_x.xcin_ra)=0.41472 v(xdut.xcore_x.xcin_rb)=0.41472 v(xdut.xcore_x.xcin_sa)=0.41521 v(xdut.xcore_x.xcin_sb)=0.41521
-+ v(xdut.xcore_x.xcin_sn)=0.46944 v(xdut.xcore_x.xcin_sp)=0.46944 v(xdut.xcore_x.xhall_fn)=0.44827 v(xdut.xcore_x.xhall_fp)=0.44508 v(xdut.xcore_x.xhall_mcm_src)=1.6197 v(xdut.xcore_x.xhall_mlfn_src)=1.6197
-+ v(xdut.xcore_x.xhall_mlfp_src)=1.6197 v(xdut.xcore_x.xhall_mln_src)=1.6199 v(xdut.xcore_x.xhall_mlp_src)=1.6199 v(xdut.xcore_x.xhall_mnb_src)=0.12141 v(xdut.xcore_x.xhall_mpib_src)=1.6188 v(xdut.xcore_x.xhall_mpnb_src)=1.6183
-+ v(xdut.xcore_x.xhall_mtfn_src)=0.12081 v(xdut.xcore_x.xhall_mtfp_src)=0.12081 v(xdut.xcore_x.xhall_mtn_src)=0.12088 v(xdut.xcore_x.xhall_mtp_src)=0.12089 v(xdut.xcore_x.xhall_mtra_src)=0.12073 v(xdut.xcore_x.xhall_mtrb_src)=0.12073
-+ v(xdut.xcore_x.xhall_mtsa_src)=0.12074 v(xdut.xcore_x.xhall_mtsb_src)=0.12073 v(xdut.xcore_x.xhall_nbias)=0.79707 v(xdut.xcore_x.xhall_ra)=0.41498 v(xdut.xcore_x.xhall_rb)=0.41446 v(xdut.xcore_x.xhall_sa)=0.41665
-+ v(xdut.xcore_x.xhall_sb)=0.41376 v(xdut.xcore_x.xhall_sn)=0.46897 v(xdut.xcore_x.xhall_sp)=0.47045 v(xdut.xcore_x.xloss_mcm_src)=1.6197 v(xdut.xcore_x.xloss_mln_src)=1.6198 v(xdut.xcore_x.xloss_mlp_src)=1.6198
-+ v(xdut.xcore_x.xloss_mnb_src)=0.12133 v(xdut.xcore_x.xloss_mpib_src)=1.6188 v(xdut.xcore_x.xloss_mpnb_src)=1.6183 v(xdut.xcore_x.xloss_mtra_src)=0.12068 v(xdut.xcore_x.xloss_mtrb_src)=0.12068 v(xdut.xcore_x.xloss_mtsa_src)=0.12068
-+ v(xdut.xcore_x.xloss_mtsb_src)=0.12068 v(xdut.xcore_x.xloss_mtsn_src)=0.12075 v(xdut.xcore_x.xloss_mtsp_src)=0.12075 v(xdut.xcore_x.xloss_nbias)=0.79696 v(xdut.xcore_x.xloss_ra)=0.41473 v(xdut.xcore_x.xloss_rb)=0.41473
-+ v(xdut.xcore_x.xloss_sa)=0.41525 v(xdut.xcore_x.xloss_sb)=0.41525 v(xdut.xcore_x.xloss_sn)=0.44671 v(xdut.xcore_x.xloss_sp)=0.4467 v(xdut.xcore_y.cbn)=0.0013615 v(xdut.xcore_y.cbp)=0.0013615
-+ v(xdut.xcore_y.net_102_02_172_425)=1.739 v(xdut.xcore_y.net_104_28_172_425)=1.6794 v(xdut.xcore_y.net_110_2_172_425)=1.739 v(xdut.xcore_y.net_112_46_172_425)=1.6794 v(xdut.xcore_y.net_118_38_149_17)=0.41499 v(xdut.xcore_y.net_11_159_74)=0.44774
-+ v(xdut.xcore_y.net_123_149_17)=0.41499 v(xdut.xcore_y.net_127_62_172_275)=0.061344 v(xdut.xcore_y.net_12_61_159_74)=0.44671 v(xdut.xcore_y.net_133_54_172_275)=0.061019 v(xdut.xcore_y.net_139_46_172_275)=0.061018 v(xdut.xcore_y.net_145_38_172_275)=0.061019
-+ v(xdut.xcore_y.net_151_3_172_275)=0.061018 v(xdut.xcore_y.net_160_88_172_425)=1.7385 v(xdut.xcore_y.net_163_14_172_425)=1.6784 v(xdut.xcore_y.net_169_06_153_925)=1.7092 v(xdut.xcore_y.net_174_98_161_56)=1.0007 v(xdut.xcore_y.net_176_59_161_56)=1.0007
-+ v(xdut.xcore_y.net_178_2_161_56)=1.0007 v(xdut.xcore_y.net_182_82_161_56)=1.0007 v(xdut.xcore_y.net_184_43_161_56)=1.0007 v(xdut.xcore_y.net_186_04_161_56)=1.0007 v(xdut.xcore_y.net_1_34_159_74)=0.4467 v(xdut.xcore_y.net_23_46_139_26)=0.41497
-+ v(xdut.xcore_y.net_28_08_139_26)=0.41497 v(xdut.xcore_y.net_2_95_159_74)=0.44614 v(xdut.xcore_y.net_43_68_172_275)=0.061048 v(xdut.xcore_y.net_49_6_172_275)=0.061048 v(xdut.xcore_y.net_4_56_159_74)=0.44668 v(xdut.xcore_y.net_55_52_172_275)=0.061048
-+ v(xdut.xcore_y.net_61_44_172_275)=0.061048 v(xdut.xcore_y.net_67_36_172_275)=0.061057 v(xdut.xcore_y.net_6_17_159_74)=0.4467 v(xdut.xcore_y.net_73_28_172_275)=0.061057 v(xdut.xcore_y.net_7_78_159_74)=0.4467 v(xdut.xcore_y.net_90_18_153_925)=1.7085
-+ v(xdut.xcore_y.net_96_1_153_925)=1.7092 v(xdut.xcore_y.net_9_39_159_74)=0.44721 v(xdut.xcore_y.net_n0_27_159_74)=0.4467 v(xdut.xcore_y.net_n105_28_97_62)=1.739 v(xdut.xcore_y.net_n107_54_97_62)=1.6794 v(xdut.xcore_y.net_n113_46_97_62)=1.739
-+ v(xdut.xcore_y.net_n115_72_97_62)=1.6794 v(xdut.xcore_y.net_n13_93_141_045)=0.46944 v(xdut.xcore_y.net_n16_19_141_045)=0.46971 v(xdut.xcore_y.net_n1_88_159_74)=0.44561 v(xdut.xcore_y.net_n25_42_97_62)=0.41582 v(xdut.xcore_y.net_n30_04_97_62)=0.41411
-+ v(xdut.xcore_y.net_n46_94_97_62)=0.06105 v(xdut.xcore_y.net_n52_86_97_62)=0.061048 v(xdut.xcore_y.net_n58_78_97_62)=0.061047 v(xdut.xcore_y.net_n64_7_97_62)=0.061047 v(xdut.xcore_y.net_n70_62_97_62)=0.061084 v(xdut.xcore_y.net_n76_54_97_62)=0.061088
-+ v(xdut.xcore_y.net_n93_44_97_62)=1.7085 v(xdut.xcore_y.net_n99_36_97_62)=1.7092 v(xdut.xcore_y.xbank_hall_bn0)=0.0013615 v(xdut.xcore_y.xbank_hall_bn1)=0.0013615 v(xdut.xcore_y.xbank_hall_bn2)=0.0013615 v(xdut.xcore_y.xbank_hall_bn3)=0.0013615
-+ v(xdut.xcore_y.xbank_hall_bp0)=0.0013615 v(xdut.xcore_y.xbank_hall_bp1)=0.0013615 v(xdut.xcore_y.xbank_hall_bp2)=0.0013615 v(xdut.xcore_y.xbank_hall_bp3)=0.0013615 v(xdut.xcore_y.xcin_mcm_src)=1.6197 v(xdut.xcore_y.xcin_mln_src)=1.6199
-+ v(xdut.xcore_y.xcin_mlp_src)=1.6199 v(xdut.xcore_y.xcin_mnb_src)=0.12141 v(xdut.xcore_y.xcin_mpib_src)=1.6188 v(xdut.xcore_y.xcin_mpnb_src)=1.6183 v(xdut.xcore_y.xcin_mtn_src)=0.12089 v(xdut.xcore_y.xcin_mtp_src)=0.12089
-+ v(xdut.xcore_y.xcin_mtra_src)=0.12073 v(xdut.xcore_y.xcin_mtrb_src)=0.12073 v(xdut.xcore_y.xcin_mtsa_src)=0.12074 v(xdut.xcore_y.xcin_mtsb_src)=0.12074 v(xdut.xcore_y.xcin_nbias)=0.79707 v(xdut.xcore_y.xcin_ra)=0.41472
-+ v(xdut.xcore_y.xcin_rb)=0.41472 v(xdut.xcore_y.xcin_sa)=0.41521 v(xdut.xcore_y.xcin_sb)=0.41521 v(xdut.xcore_y.xcin_sn)=0.46944 v(xdut.xcore_y.xcin_sp)=0.46944 v(xdut.xcore_y.xhall_fn)=0.44827
-+ v(xdut.xcore_y.xhall_fp)=0.44508 v(xdut.xcore_y.xhall_mcm_src)=1.6197 v(xdut.xcore_y.xhall_mlfn_src)=1.6197 v(xdut.xcore_y.xhall_mlfp_src)=1.6197 v(xdut.xcore_y.xhall_mln_src)=1.6199 v(xdut.xcore_y.xhall_mlp_src)=1.6199
-+ v(xdut.xcore_y.xhall_mnb_src)=0.12141 v(xdut.xcore_y.xhall_mpib_src)=1.6188 v(xdut.xcore_y.xhall_mpnb_src)=1.6183 v(xdut.xcore_y.xhall_mtfn_src)=0.12081 v(xdut.xcore_y.xhall_mtfp_src)=0.12081 v(xdut.xcore_y.xhall_mtn_src)=0.12088
-+ v(xdut.xcore_y.xhall_mtp_src)=0.12089 v(xdut.xcore_y.xhall_mtra_src)=0.12073 v(xdut.xcore_y.xhall_mtrb_src)=0.12073 v(xdut.xcore_y.xhall_mtsa_src)=0.12074 v(xdut.xcore_y.xhall_mtsb_src)=0.12073 v(xdut.xcore_y.xhall_nbias)=0.79707
-+ v(xdut.xcore_y.xhall_ra)=0.41498 v(xdut.xcore_y.xhall_rb)=0.41446 v(xdut.xcore_y.xhall_sa)=0.41665 v(xdut.xcore_y.xhall_sb)=0.41376 v(xdut.xcore_y.xhall_sn)=0.46897 v(xdut.xcore_y.xhall_sp)=0.47045
-+ v(xdut.xcore_y.xloss_mcm_src)=1.6197 v(xdut.xcore_y.xloss_mln_src)=1.6198 v(xdut.xcore_y.xloss_mlp_src)=1.6198 v(xdut.xcore_y.xloss_mnb_src)=0.12133 v(xdut.xcore_y.xloss_mpib_src)=1.6188 v(xdut.xcore_y.xloss_mpnb_src)=1.6183
-+ v(xdut.xcore_y.xloss_mtra_src)=0.12068 v(xdut.xcore_y.xloss_mtrb_src)=0.12068 v(xdut.xcore_y.xloss_mtsa_src)=0.12068 v(xdut.xcore_y.xloss_mtsb_src)=0.12068 v(xdut.xcore_y.xloss_mtsn_src)=0.12075 v(xdut.xcore_y.xloss_mtsp_src)=0.12075
-+ v(xdut.xcore_y.xloss_nbias)=0.79696 v(xdut.xcore_y.xloss_ra)=0.41473 v(xdut.xcore_y.xloss_rb)=0.41473 v(xdut.xcore_y.xloss_sa)=0.41525 v(xdut.xcore_y.xloss_sb)=0.41525 v(xdut.xcore_y.xloss_sn)=0.44671
-+ v(xdut.xcore_y.xloss_sp)=0.4467 v(xdut.xout_x.enb)=0.0013621 v(xdut.xout_x.fn1)=1.0099 v(xdut.xout_x.fn2)=1.0048 v(xdut.xout_x.fn3)=0.9998 v(xdut.xout_x.fp1)=1.0039
-+ v(xdut.xout_x.fp2)=1.0009 v(xdut.xout_x.fp3)=0.99782 v(xdut.xout_x.sumn)=0.99475 v(xdut.xout_x.sump)=0.99476 v(xdut.xout_x.xcoil.an0)=0.99272 v(xdut.xout_x.xcoil.an1)=0.99281
-+ v(xdut.xout_x.xcoil.an2)=0.993 v(xdut.xout_x.xcoil.an3)=0.99337 v(xdut.xout_x.xcoil.an4)=0.99305 v(xdut.xout_x.xcoil.ap0)=0.99272 v(xdut.xout_x.xcoil.ap1)=0.99282 v(xdut.xout_x.xcoil.ap2)=0.993
-+ v(xdut.xout_x.xcoil.ap3)=0.99338 v(xdut.xout_x.xcoil.ap4)=0.99306 v(xdut.xout_x.xcoil.dump)=0.99263 v(xdut.xout_x.xcoil.fn1)=0.9926 v(xdut.xout_x.xcoil.fn2)=0.99332 v(xdut.xout_x.xcoil.fn3)=0.99404
-+ v(xdut.xout_x.xcoil.fp1)=0.9926 v(xdut.xout_x.xcoil.fp2)=0.99332 v(xdut.xout_x.xcoil.fp3)=0.99404 v(xdut.xout_x.xcoil.ln0)=0.99263 v(xdut.xout_x.xcoil.ln1)=0.99263 v(xdut.xout_x.xcoil.ln2)=0.99263
-+ v(xdut.xout_x.xcoil.ln3)=0.99475 v(xdut.xout_x.xcoil.ln4)=0.99475 v(xdut.xout_x.xcoil.ln5)=0.99263 v(xdut.xout_x.xcoil.lp0)=0.99263 v(xdut.xout_x.xcoil.lp1)=0.99263 v(xdut.xout_x.xcoil.lp2)=0.99263
-+ v(xdut.xout_x.xcoil.lp3)=0.99476 v(xdut.xout_x.xcoil.lp4)=0.99476 v(xdut.xout_x.xcoil.lp5)=0.99263 v(xdut.xout_x.xcoil.ltn)=0.99263 v(xdut.xout_x.xcoil.ltp)=0.99263 v(xdut.xout_x.xcoil.mn0)=0.99268
-+ v(xdut.xout_x.xcoil.mn1)=0.99272 v(xdut.xout_x.xcoil.mn2)=0.99282 v(xdut.xout_x.xcoil.mn3)=0.99406 v(xdut.xout_x.xcoil.mn4)=0.9939 v(xdut.xout_x.xcoil.mn5)=0.99225 v(xdut.xout_x.xcoil.mp0)=0.99268
-+ v(xdut.xout_x.xcoil.mp1)=0.99272 v(xdut.xout_x.xcoil.mp2)=0.99282 v(xdut.xout_x.xcoil.mp3)=0.99407 v(xdut.xout_x.xcoil.mp4)=0.99391 v(xdut.xout_x.xcoil.mp5)=0.99226 v(xdut.xout_x.xcoil.mtn)=0.99268
-+ v(xdut.xout_x.xcoil.mtp)=0.99268 v(xdut.xout_x.xcore.cm)=1.011 v(xdut.xout_x.xcore.cmd)=1.0475 v(xdut.xout_x.xcore.nb)=0.75804 v(xdut.xout_x.xcore.tail)=0.40389 v(xdut.xout_x.xcore.tc)=0.3421
-+ v(xdut.xout_x.xcore.xn)=1.1157 v(xdut.xout_x.xcore.xp)=1.1151 v(xdut.xout_x.xcore.zn)=1.1157 v(xdut.xout_x.xcore.zp)=1.1151 v(xdut.xout_x.xhall.an0)=0.99292 v(xdut.xout_x.xhall.an1)=0.99301
-+ v(xdut.xout_x.xhall.an2)=0.99321 v(xdut.xout_x.xhall.an3)=0.99263 v(xdut.xout_x.xhall.an4)=0.99196 v(xdut.xout_x.xhall.ap0)=0.99304 v(xdut.xout_x.xhall.ap1)=0.99326 v(xdut.xout_x.xhall.ap2)=0.99371
-+ v(xdut.xout_x.xhall.ap3)=0.99363 v(xdut.xout_x.xhall.ap4)=0.99395 v(xdut.xout_x.xhall.dump)=0.99282 v(xdut.xout_x.xhall.fn1)=0.9911 v(xdut.xout_x.xhall.fn2)=0.99232 v(xdut.xout_x.xhall.fn3)=0.99354
-+ v(xdut.xout_x.xhall.fp1)=0.99408 v(xdut.xout_x.xhall.fp2)=0.99431 v(xdut.xout_x.xhall.fp3)=0.99454 v(xdut.xout_x.xhall.gb0)=1.7986 v(xdut.xout_x.xhall.gb1)=1.7986 v(xdut.xout_x.xhall.gb2)=0.0013621
-+ v(xdut.xout_x.xhall.gb3)=1.7986 v(xdut.xout_x.xhall.gb4)=0.0013621 v(xdut.xout_x.xhall.gb5)=1.7986 v(xdut.xout_x.xhall.ln0)=0.99282 v(xdut.xout_x.xhall.ln1)=0.99282 v(xdut.xout_x.xhall.ln2)=0.99475
-+ v(xdut.xout_x.xhall.ln3)=0.99282 v(xdut.xout_x.xhall.ln4)=0.99475 v(xdut.xout_x.xhall.ln5)=0.99281 v(xdut.xout_x.xhall.lp0)=0.99282 v(xdut.xout_x.xhall.lp1)=0.99282 v(xdut.xout_x.xhall.lp2)=0.99476
-+ v(xdut.xout_x.xhall.lp3)=0.99282 v(xdut.xout_x.xhall.lp4)=0.99476 v(xdut.xout_x.xhall.lp5)=0.99282 v(xdut.xout_x.xhall.ltn)=0.99282 v(xdut.xout_x.xhall.ltp)=0.99282 v(xdut.xout_x.xhall.mn0)=0.99287
-+ v(xdut.xout_x.xhall.mn1)=0.99292 v(xdut.xout_x.xhall.mn2)=0.99398 v(xdut.xout_x.xhall.mn3)=0.99272 v(xdut.xout_x.xhall.mn4)=0.99335 v(xdut.xout_x.xhall.mn5)=0.99135 v(xdut.xout_x.xhall.mp0)=0.99293
-+ v(xdut.xout_x.xhall.mp1)=0.99304 v(xdut.xout_x.xhall.mp2)=0.99423 v(xdut.xout_x.xhall.mp3)=0.99322 v(xdut.xout_x.xhall.mp4)=0.99435 v(xdut.xout_x.xhall.mp5)=0.99334 v(xdut.xout_x.xhall.mtn)=0.99287
-+ v(xdut.xout_x.xhall.mtp)=0.99293 v(xdut.xout_x.xoffset.bus)=0.99477 v(xdut.xout_x.xoffset.lbus)=0.99476 v(xdut.xout_x.xoffset.nd)=0.6819 v(xdut.xout_x.xoffset.vg)=0.90348 v(xdut.xout_x.xoffset.vgs)=1.7789
-+ v(xdut.xout_y.enb)=0.0013621 v(xdut.xout_y.fn1)=1.0099 v(xdut.xout_y.fn2)=1.0048 v(xdut.xout_y.fn3)=0.9998 v(xdut.xout_y.fp1)=1.0039 v(xdut.xout_y.fp2)=1.0009
-+ v(xdut.xout_y.fp3)=0.99782 v(xdut.xout_y.sumn)=0.99475 v(xdut.xout_y.sump)=0.99476 v(xdut.xout_y.xcoil.an0)=0.99272 v(xdut.xout_y.xcoil.an1)=0.99281 v(xdut.xout_y.xcoil.an2)=0.993
-+ v(xdut.xout_y.xcoil.an3)=0.99337 v(xdut.xout_y.xcoil.an4)=0.99305 v(xdut.xout_y.xcoil.ap0)=0.99272 v(xdut.xout_y.xcoil.ap1)=0.99282 v(xdut.xout_y.xcoil.ap2)=0.993 v(xdut.xout_y.xcoil.ap3)=0.99338
-+ v(xdut.xout_y.xcoil.ap4)=0.99306 v(xdut.xout_y.xcoil.dump)=0.99263 v(xdut.xout_y.xcoil.fn1)=0.9926 v(xdut.xout_y.xcoil.fn2)=0.99332 v(xdut.xout_y.xcoil.fn3)=0.99404 v(xdut.xout_y.xcoil.fp1)=0.9926
-+ v(xdut.xout_y.xcoil.fp2)=0.99332 v(xdut.xout_y.xcoil.fp3)=0.99404 v(xdut.xout_y.xcoil.ln0)=0.99263 v(xdut.xout_y.xcoil.ln1)=0.99263 v(xdut.xout_y.xcoil.ln2)=0.99263 v(xdut.xout_y.xcoil.ln3)=0.99475
-+ v(xdut.xout_y.xcoil.ln4)=0.99475 v(xdut.xout_y.xcoil.ln5)=0.99263 v(xdut.xout_y.xcoil.lp0)=0.99263 v(xdut.xout_y.xcoil.lp1)=0.99263 v(xdut.xout_y.xcoil.lp2)=0.99263 v(xdut.xout_y.xcoil.lp3)=0.99476
-+ v(xdut.xout_y.xcoil.lp4)=0.99476 v(xdut.xout_y.xcoil.lp5)=0.99263 v(xdut.xout_y.xcoil.ltn)=0.99263 v(xdut.xout_y.xcoil.ltp)=0.99263 v(xdut.xout_y.xcoil.mn0)=0.99268 v(xdut.xout_y.xcoil.mn1)=0.99272
-+ v(xdut.xout_y.xcoil.mn2)=0.99282 v(xdut.xout_y.xcoil.mn3)=0.99406 v(xdut.xout_y.xcoil.mn4)=0.9939 v(xdut.xout_y.xcoil.mn5)=0.99225 v(xdut.xout_y.xcoil.mp0)=0.99268 v(xdut.xout_y.xcoil.mp1)=0.99272
-+ v(xdut.xout_y.xcoil.mp2)=0.99282 v(xdut.xout_y.xcoil.mp3)=0.99407 v(xdut.xout_y.xcoil.mp4)=0.99391 v(xdut.xout_y.xcoil.mp5)=0.99226 v(xdut.xout_y.xcoil.mtn)=0.99268 v(xdut.xout_y.xcoil.mtp)=0.99268
-+ v(xdut.xout_y.xcore.cm)=1.011 v(xdut.xout_y.xcore.cmd)=1.0475 v(xdut.xout_y.xcore.nb)=0.75804 v(xdut.xout_y.xcore.tail)=0.40389 v(xdut.xout_y.xcore.tc)=0.3421 v(xdut.xout_y.xcore.xn)=1.1157
-+ v(xdut.xout_y.xcore.xp)=1.1151 v(xdut.xout_y.xcore.zn)=1.1157 v(xdut.xout_y.xcore.zp)=1.1151 v(xdut.xout_y.xhall.an0)=0.99292 v(xdut.xout_y.xhall.an1)=0.99301 v(xdut.xout_y.xhall.an2)=0.99321
-+ v(xdut.xout_y.xhall.an3)=0.99263 v(xdut.xout_y.xhall.an4)=0.99196 v(xdut.xout_y.xhall.ap0)=0.99304 v(xdut.xout_y.xhall.ap1)=0.99326 v(xdut.xout_y.xhall.ap2)=0.99371 v(xdut.xout_y.xhall.ap3)=0.99363
-+ v(xdut.xout_y.xhall.ap4)=0.99395 v(xdut.xout_y.xhall.dump)=0.99282 v(xdut.xout_y.xhall.fn1)=0.9911 v(xdut.xout_y.xhall.fn2)=0.99232 v(xdut.xout_y.xhall.fn3)=0.99354 v(xdut.xout_y.xhall.fp1)=0.99408
-+ v(xdut.xout_y.xhall.fp2)=0.99431 v(xdut.xout_y.xhall.fp3)=0.99454 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986 v(xdut.xout_y.xhall.gb2)=0.0013621 v(xdut.xout_y.xhall.gb3)=1.7986
-+ v(xdut.xout_y.xhall.gb4)=0.0013621 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.99282 v(xdut.xout_y.xhall.ln1)=0.99282 v(xdut.xout_y.xhall.ln2)=0.99475 v(xdut.xout_y.xhall.ln3)=0.99282
-+ v(xdut.xout_y.xhall.ln4)=0.99475 v(xdut.xout_y.xhall.ln5)=0.99281 v(xdut.xout_y.xhall.lp0)=0.99282 v(xdut.xout_y.xhall.lp1)=0.99282 v(xdut.xout_y.xhall.lp2)=0.99476 v(xdut.xout_y.xhall.lp3)=0.99282
-+ v(xdut.xout_y.xhall.lp4)=0.99476 v(xdut.xout_y.xhall.lp5)=0.99282 v(xdut.xout_y.xhall.ltn)=0.99282 v(xdut.xout_y.xhall.ltp)=0.99282 v(xdut.xout_y.xhall.mn0)=0.99287 v(xdut.xout_y.xhall.mn1)=0.99292
-+ v(xdut.xout_y.xhall.mn2)=0.99398 v(xdut.xout_y.xhall.mn3)=0.99272 v(xdut.xout_y.xhall.mn4)=0.99335 v(xdut.xout_y.xhall.mn5)=0.99135 v(xdut.xout_y.xhall.mp0)=0.99293 v(xdut.xout_y.xhall.mp1)=0.99304
-+ v(xdut.xout_y.xhall.mp2)=0.99423 v(xdut.xout_y.xhall.mp3)=0.99322 v(xdut.xout_y.xhall.mp4)=0.99435 v(xdut.xout_y.xhall.mp5)=0.99334 v(xdut.xout_y.xhall.mtn)=0.99287 v(xdut.xout_y.xhall.mtp)=0.99293
-+ v(xdut.xout_y.xoffset.bus)=0.99477 v(xdut.xout_y.xoffset.lbus)=0.99476 v(xdut.xout_y.xoffset.nd)=0.6819 v(xdut.xout_y.xoffset.vg)=0.90348 v(xdut.xout_y.xoffset.vgs)=1.7789
++ v(xdut.xclamp_y.xdpp.a1)=1.0007 v(xdut.xcore_x.cbn)=0.0013615 v(xdut.xcore_x.cbp)=0.0013615 v(xdut.xcore_x.xbank_hall_bn0)=0.0013615 v(xdut.xcore_x.xbank_hall_bn1)=0.0013615 v(xdut.xcore_x.xbank_hall_bn2)=0.0013615
++ v(xdut.xcore_x.xbank_hall_bn3)=0.0013615 v(xdut.xcore_x.xbank_hall_bp0)=0.0013615 v(xdut.xcore_x.xbank_hall_bp1)=0.0013615 v(xdut.xcore_x.xbank_hall_bp2)=0.0013615 v(xdut.xcore_x.xbank_hall_bp3)=0.0013615 v(xdut.xcore_x.xcin_mcm_src)=1.6197
++ v(xdut.xcore_x.xcin_mln_src)=1.6199 v(xdut.xcore_x.xcin_mlp_src)=1.6199 v(xdut.xcore_x.xcin_mnb_src)=0.12141 v(xdut.xcore_x.xcin_mpib_src)=1.6188 v(xdut.xcore_x.xcin_mpnb_src)=1.6183 v(xdut.xcore_x.xcin_mtn_src)=0.12089
++ v(xdut.xcore_x.xcin_mtp_src)=0.12089 v(xdut.xcore_x.xcin_mtra_src)=0.12073 v(xdut.xcore_x.xcin_mtrb_src)=0.12073 v(xdut.xcore_x.xcin_mtsa_src)=0.12074 v(xdut.xcore_x.xcin_mtsb_src)=0.12074 v(xdut.xcore_x.xcin_nbias)=0.79707
++ v(xdut.xcore_x.xcin_ra)=0.41472 v(xdut.xcore_x.xcin_rb)=0.41472 v(xdut.xcore_x.xcin_sa)=0.41521 v(xdut.xcore_x.xcin_sb)=0.41521 v(xdut.xcore_x.xcin_sn)=0.46944 v(xdut.xcore_x.xcin_sp)=0.46944
++ v(xdut.xcore_x.xhall_fn)=0.44827 v(xdut.xcore_x.xhall_fp)=0.44508 v(xdut.xcore_x.xhall_mcm_src)=1.6197 v(xdut.xcore_x.xhall_mlfn_src)=1.6197 v(xdut.xcore_x.xhall_mlfp_src)=1.6197 v(xdut.xcore_x.xhall_mln_src)=1.6199
++ v(xdut.xcore_x.xhall_mlp_src)=1.6199 v(xdut.xcore_x.xhall_mnb_src)=0.12141 v(xdut.xcore_x.xhall_mpib_src)=1.6188 v(xdut.xcore_x.xhall_mpnb_src)=1.6183 v(xdut.xcore_x.xhall_mtfn_src)=0.12081 v(xdut.xcore_x.xhall_mtfp_src)=0.12081
++ v(xdut.xcore_x.xhall_mtn_src)=0.12088 v(xdut.xcore_x.xhall_mtp_src)=0.12089 v(xdut.xcore_x.xhall_mtra_src)=0.12073 v(xdut.xcore_x.xhall_mtrb_src)=0.12073 v(xdut.xcore_x.xhall_mtsa_src)=0.12074 v(xdut.xcore_x.xhall_mtsb_src)=0.12073
++ v(xdut.xcore_x.xhall_nbias)=0.79707 v(xdut.xcore_x.xhall_ra)=0.41498 v(xdut.xcore_x.xhall_rb)=0.41446 v(xdut.xcore_x.xhall_sa)=0.41665 v(xdut.xcore_x.xhall_sb)=0.41376 v(xdut.xcore_x.xhall_sn)=0.46897
++ v(xdut.xcore_x.xhall_sp)=0.47045 v(xdut.xcore_x.xloss_mcm_src)=1.6197 v(xdut.xcore_x.xloss_mln_src)=1.6198 v(xdut.xcore_x.xloss_mlp_src)=1.6198 v(xdut.xcore_x.xloss_mnb_src)=0.12133 v(xdut.xcore_x.xloss_mpib_src)=1.6188
++ v(xdut.xcore_x.xloss_mpnb_src)=1.6183 v(xdut.xcore_x.xloss_mtra_src)=0.12068 v(xdut.xcore_x.xloss_mtrb_src)=0.12068 v(xdut.xcore_x.xloss_mtsa_src)=0.12068 v(xdut.xcore_x.xloss_mtsb_src)=0.12068 v(xdut.xcore_x.xloss_mtsn_src)=0.12075
++ v(xdut.xcore_x.xloss_mtsp_src)=0.12075 v(xdut.xcore_x.xloss_nbias)=0.79696 v(xdut.xcore_x.xloss_ra)=0.41473 v(xdut.xcore_x.xloss_rb)=0.41473 v(xdut.xcore_x.xloss_sa)=0.41525 v(xdut.xcore_x.xloss_sb)=0.41525
++ v(xdut.xcore_x.xloss_sn)=0.44671 v(xdut.xcore_x.xloss_sp)=0.4467 v(xdut.xcore_y.cbn)=0.0013615 v(xdut.xcore_y.cbp)=0.0013615 v(xdut.xcore_y.xbank_hall_bn0)=0.0013615 v(xdut.xcore_y.xbank_hall_bn1)=0.0013615
++ v(xdut.xcore_y.xbank_hall_bn2)=0.0013615 v(xdut.xcore_y.xbank_hall_bn3)=0.0013615 v(xdut.xcore_y.xbank_hall_bp0)=0.0013615 v(xdut.xcore_y.xbank_hall_bp1)=0.0013615 v(xdut.xcore_y.xbank_hall_bp2)=0.0013615 v(xdut.xcore_y.xbank_hall_bp3)=0.0013615
++ v(xdut.xcore_y.xcin_mcm_src)=1.6197 v(xdut.xcore_y.xcin_mln_src)=1.6199 v(xdut.xcore_y.xcin_mlp_src)=1.6199 v(xdut.xcore_y.xcin_mnb_src)=0.12141 v(xdut.xcore_y.xcin_mpib_src)=1.6188 v(xdut.xcore_y.xcin_mpnb_src)=1.6183
++ v(xdut.xcore_y.xcin_mtn_src)=0.12089 v(xdut.xcore_y.xcin_mtp_src)=0.12089 v(xdut.xcore_y.xcin_mtra_src)=0.12073 v(xdut.xcore_y.xcin_mtrb_src)=0.12073 v(xdut.xcore_y.xcin_mtsa_src)=0.12074 v(xdut.xcore_y.xcin_mtsb_src)=0.12074
++ v(xdut.xcore_y.xcin_nbias)=0.79707 v(xdut.xcore_y.xcin_ra)=0.41472 v(xdut.xcore_y.xcin_rb)=0.41472 v(xdut.xcore_y.xcin_sa)=0.41521 v(xdut.xcore_y.xcin_sb)=0.41521 v(xdut.xcore_y.xcin_sn)=0.46944
++ v(xdut.xcore_y.xcin_sp)=0.46944 v(xdut.xcore_y.xhall_fn)=0.44827 v(xdut.xcore_y.xhall_fp)=0.44508 v(xdut.xcore_y.xhall_mcm_src)=1.6197 v(xdut.xcore_y.xhall_mlfn_src)=1.6197 v(xdut.xcore_y.xhall_mlfp_src)=1.6197
++ v(xdut.xcore_y.xhall_mln_src)=1.6199 v(xdut.xcore_y.xhall_mlp_src)=1.6199 v(xdut.xcore_y.xhall_mnb_src)=0.12141 v(xdut.xcore_y.xhall_mpib_src)=1.6188 v(xdut.xcore_y.xhall_mpnb_src)=1.6183 v(xdut.xcore_y.xhall_mtfn_src)=0.12081
++ v(xdut.xcore_y.xhall_mtfp_src)=0.12081 v(xdut.xcore_y.xhall_mtn_src)=0.12088 v(xdut.xcore_y.xhall_mtp_src)=0.12089 v(xdut.xcore_y.xhall_mtra_src)=0.12073 v(xdut.xcore_y.xhall_mtrb_src)=0.12073 v(xdut.xcore_y.xhall_mtsa_src)=0.12074
++ v(xdut.xcore_y.xhall_mtsb_src)=0.12073 v(xdut.xcore_y.xhall_nbias)=0.79707 v(xdut.xcore_y.xhall_ra)=0.41498 v(xdut.xcore_y.xhall_rb)=0.41446 v(xdut.xcore_y.xhall_sa)=0.41665 v(xdut.xcore_y.xhall_sb)=0.41376
++ v(xdut.xcore_y.xhall_sn)=0.46897 v(xdut.xcore_y.xhall_sp)=0.47045 v(xdut.xcore_y.xloss_mcm_src)=1.6197 v(xdut.xcore_y.xloss_mln_src)=1.6198 v(xdut.xcore_y.xloss_mlp_src)=1.6198 v(xdut.xcore_y.xloss_mnb_src)=0.12133
++ v(xdut.xcore_y.xloss_mpib_src)=1.6188 v(xdut.xcore_y.xloss_mpnb_src)=1.6183 v(xdut.xcore_y.xloss_mtra_src)=0.12068 v(xdut.xcore_y.xloss_mtrb_src)=0.12068 v(xdut.xcore_y.xloss_mtsa_src)=0.12068 v(xdut.xcore_y.xloss_mtsb_src)=0.12068
++ v(xdut.xcore_y.xloss_mtsn_src)=0.12075 v(xdut.xcore_y.xloss_mtsp_src)=0.12075 v(xdut.xcore_y.xloss_nbias)=0.79696 v(xdut.xcore_y.xloss_ra)=0.41473 v(xdut.xcore_y.xloss_rb)=0.41473 v(xdut.xcore_y.xloss_sa)=0.41525
++ v(xdut.xcore_y.xloss_sb)=0.41525 v(xdut.xcore_y.xloss_sn)=0.44671 v(xdut.xcore_y.xloss_sp)=0.4467 v(xdut.xout_x.enb)=0.0013621 v(xdut.xout_x.fn1)=1.0099 v(xdut.xout_x.fn2)=1.0048
++ v(xdut.xout_x.fn3)=0.9998 v(xdut.xout_x.fp1)=1.0039 v(xdut.xout_x.fp2)=1.0009 v(xdut.xout_x.fp3)=0.99782 v(xdut.xout_x.sumn)=0.99475 v(xdut.xout_x.sump)=0.99476
++ v(xdut.xout_x.xcoil.an0)=0.99272 v(xdut.xout_x.xcoil.an1)=0.99281 v(xdut.xout_x.xcoil.an2)=0.993 v(xdut.xout_x.xcoil.an3)=0.99337 v(xdut.xout_x.xcoil.an4)=0.99305 v(xdut.xout_x.xcoil.ap0)=0.99272
++ v(xdut.xout_x.xcoil.ap1)=0.99282 v(xdut.xout_x.xcoil.ap2)=0.993 v(xdut.xout_x.xcoil.ap3)=0.99338 v(xdut.xout_x.xcoil.ap4)=0.99306 v(xdut.xout_x.xcoil.dump)=0.99263 v(xdut.xout_x.xcoil.fn1)=0.9926
++ v(xdut.xout_x.xcoil.fn2)=0.99332 v(xdut.xout_x.xcoil.fn3)=0.99404 v(xdut.xout_x.xcoil.fp1)=0.9926 v(xdut.xout_x.xcoil.fp2)=0.99332 v(xdut.xout_x.xcoil.fp3)=0.99404 v(xdut.xout_x.xcoil.ln0)=0.99263
++ v(xdut.xout_x.xcoil.ln1)=0.99263 v(xdut.xout_x.xcoil.ln2)=0.99263 v(xdut.xout_x.xcoil.ln3)=0.99475 v(xdut.xout_x.xcoil.ln4)=0.99475 v(xdut.xout_x.xcoil.ln5)=0.99263 v(xdut.xout_x.xcoil.lp0)=0.99263
++ v(xdut.xout_x.xcoil.lp1)=0.99263 v(xdut.xout_x.xcoil.lp2)=0.99263 v(xdut.xout_x.xcoil.lp3)=0.99476 v(xdut.xout_x.xcoil.lp4)=0.99476 v(xdut.xout_x.xcoil.lp5)=0.99263 v(xdut.xout_x.xcoil.ltn)=0.99263
++ v(xdut.xout_x.xcoil.ltp)=0.99263 v(xdut.xout_x.xcoil.mn0)=0.99268 v(xdut.xout_x.xcoil.mn1)=0.99272 v(xdut.xout_x.xcoil.mn2)=0.99282 v(xdut.xout_x.xcoil.mn3)=0.99406 v(xdut.xout_x.xcoil.mn4)=0.9939
++ v(xdut.xout_x.xcoil.mn5)=0.99225 v(xdut.xout_x.xcoil.mp0)=0.99268 v(xdut.xout_x.xcoil.mp1)=0.99272 v(xdut.xout_x.xcoil.mp2)=0.99282 v(xdut.xout_x.xcoil.mp3)=0.99407 v(xdut.xout_x.xcoil.mp4)=0.99391
++ v(xdut.xout_x.xcoil.mp5)=0.99226 v(xdut.xout_x.xcoil.mtn)=0.99268 v(xdut.xout_x.xcoil.mtp)=0.99268 v(xdut.xout_x.xcore.cm)=1.011 v(xdut.xout_x.xcore.cmd)=1.0475 v(xdut.xout_x.xcore.nb)=0.75804
++ v(xdut.xout_x.xcore.tail)=0.40389 v(xdut.xout_x.xcore.tc)=0.3421 v(xdut.xout_x.xcore.xn)=1.1157 v(xdut.xout_x.xcore.xp)=1.1151 v(xdut.xout_x.xcore.zn)=1.1157 v(xdut.xout_x.xcore.zp)=1.1151
++ v(xdut.xout_x.xhall.an0)=0.99292 v(xdut.xout_x.xhall.an1)=0.99301 v(xdut.xout_x.xhall.an2)=0.99321 v(xdut.xout_x.xhall.an3)=0.99263 v(xdut.xout_x.xhall.an4)=0.99196 v(xdut.xout_x.xhall.ap0)=0.99304
++ v(xdut.xout_x.xhall.ap1)=0.99326 v(xdut.xout_x.xhall.ap2)=0.99371 v(xdut.xout_x.xhall.ap3)=0.99363 v(xdut.xout_x.xhall.ap4)=0.99395 v(xdut.xout_x.xhall.dump)=0.99282 v(xdut.xout_x.xhall.fn1)=0.9911
++ v(xdut.xout_x.xhall.fn2)=0.99232 v(xdut.xout_x.xhall.fn3)=0.99354 v(xdut.xout_x.xhall.fp1)=0.99408 v(xdut.xout_x.xhall.fp2)=0.99431 v(xdut.xout_x.xhall.fp3)=0.99454 v(xdut.xout_x.xhall.gb0)=1.7986
++ v(xdut.xout_x.xhall.gb1)=1.7986 v(xdut.xout_x.xhall.gb2)=0.0013621 v(xdut.xout_x.xhall.gb3)=1.7986 v(xdut.xout_x.xhall.gb4)=0.0013621 v(xdut.xout_x.xhall.gb5)=1.7986 v(xdut.xout_x.xhall.ln0)=0.99282
++ v(xdut.xout_x.xhall.ln1)=0.99282 v(xdut.xout_x.xhall.ln2)=0.99475 v(xdut.xout_x.xhall.ln3)=0.99282 v(xdut.xout_x.xhall.ln4)=0.99475 v(xdut.xout_x.xhall.ln5)=0.99281 v(xdut.xout_x.xhall.lp0)=0.99282
++ v(xdut.xout_x.xhall.lp1)=0.99282 v(xdut.xout_x.xhall.lp2)=0.99476 v(xdut.xout_x.xhall.lp3)=0.99282 v(xdut.xout_x.xhall.lp4)=0.99476 v(xdut.xout_x.xhall.lp5)=0.99282 v(xdut.xout_x.xhall.ltn)=0.99282
++ v(xdut.xout_x.xhall.ltp)=0.99282 v(xdut.xout_x.xhall.mn0)=0.99287 v(xdut.xout_x.xhall.mn1)=0.99292 v(xdut.xout_x.xhall.mn2)=0.99398 v(xdut.xout_x.xhall.mn3)=0.99272 v(xdut.xout_x.xhall.mn4)=0.99335
++ v(xdut.xout_x.xhall.mn5)=0.99135 v(xdut.xout_x.xhall.mp0)=0.99293 v(xdut.xout_x.xhall.mp1)=0.99304 v(xdut.xout_x.xhall.mp2)=0.99423 v(xdut.xout_x.xhall.mp3)=0.99322 v(xdut.xout_x.xhall.mp4)=0.99435
++ v(xdut.xout_x.xhall.mp5)=0.99334 v(xdut.xout_x.xhall.mtn)=0.99287 v(xdut.xout_x.xhall.mtp)=0.99293 v(xdut.xout_x.xoffset.bus)=0.99477 v(xdut.xout_x.xoffset.lbus)=0.99476 v(xdut.xout_x.xoffset.nd)=0.6819
++ v(xdut.xout_x.xoffset.vg)=0.90348 v(xdut.xout_x.xoffset.vgs)=1.7789 v(xdut.xout_y.enb)=0.0013621 v(xdut.xout_y.fn1)=1.0099 v(xdut.xout_y.fn2)=1.0048 v(xdut.xout_y.fn3)=0.9998
++ v(xdut.xout_y.fp1)=1.0039 v(xdut.xout_y.fp2)=1.0009 v(xdut.xout_y.fp3)=0.99782 v(xdut.xout_y.sumn)=0.99475 v(xdut.xout_y.sump)=0.99476 v(xdut.xout_y.xcoil.an0)=0.99272
++ v(xdut.xout_y.xcoil.an1)=0.99281 v(xdut.xout_y.xcoil.an2)=0.993 v(xdut.xout_y.xcoil.an3)=0.99337 v(xdut.xout_y.xcoil.an4)=0.99305 v(xdut.xout_y.xcoil.ap0)=0.99272 v(xdut.xout_y.xcoil.ap1)=0.99282
++ v(xdut.xout_y.xcoil.ap2)=0.993 v(xdut.xout_y.xcoil.ap3)=0.99338 v(xdut.xout_y.xcoil.ap4)=0.99306 v(xdut.xout_y.xcoil.dump)=0.99263 v(xdut.xout_y.xcoil.fn1)=0.9926 v(xdut.xout_y.xcoil.fn2)=0.99332
++ v(xdut.xout_y.xcoil.fn3)=0.99404 v(xdut.xout_y.xcoil.fp1)=0.9926 v(xdut.xout_y.xcoil.fp2)=0.99332 v(xdut.xout_y.xcoil.fp3)=0.99404 v(xdut.xout_y.xcoil.ln0)=0.99263 v(xdut.xout_y.xcoil.ln1)=0.99263
++ v(xdut.xout_y.xcoil.ln2)=0.99263 v(xdut.xout_y.xcoil.ln3)=0.99475 v(xdut.xout_y.xcoil.ln4)=0.99475 v(xdut.xout_y.xcoil.ln5)=0.99263 v(xdut.xout_y.xcoil.lp0)=0.99263 v(xdut.xout_y.xcoil.lp1)=0.99263
++ v(xdut.xout_y.xcoil.lp2)=0.99263 v(xdut.xout_y.xcoil.lp3)=0.99476 v(xdut.xout_y.xcoil.lp4)=0.99476 v(xdut.xout_y.xcoil.lp5)=0.99263 v(xdut.xout_y.xcoil.ltn)=0.99263 v(xdut.xout_y.xcoil.ltp)=0.99263
++ v(xdut.xout_y.xcoil.mn0)=0.99268 v(xdut.xout_y.xcoil.mn1)=0.99272 v(xdut.xout_y.xcoil.mn2)=0.99282 v(xdut.xout_y.xcoil.mn3)=0.99406 v(xdut.xout_y.xcoil.mn4)=0.9939 v(xdut.xout_y.xcoil.mn5)=0.99225
++ v(xdut.xout_y.xcoil.mp0)=0.99268 v(xdut.xout_y.xcoil.mp1)=0.99272 v(xdut.xout_y.xcoil.mp2)=0.99282 v(xdut.xout_y.xcoil.mp3)=0.99407 v(xdut.xout_y.xcoil.mp4)=0.99391 v(xdut.xout_y.xcoil.mp5)=0.99226
++ v(xdut.xout_y.xcoil.mtn)=0.99268 v(xdut.xout_y.xcoil.mtp)=0.99268 v(xdut.xout_y.xcore.cm)=1.011 v(xdut.xout_y.xcore.cmd)=1.0475 v(xdut.xout_y.xcore.nb)=0.75804 v(xdut.xout_y.xcore.tail)=0.40389
++ v(xdut.xout_y.xcore.tc)=0.3421 v(xdut.xout_y.xcore.xn)=1.1157 v(xdut.xout_y.xcore.xp)=1.1151 v(xdut.xout_y.xcore.zn)=1.1157 v(xdut.xout_y.xcore.zp)=1.1151 v(xdut.xout_y.xhall.an0)=0.99292
++ v(xdut.xout_y.xhall.an1)=0.99301 v(xdut.xout_y.xhall.an2)=0.99321 v(xdut.xout_y.xhall.an3)=0.99263 v(xdut.xout_y.xhall.an4)=0.99196 v(xdut.xout_y.xhall.ap0)=0.99304 v(xdut.xout_y.xhall.ap1)=0.99326
++ v(xdut.xout_y.xhall.ap2)=0.99371 v(xdut.xout_y.xhall.ap3)=0.99363 v(xdut.xout_y.xhall.ap4)=0.99395 v(xdut.xout_y.xhall.dump)=0.99282 v(xdut.xout_y.xhall.fn1)=0.9911 v(xdut.xout_y.xhall.fn2)=0.99232
++ v(xdut.xout_y.xhall.fn3)=0.99354 v(xdut.xout_y.xhall.fp1)=0.99408 v(xdut.xout_y.xhall.fp2)=0.99431 v(xdut.xout_y.xhall.fp3)=0.99454 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986
++ v(xdut.xout_y.xhall.gb2)=0.0013621 v(xdut.xout_y.xhall.gb3)=1.7986 v(xdut.xout_y.xhall.gb4)=0.0013621 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.99282 v(xdut.xout_y.xhall.ln1)=0.99282
++ v(xdut.xout_y.xhall.ln2)=0.99475 v(xdut.xout_y.xhall.ln3)=0.99282 v(xdut.xout_y.xhall.ln4)=0.99475 v(xdut.xout_y.xhall.ln5)=0.99281 v(xdut.xout_y.xhall.lp0)=0.99282 v(xdut.xout_y.xhall.lp1)=0.99282
++ v(xdut.xout_y.xhall.lp2)=0.99476 v(xdut.xout_y.xhall.lp3)=0.99282 v(xdut.xout_y.xhall.lp4)=0.99476 v(xdut.xout_y.xhall.lp5)=0.99282 v(xdut.xout_y.xhall.ltn)=0.99282 v(xdut.xout_y.xhall.ltp)=0.99282
++ v(xdut.xout_y.xhall.mn0)=0.99287 v(xdut.xout_y.xhall.mn1)=0.99292 v(xdut.xout_y.xhall.mn2)=0.99398 v(xdut.xout_y.xhall.mn3)=0.99272 v(xdut.xout_y.xhall.mn4)=0.99335 v(xdut.xout_y.xhall.mn5)=0.99135
++ v(xdut.xout_y.xhall.mp0)=0.99293 v(xdut.xout_y.xhall.mp1)=0.99304 v(xdut.xout_y.xhall.mp2)=0.99423 v(xdut.xout_y.xhall.mp3)=0.99322 v(xdut.xout_y.xhall.mp4)=0.99435 v(xdut.xout_y.xhall.mp5)=0.99334
++ v(xdut.xout_y.xhall.mtn)=0.99287 v(xdut.xout_y.xhall.mtp)=0.99293 v(xdut.xout_y.xoffset.bus)=0.99477 v(xdut.xout_y.xoffset.lbus)=0.99476 v(xdut.xout_y.xoffset.nd)=0.6819 v(xdut.xout_y.xoffset.vg)=0.90348
++ v(xdut.xout_y.xoffset.vgs)=1.7789

@@ -88,8 +88,10 @@ def steady_nodes(nominal, others, limit=CODE_MOVED_VOLTS):
     """The nominal voltages of the nodes to set, in name order.
 
     A node is left out when another code set moves it by more than limit, because the code logic
-    drives it and a nodeset there holds it against the code. A resistor's head node (.rb) is left
-    out too, since its neighbours fix it and each nodeset costs ngspice a pass over every node.
+    drives it and a nodeset there holds it against the code. Resistor head nodes (.rb) and the
+    extraction's nets named by their position (net_) are left out too. Their neighbours fix them,
+    each nodeset costs ngspice a pass over every node in each early iteration, and a net_ name
+    changes whenever the layout does.
     """
     kept = {}
     for node, value in sorted(nominal.items()):
@@ -98,7 +100,8 @@ def steady_nodes(nominal, others, limit=CODE_MOVED_VOLTS):
             if node not in other:
                 raise NodesetError(f"{node} is missing from the operating point at other codes")
             moved.append(abs(other[node] - value))
-        if node.endswith(".rb") or max(moved, default=0.0) > limit:
+        leaf = node.rsplit(".", 1)[-1]
+        if leaf == "rb" or leaf.startswith("net_") or max(moved, default=0.0) > limit:
             continue
         kept[node] = value
     return kept
@@ -109,8 +112,9 @@ def nodeset_lines(name, bench, values):
     lines = [f"* Operating point of the {name} fixture at tt, as nodesets",
              f"* Written by benches/nodesets.py from the {bench} bench, and written again by it",
              "* whenever a cell or the drawn core changes. Do not edit.",
-             "* Nodes that the codes drive and the resistors' head nodes are left out, so that a",
-             "* trim at other codes still reaches its operating point in a few Newton iterations."]
+             "* Nodes that the codes drive, resistor head nodes and the extraction's position-named",
+             "* nets are left out, so that a trim at other codes still reaches its operating point",
+             "* in a few Newton iterations."]
     for start in range(0, len(items), PER_LINE):
         lines.append((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + PER_LINE]))
     return lines

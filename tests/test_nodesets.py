@@ -86,9 +86,11 @@ def test_a_move_within_the_limit_keeps_the_node_in_either_sign():
     assert steady_nodes(nominal, others) == nominal
 
 
-def test_resistor_head_nodes_are_left_out():
-    nominal = {"xdut.xbias.xrv.rb": 0.99769, "xdut.xbias.vcasn": 1.1843}
-    assert steady_nodes(nominal, [dict(nominal)]) == {"xdut.xbias.vcasn": 1.1843}
+def test_resistor_head_nodes_and_extracted_nets_are_left_out():
+    nominal = {"xdut.xbias.xrv.rb": 0.99769, "xdut.xbias.vcasn": 1.1843, "xdut.xcore_x.net_102_02_172_425": 1.739,
+               "xdut.xcore.xcin_rb": 0.41472, "xdut.xcore.xhall_nbias": 0.79707}
+    kept = steady_nodes(nominal, [dict(nominal)])
+    assert kept == {"xdut.xbias.vcasn": 1.1843, "xdut.xcore.xcin_rb": 0.41472, "xdut.xcore.xhall_nbias": 0.79707}
 
 
 def test_node_missing_at_other_codes_fails():
