@@ -5,10 +5,6 @@ vsupply vsupply 0 {vdd}
 iprim_x 0 ip_x dc 0 ac 1
 iprim_y 0 ip_y dc 0 ac 0
 
-* KLU orders the two-axis matrix in milliseconds, where the default solver took over a second
-* for each operating point. The deck runs no .noise, which KLU breaks.
-.options klu
-
 .control
 set wr_singlescale
 set wr_vecnames
