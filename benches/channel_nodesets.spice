@@ -1,9 +1,10 @@
 * Operating point of the channel fixture at tt, as nodesets
 * Written by benches/nodesets.py from the idd bench, and written again by it
 * whenever a cell or the drawn core changes. Do not edit.
-* Nodes that the codes drive, resistor head nodes and the extraction's position-named
-* nets are left out, so that a trim at other codes still reaches its operating point
-* in a few Newton iterations.
+* Nodes that the codes drive or the temperature range moves far, resistor head nodes
+* and the extraction's position-named nets are left out, so that a trim at other codes
+* or a run at another temperature still reaches its operating point in a few Newton
+* iterations.
 .nodeset v(xdut.cm_cin)=0.96333 v(xdut.cm_hall)=0.96331 v(xdut.cm_loss)=0.96337 v(xdut.cm_out)=1.0287 v(xdut.gn)=0.99938 v(xdut.gp)=0.99938
 + v(xdut.ib_cin)=0.96158 v(xdut.ib_cin_y)=1.8 v(xdut.ib_hall)=0.96158 v(xdut.ib_hall_y)=1.8 v(xdut.ib_loss)=0.96158 v(xdut.ib_loss_y)=1.8
 + v(xdut.ib_out)=1.017 v(xdut.ib_out_y)=1.8 v(xdut.vcm)=0.99938 v(xdut.vcm_y)=0.06659 v(xdut.vcn)=0.99059 v(xdut.vcp)=0.9906
@@ -13,9 +14,9 @@
 + v(xdut.xbias.nvdy)=0.066589 v(xdut.xbias.offall)=3.4204e-07 v(xdut.xbias.vcasn)=1.183 v(xdut.xbias.vcasn_x)=1.183 v(xdut.xbias.vcasn_y)=1.298e-07 v(xdut.xbias.vpb)=1.017
 + v(xdut.xbias.vpb_x)=1.017 v(xdut.xbias.vpb_y)=1.8 v(xdut.xbias.vsu)=0.0044889 v(xdut.xclamp.an)=0.99938 v(xdut.xclamp.ap)=0.99938 v(xdut.xclamp.dfn)=0.99937
 + v(xdut.xclamp.dfp)=0.99937 v(xdut.xclamp.xdfn0.a1)=0.99938 v(xdut.xclamp.xdfn1.a1)=0.99937 v(xdut.xclamp.xdfp0.a1)=0.99938 v(xdut.xclamp.xdfp1.a1)=0.99937 v(xdut.xclamp.xdnn.a1)=2.5015e-12
-+ v(xdut.xclamp.xdnp.a1)=2.5015e-12 v(xdut.xclamp.xdpn.a1)=0.99938 v(xdut.xclamp.xdpp.a1)=0.99938 v(xdut.xcore.cbn)=-2.9604e-72 v(xdut.xcore.cbp)=-2.9604e-72 v(xdut.xcore.xbank_hall_bn0)=5.5444e-63
-+ v(xdut.xcore.xbank_hall_bn1)=-4.2513e-62 v(xdut.xcore.xbank_hall_bn2)=4.0282e-62 v(xdut.xcore.xbank_hall_bn3)=-4.9202e-26 v(xdut.xcore.xbank_hall_bp0)=5.5444e-63 v(xdut.xcore.xbank_hall_bp1)=-4.2513e-62 v(xdut.xcore.xbank_hall_bp2)=4.0282e-62
-+ v(xdut.xcore.xbank_hall_bp3)=-4.9202e-26 v(xdut.xcore.xcin_mcm_src)=1.621 v(xdut.xcore.xcin_mln_src)=1.6212 v(xdut.xcore.xcin_mlp_src)=1.6212 v(xdut.xcore.xcin_mnb_src)=0.12005 v(xdut.xcore.xcin_mpib_src)=1.6201
++ v(xdut.xclamp.xdnp.a1)=2.5015e-12 v(xdut.xclamp.xdpn.a1)=0.99938 v(xdut.xclamp.xdpp.a1)=0.99938 v(xdut.xcore.cbn)=-2.4554e-72 v(xdut.xcore.cbp)=-2.4554e-72 v(xdut.xcore.xbank_hall_bn0)=2.6301e-63
++ v(xdut.xcore.xbank_hall_bn1)=-2.4949e-62 v(xdut.xcore.xbank_hall_bn2)=2.8879e-62 v(xdut.xcore.xbank_hall_bn3)=-1.9722e-26 v(xdut.xcore.xbank_hall_bp0)=2.6301e-63 v(xdut.xcore.xbank_hall_bp1)=-2.4949e-62 v(xdut.xcore.xbank_hall_bp2)=2.8879e-62
++ v(xdut.xcore.xbank_hall_bp3)=-1.9722e-26 v(xdut.xcore.xcin_mcm_src)=1.621 v(xdut.xcore.xcin_mln_src)=1.6212 v(xdut.xcore.xcin_mlp_src)=1.6212 v(xdut.xcore.xcin_mnb_src)=0.12005 v(xdut.xcore.xcin_mpib_src)=1.6201
 + v(xdut.xcore.xcin_mpnb_src)=1.6197 v(xdut.xcore.xcin_mtn_src)=0.11953 v(xdut.xcore.xcin_mtp_src)=0.11953 v(xdut.xcore.xcin_mtra_src)=0.11938 v(xdut.xcore.xcin_mtrb_src)=0.11938 v(xdut.xcore.xcin_mtsa_src)=0.11938
 + v(xdut.xcore.xcin_mtsb_src)=0.11938 v(xdut.xcore.xcin_nbias)=0.79572 v(xdut.xcore.xcin_ra)=0.41344 v(xdut.xcore.xcin_rb)=0.41344 v(xdut.xcore.xcin_sa)=0.41394 v(xdut.xcore.xcin_sb)=0.41393
 + v(xdut.xcore.xcin_sn)=0.46813 v(xdut.xcore.xcin_sp)=0.46813 v(xdut.xcore.xhall_fn)=0.44697 v(xdut.xcore.xhall_fp)=0.44377 v(xdut.xcore.xhall_mcm_src)=1.621 v(xdut.xcore.xhall_mlfn_src)=1.6211
@@ -45,4 +46,4 @@
 + v(xdut.xout.xhall.ltn)=0.99153 v(xdut.xout.xhall.ltp)=0.99153 v(xdut.xout.xhall.mn0)=0.99158 v(xdut.xout.xhall.mn1)=0.99163 v(xdut.xout.xhall.mn2)=0.99269 v(xdut.xout.xhall.mn3)=0.99143
 + v(xdut.xout.xhall.mn4)=0.99206 v(xdut.xout.xhall.mn5)=0.99006 v(xdut.xout.xhall.mp0)=0.99164 v(xdut.xout.xhall.mp1)=0.99175 v(xdut.xout.xhall.mp2)=0.99294 v(xdut.xout.xhall.mp3)=0.99193
 + v(xdut.xout.xhall.mp4)=0.99306 v(xdut.xout.xhall.mp5)=0.99205 v(xdut.xout.xhall.mtn)=0.99158 v(xdut.xout.xhall.mtp)=0.99164 v(xdut.xout.xoffset.bus)=0.99348 v(xdut.xout.xoffset.lbus)=0.99347
-+ v(xdut.xout.xoffset.nd)=0.68055 v(xdut.xout.xoffset.vg)=0.90483 v(xdut.xout.xoffset.vgs)=1.7802
++ v(xdut.xout.xoffset.nd)=0.68055 v(xdut.xout.xoffset.vgs)=1.7802

@@ -25,6 +25,11 @@ PER_LINE = 6
 
 # A node that another code moves by more than this is driven by the code logic.
 CODE_MOVED_VOLTS = 0.2
+
+# The typical levels serve every corner, so a node that the temperature range moves by more than
+# this starts better from Newton's own guess.
+TEMPERATURE_MOVED_VOLTS = 0.15
+TEMPERATURES = (-40, 125)
 MIN_NODES = 100
 
 
@@ -84,26 +89,27 @@ def read_values(log):
     return values
 
 
-def steady_nodes(nominal, others, limit=CODE_MOVED_VOLTS):
+def steady_nodes(nominal, others):
     """The nominal voltages of the nodes to set, in name order.
 
-    A node is left out when another code set moves it by more than limit, because the code logic
-    drives it and a nodeset there holds it against the code. Resistor head nodes (.rb) and the
-    extraction's nets named by their position (net_) are left out too. Their neighbours fix them,
-    each nodeset costs ngspice a pass over every node in each early iteration, and a net_ name
-    changes whenever the layout does.
+    others holds (values, limit) pairs, each the operating point at other codes or another
+    temperature with the largest move that a node may make there. A node that the codes move by more
+    than their limit is driven by the code logic, and a nodeset there holds it against the code. A
+    node that the temperature range moves far is set far from its level at the corners. Resistor
+    head nodes (.rb) and the extraction's nets named by their position (net_) are left out too. Their
+    neighbours fix them, each nodeset costs ngspice a pass over every node in each early iteration,
+    and a net_ name changes whenever the layout does.
     """
     kept = {}
     for node, value in sorted(nominal.items()):
-        moved = []
-        for other in others:
-            if node not in other:
-                raise NodesetError(f"{node} is missing from the operating point at other codes")
-            moved.append(abs(other[node] - value))
         leaf = node.rsplit(".", 1)[-1]
-        if leaf == "rb" or leaf.startswith("net_") or max(moved, default=0.0) > limit:
-            continue
-        kept[node] = value
+        steady = leaf != "rb" and not leaf.startswith("net_")
+        for other, limit in others:
+            if node not in other:
+                raise NodesetError(f"{node} is missing from an operating point at other codes or temperature")
+            steady = steady and abs(other[node] - value) <= limit
+        if steady:
+            kept[node] = value
     return kept
 
 
@@ -112,16 +118,17 @@ def nodeset_lines(name, bench, values):
     lines = [f"* Operating point of the {name} fixture at tt, as nodesets",
              f"* Written by benches/nodesets.py from the {bench} bench, and written again by it",
              "* whenever a cell or the drawn core changes. Do not edit.",
-             "* Nodes that the codes drive, resistor head nodes and the extraction's position-named",
-             "* nets are left out, so that a trim at other codes still reaches its operating point",
-             "* in a few Newton iterations."]
+             "* Nodes that the codes drive or the temperature range moves far, resistor head nodes",
+             "* and the extraction's position-named nets are left out, so that a trim at other codes",
+             "* or a run at another temperature still reaches its operating point in a few Newton",
+             "* iterations."]
     for start in range(0, len(items), PER_LINE):
         lines.append((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + PER_LINE]))
     return lines
 
 
-def operating_points(bench, code_sets):
-    """Node voltages of the bench's deck at tt, at its own codes and at each code set given."""
+def operating_points(bench, overrides):
+    """Node voltages of the bench's deck at tt, as it stands and with each override's lines added."""
     run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT)
     folder = ROOT / "build" / "signoff" / f"ortblend.sim.{bench}" / "spec" / bench / "tt"
     spice = ROOT / "build" / "signoff" / f"ortblend.sim.{bench}" / "spice"
@@ -131,28 +138,36 @@ def operating_points(bench, code_sets):
     circuit = deck[:deck.index(".control")]
     circuit = "\n".join(line for line in circuit.splitlines() if not line.lower().startswith(".tran"))
     points = []
-    for index, codes in enumerate([{}, *code_sets]):
-        # The last .param wins, so these override the code fixture's.
-        override = ".param " + " ".join(f"{key}={value}" for key, value in codes.items()) if codes else ""
+    for index, override in enumerate(["", *overrides]):
+        # The last .param and the last .temp win, so these override the deck's.
         name = f"nodesets{index}.sp"
         (folder / name).write_text(f"{circuit}\n{override}\n.control\nop\nprint all\n.endc\n.end\n")
         log = run(["ngspice", "-b", name], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(spice)})
+        where = override.replace("\n", " ") or "its own codes"
         if "gmin stepping" in log.lower() and "completed" not in log.lower():
-            raise NodesetError(f"the operating point of {bench} did not converge at codes {codes or 'nominal'}")
+            raise NodesetError(f"the operating point of {bench} did not converge at {where}")
         if "Transient op" in log:
-            raise NodesetError(f"the operating point of {bench} came from the transient fallback")
+            raise NodesetError(f"the operating point of {bench} at {where} came from the transient fallback")
         values = read_values(log)
         if len(values) < MIN_NODES:
-            raise NodesetError(f"only {len(values)} nodes inside the macro in the log of {bench}")
+            raise NodesetError(f"only {len(values)} nodes inside the macro in the log of {bench} at {where}")
         points.append(values)
     return points[0], points[1:]
 
 
+def overrides(codes):
+    """Deck lines for each code set of other_codes and each temperature, with the limit of a node's move."""
+    lines = [(".param " + " ".join(f"{key}={value}" for key, value in flipped.items()), CODE_MOVED_VOLTS)
+             for flipped in other_codes(codes)]
+    lines += [(f".temp {temperature:g}", TEMPERATURE_MOVED_VOLTS) for temperature in TEMPERATURES]
+    return lines
+
+
 def main():
     for name, bench, code_fixture, suffixes, target in FIXTURES:
-        codes = code_parameters(code_fixture.read_text(), suffixes)
-        nominal, others = operating_points(bench, other_codes(codes))
-        values = steady_nodes(nominal, others)
+        changes = overrides(code_parameters(code_fixture.read_text(), suffixes))
+        nominal, others = operating_points(bench, [line for line, _ in changes])
+        values = steady_nodes(nominal, [(other, limit) for other, (_, limit) in zip(others, changes)])
         target.write_text("\n".join(nodeset_lines(name, bench, values)) + "\n")
         print(f"nodesets: {len(values)} of {len(nominal)} nodes of the {name} fixture in "
               f"{target.relative_to(ROOT)}", flush=True)

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.nodesets import NodesetError, steady_nodes
+from benches.nodesets import CODE_MOVED_VOLTS, NodesetError, steady_nodes
 from trim.device import GAIN_TOP, OFFSET_TOP
 from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
 from trim.spice_device import RECORD_OPTIONS, SimulationError, nominal_codes, run_ngspice
@@ -436,7 +436,7 @@ def read_levels(log, count):
 def level_nodesets(nominal, others, per_line=6):
     """Nodeset lines for the nodes that the codes leave in place."""
     try:
-        values = steady_nodes(nominal, others)
+        values = steady_nodes(nominal, [(other, CODE_MOVED_VOLTS) for other in others])
     except NodesetError as error:
         raise SimulationError(f"levels: {error}") from None
     items = [f"v({node})={value:.6g}" for node, value in values.items()]

@@ -2,10 +2,12 @@ import pytest
 
 from benches.nodesets import (
     CODE_MOVED_VOLTS,
+    TEMPERATURE_MOVED_VOLTS,
     NodesetError,
     code_parameters,
     nodeset_lines,
     other_codes,
+    overrides,
     read_values,
     steady_nodes,
 )
@@ -61,14 +63,25 @@ def test_garbled_value_fails():
         read_values("xdut.vcm = 1.00.68\n")
 
 
+def test_overrides_give_both_code_sets_and_both_temperatures():
+    lines = overrides({"gcode": 24, "fcode": 7, "ocode": 0})
+    assert lines == [(".param gcode=39 fcode=8 ocode=-127", CODE_MOVED_VOLTS),
+                     (".param gcode=39 fcode=8 ocode=127", CODE_MOVED_VOLTS),
+                     (".temp -40", TEMPERATURE_MOVED_VOLTS), (".temp 125", TEMPERATURE_MOVED_VOLTS)]
+
+
 # node selection
+
+def codes(*points):
+    return [(point, CODE_MOVED_VOLTS) for point in points]
+
 
 def test_nodes_the_codes_drive_are_left_out():
     nominal = {"xdut.vcm": 1.0, "xdut.xout.gb0": 1.8, "xdut.xout.xoffset.g0": 1.8, "xdut.outp": 0.99}
     negative = {"xdut.vcm": 1.0, "xdut.xout.gb0": 0.0, "xdut.xout.xoffset.g0": 0.9, "xdut.outp": 1.03}
     positive = {"xdut.vcm": 1.0, "xdut.xout.gb0": 0.0, "xdut.xout.xoffset.g0": 1.8, "xdut.outp": 0.95}
     print("nodesets: codes moving gb0 and g0 by 1.8 and 0.9 V")
-    assert steady_nodes(nominal, [negative, positive]) == {"xdut.outp": 0.99, "xdut.vcm": 1.0}
+    assert steady_nodes(nominal, codes(negative, positive)) == {"xdut.outp": 0.99, "xdut.vcm": 1.0}
 
 
 @pytest.mark.parametrize("order", ["first", "second"])
@@ -76,26 +89,34 @@ def test_a_move_in_either_code_set_leaves_the_node_out(order):
     nominal = {"xdut.a": 0.5, "xdut.b": 0.7}
     still = {"xdut.a": 0.5, "xdut.b": 0.7}
     moved = {"xdut.a": 0.5 + 2 * CODE_MOVED_VOLTS, "xdut.b": 0.7}
-    others = [moved, still] if order == "first" else [still, moved]
+    others = codes(moved, still) if order == "first" else codes(still, moved)
     assert steady_nodes(nominal, others) == {"xdut.b": 0.7}
 
 
 def test_a_move_within_the_limit_keeps_the_node_in_either_sign():
     nominal = {"xdut.a": 0.5, "xdut.b": 0.7}
-    others = [{"xdut.a": 0.5 + 0.9 * CODE_MOVED_VOLTS, "xdut.b": 0.7 - 0.9 * CODE_MOVED_VOLTS}]
+    others = codes({"xdut.a": 0.5 + 0.9 * CODE_MOVED_VOLTS, "xdut.b": 0.7 - 0.9 * CODE_MOVED_VOLTS})
     assert steady_nodes(nominal, others) == nominal
+
+
+def test_each_move_is_held_to_its_own_limit():
+    nominal = {"xdut.xout.xoffset.vg": 0.9048, "xdut.ib_cin": 0.9616}
+    hot = {"xdut.xout.xoffset.vg": 0.9048 + 0.196, "xdut.ib_cin": 0.9616 - 0.139}
+    print("nodesets: 125 C moving vg by 0.196 V and ib_cin by 0.139 V")
+    assert steady_nodes(nominal, [(hot, TEMPERATURE_MOVED_VOLTS)]) == {"xdut.ib_cin": 0.9616}
+    assert steady_nodes(nominal, codes(hot)) == nominal
 
 
 def test_resistor_head_nodes_and_extracted_nets_are_left_out():
     nominal = {"xdut.xbias.xrv.rb": 0.99769, "xdut.xbias.vcasn": 1.1843, "xdut.xcore_x.net_102_02_172_425": 1.739,
                "xdut.xcore.xcin_rb": 0.41472, "xdut.xcore.xhall_nbias": 0.79707}
-    kept = steady_nodes(nominal, [dict(nominal)])
+    kept = steady_nodes(nominal, codes(dict(nominal)))
     assert kept == {"xdut.xbias.vcasn": 1.1843, "xdut.xcore.xcin_rb": 0.41472, "xdut.xcore.xhall_nbias": 0.79707}
 
 
 def test_node_missing_at_other_codes_fails():
     with pytest.raises(NodesetError):
-        steady_nodes({"xdut.a": 0.5, "xdut.b": 0.7}, [{"xdut.a": 0.5}])
+        steady_nodes({"xdut.a": 0.5, "xdut.b": 0.7}, codes({"xdut.a": 0.5}))
 
 
 def test_lines_hold_every_node_once():
