@@ -80,3 +80,13 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Offset trim steps a millivolt apart.** With the default relative tolerance, successive operating points of a mismatch sample differed by about 1 mV at the output, more than a code step, so the offset bench's trim of one sample jumped 3 mV between two neighbouring codes and left 54 mA. The bench runs at a relative tolerance of 1e-5, where the steps are 1 mV each.
 - **Offset drift of one sample.** With the code's current flat, from iref, its step at the output follows the feedback resistors and grows 7.7% in A at 125 C, while the raw offset of most samples barely moves (sample 3 of the offset bench moves -8 mA in A with the code at 0). Sample 3, trimmed to code -26, then drifted 61.7 mA at 125 C against the 50 mA row. From the same samples' operating points, a step flat in volts would leave at most 23.3 mA, but the macro has no voltage reference to make one. The DAC's PMOS diode instead got a source resistor, which lifts the units' current by exp(I R / n kT/q) and lifts it less as the part warms. Three drops were run over the 30 samples, with the diode's unit count raised to keep the step: 6.7 mV (54.4 mA worst), 11.7 mV (51.0 mA) and 16 mV (48.0 mA). The cell keeps 19 mV, 45.4 mA worst (sample 3 at 125 C; 45.8 mA in the CI run of b332b76), where the cold side of the samples with the largest codes starts to grow (sample 9, -31 mA at -40 C).
 - **Noise of the offset code's sources.** The code's sources run in weak inversion, so their shot noise goes to the output through the 200 kOhm feedback resistors. At ss_hot and gc = 63 the output noise is 348.95 uV at code 0 and 370.9 uV at code -127 (noise bench), so only codes within about +-5 keep the noise under 350 uV there. Any current source that carries the correction adds about as much, and a resistive one that stays on adds more at code 0, so the noise row is held at the nominal code 0 and the figure at the full code is printed beside it.
+
+## CI time
+
+- **Nodesets that held the codes.** The first generated nodesets set every node of the typical operating point, the code logic's among them (the coil array's bit drivers and the offset code's bit and gate nodes). At any other code such a nodeset holds its node against the driver, and the operating point fell back to gmin stepping, about 1800 Newton iterations on the channel: every trim capture after the first (the offset code moves after the reference capture), the noise run at code -127, the offset bench at a negative code, the wake-up run with en low, and 8 of the 10 decks of the two-axis trim. benches/nodesets.py now also solves the fixture with every gain and corner bit flipped and the offset code at -127 and at +127, and leaves out each node that those move by more than 0.2 V (21 nodes of each channel). The trim at ss_hot then reaches each of its 9 operating points in about 15 iterations, where 8 of them took about 1800.
+- **Nodesets that cost a pass over every node.** ngspice applies each nodeset by clearing its row against every node of the circuit, in each iteration until it releases the nodesets, so the 1069 nodesets of the two-axis fixture (5337 equations) took about 3 s of each of the crosstalk bench's two operating points. Resistor head nodes and the extraction's position-named nets follow their neighbours and are now left out too, which leaves 249 nodes of the channel and 463 of the two-axis fixture.
+- **KLU on the two-axis fixture.** The default solver takes 1.2 s to order the two-axis matrix for a run's first operating point and 0.7 s for its second, where KLU takes 0.02 s and gave the same crosstalk on two samples at tt. On the third sample at tt, though, KLU's operating points fell back to gmin stepping (3822 iterations, 37 s) where the default solver took 22 iterations (9 s). In the other decks KLU moved the disabled supply current from 0.012477 to 0.014363 uA, sent the supply rejection deck's operating point to the transient fallback, failed the distortion deck and slowed the transients. No deck uses it.
+- **Amplifier characterisation at the ss process.** The characterisation's amplifier deck starts from four design levels, and at the ss process every one of its 22 operating points (the offset codes and the gain codes) fell back to gmin stepping, 39399 iterations and 26 s at ss_cold. Where its first operating point needs gmin stepping, characterise now takes the deck's own levels at the nominal and two flipped codes and starts the deck from the nodes that the codes do not drive, which converges directly.
+- **Nodesets that the temperature moves.** The offset code's gate bias sits at 0.905 V at 27 C and moves 0.14 V at -40 C and 0.20 V at 125 C. Held at its typical level, it sent the offset bench's operating points at -40 C and 125 C into gmin stepping whenever the sample was trimmed to a positive code (sample 2, code +11, 15 s of its 19 s), and a temperature sweep from 27 C fell back at each of its points. It did the same to the trim's corner runs at ff_cold. benches/nodesets.py now also solves the fixtures at -40 C and 125 C and leaves out a node that moves by more than 0.15 V there, which drops that node alone, and both converge directly.
+- **Levels at ss_cold.** The typical levels do not bring the channel's operating point at ss_cold within reach of Newton's method, even with each level moved with the supply. ss_cold's own levels do, but a deck holds the same netlist at every corner, so ss_cold's operating points keep their gmin stepping.
+- **Lead-ins at their limit.** The distortion deck's record starting 50 us after the tone, in place of 60 us, gave the same THD at tt and ff_cold but moved ss_cold's from -72.426 to -72.424 dBc, so the deck keeps 60 us. The headroom transient needs four tone periods before the two it judges (tt, ss_cold and ff_hot unchanged).
