@@ -95,3 +95,13 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Offset drift under the share.** With two thirds of each bias from the share and the offset code fed from the same mix, the offset drift of a held code reached 136.8 mA (sample 8 at 125 C, offset bench, 16 of 30 samples over 50 mA). The stage offsets grow with the share, but part of each sample's offset stays flat: the bench Hall plate's 0.2 A and the thresholds. Replaying each sample's offset and code step at the three temperatures, no single temperature law of the code's step brought the worst sample under 107 mA. With a third of each bias from the share the best law reached 46.9 to 49.7 mA depending on the sample draw, and the runs gave 99.6 mA (mix-fed code), 104.0 mA (mix-fed, 25 mV source resistor) and 57.5 mA (iref-fed, 9.6 mV source resistor). The share is now a quarter of each bias, with the code on iref and the 9.6 mV resistor: 38.6 mA.
 - **Start-up measure and the Hall common mode.** The start-up and wake-up measures judged each stage's common mode against VCM, so with the Hall outputs settling 60 to 80 mV below VCM every start read as never settled (160 us). Each common mode is now judged against its own final level, and a final level more than 150 mV from VCM counts as a stuck loop.
 - **Enable edge with the share.** The share's diode line is shared by both channels, and each channel's share outputs stop with its cascode gate. Disabling and enabling channel y now moves channel x's reading by 1.45 mV at tt (0.42 mV before the share, dual_overload bench, limit 2 mV).
+
+## CI time
+
+- **Nodesets that held the codes.** The first generated nodesets set every node of the typical operating point, the code logic's among them (the coil array's bit drivers and the offset code's bit and gate nodes). At any other code such a nodeset holds its node against the driver, and the operating point fell back to gmin stepping, about 1800 Newton iterations on the channel: every trim capture after the first (the offset code moves after the reference capture), the noise run at code -127, the offset bench at a negative code, the wake-up run with en low, and 8 of the 10 decks of the two-axis trim. benches/nodesets.py now also solves the fixture with every gain and corner bit flipped and the offset code at -127 and at +127, and leaves out each node that those move by more than 0.2 V (21 nodes of each channel). The trim at ss_hot then reaches each of its 9 operating points in about 15 iterations, where 8 of them took about 1800.
+- **Nodesets that cost a pass over every node.** ngspice applies each nodeset by clearing its row against every node of the circuit, in each iteration until it releases the nodesets, so the 1069 nodesets of the two-axis fixture (5337 equations) took about 3 s of each of the crosstalk bench's two operating points. Resistor head nodes and the extraction's position-named nets follow their neighbours and are now left out too, which leaves 249 nodes of the channel and 463 of the two-axis fixture.
+- **KLU on the two-axis fixture.** The default solver takes 1.2 s to order the two-axis matrix for a run's first operating point and 0.7 s for its second, where KLU takes 0.02 s and gave the same crosstalk on two samples at tt. On the third sample at tt, though, KLU's operating points fell back to gmin stepping (3822 iterations, 37 s) where the default solver took 22 iterations (9 s). In the other decks KLU moved the disabled supply current from 0.012477 to 0.014363 uA, sent the supply rejection deck's operating point to the transient fallback, failed the distortion deck and slowed the transients. No deck uses it.
+- **Amplifier characterisation at the ss process.** The characterisation's amplifier deck starts from four design levels, and at the ss process every one of its 22 operating points (the offset codes and the gain codes) fell back to gmin stepping, 39399 iterations and 26 s at ss_cold. Where its first operating point needs gmin stepping, characterise now takes the deck's own levels at the nominal and two flipped codes and starts the deck from the nodes that the codes do not drive, which converges directly.
+- **Nodesets that the temperature moves.** The offset code's gate bias sits at 0.905 V at 27 C and moves 0.14 V at -40 C and 0.20 V at 125 C. Held at its typical level, it sent the offset bench's operating points at -40 C and 125 C into gmin stepping whenever the sample was trimmed to a positive code (sample 2, code +11, 15 s of its 19 s), and a temperature sweep from 27 C fell back at each of its points. It did the same to the trim's corner runs at ff_cold. benches/nodesets.py now also solves the fixtures at -40 C and 125 C and leaves out a node that moves by more than 0.15 V there, which drops that node alone, and both converge directly.
+- **Levels at ss_cold.** The typical levels do not bring the channel's operating point at ss_cold within reach of Newton's method, even with each level moved with the supply. ss_cold's own levels do, but a deck holds the same netlist at every corner, so ss_cold's operating points keep their gmin stepping.
+- **Lead-ins at their limit.** The distortion deck's record starting 50 us after the tone, in place of 60 us, gave the same THD at tt and ff_cold but moved ss_cold's from -72.426 to -72.424 dBc, so the deck keeps 60 us. The headroom transient needs four tone periods before the two it judges (tt, ss_cold and ff_hot unchanged).
