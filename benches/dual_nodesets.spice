@@ -5,80 +5,83 @@
 * and the extraction's position-named nets are left out, so that a trim at other codes
 * or a run at another temperature still reaches its operating point in a few Newton
 * iterations.
-.nodeset v(xdut.cm_cin_x)=0.96197 v(xdut.cm_cin_y)=0.96197 v(xdut.cm_hall_x)=0.96196 v(xdut.cm_hall_y)=0.96196 v(xdut.cm_loss_x)=0.96201 v(xdut.cm_loss_y)=0.96201
-+ v(xdut.cm_out_x)=1.0274 v(xdut.cm_out_y)=1.0274 v(xdut.gn_x)=1.0007 v(xdut.gn_y)=1.0007 v(xdut.gp_x)=1.0007 v(xdut.gp_y)=1.0007
-+ v(xdut.ib_cin_x)=0.96022 v(xdut.ib_cin_y)=0.96022 v(xdut.ib_hall_x)=0.96022 v(xdut.ib_hall_y)=0.96022 v(xdut.ib_loss_x)=0.96022 v(xdut.ib_loss_y)=0.96022
-+ v(xdut.ib_out_x)=1.0157 v(xdut.ib_out_y)=1.0157 v(xdut.vcm_x)=1.0007 v(xdut.vcm_y)=1.0007 v(xdut.vcn_x)=0.99188 v(xdut.vcn_y)=0.99188
-+ v(xdut.vcp_x)=0.99188 v(xdut.vcp_y)=0.99188 v(xdut.vhn_x)=0.98988 v(xdut.vhn_y)=0.98988 v(xdut.vhp_x)=0.99386 v(xdut.vhp_y)=0.99386
-+ v(xdut.xbias.anyon)=1.7986 v(xdut.xbias.enb)=0.0013621 v(xdut.xbias.enb_y)=0.0013621 v(xdut.xbias.irefi)=0.83369 v(xdut.xbias.n1)=0.38485 v(xdut.xbias.n2)=0.38485
-+ v(xdut.xbias.n3)=0.38485 v(xdut.xbias.n4)=0.38521 v(xdut.xbias.n5)=0.38521 v(xdut.xbias.n6)=0.38485 v(xdut.xbias.n7)=0.38485 v(xdut.xbias.n8)=0.38485
-+ v(xdut.xbias.n9)=0.38521 v(xdut.xbias.noro)=1.6508 v(xdut.xbias.nref)=0.38391 v(xdut.xbias.nvd)=0.60677 v(xdut.xbias.nvdy)=0.60677 v(xdut.xbias.offall)=0.0013615
-+ v(xdut.xbias.vcasn)=1.1843 v(xdut.xbias.vcasn_x)=1.1843 v(xdut.xbias.vcasn_y)=1.1843 v(xdut.xbias.vpb)=1.0157 v(xdut.xbias.vpb_x)=1.0157 v(xdut.xbias.vpb_y)=1.0157
-+ v(xdut.xbias.vsu)=0.0058338 v(xdut.xclamp_x.an)=1.0007 v(xdut.xclamp_x.ap)=1.0007 v(xdut.xclamp_x.dfn)=1.0007 v(xdut.xclamp_x.dfp)=1.0007 v(xdut.xclamp_x.xdfn0.a1)=1.0007
-+ v(xdut.xclamp_x.xdfn1.a1)=1.0007 v(xdut.xclamp_x.xdfp0.a1)=1.0007 v(xdut.xclamp_x.xdfp1.a1)=1.0007 v(xdut.xclamp_x.xdnn.a1)=0.0013615 v(xdut.xclamp_x.xdnp.a1)=0.0013615 v(xdut.xclamp_x.xdpn.a1)=1.0007
+.nodeset v(xdut.cm_cin_x)=0.95789 v(xdut.cm_cin_y)=0.95789 v(xdut.cm_hall_x)=0.96052 v(xdut.cm_hall_y)=0.96052 v(xdut.cm_loss_x)=0.95854 v(xdut.cm_loss_y)=0.95854
++ v(xdut.cm_out_x)=1.0282 v(xdut.cm_out_y)=1.0282 v(xdut.gn_x)=1.0007 v(xdut.gn_y)=1.0007 v(xdut.gp_x)=1.0007 v(xdut.gp_y)=1.0007
++ v(xdut.ib_cin_x)=0.96059 v(xdut.ib_cin_y)=0.96059 v(xdut.ib_dac_x)=1.0156 v(xdut.ib_dac_y)=1.0156 v(xdut.ib_hall_x)=0.96059 v(xdut.ib_hall_y)=0.96059
++ v(xdut.ib_loss_x)=0.96059 v(xdut.ib_loss_y)=0.96059 v(xdut.ib_out_x)=1.0156 v(xdut.ib_out_y)=1.0156 v(xdut.vcm_x)=1.0007 v(xdut.vcm_y)=1.0007
++ v(xdut.vcn_x)=0.988 v(xdut.vcn_y)=0.988 v(xdut.vcp_x)=0.988 v(xdut.vcp_y)=0.988 v(xdut.vhn_x)=0.93321 v(xdut.vhn_y)=0.93321
++ v(xdut.vhp_x)=0.9372 v(xdut.vhp_y)=0.9372 v(xdut.xbias.anyon)=1.7986 v(xdut.xbias.enb)=0.0014057 v(xdut.xbias.enb_y)=0.0014057 v(xdut.xbias.irefi)=0.82303
++ v(xdut.xbias.n1)=0.44936 v(xdut.xbias.n1y)=0.44936 v(xdut.xbias.n2)=0.44936 v(xdut.xbias.n2y)=0.44936 v(xdut.xbias.n3)=0.44936 v(xdut.xbias.n3y)=0.44936
++ v(xdut.xbias.n4)=0.44967 v(xdut.xbias.n4y)=0.44967 v(xdut.xbias.n5)=0.44967 v(xdut.xbias.n6)=0.44967 v(xdut.xbias.n6y)=0.44967 v(xdut.xbias.na)=0.46119
++ v(xdut.xbias.noro)=1.6508 v(xdut.xbias.nr)=0.077322 v(xdut.xbias.nref)=0.44809 v(xdut.xbias.ns1)=0.091545 v(xdut.xbias.ns1y)=0.091545 v(xdut.xbias.ns2)=0.091545
++ v(xdut.xbias.ns2y)=0.091545 v(xdut.xbias.ns3)=0.091545 v(xdut.xbias.ns3y)=0.091545 v(xdut.xbias.nsd)=0.79482 v(xdut.xbias.nsds)=0.092239 v(xdut.xbias.nsds1)=0.092239
++ v(xdut.xbias.nsds2)=0.092239 v(xdut.xbias.nvd)=0.60681 v(xdut.xbias.nvdy)=0.60681 v(xdut.xbias.offall)=0.0014051 v(xdut.xbias.pg)=0.93666 v(xdut.xbias.vcasn)=1.2614
++ v(xdut.xbias.vcasn_x)=1.2614 v(xdut.xbias.vcasn_y)=1.2614 v(xdut.xbias.vks)=0.01506 v(xdut.xbias.vpb)=1.0156 v(xdut.xbias.vpb_x)=1.0156 v(xdut.xbias.vpb_y)=1.0156
++ v(xdut.xbias.vsu)=0.0054054 v(xdut.xclamp_x.an)=1.0007 v(xdut.xclamp_x.ap)=1.0007 v(xdut.xclamp_x.dfn)=1.0007 v(xdut.xclamp_x.dfp)=1.0007 v(xdut.xclamp_x.xdfn0.a1)=1.0007
++ v(xdut.xclamp_x.xdfn1.a1)=1.0007 v(xdut.xclamp_x.xdfp0.a1)=1.0007 v(xdut.xclamp_x.xdfp1.a1)=1.0007 v(xdut.xclamp_x.xdnn.a1)=0.0014051 v(xdut.xclamp_x.xdnp.a1)=0.0014051 v(xdut.xclamp_x.xdpn.a1)=1.0007
 + v(xdut.xclamp_x.xdpp.a1)=1.0007 v(xdut.xclamp_y.an)=1.0007 v(xdut.xclamp_y.ap)=1.0007 v(xdut.xclamp_y.dfn)=1.0007 v(xdut.xclamp_y.dfp)=1.0007 v(xdut.xclamp_y.xdfn0.a1)=1.0007
-+ v(xdut.xclamp_y.xdfn1.a1)=1.0007 v(xdut.xclamp_y.xdfp0.a1)=1.0007 v(xdut.xclamp_y.xdfp1.a1)=1.0007 v(xdut.xclamp_y.xdnn.a1)=0.0013615 v(xdut.xclamp_y.xdnp.a1)=0.0013615 v(xdut.xclamp_y.xdpn.a1)=1.0007
-+ v(xdut.xclamp_y.xdpp.a1)=1.0007 v(xdut.xcore_x.cbn)=0.0013615 v(xdut.xcore_x.cbp)=0.0013615 v(xdut.xcore_x.xbank_hall_bn0)=0.0013615 v(xdut.xcore_x.xbank_hall_bn1)=0.0013615 v(xdut.xcore_x.xbank_hall_bn2)=0.0013615
-+ v(xdut.xcore_x.xbank_hall_bn3)=0.0013615 v(xdut.xcore_x.xbank_hall_bp0)=0.0013615 v(xdut.xcore_x.xbank_hall_bp1)=0.0013615 v(xdut.xcore_x.xbank_hall_bp2)=0.0013615 v(xdut.xcore_x.xbank_hall_bp3)=0.0013615 v(xdut.xcore_x.xcin_mcm_src)=1.6197
-+ v(xdut.xcore_x.xcin_mln_src)=1.6199 v(xdut.xcore_x.xcin_mlp_src)=1.6199 v(xdut.xcore_x.xcin_mnb_src)=0.12141 v(xdut.xcore_x.xcin_mpib_src)=1.6188 v(xdut.xcore_x.xcin_mpnb_src)=1.6183 v(xdut.xcore_x.xcin_mtn_src)=0.12089
-+ v(xdut.xcore_x.xcin_mtp_src)=0.12089 v(xdut.xcore_x.xcin_mtra_src)=0.12073 v(xdut.xcore_x.xcin_mtrb_src)=0.12073 v(xdut.xcore_x.xcin_mtsa_src)=0.12074 v(xdut.xcore_x.xcin_mtsb_src)=0.12074 v(xdut.xcore_x.xcin_nbias)=0.79707
-+ v(xdut.xcore_x.xcin_ra)=0.41472 v(xdut.xcore_x.xcin_rb)=0.41472 v(xdut.xcore_x.xcin_sa)=0.41521 v(xdut.xcore_x.xcin_sb)=0.41521 v(xdut.xcore_x.xcin_sn)=0.46944 v(xdut.xcore_x.xcin_sp)=0.46944
-+ v(xdut.xcore_x.xhall_fn)=0.44827 v(xdut.xcore_x.xhall_fp)=0.44508 v(xdut.xcore_x.xhall_mcm_src)=1.6197 v(xdut.xcore_x.xhall_mlfn_src)=1.6197 v(xdut.xcore_x.xhall_mlfp_src)=1.6197 v(xdut.xcore_x.xhall_mln_src)=1.6199
-+ v(xdut.xcore_x.xhall_mlp_src)=1.6199 v(xdut.xcore_x.xhall_mnb_src)=0.12141 v(xdut.xcore_x.xhall_mpib_src)=1.6188 v(xdut.xcore_x.xhall_mpnb_src)=1.6183 v(xdut.xcore_x.xhall_mtfn_src)=0.12081 v(xdut.xcore_x.xhall_mtfp_src)=0.12081
-+ v(xdut.xcore_x.xhall_mtn_src)=0.12088 v(xdut.xcore_x.xhall_mtp_src)=0.12089 v(xdut.xcore_x.xhall_mtra_src)=0.12073 v(xdut.xcore_x.xhall_mtrb_src)=0.12073 v(xdut.xcore_x.xhall_mtsa_src)=0.12074 v(xdut.xcore_x.xhall_mtsb_src)=0.12073
-+ v(xdut.xcore_x.xhall_nbias)=0.79707 v(xdut.xcore_x.xhall_ra)=0.41498 v(xdut.xcore_x.xhall_rb)=0.41446 v(xdut.xcore_x.xhall_sa)=0.41665 v(xdut.xcore_x.xhall_sb)=0.41376 v(xdut.xcore_x.xhall_sn)=0.46897
-+ v(xdut.xcore_x.xhall_sp)=0.47045 v(xdut.xcore_x.xloss_mcm_src)=1.6197 v(xdut.xcore_x.xloss_mln_src)=1.6198 v(xdut.xcore_x.xloss_mlp_src)=1.6198 v(xdut.xcore_x.xloss_mnb_src)=0.12133 v(xdut.xcore_x.xloss_mpib_src)=1.6188
-+ v(xdut.xcore_x.xloss_mpnb_src)=1.6183 v(xdut.xcore_x.xloss_mtra_src)=0.12068 v(xdut.xcore_x.xloss_mtrb_src)=0.12068 v(xdut.xcore_x.xloss_mtsa_src)=0.12068 v(xdut.xcore_x.xloss_mtsb_src)=0.12068 v(xdut.xcore_x.xloss_mtsn_src)=0.12075
-+ v(xdut.xcore_x.xloss_mtsp_src)=0.12075 v(xdut.xcore_x.xloss_nbias)=0.79696 v(xdut.xcore_x.xloss_ra)=0.41473 v(xdut.xcore_x.xloss_rb)=0.41473 v(xdut.xcore_x.xloss_sa)=0.41525 v(xdut.xcore_x.xloss_sb)=0.41525
-+ v(xdut.xcore_x.xloss_sn)=0.44671 v(xdut.xcore_x.xloss_sp)=0.4467 v(xdut.xcore_y.cbn)=0.0013615 v(xdut.xcore_y.cbp)=0.0013615 v(xdut.xcore_y.xbank_hall_bn0)=0.0013615 v(xdut.xcore_y.xbank_hall_bn1)=0.0013615
-+ v(xdut.xcore_y.xbank_hall_bn2)=0.0013615 v(xdut.xcore_y.xbank_hall_bn3)=0.0013615 v(xdut.xcore_y.xbank_hall_bp0)=0.0013615 v(xdut.xcore_y.xbank_hall_bp1)=0.0013615 v(xdut.xcore_y.xbank_hall_bp2)=0.0013615 v(xdut.xcore_y.xbank_hall_bp3)=0.0013615
-+ v(xdut.xcore_y.xcin_mcm_src)=1.6197 v(xdut.xcore_y.xcin_mln_src)=1.6199 v(xdut.xcore_y.xcin_mlp_src)=1.6199 v(xdut.xcore_y.xcin_mnb_src)=0.12141 v(xdut.xcore_y.xcin_mpib_src)=1.6188 v(xdut.xcore_y.xcin_mpnb_src)=1.6183
-+ v(xdut.xcore_y.xcin_mtn_src)=0.12089 v(xdut.xcore_y.xcin_mtp_src)=0.12089 v(xdut.xcore_y.xcin_mtra_src)=0.12073 v(xdut.xcore_y.xcin_mtrb_src)=0.12073 v(xdut.xcore_y.xcin_mtsa_src)=0.12074 v(xdut.xcore_y.xcin_mtsb_src)=0.12074
-+ v(xdut.xcore_y.xcin_nbias)=0.79707 v(xdut.xcore_y.xcin_ra)=0.41472 v(xdut.xcore_y.xcin_rb)=0.41472 v(xdut.xcore_y.xcin_sa)=0.41521 v(xdut.xcore_y.xcin_sb)=0.41521 v(xdut.xcore_y.xcin_sn)=0.46944
-+ v(xdut.xcore_y.xcin_sp)=0.46944 v(xdut.xcore_y.xhall_fn)=0.44827 v(xdut.xcore_y.xhall_fp)=0.44508 v(xdut.xcore_y.xhall_mcm_src)=1.6197 v(xdut.xcore_y.xhall_mlfn_src)=1.6197 v(xdut.xcore_y.xhall_mlfp_src)=1.6197
-+ v(xdut.xcore_y.xhall_mln_src)=1.6199 v(xdut.xcore_y.xhall_mlp_src)=1.6199 v(xdut.xcore_y.xhall_mnb_src)=0.12141 v(xdut.xcore_y.xhall_mpib_src)=1.6188 v(xdut.xcore_y.xhall_mpnb_src)=1.6183 v(xdut.xcore_y.xhall_mtfn_src)=0.12081
-+ v(xdut.xcore_y.xhall_mtfp_src)=0.12081 v(xdut.xcore_y.xhall_mtn_src)=0.12088 v(xdut.xcore_y.xhall_mtp_src)=0.12089 v(xdut.xcore_y.xhall_mtra_src)=0.12073 v(xdut.xcore_y.xhall_mtrb_src)=0.12073 v(xdut.xcore_y.xhall_mtsa_src)=0.12074
-+ v(xdut.xcore_y.xhall_mtsb_src)=0.12073 v(xdut.xcore_y.xhall_nbias)=0.79707 v(xdut.xcore_y.xhall_ra)=0.41498 v(xdut.xcore_y.xhall_rb)=0.41446 v(xdut.xcore_y.xhall_sa)=0.41665 v(xdut.xcore_y.xhall_sb)=0.41376
-+ v(xdut.xcore_y.xhall_sn)=0.46897 v(xdut.xcore_y.xhall_sp)=0.47045 v(xdut.xcore_y.xloss_mcm_src)=1.6197 v(xdut.xcore_y.xloss_mln_src)=1.6198 v(xdut.xcore_y.xloss_mlp_src)=1.6198 v(xdut.xcore_y.xloss_mnb_src)=0.12133
-+ v(xdut.xcore_y.xloss_mpib_src)=1.6188 v(xdut.xcore_y.xloss_mpnb_src)=1.6183 v(xdut.xcore_y.xloss_mtra_src)=0.12068 v(xdut.xcore_y.xloss_mtrb_src)=0.12068 v(xdut.xcore_y.xloss_mtsa_src)=0.12068 v(xdut.xcore_y.xloss_mtsb_src)=0.12068
-+ v(xdut.xcore_y.xloss_mtsn_src)=0.12075 v(xdut.xcore_y.xloss_mtsp_src)=0.12075 v(xdut.xcore_y.xloss_nbias)=0.79696 v(xdut.xcore_y.xloss_ra)=0.41473 v(xdut.xcore_y.xloss_rb)=0.41473 v(xdut.xcore_y.xloss_sa)=0.41525
-+ v(xdut.xcore_y.xloss_sb)=0.41525 v(xdut.xcore_y.xloss_sn)=0.44671 v(xdut.xcore_y.xloss_sp)=0.4467 v(xdut.xout_x.enb)=0.0013621 v(xdut.xout_x.fn1)=1.0099 v(xdut.xout_x.fn2)=1.0048
-+ v(xdut.xout_x.fn3)=0.9998 v(xdut.xout_x.fp1)=1.0039 v(xdut.xout_x.fp2)=1.0009 v(xdut.xout_x.fp3)=0.99782 v(xdut.xout_x.sumn)=0.99475 v(xdut.xout_x.sump)=0.99476
-+ v(xdut.xout_x.xcoil.an0)=0.99272 v(xdut.xout_x.xcoil.an1)=0.99281 v(xdut.xout_x.xcoil.an2)=0.993 v(xdut.xout_x.xcoil.an3)=0.99337 v(xdut.xout_x.xcoil.an4)=0.99305 v(xdut.xout_x.xcoil.ap0)=0.99272
-+ v(xdut.xout_x.xcoil.ap1)=0.99282 v(xdut.xout_x.xcoil.ap2)=0.993 v(xdut.xout_x.xcoil.ap3)=0.99338 v(xdut.xout_x.xcoil.ap4)=0.99306 v(xdut.xout_x.xcoil.dump)=0.99263 v(xdut.xout_x.xcoil.fn1)=0.9926
-+ v(xdut.xout_x.xcoil.fn2)=0.99332 v(xdut.xout_x.xcoil.fn3)=0.99404 v(xdut.xout_x.xcoil.fp1)=0.9926 v(xdut.xout_x.xcoil.fp2)=0.99332 v(xdut.xout_x.xcoil.fp3)=0.99404 v(xdut.xout_x.xcoil.ln0)=0.99263
-+ v(xdut.xout_x.xcoil.ln1)=0.99263 v(xdut.xout_x.xcoil.ln2)=0.99263 v(xdut.xout_x.xcoil.ln3)=0.99475 v(xdut.xout_x.xcoil.ln4)=0.99475 v(xdut.xout_x.xcoil.ln5)=0.99263 v(xdut.xout_x.xcoil.lp0)=0.99263
-+ v(xdut.xout_x.xcoil.lp1)=0.99263 v(xdut.xout_x.xcoil.lp2)=0.99263 v(xdut.xout_x.xcoil.lp3)=0.99476 v(xdut.xout_x.xcoil.lp4)=0.99476 v(xdut.xout_x.xcoil.lp5)=0.99263 v(xdut.xout_x.xcoil.ltn)=0.99263
-+ v(xdut.xout_x.xcoil.ltp)=0.99263 v(xdut.xout_x.xcoil.mn0)=0.99268 v(xdut.xout_x.xcoil.mn1)=0.99272 v(xdut.xout_x.xcoil.mn2)=0.99282 v(xdut.xout_x.xcoil.mn3)=0.99406 v(xdut.xout_x.xcoil.mn4)=0.9939
-+ v(xdut.xout_x.xcoil.mn5)=0.99225 v(xdut.xout_x.xcoil.mp0)=0.99268 v(xdut.xout_x.xcoil.mp1)=0.99272 v(xdut.xout_x.xcoil.mp2)=0.99282 v(xdut.xout_x.xcoil.mp3)=0.99407 v(xdut.xout_x.xcoil.mp4)=0.99391
-+ v(xdut.xout_x.xcoil.mp5)=0.99226 v(xdut.xout_x.xcoil.mtn)=0.99268 v(xdut.xout_x.xcoil.mtp)=0.99268 v(xdut.xout_x.xcore.cm)=1.011 v(xdut.xout_x.xcore.cmd)=1.0475 v(xdut.xout_x.xcore.nb)=0.75804
-+ v(xdut.xout_x.xcore.tail)=0.40389 v(xdut.xout_x.xcore.tc)=0.3421 v(xdut.xout_x.xcore.xn)=1.1157 v(xdut.xout_x.xcore.xp)=1.1151 v(xdut.xout_x.xcore.zn)=1.1157 v(xdut.xout_x.xcore.zp)=1.1151
-+ v(xdut.xout_x.xhall.an0)=0.99292 v(xdut.xout_x.xhall.an1)=0.99301 v(xdut.xout_x.xhall.an2)=0.99321 v(xdut.xout_x.xhall.an3)=0.99263 v(xdut.xout_x.xhall.an4)=0.99196 v(xdut.xout_x.xhall.ap0)=0.99304
-+ v(xdut.xout_x.xhall.ap1)=0.99326 v(xdut.xout_x.xhall.ap2)=0.99371 v(xdut.xout_x.xhall.ap3)=0.99363 v(xdut.xout_x.xhall.ap4)=0.99395 v(xdut.xout_x.xhall.dump)=0.99282 v(xdut.xout_x.xhall.fn1)=0.9911
-+ v(xdut.xout_x.xhall.fn2)=0.99232 v(xdut.xout_x.xhall.fn3)=0.99354 v(xdut.xout_x.xhall.fp1)=0.99408 v(xdut.xout_x.xhall.fp2)=0.99431 v(xdut.xout_x.xhall.fp3)=0.99454 v(xdut.xout_x.xhall.gb0)=1.7986
-+ v(xdut.xout_x.xhall.gb1)=1.7986 v(xdut.xout_x.xhall.gb2)=0.0013621 v(xdut.xout_x.xhall.gb3)=1.7986 v(xdut.xout_x.xhall.gb4)=0.0013621 v(xdut.xout_x.xhall.gb5)=1.7986 v(xdut.xout_x.xhall.ln0)=0.99282
-+ v(xdut.xout_x.xhall.ln1)=0.99282 v(xdut.xout_x.xhall.ln2)=0.99475 v(xdut.xout_x.xhall.ln3)=0.99282 v(xdut.xout_x.xhall.ln4)=0.99475 v(xdut.xout_x.xhall.ln5)=0.99281 v(xdut.xout_x.xhall.lp0)=0.99282
-+ v(xdut.xout_x.xhall.lp1)=0.99282 v(xdut.xout_x.xhall.lp2)=0.99476 v(xdut.xout_x.xhall.lp3)=0.99282 v(xdut.xout_x.xhall.lp4)=0.99476 v(xdut.xout_x.xhall.lp5)=0.99282 v(xdut.xout_x.xhall.ltn)=0.99282
-+ v(xdut.xout_x.xhall.ltp)=0.99282 v(xdut.xout_x.xhall.mn0)=0.99287 v(xdut.xout_x.xhall.mn1)=0.99292 v(xdut.xout_x.xhall.mn2)=0.99398 v(xdut.xout_x.xhall.mn3)=0.99272 v(xdut.xout_x.xhall.mn4)=0.99335
-+ v(xdut.xout_x.xhall.mn5)=0.99135 v(xdut.xout_x.xhall.mp0)=0.99293 v(xdut.xout_x.xhall.mp1)=0.99304 v(xdut.xout_x.xhall.mp2)=0.99423 v(xdut.xout_x.xhall.mp3)=0.99322 v(xdut.xout_x.xhall.mp4)=0.99435
-+ v(xdut.xout_x.xhall.mp5)=0.99334 v(xdut.xout_x.xhall.mtn)=0.99287 v(xdut.xout_x.xhall.mtp)=0.99293 v(xdut.xout_x.xoffset.bus)=0.99477 v(xdut.xout_x.xoffset.lbus)=0.99476 v(xdut.xout_x.xoffset.nd)=0.6819
-+ v(xdut.xout_x.xoffset.vgs)=1.7789 v(xdut.xout_y.enb)=0.0013621 v(xdut.xout_y.fn1)=1.0099 v(xdut.xout_y.fn2)=1.0048 v(xdut.xout_y.fn3)=0.9998 v(xdut.xout_y.fp1)=1.0039
-+ v(xdut.xout_y.fp2)=1.0009 v(xdut.xout_y.fp3)=0.99782 v(xdut.xout_y.sumn)=0.99475 v(xdut.xout_y.sump)=0.99476 v(xdut.xout_y.xcoil.an0)=0.99272 v(xdut.xout_y.xcoil.an1)=0.99281
-+ v(xdut.xout_y.xcoil.an2)=0.993 v(xdut.xout_y.xcoil.an3)=0.99337 v(xdut.xout_y.xcoil.an4)=0.99305 v(xdut.xout_y.xcoil.ap0)=0.99272 v(xdut.xout_y.xcoil.ap1)=0.99282 v(xdut.xout_y.xcoil.ap2)=0.993
-+ v(xdut.xout_y.xcoil.ap3)=0.99338 v(xdut.xout_y.xcoil.ap4)=0.99306 v(xdut.xout_y.xcoil.dump)=0.99263 v(xdut.xout_y.xcoil.fn1)=0.9926 v(xdut.xout_y.xcoil.fn2)=0.99332 v(xdut.xout_y.xcoil.fn3)=0.99404
-+ v(xdut.xout_y.xcoil.fp1)=0.9926 v(xdut.xout_y.xcoil.fp2)=0.99332 v(xdut.xout_y.xcoil.fp3)=0.99404 v(xdut.xout_y.xcoil.ln0)=0.99263 v(xdut.xout_y.xcoil.ln1)=0.99263 v(xdut.xout_y.xcoil.ln2)=0.99263
-+ v(xdut.xout_y.xcoil.ln3)=0.99475 v(xdut.xout_y.xcoil.ln4)=0.99475 v(xdut.xout_y.xcoil.ln5)=0.99263 v(xdut.xout_y.xcoil.lp0)=0.99263 v(xdut.xout_y.xcoil.lp1)=0.99263 v(xdut.xout_y.xcoil.lp2)=0.99263
-+ v(xdut.xout_y.xcoil.lp3)=0.99476 v(xdut.xout_y.xcoil.lp4)=0.99476 v(xdut.xout_y.xcoil.lp5)=0.99263 v(xdut.xout_y.xcoil.ltn)=0.99263 v(xdut.xout_y.xcoil.ltp)=0.99263 v(xdut.xout_y.xcoil.mn0)=0.99268
-+ v(xdut.xout_y.xcoil.mn1)=0.99272 v(xdut.xout_y.xcoil.mn2)=0.99282 v(xdut.xout_y.xcoil.mn3)=0.99406 v(xdut.xout_y.xcoil.mn4)=0.9939 v(xdut.xout_y.xcoil.mn5)=0.99225 v(xdut.xout_y.xcoil.mp0)=0.99268
-+ v(xdut.xout_y.xcoil.mp1)=0.99272 v(xdut.xout_y.xcoil.mp2)=0.99282 v(xdut.xout_y.xcoil.mp3)=0.99407 v(xdut.xout_y.xcoil.mp4)=0.99391 v(xdut.xout_y.xcoil.mp5)=0.99226 v(xdut.xout_y.xcoil.mtn)=0.99268
-+ v(xdut.xout_y.xcoil.mtp)=0.99268 v(xdut.xout_y.xcore.cm)=1.011 v(xdut.xout_y.xcore.cmd)=1.0475 v(xdut.xout_y.xcore.nb)=0.75804 v(xdut.xout_y.xcore.tail)=0.40389 v(xdut.xout_y.xcore.tc)=0.3421
-+ v(xdut.xout_y.xcore.xn)=1.1157 v(xdut.xout_y.xcore.xp)=1.1151 v(xdut.xout_y.xcore.zn)=1.1157 v(xdut.xout_y.xcore.zp)=1.1151 v(xdut.xout_y.xhall.an0)=0.99292 v(xdut.xout_y.xhall.an1)=0.99301
-+ v(xdut.xout_y.xhall.an2)=0.99321 v(xdut.xout_y.xhall.an3)=0.99263 v(xdut.xout_y.xhall.an4)=0.99196 v(xdut.xout_y.xhall.ap0)=0.99304 v(xdut.xout_y.xhall.ap1)=0.99326 v(xdut.xout_y.xhall.ap2)=0.99371
-+ v(xdut.xout_y.xhall.ap3)=0.99363 v(xdut.xout_y.xhall.ap4)=0.99395 v(xdut.xout_y.xhall.dump)=0.99282 v(xdut.xout_y.xhall.fn1)=0.9911 v(xdut.xout_y.xhall.fn2)=0.99232 v(xdut.xout_y.xhall.fn3)=0.99354
-+ v(xdut.xout_y.xhall.fp1)=0.99408 v(xdut.xout_y.xhall.fp2)=0.99431 v(xdut.xout_y.xhall.fp3)=0.99454 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986 v(xdut.xout_y.xhall.gb2)=0.0013621
-+ v(xdut.xout_y.xhall.gb3)=1.7986 v(xdut.xout_y.xhall.gb4)=0.0013621 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.99282 v(xdut.xout_y.xhall.ln1)=0.99282 v(xdut.xout_y.xhall.ln2)=0.99475
-+ v(xdut.xout_y.xhall.ln3)=0.99282 v(xdut.xout_y.xhall.ln4)=0.99475 v(xdut.xout_y.xhall.ln5)=0.99281 v(xdut.xout_y.xhall.lp0)=0.99282 v(xdut.xout_y.xhall.lp1)=0.99282 v(xdut.xout_y.xhall.lp2)=0.99476
-+ v(xdut.xout_y.xhall.lp3)=0.99282 v(xdut.xout_y.xhall.lp4)=0.99476 v(xdut.xout_y.xhall.lp5)=0.99282 v(xdut.xout_y.xhall.ltn)=0.99282 v(xdut.xout_y.xhall.ltp)=0.99282 v(xdut.xout_y.xhall.mn0)=0.99287
-+ v(xdut.xout_y.xhall.mn1)=0.99292 v(xdut.xout_y.xhall.mn2)=0.99398 v(xdut.xout_y.xhall.mn3)=0.99272 v(xdut.xout_y.xhall.mn4)=0.99335 v(xdut.xout_y.xhall.mn5)=0.99135 v(xdut.xout_y.xhall.mp0)=0.99293
-+ v(xdut.xout_y.xhall.mp1)=0.99304 v(xdut.xout_y.xhall.mp2)=0.99423 v(xdut.xout_y.xhall.mp3)=0.99322 v(xdut.xout_y.xhall.mp4)=0.99435 v(xdut.xout_y.xhall.mp5)=0.99334 v(xdut.xout_y.xhall.mtn)=0.99287
-+ v(xdut.xout_y.xhall.mtp)=0.99293 v(xdut.xout_y.xoffset.bus)=0.99477 v(xdut.xout_y.xoffset.lbus)=0.99476 v(xdut.xout_y.xoffset.nd)=0.6819 v(xdut.xout_y.xoffset.vgs)=1.7789
++ v(xdut.xclamp_y.xdfn1.a1)=1.0007 v(xdut.xclamp_y.xdfp0.a1)=1.0007 v(xdut.xclamp_y.xdfp1.a1)=1.0007 v(xdut.xclamp_y.xdnn.a1)=0.0014051 v(xdut.xclamp_y.xdnp.a1)=0.0014051 v(xdut.xclamp_y.xdpn.a1)=1.0007
++ v(xdut.xclamp_y.xdpp.a1)=1.0007 v(xdut.xcore_x.cbn)=0.0014051 v(xdut.xcore_x.cbp)=0.0014051 v(xdut.xcore_x.xbank_hall_bn0)=0.0014051 v(xdut.xcore_x.xbank_hall_bn1)=0.0014051 v(xdut.xcore_x.xbank_hall_bn2)=0.0014051
++ v(xdut.xcore_x.xbank_hall_bn3)=0.0014051 v(xdut.xcore_x.xbank_hall_bp0)=0.0014051 v(xdut.xcore_x.xbank_hall_bp1)=0.0014051 v(xdut.xcore_x.xbank_hall_bp2)=0.0014051 v(xdut.xcore_x.xbank_hall_bp3)=0.0014051 v(xdut.xcore_x.xcin_mcm_src)=1.6173
++ v(xdut.xcore_x.xcin_mln_src)=1.6175 v(xdut.xcore_x.xcin_mlp_src)=1.6175 v(xdut.xcore_x.xcin_mnb_src)=0.12129 v(xdut.xcore_x.xcin_mpib_src)=1.619 v(xdut.xcore_x.xcin_mpnb_src)=1.6185 v(xdut.xcore_x.xcin_mtn_src)=0.1208
++ v(xdut.xcore_x.xcin_mtp_src)=0.1208 v(xdut.xcore_x.xcin_mtra_src)=0.12075 v(xdut.xcore_x.xcin_mtrb_src)=0.12075 v(xdut.xcore_x.xcin_mtsa_src)=0.12074 v(xdut.xcore_x.xcin_mtsb_src)=0.12074 v(xdut.xcore_x.xcin_nbias)=0.79682
++ v(xdut.xcore_x.xcin_ra)=0.47124 v(xdut.xcore_x.xcin_rb)=0.47124 v(xdut.xcore_x.xcin_sa)=0.46907 v(xdut.xcore_x.xcin_sb)=0.46907 v(xdut.xcore_x.xcin_sn)=0.48416 v(xdut.xcore_x.xcin_sp)=0.48416
++ v(xdut.xcore_x.xhall_fn)=0.49353 v(xdut.xcore_x.xhall_fp)=0.49028 v(xdut.xcore_x.xhall_mcm_src)=1.6188 v(xdut.xcore_x.xhall_mlfn_src)=1.6233 v(xdut.xcore_x.xhall_mlfp_src)=1.6233 v(xdut.xcore_x.xhall_mln_src)=1.6235
++ v(xdut.xcore_x.xhall_mlp_src)=1.6235 v(xdut.xcore_x.xhall_mnb_src)=0.12129 v(xdut.xcore_x.xhall_mpib_src)=1.619 v(xdut.xcore_x.xhall_mpnb_src)=1.6185 v(xdut.xcore_x.xhall_mtfn_src)=0.12079 v(xdut.xcore_x.xhall_mtfp_src)=0.12078
++ v(xdut.xcore_x.xhall_mtn_src)=0.1208 v(xdut.xcore_x.xhall_mtp_src)=0.1208 v(xdut.xcore_x.xhall_mtra_src)=0.12075 v(xdut.xcore_x.xhall_mtrb_src)=0.12075 v(xdut.xcore_x.xhall_mtsa_src)=0.12075 v(xdut.xcore_x.xhall_mtsb_src)=0.12074
++ v(xdut.xcore_x.xhall_nbias)=0.79682 v(xdut.xcore_x.xhall_ra)=0.47181 v(xdut.xcore_x.xhall_rb)=0.47135 v(xdut.xcore_x.xhall_sa)=0.47262 v(xdut.xcore_x.xhall_sb)=0.4696 v(xdut.xcore_x.xhall_sn)=0.48311
++ v(xdut.xcore_x.xhall_sp)=0.48459 v(xdut.xcore_x.xloss_mcm_src)=1.6177 v(xdut.xcore_x.xloss_mln_src)=1.6177 v(xdut.xcore_x.xloss_mlp_src)=1.6177 v(xdut.xcore_x.xloss_mnb_src)=0.12121 v(xdut.xcore_x.xloss_mpib_src)=1.619
++ v(xdut.xcore_x.xloss_mpnb_src)=1.6185 v(xdut.xcore_x.xloss_mtra_src)=0.12069 v(xdut.xcore_x.xloss_mtrb_src)=0.12069 v(xdut.xcore_x.xloss_mtsa_src)=0.12068 v(xdut.xcore_x.xloss_mtsb_src)=0.12068 v(xdut.xcore_x.xloss_mtsn_src)=0.12073
++ v(xdut.xcore_x.xloss_mtsp_src)=0.12073 v(xdut.xcore_x.xloss_nbias)=0.79672 v(xdut.xcore_x.xloss_ra)=0.47132 v(xdut.xcore_x.xloss_rb)=0.47132 v(xdut.xcore_x.xloss_sa)=0.46903 v(xdut.xcore_x.xloss_sb)=0.46902
++ v(xdut.xcore_x.xloss_sn)=0.49316 v(xdut.xcore_x.xloss_sp)=0.49315 v(xdut.xcore_y.cbn)=0.0014051 v(xdut.xcore_y.cbp)=0.0014051 v(xdut.xcore_y.xbank_hall_bn0)=0.0014051 v(xdut.xcore_y.xbank_hall_bn1)=0.0014051
++ v(xdut.xcore_y.xbank_hall_bn2)=0.0014051 v(xdut.xcore_y.xbank_hall_bn3)=0.0014051 v(xdut.xcore_y.xbank_hall_bp0)=0.0014051 v(xdut.xcore_y.xbank_hall_bp1)=0.0014051 v(xdut.xcore_y.xbank_hall_bp2)=0.0014051 v(xdut.xcore_y.xbank_hall_bp3)=0.0014051
++ v(xdut.xcore_y.xcin_mcm_src)=1.6173 v(xdut.xcore_y.xcin_mln_src)=1.6175 v(xdut.xcore_y.xcin_mlp_src)=1.6175 v(xdut.xcore_y.xcin_mnb_src)=0.12129 v(xdut.xcore_y.xcin_mpib_src)=1.619 v(xdut.xcore_y.xcin_mpnb_src)=1.6185
++ v(xdut.xcore_y.xcin_mtn_src)=0.1208 v(xdut.xcore_y.xcin_mtp_src)=0.1208 v(xdut.xcore_y.xcin_mtra_src)=0.12075 v(xdut.xcore_y.xcin_mtrb_src)=0.12075 v(xdut.xcore_y.xcin_mtsa_src)=0.12074 v(xdut.xcore_y.xcin_mtsb_src)=0.12074
++ v(xdut.xcore_y.xcin_nbias)=0.79682 v(xdut.xcore_y.xcin_ra)=0.47124 v(xdut.xcore_y.xcin_rb)=0.47124 v(xdut.xcore_y.xcin_sa)=0.46907 v(xdut.xcore_y.xcin_sb)=0.46907 v(xdut.xcore_y.xcin_sn)=0.48416
++ v(xdut.xcore_y.xcin_sp)=0.48416 v(xdut.xcore_y.xhall_fn)=0.49353 v(xdut.xcore_y.xhall_fp)=0.49028 v(xdut.xcore_y.xhall_mcm_src)=1.6188 v(xdut.xcore_y.xhall_mlfn_src)=1.6233 v(xdut.xcore_y.xhall_mlfp_src)=1.6233
++ v(xdut.xcore_y.xhall_mln_src)=1.6235 v(xdut.xcore_y.xhall_mlp_src)=1.6235 v(xdut.xcore_y.xhall_mnb_src)=0.12129 v(xdut.xcore_y.xhall_mpib_src)=1.619 v(xdut.xcore_y.xhall_mpnb_src)=1.6185 v(xdut.xcore_y.xhall_mtfn_src)=0.12079
++ v(xdut.xcore_y.xhall_mtfp_src)=0.12078 v(xdut.xcore_y.xhall_mtn_src)=0.1208 v(xdut.xcore_y.xhall_mtp_src)=0.1208 v(xdut.xcore_y.xhall_mtra_src)=0.12075 v(xdut.xcore_y.xhall_mtrb_src)=0.12075 v(xdut.xcore_y.xhall_mtsa_src)=0.12075
++ v(xdut.xcore_y.xhall_mtsb_src)=0.12074 v(xdut.xcore_y.xhall_nbias)=0.79682 v(xdut.xcore_y.xhall_ra)=0.47181 v(xdut.xcore_y.xhall_rb)=0.47135 v(xdut.xcore_y.xhall_sa)=0.47262 v(xdut.xcore_y.xhall_sb)=0.4696
++ v(xdut.xcore_y.xhall_sn)=0.48311 v(xdut.xcore_y.xhall_sp)=0.48459 v(xdut.xcore_y.xloss_mcm_src)=1.6177 v(xdut.xcore_y.xloss_mln_src)=1.6177 v(xdut.xcore_y.xloss_mlp_src)=1.6177 v(xdut.xcore_y.xloss_mnb_src)=0.12121
++ v(xdut.xcore_y.xloss_mpib_src)=1.619 v(xdut.xcore_y.xloss_mpnb_src)=1.6185 v(xdut.xcore_y.xloss_mtra_src)=0.12069 v(xdut.xcore_y.xloss_mtrb_src)=0.12069 v(xdut.xcore_y.xloss_mtsa_src)=0.12068 v(xdut.xcore_y.xloss_mtsb_src)=0.12068
++ v(xdut.xcore_y.xloss_mtsn_src)=0.12073 v(xdut.xcore_y.xloss_mtsp_src)=0.12073 v(xdut.xcore_y.xloss_nbias)=0.79672 v(xdut.xcore_y.xloss_ra)=0.47132 v(xdut.xcore_y.xloss_rb)=0.47132 v(xdut.xcore_y.xloss_sa)=0.46903
++ v(xdut.xcore_y.xloss_sb)=0.46902 v(xdut.xcore_y.xloss_sn)=0.49316 v(xdut.xcore_y.xloss_sp)=0.49315 v(xdut.xout_x.enb)=0.0014057 v(xdut.xout_x.fn1)=1.0027 v(xdut.xout_x.fn2)=0.99146
++ v(xdut.xout_x.fn3)=0.98018 v(xdut.xout_x.fp1)=0.99678 v(xdut.xout_x.fp2)=0.98749 v(xdut.xout_x.fp3)=0.9782 v(xdut.xout_x.sumn)=0.96889 v(xdut.xout_x.sump)=0.9689
++ v(xdut.xout_x.xcoil.an0)=0.98243 v(xdut.xout_x.xcoil.an1)=0.98181 v(xdut.xout_x.xcoil.an2)=0.98057 v(xdut.xout_x.xcoil.an3)=0.97809 v(xdut.xout_x.xcoil.an4)=0.98021 v(xdut.xout_x.xcoil.ap0)=0.98243
++ v(xdut.xout_x.xcoil.ap1)=0.98181 v(xdut.xout_x.xcoil.ap2)=0.98057 v(xdut.xout_x.xcoil.ap3)=0.9781 v(xdut.xout_x.xcoil.ap4)=0.98022 v(xdut.xout_x.xcoil.dump)=0.98305 v(xdut.xout_x.xcoil.fn1)=0.98322
++ v(xdut.xout_x.xcoil.fn2)=0.97844 v(xdut.xout_x.xcoil.fn3)=0.97367 v(xdut.xout_x.xcoil.fp1)=0.98322 v(xdut.xout_x.xcoil.fp2)=0.97845 v(xdut.xout_x.xcoil.fp3)=0.97368 v(xdut.xout_x.xcoil.ln0)=0.98304
++ v(xdut.xout_x.xcoil.ln1)=0.98304 v(xdut.xout_x.xcoil.ln2)=0.98304 v(xdut.xout_x.xcoil.ln3)=0.96892 v(xdut.xout_x.xcoil.ln4)=0.96893 v(xdut.xout_x.xcoil.ln5)=0.98306 v(xdut.xout_x.xcoil.lp0)=0.98304
++ v(xdut.xout_x.xcoil.lp1)=0.98304 v(xdut.xout_x.xcoil.lp2)=0.98304 v(xdut.xout_x.xcoil.lp3)=0.96893 v(xdut.xout_x.xcoil.lp4)=0.96894 v(xdut.xout_x.xcoil.lp5)=0.98306 v(xdut.xout_x.xcoil.ltn)=0.98304
++ v(xdut.xout_x.xcoil.ltp)=0.98304 v(xdut.xout_x.xcoil.mn0)=0.98274 v(xdut.xout_x.xcoil.mn1)=0.98243 v(xdut.xout_x.xcoil.mn2)=0.9818 v(xdut.xout_x.xcoil.mn3)=0.97351 v(xdut.xout_x.xcoil.mn4)=0.97457
++ v(xdut.xout_x.xcoil.mn5)=0.98553 v(xdut.xout_x.xcoil.mp0)=0.98274 v(xdut.xout_x.xcoil.mp1)=0.98243 v(xdut.xout_x.xcoil.mp2)=0.98181 v(xdut.xout_x.xcoil.mp3)=0.97351 v(xdut.xout_x.xcoil.mp4)=0.97458
++ v(xdut.xout_x.xcoil.mp5)=0.98553 v(xdut.xout_x.xcoil.mtn)=0.98274 v(xdut.xout_x.xcoil.mtp)=0.98274 v(xdut.xout_x.xcore.cm)=1.0101 v(xdut.xout_x.xcore.cmd)=1.0466 v(xdut.xout_x.xcore.nb)=0.75808
++ v(xdut.xout_x.xcore.tail)=0.38169 v(xdut.xout_x.xcore.tc)=0.34171 v(xdut.xout_x.xcore.xn)=1.1155 v(xdut.xout_x.xcore.xp)=1.1149 v(xdut.xout_x.xcore.zn)=1.1155 v(xdut.xout_x.xcore.zp)=1.1149
++ v(xdut.xout_x.xhall.an0)=0.94807 v(xdut.xout_x.xhall.an1)=0.94987 v(xdut.xout_x.xhall.an2)=0.95347 v(xdut.xout_x.xhall.an3)=0.94937 v(xdut.xout_x.xhall.an4)=0.94681 v(xdut.xout_x.xhall.ap0)=0.94819
++ v(xdut.xout_x.xhall.ap1)=0.95012 v(xdut.xout_x.xhall.ap2)=0.95398 v(xdut.xout_x.xhall.ap3)=0.95037 v(xdut.xout_x.xhall.ap4)=0.94881 v(xdut.xout_x.xhall.dump)=0.94627 v(xdut.xout_x.xhall.fn1)=0.94213
++ v(xdut.xout_x.xhall.fn2)=0.95105 v(xdut.xout_x.xhall.fn3)=0.95997 v(xdut.xout_x.xhall.fp1)=0.94513 v(xdut.xout_x.xhall.fp2)=0.95305 v(xdut.xout_x.xhall.fp3)=0.96098 v(xdut.xout_x.xhall.gb0)=1.7986
++ v(xdut.xout_x.xhall.gb1)=1.7986 v(xdut.xout_x.xhall.gb2)=0.0014057 v(xdut.xout_x.xhall.gb3)=1.7986 v(xdut.xout_x.xhall.gb4)=0.0014057 v(xdut.xout_x.xhall.gb5)=1.7986 v(xdut.xout_x.xhall.ln0)=0.94627
++ v(xdut.xout_x.xhall.ln1)=0.94628 v(xdut.xout_x.xhall.ln2)=0.96885 v(xdut.xout_x.xhall.ln3)=0.94628 v(xdut.xout_x.xhall.ln4)=0.96883 v(xdut.xout_x.xhall.ln5)=0.94623 v(xdut.xout_x.xhall.lp0)=0.94627
++ v(xdut.xout_x.xhall.lp1)=0.94628 v(xdut.xout_x.xhall.lp2)=0.96886 v(xdut.xout_x.xhall.lp3)=0.94628 v(xdut.xout_x.xhall.lp4)=0.96884 v(xdut.xout_x.xhall.lp5)=0.94624 v(xdut.xout_x.xhall.ltn)=0.94627
++ v(xdut.xout_x.xhall.ltp)=0.94627 v(xdut.xout_x.xhall.mn0)=0.94717 v(xdut.xout_x.xhall.mn1)=0.94807 v(xdut.xout_x.xhall.mn2)=0.96116 v(xdut.xout_x.xhall.mn3)=0.94782 v(xdut.xout_x.xhall.mn4)=0.95782
++ v(xdut.xout_x.xhall.mn5)=0.93972 v(xdut.xout_x.xhall.mp0)=0.94723 v(xdut.xout_x.xhall.mp1)=0.9482 v(xdut.xout_x.xhall.mp2)=0.96142 v(xdut.xout_x.xhall.mp3)=0.94832 v(xdut.xout_x.xhall.mp4)=0.95883
++ v(xdut.xout_x.xhall.mp5)=0.94172 v(xdut.xout_x.xhall.mtn)=0.94717 v(xdut.xout_x.xhall.mtp)=0.94723 v(xdut.xout_x.xoffset.bus)=0.9689 v(xdut.xout_x.xoffset.lbus)=0.9689 v(xdut.xout_x.xoffset.nd)=0.68194
++ v(xdut.xout_x.xoffset.vgs)=1.7886 v(xdut.xout_y.enb)=0.0014057 v(xdut.xout_y.fn1)=1.0027 v(xdut.xout_y.fn2)=0.99146 v(xdut.xout_y.fn3)=0.98018 v(xdut.xout_y.fp1)=0.99678
++ v(xdut.xout_y.fp2)=0.98749 v(xdut.xout_y.fp3)=0.9782 v(xdut.xout_y.sumn)=0.96889 v(xdut.xout_y.sump)=0.9689 v(xdut.xout_y.xcoil.an0)=0.98243 v(xdut.xout_y.xcoil.an1)=0.98181
++ v(xdut.xout_y.xcoil.an2)=0.98057 v(xdut.xout_y.xcoil.an3)=0.97809 v(xdut.xout_y.xcoil.an4)=0.98021 v(xdut.xout_y.xcoil.ap0)=0.98243 v(xdut.xout_y.xcoil.ap1)=0.98181 v(xdut.xout_y.xcoil.ap2)=0.98057
++ v(xdut.xout_y.xcoil.ap3)=0.9781 v(xdut.xout_y.xcoil.ap4)=0.98022 v(xdut.xout_y.xcoil.dump)=0.98305 v(xdut.xout_y.xcoil.fn1)=0.98322 v(xdut.xout_y.xcoil.fn2)=0.97844 v(xdut.xout_y.xcoil.fn3)=0.97367
++ v(xdut.xout_y.xcoil.fp1)=0.98322 v(xdut.xout_y.xcoil.fp2)=0.97845 v(xdut.xout_y.xcoil.fp3)=0.97368 v(xdut.xout_y.xcoil.ln0)=0.98304 v(xdut.xout_y.xcoil.ln1)=0.98304 v(xdut.xout_y.xcoil.ln2)=0.98304
++ v(xdut.xout_y.xcoil.ln3)=0.96892 v(xdut.xout_y.xcoil.ln4)=0.96893 v(xdut.xout_y.xcoil.ln5)=0.98306 v(xdut.xout_y.xcoil.lp0)=0.98304 v(xdut.xout_y.xcoil.lp1)=0.98304 v(xdut.xout_y.xcoil.lp2)=0.98304
++ v(xdut.xout_y.xcoil.lp3)=0.96893 v(xdut.xout_y.xcoil.lp4)=0.96894 v(xdut.xout_y.xcoil.lp5)=0.98306 v(xdut.xout_y.xcoil.ltn)=0.98304 v(xdut.xout_y.xcoil.ltp)=0.98304 v(xdut.xout_y.xcoil.mn0)=0.98274
++ v(xdut.xout_y.xcoil.mn1)=0.98243 v(xdut.xout_y.xcoil.mn2)=0.9818 v(xdut.xout_y.xcoil.mn3)=0.97351 v(xdut.xout_y.xcoil.mn4)=0.97457 v(xdut.xout_y.xcoil.mn5)=0.98553 v(xdut.xout_y.xcoil.mp0)=0.98274
++ v(xdut.xout_y.xcoil.mp1)=0.98243 v(xdut.xout_y.xcoil.mp2)=0.98181 v(xdut.xout_y.xcoil.mp3)=0.97351 v(xdut.xout_y.xcoil.mp4)=0.97458 v(xdut.xout_y.xcoil.mp5)=0.98553 v(xdut.xout_y.xcoil.mtn)=0.98274
++ v(xdut.xout_y.xcoil.mtp)=0.98274 v(xdut.xout_y.xcore.cm)=1.0101 v(xdut.xout_y.xcore.cmd)=1.0466 v(xdut.xout_y.xcore.nb)=0.75808 v(xdut.xout_y.xcore.tail)=0.38169 v(xdut.xout_y.xcore.tc)=0.34171
++ v(xdut.xout_y.xcore.xn)=1.1155 v(xdut.xout_y.xcore.xp)=1.1149 v(xdut.xout_y.xcore.zn)=1.1155 v(xdut.xout_y.xcore.zp)=1.1149 v(xdut.xout_y.xhall.an0)=0.94807 v(xdut.xout_y.xhall.an1)=0.94987
++ v(xdut.xout_y.xhall.an2)=0.95347 v(xdut.xout_y.xhall.an3)=0.94937 v(xdut.xout_y.xhall.an4)=0.94681 v(xdut.xout_y.xhall.ap0)=0.94819 v(xdut.xout_y.xhall.ap1)=0.95012 v(xdut.xout_y.xhall.ap2)=0.95398
++ v(xdut.xout_y.xhall.ap3)=0.95037 v(xdut.xout_y.xhall.ap4)=0.94881 v(xdut.xout_y.xhall.dump)=0.94627 v(xdut.xout_y.xhall.fn1)=0.94213 v(xdut.xout_y.xhall.fn2)=0.95105 v(xdut.xout_y.xhall.fn3)=0.95997
++ v(xdut.xout_y.xhall.fp1)=0.94513 v(xdut.xout_y.xhall.fp2)=0.95305 v(xdut.xout_y.xhall.fp3)=0.96098 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986 v(xdut.xout_y.xhall.gb2)=0.0014057
++ v(xdut.xout_y.xhall.gb3)=1.7986 v(xdut.xout_y.xhall.gb4)=0.0014057 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.94627 v(xdut.xout_y.xhall.ln1)=0.94628 v(xdut.xout_y.xhall.ln2)=0.96885
++ v(xdut.xout_y.xhall.ln3)=0.94628 v(xdut.xout_y.xhall.ln4)=0.96883 v(xdut.xout_y.xhall.ln5)=0.94623 v(xdut.xout_y.xhall.lp0)=0.94627 v(xdut.xout_y.xhall.lp1)=0.94628 v(xdut.xout_y.xhall.lp2)=0.96886
++ v(xdut.xout_y.xhall.lp3)=0.94628 v(xdut.xout_y.xhall.lp4)=0.96884 v(xdut.xout_y.xhall.lp5)=0.94624 v(xdut.xout_y.xhall.ltn)=0.94627 v(xdut.xout_y.xhall.ltp)=0.94627 v(xdut.xout_y.xhall.mn0)=0.94717
++ v(xdut.xout_y.xhall.mn1)=0.94807 v(xdut.xout_y.xhall.mn2)=0.96116 v(xdut.xout_y.xhall.mn3)=0.94782 v(xdut.xout_y.xhall.mn4)=0.95782 v(xdut.xout_y.xhall.mn5)=0.93972 v(xdut.xout_y.xhall.mp0)=0.94723
++ v(xdut.xout_y.xhall.mp1)=0.9482 v(xdut.xout_y.xhall.mp2)=0.96142 v(xdut.xout_y.xhall.mp3)=0.94832 v(xdut.xout_y.xhall.mp4)=0.95883 v(xdut.xout_y.xhall.mp5)=0.94172 v(xdut.xout_y.xhall.mtn)=0.94717
++ v(xdut.xout_y.xhall.mtp)=0.94723 v(xdut.xout_y.xoffset.bus)=0.9689 v(xdut.xout_y.xoffset.lbus)=0.9689 v(xdut.xout_y.xoffset.nd)=0.68194 v(xdut.xout_y.xoffset.vgs)=1.7886
