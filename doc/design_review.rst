@@ -347,8 +347,14 @@ the kit's models and the sign-off command's help, added M1 to M5.
    * - F2
      - A clean clone's CI took 47.7 minutes and 193.5 CPU minutes on a 2.0 GHz Xeon.
      - budget
-     - CPU_FIX
-     - CI's wall and CPU time with the CPU model in the README.
+     - The fixtures' nodesets leave out the nodes that the codes and the temperature range move, so
+       trim captures, offset samples and code changes no longer fall back to gmin stepping. The two-axis
+       trim's rows come first, so it no longer ends alone, and the model, supply rejection, headroom and
+       clamp benches were made cheaper with their figures unchanged. No row, corner or sample was dropped.
+       That cut the benches from about 84 to 68 CPU minutes on the netlist before the share, but the
+       clean-clone run of 40e250d took 144.3 CPU minutes on the 8-core AMD EPYC here (26.5 minutes of wall
+       time), about 290 on the slower kind, so the budget is still missed.
+     - CI's wall and CPU time with the CPU model in the README. Open in signoff/pending.
    * - F3
      - The crossings and the sensitivity, noise spectrum and linearity records predated the coil protection.
      - missing run

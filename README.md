@@ -14,81 +14,88 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
                     | Gm1 input, Gm2 loss, Cc       |     |   (unselected legs to dump)  |
                     +-------------------------------+     +------------------------------+
                            ^ fc[3:0] corner code                 ^ gc[5:0] gain code
- iref --> bias: mirrors, cascode voltages, VCM (1.0 V) --> every block
+ iref --> bias: mirrors, cascode voltages, VCM (1.0 V), temperature share --> every block
 ```
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit b332b76, with shared/ beside it, in which `signoff run signoff/ortblend.toml` and `signoff run signoff/gmc_core.toml` both ended SIGNOFF PASS (the commits after it change documents and one open item's wording, and 3cb205d adds an operating-point guard to the offset bench, run green on a clean clone too). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.13 dB | 0.49 dB | ff_hot |
-| -3 dB bandwidth after trim | at least 1 MHz | 2.87 MHz | 1.83 MHz | ss_hot |
-| 1 A step settled within 10%, nominal codes | at most 1 us | 0.28 us | 0.28 us | tt only |
-| 1 A step settled within 10%, after trim | at most 1 us | 0.28 us | 0.36 us | ss_hot |
-| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 54.8 dB | tt, 30 mismatch samples |
-| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 47.3 dB | tt, 30 mismatch samples |
-| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285.7 uV | 348.95 uV | ss_hot |
-| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.5 dBc | -63.0 dBc | ff_cold |
-| Supply current | at most 1.3 mA | 0.697 mA | 0.697 mA | tt only |
-| Phase margin, output amplifier, differential loop | at least 45 deg | 70.6 deg | 60.5 deg | ff_hot |
-| Phase margin, output amplifier, common-mode loop | at least 45 deg | 78.0 deg | 68.1 deg | ff_hot |
-| Phase margin, Hall OTA common-mode loop | at least 45 deg | 73.9 deg | 71.5 deg | ff_hot |
-| Phase margin, coil input OTA common-mode loop | at least 45 deg | 83.2 deg | 81.0 deg | ff_hot |
+| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.142 dB | 0.5491 dB | ss_hot |
+| -3 dB bandwidth after trim | at least 1 MHz | 2.845 MHz | 1.773 MHz | ss_hot |
+| 1 A step settled within 10%, nominal codes | at most 1 us | 0.2801 us | 0.2801 us | tt only |
+| 1 A step settled within 10%, after trim | at most 1 us | 0.2801 us | 0.3753 us | ss_hot |
+| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 55.59 dB | tt, 30 mismatch samples |
+| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 45.71 dB | tt, 30 mismatch samples |
+| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285.54 uV | 348.87 uV | ss_hot |
+| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.60 dBc | -63.60 dBc | ff_cold |
+| Supply current | at most 1.3 mA | 0.7315 mA | 0.7315 mA | tt only |
+| Phase margin, output amplifier, differential loop | at least 45 deg | 70.80 deg | 60.64 deg | ff_hot |
+| Phase margin, output amplifier, common-mode loop | at least 45 deg | 77.92 deg | 67.90 deg | ff_hot |
+| Phase margin, Hall OTA common-mode loop | at least 45 deg | 58.13 deg | 55.34 deg | ff_hot |
+| Phase margin, coil input OTA common-mode loop | at least 45 deg | 81.42 deg | 78.97 deg | ff_hot |
 | Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
-| Start-up with a 100 kHz tone, after a 10 us supply ramp | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.20 dB | 0.75 dB | ff_hot |
-| Model against transistors, gain at 37 kHz (model and transistors) | at most 0.3 dB | 0.014 dB | 0.032 dB | ss_hot |
+| Start-up with a 100 kHz tone, three starts | at most 100 us | 9.844 us | 19.84 us | ss_cold |
+| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.1902 dB | 0.7365 dB | ff_hot |
+| Model against transistors, gain at 37 kHz (model and transistors) | at most 0.3 dB | 0.0139 dB | 0.0346 dB | ss_hot |
 | Trim register testbench failures | 0 | 0 | | no analog corner |
 | Trim register testbench checks | at least 100 | 56196 | | no analog corner |
 | Unknown output bits after reset, Icarus | 0 | 0 | | no analog corner |
 | Routing violations of the trim register | 0 | 0 | | sky130hd |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.34 and 0.76 ns | | ss, 100 C, 1.60 V |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.79 and 0.18 ns | | ff, -40 C, 1.95 V |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.342 and 0.7625 ns | | ss, 100 C, 1.60 V |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.79 and 0.1841 ns | | ff, -40 C, 1.95 V |
 
 The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm and 1 nH in each supply line, shared by both channels, with each channel on its own primary current and its own 1 A, 1 kHz tone while the other is the aggressor.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 97.4 mV | 57.4 mV | ff_hot |
-| Overdrive of every closed analog switch | at least 100 mV | 492 mV | 364 mV | ss_cold |
-| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 381.0 mV | 111.8 mV | ss_cold |
+| Sensitivity drift, 1 kHz, corner against 27 C and 1.8 V of its process | +-1% | 0% | -2.175% | ff_hot, missed, listed in signoff/pending |
+| Final amplitude after start-up, against the same deck from its operating point | 0.98 to 1.02 | 1.0000 | 0.9998 to 1.0001 | every corner |
+| Final amplitude after wake-up, as above | 0.98 to 1.02 | 1.0000 | 0.9998 to 1.0000 | every corner |
+| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 140.5 mV | 59.60 mV | ff_hot |
+| Overdrive of every closed analog switch | at least 100 mV | 463.9 mV | 340.7 mV | ss_cold |
+| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 390.0 mV | 117.0 mV | ss_cold |
 | Model parts whose trim did not finish | 0 | 0 | 0 | every corner |
-| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | 1.0052 to 1.0082 | 1.0082 | tt, 30 mismatch samples |
-| Supply current with every channel disabled, iref included | at most 1 uA | 0.012 uA | | tt only |
-| Wake-up, en rising with the supply up and a 1 A, 100 kHz tone running | at most 50 us | 9.8 us | 9.8 us | every corner |
-| Output offset before the offset trim, bench Hall plate included | printed | | 0.856 A | tt, 30 mismatch samples |
-| Output offset after the offset trim | at most 25 mA | | 11.6 mA | tt, 30 mismatch samples |
-| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 45.8 mA | tt, 30 mismatch samples |
-| Largest step between neighbouring offset codes | at most 40 mA | 22.2 mA | 26.0 mA | ss process, at 27 C and 1.8 V |
-| Reach of the offset code, the shorter sign | at least 2 A | 2.82 A | 2.34 A | ff process, at 27 C and 1.8 V |
-| Output noise with the offset code at -127, gc = 63 | 350 uV, stretch | 303.4 uV | 370.9 uV | ss_hot, missed |
-| Two-axis supply current | at most 1.5 mA | 1.361 mA | 1.361 mA | tt only |
-| Two-axis start-up, both channels, one coil pair from vss and the other from vdd | at most 100 us | 19.8 us | 19.8 us | every corner |
-| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | | -160.3 dB | tt and ss_hot, 30 mismatch samples each |
-| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.00019 mV | 0.00019 mV | tt and ss_hot |
-| Two-axis enable, x's reading against a run without y disabled and enabled again | at most 2 mV | 0.42 mV | 0.42 mV | tt and ss_hot |
-| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 380 mV | 380 mV | tt and ss_hot |
-| Two-axis flatness after trim, channel x and channel y | at most 1.5 dB | 0.127 and 0.127 dB | | tt only |
-| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.87 and 2.87 MHz | | tt only |
-| Two-axis 1 A step after trim, channel x and channel y | at most 1 us | 0.28 and 0.28 us | | tt only |
+| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | | 1.013 | tt, 30 mismatch samples |
+| Supply current with every channel disabled, iref included | at most 1 uA | 0.01287 uA | | tt only |
+| Wake-up, en rising with the supply up and a 1 A, 100 kHz tone running | at most 50 us | 9.844 us | 9.844 us | every corner |
+| Output offset before the offset trim, bench Hall plate included | printed | | 1.035 A | tt, 30 mismatch samples |
+| Output offset after the offset trim | at most 25 mA | | 14.73 mA | tt, 30 mismatch samples |
+| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 44.12 mA | tt, 30 mismatch samples |
+| Largest step between neighbouring offset codes | at most 40 mA | 24.17 mA | 27.66 mA | ss process, at 27 C and 1.8 V |
+| Reach of the offset code, the shorter sign | at least 2 A | 3.070 A | 2.604 A | ff process, at 27 C and 1.8 V |
+| Output noise with the offset code at -127, gc = 63 | 350 uV, stretch | 302.15 uV | 369.90 uV | ss_hot, missed |
+| Two-axis supply current | at most 1.5 mA | 1.405 mA | 1.405 mA | tt only |
+| Two-axis start-up, both channels, one coil pair from vss and the other from vdd | at most 100 us | 9.844 us | 19.84 us | ff_hot |
+| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | | -163.3 dB | tt and ss_hot, 30 mismatch samples each |
+| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.000192 mV | 0.000192 mV | tt and ss_hot |
+| Two-axis enable, x's reading against a run without y disabled and enabled again | at most 2 mV | 1.448 mV | 1.448 mV | tt and ss_hot |
+| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 388.4 mV | 386.2 mV | tt and ss_hot |
+| Two-axis flatness after trim, channel x and channel y | at most 1.5 dB | 0.1417 and 0.1417 dB | | tt only |
+| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.845 and 2.845 MHz | | tt only |
+| Two-axis 1 A step after trim, channel x and channel y | at most 1 us | 0.2801 and 0.2801 us | | tt only |
 
-The trim set gc = 24, 34, 34, 16 and 16, fc = 7, 8, 8, 7 and 7 and offset code -9, -8, -8, -11 and -11 at tt, ss_cold, ss_hot, ff_cold and ff_hot, in three to seven captures, and gc = 24, fc = 7 and offset code -9 on both channels of the two-axis macro at tt. The offset code at the nominal part cancels the bench Hall plate's own 2 mV (0.2 A). The stretch row for supply rejection at 1 MHz is missed (47.3 dB against 50), and so is the noise with the offset code at its end, 370.9 uV at ss_hot, because the code's sources add their shot noise (see the datasheet). Start-up is judged one tone period (10 us) at a time, so it reads as the end of the second period at every corner, and wake-up as the end of the first. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate.
+The trim set gc = 24, 34, 34, 16 and 16, fc = 7, 7, 7, 7 and 7 and offset code -8, -7, -7, -10 and -10 at tt, ss_cold, ss_hot, ff_cold and ff_hot. The stretch row for supply rejection at 1 MHz is missed, and so is the noise with the offset code at its end, because the code's sources add their shot noise (see the datasheet). Start-up is judged one tone period (10 us) at a time: a start is settled from the end of the last period whose amplitude lies more than 10% from the final one or in which a stage's common mode lies more than 50 mV from its final level, and a common mode that ends more than 150 mV from VCM never settles. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate.
 
-The seven planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (wakeup row), the start-up pull-up left armed with every channel disabled (idd_off row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current).
+The eight planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (wakeup row), the start-up pull-up left armed with every channel disabled (idd_off row), the bias share's start-up held off (wakeup_amplitude row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current).
 
-Each channel's enable stops its branch currents, VCM leg and offset code and pulls its outputs to vss. With every channel off the bias also stops its reference mirror, lets iref go through a transmission gate, turns its start-up pull-up off and holds the kick node at vss (design review, findings P1 and P3). The offset code is a signed 7-bit current DAC from the output amplifier's own bias into its summing nodes, with 0.88 mV a step at the output at tt (model characterisation), and a source resistor on its reference diode holds its correction nearly flat over temperature. The supply current at tt rose from 0.696 to 0.697 mA: the single channel's second VCM leg is now off (-10 uA) and the DAC's reference takes 10.6 uA. The output noise at ss_hot rose from 348.2 to 348.95 uV with the DAC's switches and drains on the summing nodes.
+### Bias share and sensitivity drift
 
-Apart from the clamp record, the records were not run again for this work. The crossings (doc/crossings.md), the sensitivity, noise spectrum and linearity records predate the coil protection and the enable, and the trim record predates the enable. The records (`make records`) add figures that no row holds, on the same netlists and with the same seeds. From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 2.39% at tt (40.05 to 39.09 mV/A), 3.22% at ss_hot and 3.10% at ff_cold (design review, finding D5). At a 10 A primary current, the full scale, THD at 300 kHz is -37.0 dBc at tt and -30.6 dBc at ff_cold, with the fundamental 8.0% and 15.5% below its small-signal value, because the coil input leaves its linear range there (design review, finding D6). After trim, the 1 A step settles within 1% in 2.25 us at tt and 10.3 us at ss_hot, the slowest corner (trim record). The clamp record sweeps the 10 A step's edge from 20 to 500 ns: the coil gates stay in range at every corner for 20 and 50 ns edges and for 500 ns, but at ss_cold edges of 100 to 300 ns take them up to 108 mV beyond vdd + 0.3 V, which stays listed in signoff/pending. The clamp record was run again on commit 0af2a70, after the enable, and now also gives each line's series resistor current, peak power and energy. At a 20 ns edge these reach 37.2 mA, 1.17 W and 12.7 nJ (ff_cold), far beyond the range that the kit gives for its resistor model (see the datasheet's absolute maximum ratings).
+The trim is held from 27 C and 1.8 V, so the sensitivity's drift over temperature and supply is the gain error that a chip team reads. The bias now gives each gm-C stage (Hall, coil input and loss) a quarter of its current at 27 C from a weak-inversion beta multiplier, whose current n kT/q ln 8 / Rb rises with temperature and follows the res_high_po of the degeneration, so gm R of each pair stays flatter. The rest of each stage's bias stays on iref, and so do the output amplifier, the VCM legs and the offset code. The share has its own start-up kick, stops with the enable, and feeds each output through 90 mV of source resistor at 27 C. Its ratio to the 10 uA of iref alone is 0.25 at tt, 0.18 at ss_cold, 0.26 at ss_hot and ff_cold and 0.34 at ff_hot (idd bench operating points).
 
-At ss_hot, the worst noise corner, the five largest contributors to the output noise (.noise of the noise bench on the extracted core before the coil protection, 347.7 uV in all) are the four 56 kOhm pieces of the coil array's bit-5 leg (65.7 uV each), the coil array's two bit-5 series arms (63.7 uV each), the output amplifier's input pair (46.3 uV each), the Hall array's bit-4 leg pieces (45.7 uV each) and the coil array's termination-leg pieces (42.7 uV each). The two arrays carry 71% of the noise power. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone.
+The drift row misses at the hot, low-supply corners: -1.72% at ss_hot and -2.18% at ff_hot against +-1%, from -3.35% and -2.63% before this work (drift bench, extracted core). ss_cold (+0.03%) and ff_cold (+0.70%) meet it. At 1.8 V the share flattens the Hall stage's gain over temperature, but at 1.62 V the Hall stage's PMOS loads keep only about 0.4 V and their output conductance rises as the part warms, and at 125 C the output amplifier's loop gain falls by about half at ff. The Hall stage's outputs now settle about 60 mV below VCM (sense devices four times as wide as their references), its loads are longer (24/6), and its feedback devices, the sense devices and the input pairs are wider to keep every tail's margin at ff_hot. A share of two thirds brought the drift to -1.13% and -1.50%, but it took the offset drift of a held code to 136.8 mA against 50, because part of each sample's offset (the bench Hall plate's and the thresholds') stays flat while the stage offsets grow with the share, so no temperature law of the offset code's step can follow both. The share is held at a quarter, where the offset drift is 44.1 mA. The attempts are in the design failures (Bias share and sensitivity drift) and the row stays in signoff/pending with its best figures.
 
-signoff/pending now holds the check that signoff cannot make (the two MIM rules, with the own check that stands in), the coil gates' excursion for 100 to 300 ns edges at ss_cold, and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
+The records were run again for this work, with the coil protection and the share (`make records` for the trim, sensitivity, linearity and noise spectrum records, and `make crossings`). From -40 to 125 C the 1 kHz sensitivity at the nominal codes falls 1.67% at tt, 1.75% with the ss process at 1.62 V, 2.37% with the ff process at 1.98 V and 2.49% with the ff process at 1.62 V (sensitivity record, against 2.39%, 3.22% and 3.10% before). After trim, the 1 A step settles within 1% in 2.73 us at tt and 10.6 us at ss_hot (trim record). At a 10 A primary current THD at 300 kHz is -37.0 dBc at tt and -30.8 dBc at ff_cold (linearity record), and the noise at ss_hot from 100 Hz to the bandwidth is 508.9 uV (noise spectrum record). The crossings (doc/crossings.md) now also run the clamp bench, and no row is missed at any of the seven crossings. The clamp record gives each line's series resistor current, peak power and energy: on a 20 ns edge they reach 37.2 mA, 1.17 W and 12.7 nJ (ff_cold), beyond the range that the kit gives for its resistor model (see the datasheet's absolute maximum ratings). The clamp record ran on commit 0af2a70, before the share, which the clamp does not use. The model records (model linearity and the trim of 1000 model parts) were not run again.
+
+The headroom bench now prints every listed device's margin at every corner, not only the smallest.
+
+signoff/pending holds the check that signoff cannot make (the two MIM rules, with the own check that stands in), the sensitivity drift row, the coil gates' excursion for 100 to 300 ns edges at ss_cold, the crosstalk bench on the assembled macro's extraction (design review, finding F4), and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
 
 ## Drawn core
 
-The gm-C core (gmc_core) is drawn by layout/gmc_core.py, a klayout.db script that writes build/gds/gmc_core.gds from the kit's layers, and no GDS is committed. It measures 682.22 by 738.14 um, 0.504 mm2 (signoff's gmc_core.area_um2). The capacitor array sits above the two gm-C stages, on one vertical axis.
+The gm-C core (gmc_core) is drawn by layout/gmc_core.py, a klayout.db script that writes build/gds/gmc_core.gds from the kit's layers, and no GDS is committed. It measures 682.22 by 759.95 um, 0.518 mm2 (signoff's gmc_core.area_um2), taller than before the share by the wider sense, feedback and input devices and the longer Hall loads. A device wider than 20 um is drawn as fingers of at most 20 um. The capacitor array sits above the two gm-C stages, on one vertical axis.
 
 ![Drawn gm-C core](doc/gmc_core_layout.png)
 
@@ -151,7 +158,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Setup slack, fast corner | at least 0 ns | 10.79 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit b332b76. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI run of commit 40e250d. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -176,15 +183,44 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit b332b76, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it) took 17.9 minutes and 92.8 minutes of CPU time, user and system time of the whole run from /usr/bin/time. Three earlier whole runs on the same machine took 12.5 and 69.5 (commit 304a51a), 20.6 and 117.9 (d201877) and 18.5 and 106.5 minutes (2b0e9fc, the same code as d201877), so the machine's own speed moves by tens of percent between runs. A last run on commit 3cb205d, which adds an operating-point guard to the offset bench, ended green with the same verdicts in 20.9 minutes and 110.7 CPU minutes. At about twice the CPU time on the slower 2.0 GHz kind of machine, the last run comes to about 185 CPU minutes there, at or just over the 180 that CI must stay under, and it stays listed in signoff/pending.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit 40e250d, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it, shared with other work) took 26.5 minutes and 144.3 minutes of CPU time, user and system time of the whole run from /usr/bin/time. Earlier whole runs of nearly the same code on this machine moved by tens of percent with its load (69.5 to 117.9 CPU minutes for the commits of the enable and offset work). On the slower 2.0 GHz kind of machine, at about twice the CPU time, that comes to about 290 CPU minutes, over the 180 that CI must stay under, so it stays listed in signoff/pending. Another session's simulations shared the machine during the run (load average near 11 on 8 cores), which raises the CPU time of each process, but not by this much. The CI-time changes in the table below were measured before the share, and this work's netlist (the share and the redrawn core) costs more: a two-axis crosstalk sample took 21 s of CPU time alone after the run, against 9 s before, most of it in the matrix loads of its two operating points with the fixture's nodesets.
 
-The fixtures start every operating point from the typical one (below), so the two-axis crosstalk row's 60 runs fell from about 25 to 11 CPU minutes. The largest shares are now the offset row's 30 samples (about 13 CPU minutes, each with operating points at three temperatures), the trim at five corners (12), the crosstalk (11), the distortion (7) and the two-axis trim (about 12, its two channels trimmed side by side in 6 minutes of wall time). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
+The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
-The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
+The table gives each bench's CPU time for one run and the number of runs that `make check` makes of it, from the rows' corners and samples, the locked corners and the faults. Each bench was run alone through `signoff sim` on the 8-core machine, on commit 79de4f4 and again with the CI-time changes of this work, before the bias share, and the 13 s that each `signoff sim` spends on its netlists is left out. The drift bench (about 3 s of ngspice a corner) and the longer start-up and wake-up benches came with the share.
 
-`make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
+| Bench | Runs | CPU s a run, 79de4f4 | CPU s a run, after | CPU min in CI, 79de4f4 | CPU min in CI, after |
+|---|---|---|---|---|---|
+| trim | 5 | 142 | 103 | 11.8 | 8.6 |
+| dual_trim | 1 | 688 | 416 | 11.5 | 6.9 |
+| dual_xtalk | 60 | 10 | 9 | 10.0 | 9.2 |
+| offset | 30 | 17 | 11 | 8.4 | 5.4 |
+| thd | 5 | 94 | 89 | 7.9 | 7.4 |
+| model_trim | 10 | 38 | 24 | 6.3 | 4.0 |
+| dual_startup | 5 | 64 | 64 | 5.3 | 5.3 |
+| dual_overload | 2 | 119 | 99 | 4.0 | 3.3 |
+| headroom | 5 | 36 | 30 | 3.0 | 2.5 |
+| startup | 5 | 32 | 32 | 2.6 | 2.6 |
+| flow | 1 | 157 | 157 | 2.6 | 2.6 |
+| model | 5 | 28 | 22 | 2.3 | 1.8 |
+| clamp | 5 | 22 | 19 | 1.8 | 1.6 |
+| psrr | 30 | 3 | 3 | 1.3 | 1.6 |
+| wakeup | 10 | 8 | 6 | 1.3 | 1.0 |
+| func | 2 | 32 | 32 | 1.1 | 1.1 |
+| stab | 5 | 11 | 11 | 0.9 | 0.9 |
+| logic | 2 | 15 | 15 | 0.5 | 0.5 |
+| dual_idd | 2 | 15 | 13 | 0.5 | 0.4 |
+| offdac | 3 | 10 | 7 | 0.5 | 0.3 |
+| noise | 5 | 4 | 3 | 0.3 | 0.2 |
+| idd_off | 2 | 6 | 7 | 0.2 | 0.2 |
+| idd | 1 | 6 | 4 | 0.1 | 0.1 |
+| All benches | | | | 84.3 | 67.7 |
 
-`make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at tt, ss_hot and ff_cold, the linearity at a 10 A primary current at the five corners, the output noise spectrum at ss_hot, and, on the model built at each corner, the linearity over 1 to 15 A and 1 kHz to 1 MHz with the overload recovery, checked against the transistor points, and the trim of 1000 model parts. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. The records on the transistors took 25 minutes on 8 cores shared with other work (49 minutes of CPU time), and the model record 18.3 minutes on its own (model cards at the five corners, two at a time, then the linearity sweeps, the core's mismatch run and the 1000 parts, four at a time).
+Most of the saving comes from the operating points: the nodesets no longer hold the nodes that the codes drive, so trim captures, the offset bench at a negative code, the noise run at code -127 and the wake-up run with en low no longer fall back to gmin stepping. The characterisation starts its amplifier deck from its own levels at the ss process, model_trim builds one model at tt where it built two identical ones, the clamp bench starts from the fixture's nodesets, the headroom transient runs four tone periods before the two it judges, and the supply rejection deck moves its gain code by alter. signoff starts a run's benches in the order of their rows, so the two-axis trim's rows now come first among the project's own rows and it no longer runs alone at the end.
+
+`make crossings` runs the trim, headroom, stab, startup, idd and clamp benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It took 26 minutes on 8 cores shared with other work, two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
+
+`make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at the five corners, the linearity at a 10 A primary current at the five corners, the output noise spectrum at ss_hot, and, on the model built at each corner, the linearity over 1 to 15 A and 1 kHz to 1 MHz with the overload recovery, checked against the transistor points, and the trim of 1000 model parts. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. For this work the trim, linearity, sensitivity and noise spectrum records took 23 minutes on 8 cores shared with other work (43 minutes of CPU time). The model record took 18.3 minutes on its own when it was last run (model cards at the five corners, two at a time, then the linearity sweeps, the core's mismatch run and the 1000 parts, four at a time).
 
 `make datasheet` draws the datasheet plots in doc/plots/ (640 by 400 pixels) from the committed CSVs alone, and installs matplotlib first if it is missing. The datasheet itself is doc/datasheet.md.
 
@@ -202,7 +238,7 @@ The channel and two-axis fixtures start every operating point from the typical o
 | oc0 to oc7 | static digital input | offset code, -127 to +127 in sign and magnitude: oc0 to oc6 the magnitude, oc7 set for a negative code, which lowers outp - outn |
 | en | static digital input | enable, active high; low turns the channel off and pulls outp and outn to vss |
 
-The nominal codes are gc = 24, fc = 7 and offset code 0. They are the codes that the trim sets on the typical chain with the nominal bench sensors, and they are stated once, in benches/codes.spice.
+The nominal codes are gc = 24, fc = 7 and offset code 0, stated once in benches/codes.spice. They are the codes that the trim sets on the typical chain with the nominal bench sensors.
 
 The two-axis macro ortblend_xy (cells/ortblend_xy.spice) has the same pins for each of its channels, with the suffix _x or _y (hp_x, cp_y, gc0_x, en_y and so on), and shares vdd, vss and iref. The bias's reference mirror and iref stop only when both en_x and en_y are low. Its benches use benches/fixture_xy.spice, which puts 1 Ohm and 1 nH in each supply line, and benches/codes_xy.spice, which holds both channels' nominal codes.
 

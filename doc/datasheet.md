@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit CI_COMMIT), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 40e250d), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -95,16 +95,16 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | 1 kHz | 38.27 | 39.75 | 39.95 | mV/A | trim record, extracted core |
-| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.19 | 0.55 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 1.77 | 2.82 | | MHz | CI run, trim bench, extracted core |
+| Sensitivity | 1 kHz | 38.75 | 39.91 | 40.10 | mV/A | trim record, extracted core |
+| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.14 | 0.55 | dB | CI run, trim bench, extracted core |
+| -3 dB bandwidth | relative to 1 kHz | 1.77 | 2.84 | | MHz | CI run, trim bench, extracted core |
 | Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.38 | us | CI run, trim bench, extracted core |
-| Step settling | as above, to within 1% | | 2.25 | 10.3 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.5 | 348.86 | uV rms | CI run, noise bench (.noise), extracted core |
-| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core, before the coil protection |
+| Step settling | as above, to within 1% | | 2.73 | 10.6 | us | trim record, extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.5 | 348.87 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 508.9 | uV rms | noise_spectrum record, extracted core |
 | Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.6 | -63.6 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 53.2 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 47.9 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 55.6 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 1 MHz, as above | 45.7 | | | dB | CI run, psrr bench, extracted core |
 | Supply current | tt, enabled | | 0.732 | | mA | CI run, idd bench, extracted core |
 | Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted core |
 | Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | 1.0000 | 1.0001 | | CI run, startup bench, extracted core |
@@ -121,11 +121,11 @@ The 1 A step reaches 10% of its final value within a few hundred ns at every cor
 
 | Corner | Within 10% (us) | Within 1% (us) |
 |---|---|---|
-| tt | 0.279 | 2.25 |
-| ss_cold | 0.296 | 5.88 |
-| ss_hot | 0.364 | 10.3 |
-| ff_cold | 0.224 | 4.88 |
-| ff_hot | 0.263 | 5.53 |
+| tt | 0.280 | 2.73 |
+| ss_cold | 0.300 | 8.48 |
+| ss_hot | 0.375 | 10.6 |
+| ff_cold | 0.225 | 3.78 |
+| ff_hot | 0.262 | 5.81 |
 
 These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of each corner's process, 1 A step with a 200 ns raised-cosine edge).
 
@@ -152,14 +152,14 @@ At zero primary current the output sits away from zero by the mismatch that the 
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.907 A | printed | CI run, offset bench |
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 1.035 A | printed | CI run, offset bench |
 | Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 14.7 mA | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 38.6 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 44.1 mA (125 C) | at most 50 mA | CI run, offset bench |
 | Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 24.2 mA at tt, 27.7 mA worst (ss) | at most 40 mA | CI run, offdac bench |
 | Reach of the code | the shorter of the two signs, as above | 3.07 A at tt, 2.60 A worst (ff) | at least 2 A | CI run, offdac bench |
 | Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 302.1 uV at tt, 369.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
 
-The worst drift comes from a sample trimmed to code -1, at 125 C, whose offset before the trim is small but grows with the share. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
+The worst drift comes from a sample trimmed to code -16, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
 
 ## Two-axis macro
 
@@ -172,15 +172,15 @@ Crosstalk through a shared supply only shows when the supply has an impedance, s
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
 | Supply current | both channels at rest, tt | 1.405 mA | at most 1.5 mA | CI run, dual_idd bench |
-| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us, 19.8 us at ss_cold | at most 100 us | CI run, dual_startup bench |
-| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.6 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
+| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us at tt, 19.8 us worst (ff_hot) | at most 100 us | CI run, dual_startup bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -163.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
 | Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.19 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
 | Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 386 mV to spare (ss_hot) | at least 0 | CI run, dual_overload bench |
-| Flatness after trim | each channel trimmed alone, tt | 0.19 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
-| -3 dB bandwidth after trim | as above | 2.82 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| Flatness after trim | each channel trimmed alone, tt | 0.14 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.85 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
 | 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
 
-All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set the same codes on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (53 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
+All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set the same codes on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (56 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
 
 ## Sensitivity over temperature
 
@@ -208,20 +208,33 @@ The supply is the larger part of what remains. At 1.62 V the Hall stage's PMOS l
 
 These come from the drift bench in the CI run (extracted core, nominal codes). The project's own row asks for +-1%, and ss_hot and ff_hot miss it. They stay on the list of open items (signoff/pending), with the attempts in Design failures (Bias share and sensitivity drift). Before the share the same bench gave -3.35% at ss_hot and -2.63% at ff_hot.
 
-SENSITIVITY_RECORD
+Over the whole temperature range, at each corner's process, supply and passives, the sensitivity is:
+
+| Temperature | tt (mV/A) | ss, 1.62 V (mV/A) | ff, 1.98 V (mV/A) | ff, 1.62 V (mV/A) |
+|---|---|---|---|---|
+| -40 C | 40.09 | 40.11 | 39.85 | 39.70 |
+| 0 C | 40.00 | 40.02 | 39.75 | 39.59 |
+| 27 C | 39.91 | 39.92 | 39.64 | 39.48 |
+| 85 C | 39.65 | 39.65 | 39.29 | 39.12 |
+| 125 C | 39.42 | 39.41 | 38.90 | 38.71 |
+| Drift, -40 to 125 C | -1.67% | -1.75% | -2.37% | -2.49% |
+
+These come from the sensitivity record (extracted core, nominal codes, temperature swept at each corner's process, supply and passives). ss_cold and ss_hot share a process, supply and passives, so they make one column. Before the share the same record gave -2.39% at tt and -3.22% with the ss process at 1.62 V.
+
+![Sensitivity over temperature](plots/sensitivity.png)
 
 If your system needs a tighter gain, calibrate the drift out with the chip's temperature and supply readings.
 
 ## Limits of operation
 
-The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model leaves out the coil protection. Against the channel's transistors before the protection was added, its THD at 10 A and 300 kHz lay within 1.1 to 1.6 dB, and on the pessimistic side (model linearity record against the linearity_point record of commit 57e79c3, extracted core). The transistor rows below are from the linearity record with the protection.
+The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model leaves out the coil protection. Against the channel's transistors before the protection was added, its THD at 10 A and 300 kHz lay within 1.1 to 1.6 dB, and on the pessimistic side (model linearity record against the linearity_point record of commit 57e79c3, extracted core). The transistor rows below are from the linearity record with the protection and the bias share. The model linearity record was not run again for the share.
 
 | Limit | Worst corner | tt | Unit |
 |---|---|---|---|
 | Largest linear di/dt, THD at -40 dBc | 14.5 (ff_cold) | 17.1 | A/us |
 | Full-scale frequency, 10 A sine at -40 dBc | 238 (ff_cold) | 275 | kHz |
-| THD at 10 A, 300 kHz, transistors | -30.6 (ff_cold) | -37.0 | dBc |
-| THD at 10 A, 100 kHz, transistors | -63.2 (ff_cold) | -66.9 | dBc |
+| THD at 10 A, 300 kHz, transistors | -30.8 (ff_cold) | -37.0 | dBc |
+| THD at 10 A, 100 kHz, transistors | -63.7 (ff_cold) | -66.9 | dBc |
 | Recovery after a 10 A step with a 50 ns edge (200 A/us), to within 10% | 13.2 (ss_hot) | 10.2 | us |
 
 The coil protection does not narrow this range. With it in the channel, THD at 10 A and 300 kHz on the transistors moved by -0.3 to -0.8 dB at tt, ss_cold, ff_cold and ff_hot and by +1.1 dB at ss_hot (linearity record before and after, extracted core), where the diodes across the lines start to conduct at 125 C. At ss_hot THD reaches -40 dBc at 10.79 A of a 300 kHz sine with the protection and at 10.99 A without it (linearity bench at 10 and 11 A, interpolated on log amplitude), so the linear di/dt there falls by 1.8%, from 20.7 to 20.3 A/us.
@@ -232,7 +245,7 @@ Small signals are flat to 500 kHz, but a full-scale sine is only linear to about
 
 You trim each part once, at 27 C and 1.8 V, with a sine on the primary current and the output captured. The procedure (trim/procedure.py) takes the 1 kHz amplitude as the reference, then searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, stepping each code by secant on its monotonic law, so a part takes at most ten captures. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual stops the trim with an error and leaves the codes as they were. The procedure also takes the mean of the 1 kHz capture as the output offset and sets the offset code from it before the gain search. The coil stage's offset passes through the coil gain array, so the offset moves with the gain code, and the procedure sets the offset code again at the final gain code from the mean of a capture there, with the part's own step once two captures at one gain code give it. That costs no capture when both exist, and two at most. Store the three codes of each channel in the chip's non-volatile memory. On the two-axis macro each channel is trimmed alone, with the other channel's codes held.
 
-The trim record over many parts ran the procedure on the model for 1000 parts, with the coil spread uniformly over +-30% and the Hall and coil corners spread as in the core's mismatch run, trimmed at 27 C and 1.8 V of each corner's process and measured at the corner, 200 parts a corner. Every part trimmed, in 3 to 9 captures (4 or 5 for 82% of them), and met the 1.5 dB flatness limit: the worst part reached 0.74 dB at ff_hot and the median 0.44 dB. The gain codes ran from 8 to 54 and the corner codes from 6 to 8 (trim_parts record, model built from the extracted core).
+The trim record over many parts ran the procedure on the model for 1000 parts, with the coil spread uniformly over +-30% and the Hall and coil corners spread as in the core's mismatch run, trimmed at 27 C and 1.8 V of each corner's process and measured at the corner, 200 parts a corner. Every part trimmed, in 3 to 9 captures (4 or 5 for 82% of them), and met the 1.5 dB flatness limit: the worst part reached 0.74 dB at ff_hot and the median 0.44 dB. The gain codes ran from 8 to 54 and the corner codes from 6 to 8 (trim_parts record, model built from the extracted core before the bias share; it was not run again for the share).
 
 ![Trim over 1000 model parts](plots/trim_parts.png)
 
@@ -255,7 +268,7 @@ LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET
 
 ## Layout
 
-The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
+The gm-C core is drawn in common centroid, 682.22 by 759.95 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
 
 ![Drawn gm-C core](gmc_core_layout.png)
 

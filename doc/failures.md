@@ -92,7 +92,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Longer loads and the Hall common-mode loop.** Loads of 32/8 then reached -1.02% at ss_hot, but their gate capacitance cut the Hall common-mode loop's phase margin to 45.0 degrees at ff_hot. Loads of 24/6 keep 54.2 degrees and give -1.10% (schematic) and -1.13% (extracted).
 - **Output amplifier's loop gain.** At ff and 125 C the amplifier's closed-loop gain falls 0.63%, because its loop gain falls from about 160 to 86 (an ideal amplifier in its place gives 0.00%). A first stage of 200/1 input devices and loads twice as long moved ff_hot from -1.55% to -1.42% and cut the differential phase margin at ff_hot from 60 to 51 degrees, so it was not kept.
 - **Share that starts alone.** From the supply-up start with every node at zero and the share's PMOS gate at vdd, the share cell starts within 10 us with its start-up branch disabled, because at these currents the eight-unit device leaks eight times more than the diode. A held-off start-up therefore shows only when the cell rests in its zero state at the operating point, which it does while disabled: after en rises, the share stays off and the amplitude reads 0.88 at ss_cold. The planted fault is judged on the wake-up amplitude row.
-- **Offset drift under the share.** With two thirds of each bias from the share and the offset code fed from the same mix, the offset drift of a held code reached 136.8 mA (sample 8 at 125 C, offset bench, 16 of 30 samples over 50 mA). The stage offsets grow with the share, but part of each sample's offset stays flat: the bench Hall plate's 0.2 A and the thresholds. Replaying each sample's offset and code step at the three temperatures, no single temperature law of the code's step brought the worst sample under 107 mA. With a third of each bias from the share the best law reached 46.9 to 49.7 mA depending on the sample draw, and the runs gave 99.6 mA (mix-fed code), 104.0 mA (mix-fed, 25 mV source resistor) and 57.5 mA (iref-fed, 9.6 mV source resistor). The share is now a quarter of each bias, with the code on iref and the 9.6 mV resistor: 38.6 mA.
+- **Offset drift under the share.** With two thirds of each bias from the share and the offset code fed from the same mix, the offset drift of a held code reached 136.8 mA (sample 8 at 125 C, offset bench, 16 of 30 samples over 50 mA). The stage offsets grow with the share, but part of each sample's offset stays flat: the bench Hall plate's 0.2 A and the thresholds. Replaying each sample's offset and code step at the three temperatures, no single temperature law of the code's step brought the worst sample under 107 mA. With a third of each bias from the share the best law reached 46.9 to 49.7 mA depending on the sample draw, and the runs gave 99.6 mA (mix-fed code), 104.0 mA (mix-fed, 25 mV source resistor) and 57.5 mA (iref-fed, 9.6 mV source resistor). The share is now a quarter of each bias, with the code on iref and the 9.6 mV resistor: 38.6 mA in that run, and 44.1 mA in the CI run of 40e250d, whose redrawn core gives other mismatch draws.
 - **Start-up measure and the Hall common mode.** The start-up and wake-up measures judged each stage's common mode against VCM, so with the Hall outputs settling 60 to 80 mV below VCM every start read as never settled (160 us). Each common mode is now judged against its own final level, and a final level more than 150 mV from VCM counts as a stuck loop.
 - **Enable edge with the share.** The share's diode line is shared by both channels, and each channel's share outputs stop with its cascode gate. Disabling and enabling channel y now moves channel x's reading by 1.45 mV at tt (0.42 mV before the share, dual_overload bench, limit 2 mV).
 
