@@ -43,7 +43,7 @@ def startup_time(time, output, commons, frequency, amplitude_tolerance=0.1, comm
     # final amplitude from the last periods
     tail = time >= time[-1] - FINAL_PERIODS * period
     try:
-        final = fit_tone(time[tail], output[tail], frequency).amplitude
+        final = final_amplitude(time, output, frequency)
     except MeasureError as error:
         raise NotSettled(f"start-up record: no final tone ({error})") from None
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.startup_post import TONE_HZ, amplitude, settle
+from benches.startup_post import amplitude, settle
 from benches.startup_settling import amplitude_ratio
 from trim.measure import MeasureError
 from trim.wrdata import RecordError

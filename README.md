@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. The commits after it change documents and the wording of open items only. `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
+All figures below come from one whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. The commits after it change documents and the wording of open items, and two post scripts without a change in their output: the start-up measure takes its final amplitude from the same function as the amplitude rows, and the wake-up post drops an unused import (startup and wakeup benches at tt run again, same figures). `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|

@@ -95,6 +95,9 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Offset drift under the share.** With two thirds of each bias from the share and the offset code fed from the same mix, the offset drift of a held code reached 136.8 mA (sample 8 at 125 C, offset bench, 16 of 30 samples over 50 mA). The stage offsets grow with the share, but part of each sample's offset stays flat: the bench Hall plate's 0.2 A and the thresholds. Replaying each sample's offset and code step at the three temperatures, no single temperature law of the code's step brought the worst sample under 107 mA. With a third of each bias from the share the best law reached 46.9 to 49.7 mA depending on the sample draw, and the runs gave 99.6 mA (mix-fed code), 104.0 mA (mix-fed, 25 mV source resistor) and 57.5 mA (iref-fed, 9.6 mV source resistor). The share is now a quarter of each bias, with the code on iref and the 9.6 mV resistor: 38.6 mA in that run, and 44.1 mA in the CI run of 40e250d, whose redrawn core gives other mismatch draws.
 - **Start-up measure and the Hall common mode.** The start-up and wake-up measures judged each stage's common mode against VCM, so with the Hall outputs settling 60 to 80 mV below VCM every start read as never settled (160 us). Each common mode is now judged against its own final level, and a final level more than 150 mV from VCM counts as a stuck loop.
 - **Enable edge with the share.** The share's diode line is shared by both channels, and each channel's share outputs stop with its cascode gate. Disabling and enabling channel y now moves channel x's reading by 1.45 mV at tt (0.42 mV before the share, dual_overload bench, limit 2 mV).
+- **Wide devices drawn as one tall finger.** With the sense devices at 64 um, the Hall feedback devices at 160 um and the loads at 24 um, the core's script drew each as a single finger as tall as its width, and the core grew from 738 to 1049 um in height (0.715 mm2). The script now draws any device wider than 20 um as fingers of at most 20 um, which gives 759.95 um (0.518 mm2), DRC and LVS clean.
+- **Trim record past its step.** The trim record's writer still read the 1 A step on a grid from 0 to 80 us with the edge at 20 us, after the trim bench's step had been moved to start at 5 us and stop at 45 us, so every corner of the record failed ("the grid 0 to 80 runs past the record 0 to 45", and ff_hot never settled to 1% within 40 us). The writer now takes the step window from the trim bench, and the step runs to 85 us, so the 1% settling has 80 us after the edge.
+- **Headroom list after a unit was removed.** The headroom bench named xbias.xms6, the share output of the offset code, after the offset code went back to iref, and the whole CI run gave no headroom figure at any corner. The list now names the bias devices that remain.
 
 ## CI time
 
