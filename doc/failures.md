@@ -97,7 +97,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Enable edge with the share.** The share's diode line is shared by both channels, and each channel's share outputs stop with its cascode gate. Disabling and enabling channel y now moves channel x's reading by 1.45 mV at tt (0.42 mV before the share, dual_overload bench, limit 2 mV).
 - **Wide devices drawn as one tall finger.** With the sense devices at 64 um, the Hall feedback devices at 160 um and the loads at 24 um, the core's script drew each as a single finger as tall as its width, and the core grew from 738 to 1049 um in height (0.715 mm2). The script now draws any device wider than 20 um as fingers of at most 20 um, which gives 759.95 um (0.518 mm2), DRC and LVS clean.
 - **Trim record past its step.** The trim record's writer still read the 1 A step on a grid from 0 to 80 us with the edge at 20 us, after the trim bench's step had been moved to start at 5 us and stop at 45 us, so every corner of the record failed ("the grid 0 to 80 runs past the record 0 to 45", and ff_hot never settled to 1% within 40 us). The writer now takes the step window from the trim bench, and the step runs to 85 us, so the 1% settling has 80 us after the edge.
-- **Headroom list after a unit was removed.** The headroom bench named xbias.xms6, the share output of the offset code, after the offset code went back to iref, and the whole CI run gave no headroom figure at any corner. The list now names the bias devices that remain.
+- **Headroom list after a unit was removed.** The headroom bench named xbias.xms6, the share output of the offset code, after the offset code went back to iref, and a whole signoff run of the channel before the CI run gave no headroom figure at any corner. The list now names the bias devices that remain.
 
 ## CI time
 
