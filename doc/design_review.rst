@@ -352,8 +352,8 @@ the kit's models and the sign-off command's help, added M1 to M5.
        trim's rows come first, so it no longer ends alone, and the model, supply rejection, headroom and
        clamp benches were made cheaper with their figures unchanged. No row, corner or sample was dropped.
        That cut the benches from about 84 to 68 CPU minutes on the netlist before the share, but the
-       clean-clone run of 40e250d took 144.3 CPU minutes on the 8-core AMD EPYC here (26.5 minutes of wall
-       time), about 290 on the slower kind, so the budget is still missed.
+       clean-clone runs of 40e250d and 6c1fc54 took 144.3 and 125.4 CPU minutes on the 8-core AMD EPYC here
+       (26.5 and 19.6 minutes of wall time), about 250 to 290 on the slower kind, so the budget is still missed.
      - CI's wall and CPU time with the CPU model in the README. Open in signoff/pending.
    * - F3
      - The crossings and the sensitivity, noise spectrum and linearity records predated the coil protection.

@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. The commits after it change documents and the wording of open items, and two post scripts without a change in their output: the start-up measure takes its final amplitude from the same function as the amplitude rows, and the wake-up post drops an unused import (startup and wakeup benches at tt run again, same figures). `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
+All figures below come from a whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. A second clean-clone run, of commit 6c1fc54 (the same circuit and benches, with two post scripts tidied and documents changed), ended green with every figure identical. `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -158,7 +158,7 @@ The logic bench (tb/logic_bench.py) compiles two testbenches with Icarus Verilog
 | Setup slack, fast corner | at least 0 ns | 10.79 ns |
 | Hold slack, fast corner | at least 0 ns | 0.18 ns |
 
-These figures come from the CI run of commit 40e250d. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
+These figures come from the CI runs of commits 40e250d and 6c1fc54. The flow's die is 80 by 80 um, because the six codes no longer place at 60 by 60 um, and the flow takes about two minutes. The planted fault tests/faults/reset_keeps_lock.patch, a reset that leaves LOCK set, is caught by the logic bench.
 
 ## Using it
 
@@ -183,7 +183,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit 40e250d, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it, shared with other work) took 26.5 minutes and 144.3 minutes of CPU time, user and system time of the whole run from /usr/bin/time. Earlier whole runs of nearly the same code on this machine moved by tens of percent with its load (69.5 to 117.9 CPU minutes for the commits of the enable and offset work). On the slower 2.0 GHz kind of machine, at about twice the CPU time, that comes to about 290 CPU minutes, over the 180 that CI must stay under, so it stays listed in signoff/pending. Another session's simulations shared the machine during the run (load average near 11 on 8 cores), which raises the CPU time of each process, but not by this much. The CI-time changes in the table below were measured before the share, and this work's netlist (the share and the redrawn core) costs more: a two-axis crosstalk sample took 21 s of CPU time alone after the run, against 9 s before, most of it in the matrix loads of its two operating points with the fixture's nodesets.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit 40e250d, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it, shared with other work) took 26.5 minutes and 144.3 minutes of CPU time, user and system time of the whole run from /usr/bin/time. The run of 6c1fc54 on the same machine, with less other work beside it, took 19.6 minutes and 125.4 CPU minutes. Earlier whole runs of nearly the same code on this machine moved by tens of percent with its load (69.5 to 117.9 CPU minutes for the commits of the enable and offset work). On the slower 2.0 GHz kind of machine, at about twice the CPU time, that comes to about 250 to 290 CPU minutes, over the 180 that CI must stay under, so it stays listed in signoff/pending. Another session's simulations shared the machine during the run (load average near 11 on 8 cores), which raises the CPU time of each process, but not by this much. The CI-time changes in the table below were measured before the share, and this work's netlist (the share and the redrawn core) costs more: a two-axis crosstalk sample took 21 s of CPU time alone after the run, against 9 s before, most of it in the matrix loads of its two operating points with the fixture's nodesets.
 
 The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
