@@ -27,6 +27,12 @@ LAYERS = {
     "psdm": (94, 20),
     "lvtn": (125, 44),
     "rpm": (86, 20),
+    "diode": (81, 23),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
     "boundary": (235, 4),
 }
 
@@ -113,7 +119,7 @@ class Unit:
 
 
 def mos(layout, name, kind, width, length, fingers=1):
-    """nfet_01v8 ("n"), nfet_01v8_lvt ("nlvt") or pfet_01v8_lvt ("plvt"), gates vertical.
+    """nfet_01v8 ("n"), nfet_01v8_lvt ("nlvt"), pfet_01v8 ("p") or pfet_01v8_lvt ("plvt"), gates vertical.
 
     Pins are (role, x, width) with role S, D or G, every one on met1 down to y = 0.
     Columns alternate S and D from the left. The well is the row's.
@@ -133,12 +139,22 @@ def mos(layout, name, kind, width, length, fingers=1):
         center = (x0 + x1) / 2
         box(cell, "poly", x0, 0.10, x1, diff_y1 + 0.14)
         square(cell, "licon", center, GATE_LICON_Y + LICON / 2, LICON)
-        box(cell, "npc", x0 if length < 0.53 else center - 0.265, GATE_LICON_Y - 0.10,
-            x1 if length < 0.53 else center + 0.265, GATE_LICON_Y + LICON + 0.10)
+        if length >= 0.27:
+            box(cell, "npc", x0 if length < 0.53 else center - 0.265, GATE_LICON_Y - 0.10,
+                x1 if length < 0.53 else center + 0.265, GATE_LICON_Y + LICON + 0.10)
         box(cell, "li", center - 0.165, GATE_LICON_Y, center + 0.165, GATE_LICON_Y + LICON)
         square(cell, "mcon", center, GATE_LICON_Y + MCON / 2, MCON)
         box(cell, "met1", center - 0.145, 0.0, center + 0.145, GATE_LICON_Y + MCON + 0.03)
         pins.append(("G", snap(center), 0.29))
+
+    # Short gates share one poly pad, npc and li strip below the diffusion, each at
+    # least its minimum width
+    if length < 0.27:
+        first, last = (gates[0][0] + gates[0][1]) / 2, (gates[-1][0] + gates[-1][1]) / 2
+        box(cell, "npc", min(gates[0][0], first - 0.135), GATE_LICON_Y - 0.10,
+            max(gates[-1][1], last + 0.135), GATE_LICON_Y + LICON + 0.10)
+        box(cell, "li", first - 0.165, GATE_LICON_Y, last + 0.165, GATE_LICON_Y + LICON)
+        box(cell, "poly", first - 0.135, 0.10, last + 0.135, GATE_LICON_Y + LICON + 0.08)
 
     # Contact the source and drain columns
     box(cell, "diff", 0.0, DIFF_Y, diff_x1, diff_y1)
@@ -158,7 +174,7 @@ def mos(layout, name, kind, width, length, fingers=1):
         pins.append(("S" if index % 2 == 0 else "D", snap(cx), PIN_WIDTH))
 
     # Add implant and threshold layers
-    implant = "psdm" if kind == "plvt" else "nsdm"
+    implant = "psdm" if kind in ("p", "plvt") else "nsdm"
     box(cell, implant, -0.125, DIFF_Y - 0.125, diff_x1 + 0.125, diff_y1 + 0.125)
     if kind in ("nlvt", "plvt"):
         box(cell, "lvtn", gates[0][0] - 0.18, DIFF_Y - 0.18, gates[-1][1] + 0.18, diff_y1 + 0.18)
@@ -255,3 +271,62 @@ def tap_column(cell, kind, x, y0, y1):
     for cy in ys:
         square(cell, "licon", x, cy, LICON)
     box(cell, "li", x - LICON / 2, y0 + TAP_HEIGHT / 2, x + LICON / 2, ys[-1] + LICON / 2 + 0.08)
+
+
+def diode(layout, name, kind, width, height):
+    """Junction diode: n+ in the substrate ("n", diode_pw2nd_05v5) or p+ in an n-well
+    ("p", diode_pd2nw_05v5), its diffusion width by height from the origin.
+
+    The diode marker covers the diffusion alone, so that area and perimeter are the
+    diffusion's. The well, and the tap or guard ring of the other terminal, are the
+    caller's. Pin: K for "n" (the cathode), A for "p" (the anode), met1 down to y = 0.
+    """
+    cell = layout.create_cell(name)
+    x0, y0 = 0.0, DIFF_Y
+    x1, y1 = width, DIFF_Y + height
+    box(cell, "diff", x0, y0, x1, y1)
+    box(cell, "diode", x0, y0, x1, y1)
+    box(cell, "nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    xs = cut_row(x0 + 0.06, x1 - 0.06, LICON, 0.17)
+    ys = cut_row(y0 + 0.06, y1 - 0.06, LICON, 0.17)
+    for cx in xs:
+        for cy in ys:
+            square(cell, "licon", cx, cy, LICON)
+    box(cell, "li", xs[0] - LICON / 2, ys[0] - LICON / 2 - 0.08, xs[-1] + LICON / 2, ys[-1] + LICON / 2 + 0.08)
+    mxs = cut_row(xs[0] - LICON / 2 + 0.0, xs[-1] + LICON / 2, MCON, 0.19)
+    mys = cut_row(ys[0] - LICON / 2 - 0.05, ys[-1] + LICON / 2 + 0.05, MCON, 0.19)
+    for cx in mxs:
+        for cy in mys:
+            square(cell, "mcon", cx, cy, MCON)
+    center = snap((x0 + x1) / 2)
+    box(cell, "met1", mxs[0] - MCON / 2 - 0.06, mys[0] - MCON / 2 - 0.06,
+        mxs[-1] + MCON / 2 + 0.06, mys[-1] + MCON / 2 + 0.06)
+    box(cell, "met1", center - PIN_WIDTH / 2, 0.0, center + PIN_WIDTH / 2, mys[0])
+    pin = "K" if kind == "n" else "A"
+    return Unit(cell, snap(x1), snap(y1 + 0.125), [(pin, center, PIN_WIDTH)])
+
+
+# MIM unit: met3 bottom plate around the capm, met4 top plate inside it
+MIM_PLATE = 0.14
+MIM_TOP_INSET = 0.20
+MIM_VIA_PITCH = 2.0
+
+
+def mim(layout, name, side):
+    """One cap_mim_m3_1 unit, side by side um, capm from the origin.
+
+    The bottom plate is met3 reaching MIM_PLATE past the capm on every side; the top
+    plate is met4 MIM_TOP_INSET inside it, contacted by a grid of via3. The caller
+    reaches the bottom plate on met3 beyond the capm and the top plate on met4.
+    """
+    cell = layout.create_cell(name)
+    box(cell, "capm", 0.0, 0.0, side, side)
+    box(cell, "met3", -MIM_PLATE, -MIM_PLATE, side + MIM_PLATE, side + MIM_PLATE)
+    box(cell, "met4", MIM_TOP_INSET, MIM_TOP_INSET, side - MIM_TOP_INSET, side - MIM_TOP_INSET)
+    count = max(1, int((side - 2 * 0.59 - 0.2) / MIM_VIA_PITCH) + 1)
+    span = (count - 1) * MIM_VIA_PITCH
+    first = (side - span) / 2
+    for i in range(count):
+        for j in range(count):
+            square(cell, "via3", first + i * MIM_VIA_PITCH, first + j * MIM_VIA_PITCH, 0.2)
+    return Unit(cell, snap(side), snap(side), [])
