@@ -62,23 +62,24 @@
 + v(xdut.xout_x.xhall.ltp)=0.99282 v(xdut.xout_x.xhall.mn0)=0.99287 v(xdut.xout_x.xhall.mn1)=0.99292 v(xdut.xout_x.xhall.mn2)=0.99398 v(xdut.xout_x.xhall.mn3)=0.99272 v(xdut.xout_x.xhall.mn4)=0.99335
 + v(xdut.xout_x.xhall.mn5)=0.99135 v(xdut.xout_x.xhall.mp0)=0.99293 v(xdut.xout_x.xhall.mp1)=0.99304 v(xdut.xout_x.xhall.mp2)=0.99423 v(xdut.xout_x.xhall.mp3)=0.99322 v(xdut.xout_x.xhall.mp4)=0.99435
 + v(xdut.xout_x.xhall.mp5)=0.99334 v(xdut.xout_x.xhall.mtn)=0.99287 v(xdut.xout_x.xhall.mtp)=0.99293 v(xdut.xout_x.xoffset.bus)=0.99477 v(xdut.xout_x.xoffset.lbus)=0.99476 v(xdut.xout_x.xoffset.nd)=0.6819
-+ v(xdut.xout_x.xoffset.vgs)=1.7789 v(xdut.xout_y.enb)=0.0013621 v(xdut.xout_y.fn1)=1.0099 v(xdut.xout_y.fn2)=1.0048 v(xdut.xout_y.fn3)=0.9998 v(xdut.xout_y.fp1)=1.0039
-+ v(xdut.xout_y.fp2)=1.0009 v(xdut.xout_y.fp3)=0.99782 v(xdut.xout_y.sumn)=0.99475 v(xdut.xout_y.sump)=0.99476 v(xdut.xout_y.xcoil.an0)=0.99272 v(xdut.xout_y.xcoil.an1)=0.99281
-+ v(xdut.xout_y.xcoil.an2)=0.993 v(xdut.xout_y.xcoil.an3)=0.99337 v(xdut.xout_y.xcoil.an4)=0.99305 v(xdut.xout_y.xcoil.ap0)=0.99272 v(xdut.xout_y.xcoil.ap1)=0.99282 v(xdut.xout_y.xcoil.ap2)=0.993
-+ v(xdut.xout_y.xcoil.ap3)=0.99338 v(xdut.xout_y.xcoil.ap4)=0.99306 v(xdut.xout_y.xcoil.dump)=0.99263 v(xdut.xout_y.xcoil.fn1)=0.9926 v(xdut.xout_y.xcoil.fn2)=0.99332 v(xdut.xout_y.xcoil.fn3)=0.99404
-+ v(xdut.xout_y.xcoil.fp1)=0.9926 v(xdut.xout_y.xcoil.fp2)=0.99332 v(xdut.xout_y.xcoil.fp3)=0.99404 v(xdut.xout_y.xcoil.ln0)=0.99263 v(xdut.xout_y.xcoil.ln1)=0.99263 v(xdut.xout_y.xcoil.ln2)=0.99263
-+ v(xdut.xout_y.xcoil.ln3)=0.99475 v(xdut.xout_y.xcoil.ln4)=0.99475 v(xdut.xout_y.xcoil.ln5)=0.99263 v(xdut.xout_y.xcoil.lp0)=0.99263 v(xdut.xout_y.xcoil.lp1)=0.99263 v(xdut.xout_y.xcoil.lp2)=0.99263
-+ v(xdut.xout_y.xcoil.lp3)=0.99476 v(xdut.xout_y.xcoil.lp4)=0.99476 v(xdut.xout_y.xcoil.lp5)=0.99263 v(xdut.xout_y.xcoil.ltn)=0.99263 v(xdut.xout_y.xcoil.ltp)=0.99263 v(xdut.xout_y.xcoil.mn0)=0.99268
-+ v(xdut.xout_y.xcoil.mn1)=0.99272 v(xdut.xout_y.xcoil.mn2)=0.99282 v(xdut.xout_y.xcoil.mn3)=0.99406 v(xdut.xout_y.xcoil.mn4)=0.9939 v(xdut.xout_y.xcoil.mn5)=0.99225 v(xdut.xout_y.xcoil.mp0)=0.99268
-+ v(xdut.xout_y.xcoil.mp1)=0.99272 v(xdut.xout_y.xcoil.mp2)=0.99282 v(xdut.xout_y.xcoil.mp3)=0.99407 v(xdut.xout_y.xcoil.mp4)=0.99391 v(xdut.xout_y.xcoil.mp5)=0.99226 v(xdut.xout_y.xcoil.mtn)=0.99268
-+ v(xdut.xout_y.xcoil.mtp)=0.99268 v(xdut.xout_y.xcore.cm)=1.011 v(xdut.xout_y.xcore.cmd)=1.0475 v(xdut.xout_y.xcore.nb)=0.75804 v(xdut.xout_y.xcore.tail)=0.40389 v(xdut.xout_y.xcore.tc)=0.3421
-+ v(xdut.xout_y.xcore.xn)=1.1157 v(xdut.xout_y.xcore.xp)=1.1151 v(xdut.xout_y.xcore.zn)=1.1157 v(xdut.xout_y.xcore.zp)=1.1151 v(xdut.xout_y.xhall.an0)=0.99292 v(xdut.xout_y.xhall.an1)=0.99301
-+ v(xdut.xout_y.xhall.an2)=0.99321 v(xdut.xout_y.xhall.an3)=0.99263 v(xdut.xout_y.xhall.an4)=0.99196 v(xdut.xout_y.xhall.ap0)=0.99304 v(xdut.xout_y.xhall.ap1)=0.99326 v(xdut.xout_y.xhall.ap2)=0.99371
-+ v(xdut.xout_y.xhall.ap3)=0.99363 v(xdut.xout_y.xhall.ap4)=0.99395 v(xdut.xout_y.xhall.dump)=0.99282 v(xdut.xout_y.xhall.fn1)=0.9911 v(xdut.xout_y.xhall.fn2)=0.99232 v(xdut.xout_y.xhall.fn3)=0.99354
-+ v(xdut.xout_y.xhall.fp1)=0.99408 v(xdut.xout_y.xhall.fp2)=0.99431 v(xdut.xout_y.xhall.fp3)=0.99454 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986 v(xdut.xout_y.xhall.gb2)=0.0013621
-+ v(xdut.xout_y.xhall.gb3)=1.7986 v(xdut.xout_y.xhall.gb4)=0.0013621 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.99282 v(xdut.xout_y.xhall.ln1)=0.99282 v(xdut.xout_y.xhall.ln2)=0.99475
-+ v(xdut.xout_y.xhall.ln3)=0.99282 v(xdut.xout_y.xhall.ln4)=0.99475 v(xdut.xout_y.xhall.ln5)=0.99281 v(xdut.xout_y.xhall.lp0)=0.99282 v(xdut.xout_y.xhall.lp1)=0.99282 v(xdut.xout_y.xhall.lp2)=0.99476
-+ v(xdut.xout_y.xhall.lp3)=0.99282 v(xdut.xout_y.xhall.lp4)=0.99476 v(xdut.xout_y.xhall.lp5)=0.99282 v(xdut.xout_y.xhall.ltn)=0.99282 v(xdut.xout_y.xhall.ltp)=0.99282 v(xdut.xout_y.xhall.mn0)=0.99287
-+ v(xdut.xout_y.xhall.mn1)=0.99292 v(xdut.xout_y.xhall.mn2)=0.99398 v(xdut.xout_y.xhall.mn3)=0.99272 v(xdut.xout_y.xhall.mn4)=0.99335 v(xdut.xout_y.xhall.mn5)=0.99135 v(xdut.xout_y.xhall.mp0)=0.99293
-+ v(xdut.xout_y.xhall.mp1)=0.99304 v(xdut.xout_y.xhall.mp2)=0.99423 v(xdut.xout_y.xhall.mp3)=0.99322 v(xdut.xout_y.xhall.mp4)=0.99435 v(xdut.xout_y.xhall.mp5)=0.99334 v(xdut.xout_y.xhall.mtn)=0.99287
-+ v(xdut.xout_y.xhall.mtp)=0.99293 v(xdut.xout_y.xoffset.bus)=0.99477 v(xdut.xout_y.xoffset.lbus)=0.99476 v(xdut.xout_y.xoffset.nd)=0.6819 v(xdut.xout_y.xoffset.vgs)=1.7789
++ v(xdut.xout_x.xoffset.vg)=0.90348 v(xdut.xout_x.xoffset.vgs)=1.7789 v(xdut.xout_y.enb)=0.0013621 v(xdut.xout_y.fn1)=1.0099 v(xdut.xout_y.fn2)=1.0048 v(xdut.xout_y.fn3)=0.9998
++ v(xdut.xout_y.fp1)=1.0039 v(xdut.xout_y.fp2)=1.0009 v(xdut.xout_y.fp3)=0.99782 v(xdut.xout_y.sumn)=0.99475 v(xdut.xout_y.sump)=0.99476 v(xdut.xout_y.xcoil.an0)=0.99272
++ v(xdut.xout_y.xcoil.an1)=0.99281 v(xdut.xout_y.xcoil.an2)=0.993 v(xdut.xout_y.xcoil.an3)=0.99337 v(xdut.xout_y.xcoil.an4)=0.99305 v(xdut.xout_y.xcoil.ap0)=0.99272 v(xdut.xout_y.xcoil.ap1)=0.99282
++ v(xdut.xout_y.xcoil.ap2)=0.993 v(xdut.xout_y.xcoil.ap3)=0.99338 v(xdut.xout_y.xcoil.ap4)=0.99306 v(xdut.xout_y.xcoil.dump)=0.99263 v(xdut.xout_y.xcoil.fn1)=0.9926 v(xdut.xout_y.xcoil.fn2)=0.99332
++ v(xdut.xout_y.xcoil.fn3)=0.99404 v(xdut.xout_y.xcoil.fp1)=0.9926 v(xdut.xout_y.xcoil.fp2)=0.99332 v(xdut.xout_y.xcoil.fp3)=0.99404 v(xdut.xout_y.xcoil.ln0)=0.99263 v(xdut.xout_y.xcoil.ln1)=0.99263
++ v(xdut.xout_y.xcoil.ln2)=0.99263 v(xdut.xout_y.xcoil.ln3)=0.99475 v(xdut.xout_y.xcoil.ln4)=0.99475 v(xdut.xout_y.xcoil.ln5)=0.99263 v(xdut.xout_y.xcoil.lp0)=0.99263 v(xdut.xout_y.xcoil.lp1)=0.99263
++ v(xdut.xout_y.xcoil.lp2)=0.99263 v(xdut.xout_y.xcoil.lp3)=0.99476 v(xdut.xout_y.xcoil.lp4)=0.99476 v(xdut.xout_y.xcoil.lp5)=0.99263 v(xdut.xout_y.xcoil.ltn)=0.99263 v(xdut.xout_y.xcoil.ltp)=0.99263
++ v(xdut.xout_y.xcoil.mn0)=0.99268 v(xdut.xout_y.xcoil.mn1)=0.99272 v(xdut.xout_y.xcoil.mn2)=0.99282 v(xdut.xout_y.xcoil.mn3)=0.99406 v(xdut.xout_y.xcoil.mn4)=0.9939 v(xdut.xout_y.xcoil.mn5)=0.99225
++ v(xdut.xout_y.xcoil.mp0)=0.99268 v(xdut.xout_y.xcoil.mp1)=0.99272 v(xdut.xout_y.xcoil.mp2)=0.99282 v(xdut.xout_y.xcoil.mp3)=0.99407 v(xdut.xout_y.xcoil.mp4)=0.99391 v(xdut.xout_y.xcoil.mp5)=0.99226
++ v(xdut.xout_y.xcoil.mtn)=0.99268 v(xdut.xout_y.xcoil.mtp)=0.99268 v(xdut.xout_y.xcore.cm)=1.011 v(xdut.xout_y.xcore.cmd)=1.0475 v(xdut.xout_y.xcore.nb)=0.75804 v(xdut.xout_y.xcore.tail)=0.40389
++ v(xdut.xout_y.xcore.tc)=0.3421 v(xdut.xout_y.xcore.xn)=1.1157 v(xdut.xout_y.xcore.xp)=1.1151 v(xdut.xout_y.xcore.zn)=1.1157 v(xdut.xout_y.xcore.zp)=1.1151 v(xdut.xout_y.xhall.an0)=0.99292
++ v(xdut.xout_y.xhall.an1)=0.99301 v(xdut.xout_y.xhall.an2)=0.99321 v(xdut.xout_y.xhall.an3)=0.99263 v(xdut.xout_y.xhall.an4)=0.99196 v(xdut.xout_y.xhall.ap0)=0.99304 v(xdut.xout_y.xhall.ap1)=0.99326
++ v(xdut.xout_y.xhall.ap2)=0.99371 v(xdut.xout_y.xhall.ap3)=0.99363 v(xdut.xout_y.xhall.ap4)=0.99395 v(xdut.xout_y.xhall.dump)=0.99282 v(xdut.xout_y.xhall.fn1)=0.9911 v(xdut.xout_y.xhall.fn2)=0.99232
++ v(xdut.xout_y.xhall.fn3)=0.99354 v(xdut.xout_y.xhall.fp1)=0.99408 v(xdut.xout_y.xhall.fp2)=0.99431 v(xdut.xout_y.xhall.fp3)=0.99454 v(xdut.xout_y.xhall.gb0)=1.7986 v(xdut.xout_y.xhall.gb1)=1.7986
++ v(xdut.xout_y.xhall.gb2)=0.0013621 v(xdut.xout_y.xhall.gb3)=1.7986 v(xdut.xout_y.xhall.gb4)=0.0013621 v(xdut.xout_y.xhall.gb5)=1.7986 v(xdut.xout_y.xhall.ln0)=0.99282 v(xdut.xout_y.xhall.ln1)=0.99282
++ v(xdut.xout_y.xhall.ln2)=0.99475 v(xdut.xout_y.xhall.ln3)=0.99282 v(xdut.xout_y.xhall.ln4)=0.99475 v(xdut.xout_y.xhall.ln5)=0.99281 v(xdut.xout_y.xhall.lp0)=0.99282 v(xdut.xout_y.xhall.lp1)=0.99282
++ v(xdut.xout_y.xhall.lp2)=0.99476 v(xdut.xout_y.xhall.lp3)=0.99282 v(xdut.xout_y.xhall.lp4)=0.99476 v(xdut.xout_y.xhall.lp5)=0.99282 v(xdut.xout_y.xhall.ltn)=0.99282 v(xdut.xout_y.xhall.ltp)=0.99282
++ v(xdut.xout_y.xhall.mn0)=0.99287 v(xdut.xout_y.xhall.mn1)=0.99292 v(xdut.xout_y.xhall.mn2)=0.99398 v(xdut.xout_y.xhall.mn3)=0.99272 v(xdut.xout_y.xhall.mn4)=0.99335 v(xdut.xout_y.xhall.mn5)=0.99135
++ v(xdut.xout_y.xhall.mp0)=0.99293 v(xdut.xout_y.xhall.mp1)=0.99304 v(xdut.xout_y.xhall.mp2)=0.99423 v(xdut.xout_y.xhall.mp3)=0.99322 v(xdut.xout_y.xhall.mp4)=0.99435 v(xdut.xout_y.xhall.mp5)=0.99334
++ v(xdut.xout_y.xhall.mtn)=0.99287 v(xdut.xout_y.xhall.mtp)=0.99293 v(xdut.xout_y.xoffset.bus)=0.99477 v(xdut.xout_y.xoffset.lbus)=0.99476 v(xdut.xout_y.xoffset.nd)=0.6819 v(xdut.xout_y.xoffset.vg)=0.90348
++ v(xdut.xout_y.xoffset.vgs)=1.7789

@@ -13,10 +13,14 @@ from trim.device import CORNER_TOP, GAIN_TOP, OFFSET_TOP
 
 CONFIG = "signoff/ortblend.toml"
 
-# fixture, the bench whose tt run gives the deck, its code fixture, the channels' suffixes, and the file written
+# fixture, the bench whose tt run gives the deck, its code fixture, the channels' suffixes, the temperatures
+# that its nodes are checked at, and the file written
+# The two-axis benches solve their operating points at 27 C and at ss_hot alone, where the offset code's
+# gate bias held at its typical level converges in half the iterations that it takes free.
 FIXTURES = (
-    ("channel", "idd", ROOT / "benches" / "codes.spice", ("",), ROOT / "benches" / "channel_nodesets.spice"),
-    ("two-axis", "dual_idd", ROOT / "benches" / "codes_xy.spice", ("_x", "_y"),
+    ("channel", "idd", ROOT / "benches" / "codes.spice", ("",), (-40, 125),
+     ROOT / "benches" / "channel_nodesets.spice"),
+    ("two-axis", "dual_idd", ROOT / "benches" / "codes_xy.spice", ("_x", "_y"), (),
      ROOT / "benches" / "dual_nodesets.spice"),
 )
 
@@ -29,7 +33,6 @@ CODE_MOVED_VOLTS = 0.2
 # The typical levels serve every corner, so a node that the temperature range moves by more than
 # this starts better from Newton's own guess.
 TEMPERATURE_MOVED_VOLTS = 0.15
-TEMPERATURES = (-40, 125)
 MIN_NODES = 100
 
 
@@ -155,17 +158,17 @@ def operating_points(bench, overrides):
     return points[0], points[1:]
 
 
-def overrides(codes):
+def overrides(codes, temperatures):
     """Deck lines for each code set of other_codes and each temperature, with the limit of a node's move."""
     lines = [(".param " + " ".join(f"{key}={value}" for key, value in flipped.items()), CODE_MOVED_VOLTS)
              for flipped in other_codes(codes)]
-    lines += [(f".temp {temperature:g}", TEMPERATURE_MOVED_VOLTS) for temperature in TEMPERATURES]
+    lines += [(f".temp {temperature:g}", TEMPERATURE_MOVED_VOLTS) for temperature in temperatures]
     return lines
 
 
 def main():
-    for name, bench, code_fixture, suffixes, target in FIXTURES:
-        changes = overrides(code_parameters(code_fixture.read_text(), suffixes))
+    for name, bench, code_fixture, suffixes, temperatures, target in FIXTURES:
+        changes = overrides(code_parameters(code_fixture.read_text(), suffixes), temperatures)
         nominal, others = operating_points(bench, [line for line, _ in changes])
         values = steady_nodes(nominal, [(other, limit) for other, (_, limit) in zip(others, changes)])
         target.write_text("\n".join(nodeset_lines(name, bench, values)) + "\n")

@@ -63,11 +63,12 @@ def test_garbled_value_fails():
         read_values("xdut.vcm = 1.00.68\n")
 
 
-def test_overrides_give_both_code_sets_and_both_temperatures():
-    lines = overrides({"gcode": 24, "fcode": 7, "ocode": 0})
+def test_overrides_give_both_code_sets_and_each_temperature():
+    lines = overrides({"gcode": 24, "fcode": 7, "ocode": 0}, (-40, 125))
     assert lines == [(".param gcode=39 fcode=8 ocode=-127", CODE_MOVED_VOLTS),
                      (".param gcode=39 fcode=8 ocode=127", CODE_MOVED_VOLTS),
                      (".temp -40", TEMPERATURE_MOVED_VOLTS), (".temp 125", TEMPERATURE_MOVED_VOLTS)]
+    assert overrides({"gcode": 24, "fcode": 7, "ocode": 0}, ()) == lines[:2]
 
 
 # node selection
