@@ -87,6 +87,6 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Nodesets that cost a pass over every node.** ngspice applies each nodeset by clearing its row against every node of the circuit, in each iteration until it releases the nodesets, so the 1069 nodesets of the two-axis fixture (5337 equations) took about 3 s of each of the crosstalk bench's two operating points. Resistor head nodes and the extraction's position-named nets follow their neighbours and are now left out too, which leaves 249 nodes of the channel and 463 of the two-axis fixture.
 - **KLU on the two-axis fixture.** The default solver takes 1.2 s to order the two-axis matrix for a run's first operating point and 0.7 s for its second, where KLU takes 0.02 s and gave the same crosstalk on two samples at tt. On the third sample at tt, though, KLU's operating points fell back to gmin stepping (3822 iterations, 37 s) where the default solver took 22 iterations (9 s). In the other decks KLU moved the disabled supply current from 0.012477 to 0.014363 uA, sent the supply rejection deck's operating point to the transient fallback, failed the distortion deck and slowed the transients. No deck uses it.
 - **Amplifier characterisation at the ss process.** The characterisation's amplifier deck starts from four design levels, and at the ss process every one of its 22 operating points (the offset codes and the gain codes) fell back to gmin stepping, 39399 iterations and 26 s at ss_cold. Where its first operating point needs gmin stepping, characterise now takes the deck's own levels at the nominal and two flipped codes and starts the deck from the nodes that the codes do not drive, which converges directly.
-- **Nodesets that the temperature moves.** The offset code's gate bias sits at 0.905 V at 27 C and moves 0.14 V at -40 C and 0.20 V at 125 C. Held at its typical level, it sent the offset bench's operating points at -40 C and 125 C into gmin stepping whenever the sample was trimmed to a positive code (sample 2, code +11, 15 s of its 19 s), and a temperature sweep from 27 C fell back at each of its points. It did the same to the trim's corner runs at ff_cold. benches/nodesets.py now also solves the fixtures at -40 C and 125 C and leaves out a node that moves by more than 0.15 V there, which drops that node alone, and both converge directly.
+- **Nodesets that the temperature moves.** The offset code's gate bias sits at 0.905 V at 27 C and moves 0.14 V at -40 C and 0.20 V at 125 C. Held at its typical level, it sent the offset bench's operating points at -40 C and 125 C into gmin stepping whenever the sample was trimmed to a positive code (sample 2, code +11, 15 s of its 19 s), and a temperature sweep from 27 C fell back at each of its points. It did the same to the trim's corner runs at ff_cold. benches/nodesets.py now also solves the channel fixture at -40 C and 125 C and leaves out a node that moves by more than 0.15 V there, which drops that node alone, and both converge directly. The two-axis fixture keeps it, because its benches solve their operating points at 27 C and at ss_hot only, and there a crosstalk run with the node left free took 46 Newton iterations in place of 22.
 - **Levels at ss_cold.** The typical levels do not bring the channel's operating point at ss_cold within reach of Newton's method, even with each level moved with the supply. ss_cold's own levels do, but a deck holds the same netlist at every corner, so ss_cold's operating points keep their gmin stepping.
 - **Lead-ins at their limit.** The distortion deck's record starting 50 us after the tone, in place of 60 us, gave the same THD at tt and ff_cold but moved ss_cold's from -72.426 to -72.424 dBc, so the deck keeps 60 us. The headroom transient needs four tone periods before the two it judges (tt, ss_cold and ff_hot unchanged).
