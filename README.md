@@ -178,15 +178,50 @@ signoff sim signoff/ortblend.toml flow --corner tt
 
 CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit b332b76, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it) took 17.9 minutes and 92.8 minutes of CPU time, user and system time of the whole run from /usr/bin/time. Three earlier whole runs on the same machine took 12.5 and 69.5 (commit 304a51a), 20.6 and 117.9 (d201877) and 18.5 and 106.5 minutes (2b0e9fc, the same code as d201877), so the machine's own speed moves by tens of percent between runs. A last run on commit 3cb205d, which adds an operating-point guard to the offset bench, ended green with the same verdicts in 20.9 minutes and 110.7 CPU minutes. At about twice the CPU time on the slower 2.0 GHz kind of machine, the last run comes to about 185 CPU minutes there, at or just over the 180 that CI must stay under, and it stays listed in signoff/pending.
 
-The fixtures start every operating point from the typical one (below), so the two-axis crosstalk row's 60 runs fell from about 25 to 11 CPU minutes. The largest shares are now the offset row's 30 samples (about 13 CPU minutes, each with operating points at three temperatures), the trim at five corners (12), the crosstalk (11), the distortion (7) and the two-axis trim (about 12, its two channels trimmed side by side in 6 minutes of wall time). Each new bench was timed at tt before it was added: the disabled supply current 5 s, the wake-up 12 s a corner at an 80 ns step, the offset code's steps 15 to 25 s a corner, the offset trim 15 to 25 s a sample, and the enable event 40 s more in each overload run. Faults cost 3 to 4 minutes, because the kick held off is judged on the wake-up row rather than on the start-up row.
-
-The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
+The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped and the offset code at -127 and +127, and the channel fixture also at -40 C and 125 C. It leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
 `make crossings` runs the trim, headroom, stab, startup and idd benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It takes about 37 minutes on 8 cores with two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
 `make records` runs the long records that CI does not make and writes them to doc/records/. They are the trimmed response and the 1 A step at the five corners, the 1 kHz sensitivity from -40 to 125 C at tt, ss_hot and ff_cold, the linearity at a 10 A primary current at the five corners, the output noise spectrum at ss_hot, and, on the model built at each corner, the linearity over 1 to 15 A and 1 kHz to 1 MHz with the overload recovery, checked against the transistor points, and the trim of 1000 model parts. Each record is one entry in the table of records/run.py, which runs its benches through `signoff sim` with signoff/records/ortblend_records.toml (never read by make check), two simulations at a time and with signoff's fixed seeds, and keeps each run in build/records/. Every file written begins with a line that names the command, the runs and the commit, and a run that fails is written down with its reason. To run some records only, use `python3 -m records.run NAME ...`. The records on the transistors took 25 minutes on 8 cores shared with other work (49 minutes of CPU time), and the model record 18.3 minutes on its own (model cards at the five corners, two at a time, then the linearity sweeps, the core's mismatch run and the 1000 parts, four at a time).
 
 `make datasheet` draws the datasheet plots in doc/plots/ (640 by 400 pixels) from the committed CSVs alone, and installs matplotlib first if it is missing. The datasheet itself is doc/datasheet.md.
+
+### CI time
+
+The table gives each bench's CPU time for one run and the number of runs that `make check` makes of it, from the rows' corners and samples, the locked corners and the faults. Each bench was run through `signoff sim` on the 8-core machine, on commit 79de4f4 and on the changes below side by side at the same time, so that both saw the same load, and the 13 s that each `signoff sim` spends on its netlists, which a whole run spends once, is left out. A bench's time is the mean of the corners that were run (tt with ss_hot, ss_cold or ff_cold for the trim, the model benches, the headroom, the clamp and the noise), and the mismatch rows are timed over four samples. Other sessions, a whole CI run among them, shared the machine, so a figure moves by about 10% between runs. The benches whose decks and fixtures did not change (the distortion, the start-up benches, the loop stability, the logic and the flow) were run once and keep that figure.
+
+| Bench | Runs | CPU s a run, 79de4f4 | CPU s a run, now | CPU min in CI, 79de4f4 | CPU min in CI, now |
+|---|---|---|---|---|---|
+| trim | 5 | 157 | 113 | 13.1 | 9.4 |
+| dual_xtalk | 60 | 12 | 9 | 11.8 | 9.2 |
+| dual_trim | 1 | 687 | 525 | 11.4 | 8.8 |
+| offset | 30 | 23 | 8 | 11.4 | 4.0 |
+| thd | 5 | 95 | 95 | 7.9 | 7.9 |
+| model_trim | 10 | 35 | 21 | 5.9 | 3.5 |
+| dual_startup | 5 | 64 | 64 | 5.3 | 5.3 |
+| dual_overload | 2 | 138 | 134 | 4.6 | 4.5 |
+| headroom | 5 | 40 | 33 | 3.3 | 2.8 |
+| startup | 5 | 32 | 32 | 2.6 | 2.6 |
+| flow | 1 | 157 | 157 | 2.6 | 2.6 |
+| wakeup | 10 | 15 | 15 | 2.6 | 2.6 |
+| psrr | 30 | 5 | 5 | 2.4 | 2.3 |
+| model | 5 | 23 | 19 | 2.0 | 1.6 |
+| clamp | 5 | 21 | 21 | 1.7 | 1.7 |
+| func | 2 | 41 | 41 | 1.4 | 1.4 |
+| stab | 5 | 11 | 11 | 0.9 | 0.9 |
+| offdac | 3 | 10 | 9 | 0.5 | 0.4 |
+| dual_idd | 2 | 15 | 15 | 0.5 | 0.5 |
+| logic | 2 | 15 | 15 | 0.5 | 0.5 |
+| noise | 5 | 4 | 3 | 0.4 | 0.3 |
+| idd_off | 2 | 7 | 7 | 0.2 | 0.2 |
+| idd | 1 | 6 | 6 | 0.1 | 0.1 |
+| All benches | | | | 93.1 | 73.0 |
+
+The benches take 22% less CPU time. The tests take 17 s, the layout 2 s and the core's own mismatch row about a minute, and the rest of a whole run (signoff's DRC, LVS and extraction of the core in both configurations, and the copies of the project that the faults run in) was not timed alone. Against the 92.8 CPU minutes of the run of b332b76 that rest comes to about 7 minutes, which puts a whole run at about 74 CPU minutes at that run's speed and about 88 at the speed of the run of 3cb205d (110.7), so 148 to 177 on the slower kind of machine. A whole run has not been made on these changes, and the estimate leaves out the benches added after 79de4f4.
+
+Most of the saving comes from the operating points. The nodesets no longer hold the nodes that the codes drive, nor on the channel the one node that the temperature range moves far, so the trim captures and the trim's runs at ff_cold, the offset bench at -40 C and 125 C and the noise run at code -127 no longer fall back to gmin stepping, and with fewer nodesets each Newton iteration before they are released costs less (see the failure notes). The characterisation starts its amplifier deck from its own levels at the ss process, model_trim builds one model at tt where it built two identical ones, the clamp bench starts from the fixture's nodesets, the headroom transient runs four tone periods before the two it judges, and the supply rejection deck moves its gain code by alter. Every figure of these benches is unchanged at tt and at a second corner, the two-axis crosstalk on all eight samples tried, except where an operating point now converges by another path. There the offset bench's best samples moved by up to 0.0011 mA and the supply rejection's best sample at 1 MHz by 0.02 dB, while the worst of each row is unchanged.
+
+signoff starts a run's benches in the order of their rows, eight at a time. The two-axis trim takes about 4 minutes of wall time here, with its two channels in two ngspice processes, and its rows stood late in signoff/ortblend.toml. In a model of that schedule from the times above, it started about 7 minutes into the spec rows and ran alone for the last 2. Its rows now come first among the project's own rows, where it starts after about 3.5 minutes and ends before the others, and the spec rows take about 8.6 minutes of wall time here in place of 10.4 (twice that on the slower kind of machine).
 
 ## Pins
 
