@@ -15,7 +15,7 @@ CONFIG = "signoff/crossings/ortblend_crossings.toml"
 CHANNEL = "signoff/ortblend.toml"
 DOCUMENT = "doc/crossings.md"
 OUT = "build/crossings"
-BENCHES = ("trim", "headroom", "stab", "startup", "idd")
+BENCHES = ("trim", "headroom", "stab", "startup", "idd", "clamp")
 CORE = "gmc_core"
 JOBS = 2
 
@@ -249,7 +249,7 @@ def write_document(corners, judged, layout, minutes):
         "",
         "# Ortblend at the crossings",
         "",
-        "These are the figures of the trim, headroom, stab, startup and idd benches at each crossing of the "
+        f"These are the figures of the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches at each crossing of the "
         "specification's ranges that no locked corner covers. The corners are added to the channel's own "
         f"configuration by {CONFIG}, which make check never runs. {source}",
         "",

@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit b332b76), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 40e250d), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ Every figure below names the run that made it and whether it comes from the extr
                     | Gm1 input, Gm2 loss, Cc       |     |                              |
                     +-------------------------------+     +------------------------------+
                            ^ fc[3:0] corner code                 ^ gc[5:0] gain code
- iref --> bias: mirrors, cascode voltages, VCM (1.0 V) --> every block
+ iref --> bias: mirrors, cascode voltages, VCM (1.0 V), temperature share --> every block
 ```
 
 ## Pins
@@ -69,8 +69,8 @@ The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 
 
 | Rating | Value | Worst corner | Source |
 |---|---|---|---|
-| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare | ss_cold | clamp record, and the clamp row of the CI run |
-| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare | ss_cold | clamp record |
+| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record, and the clamp row of the CI run |
+| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record |
 | Coil EMF held for any length of time | 1.75 V (31.4 A/us at 1.3 times M, 40.8 A/us at nominal M), 36 mV to spare | ss_cold | clamp record, 500 ns edge |
 | 10 A step, edge of 100 to 300 ns (coil EMF 2.9 to 9 V) | not held, up to 108 mV beyond vdd + 0.3 V | ss_cold | clamp record |
 | Peak clamp current into vdd and out of vss | 0.64 mA (20 ns edge), 0.084 mA (50 ns edge) | ss_cold | clamp record |
@@ -78,7 +78,16 @@ The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 
 
 At every other corner the gates stay in range for every edge from 20 to 500 ns, with at least 206 mV to spare. Only at -40 C and 1.62 V does an edge of 100 to 300 ns leave the gates out of range. Such an edge gives a few volts of EMF for longer than the gate filter holds, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit there is VCM plus 0.92 V. If your drive's fault edges can be that slow while the part sits at -40 C and 1.62 V, choose a coil whose EMF stays below 1.75 V for them. This case stays on the list of open items (signoff/pending).
 
-The clamp's currents are small because the diodes across the lines carry most of the current between the two coil pins, and the rail diodes only take what the lines' common mode leaves.
+The rail clamps' currents are small because the current driven by the coil does not go to the rails. It flows through the series resistor of one line, through the diodes across the lines (and, while the gates move, the gate filter) and back through the series resistor of the other line, so both resistors carry the same current and the rail diodes take at most 2.2% of it (ss_cold, 20 ns edge). The table below gives that current and, for each series resistor, its peak power (current times voltage, over the kit's head and body together) and its energy (the power integrated from 0.1 us before the edge to 2 us after its start). The figures come from the clamp record at the five corners, with the clamp, bias and output amplifier simulated from their schematics and the core from its extracted layout. The current is highest at ff, where the resistors sit at their low end (848 Ohm at ff_cold against 1018 Ohm at tt, taken as peak power over the square of peak current).
+
+| Edge of the 10 A step | Peak current in each series resistor | Peak power in each series resistor | Energy in each series resistor |
+|---|---|---|---|
+| 20 ns (coil EMF 67 V) | 37.2 mA (ff_cold), 31.7 mA at tt | 1.17 W (ff_cold), 1.02 W at tt | 12.7 nJ (ff_cold), 11.7 nJ at tt |
+| 50 ns (17.8 V) | 9.08 mA (ff_cold), 7.77 mA at tt | 71.2 mW (ff_hot), 61.5 mW at tt | 1.85 nJ (ff_hot), 1.58 nJ at tt |
+| 100 ns (9.0 V) | 4.06 mA (ff_hot), 3.48 mA at tt | 15.2 mW (ff_hot), 12.3 mW at tt | 0.69 nJ (ff_hot), 0.54 nJ at tt |
+| 200 to 500 ns (4.4 V or less) | 1.66 mA or less (ff_hot) | 2.53 mW or less (ff_hot) | 0.21 nJ or less (ff_hot) |
+
+The kit's documents give no pulse current, current density, power or energy rating for res_high_po, for its contacts or for the diodes in the cell. The only limit found is in the SkyWater SKY130 Process Design Rules, Device Details, section P+ poly precision resistors, which gives the range where the resistor's SPICE model is valid: 0 to 5.0 V across the resistor and currents up to 500 uA per um of width, with 100 uA/um or less preferred. The series resistors are 5 um wide, so that range ends at 2.5 mA (0.5 mA preferred). Edges of 100 ns and faster drive the resistors beyond that current (7.4 mA/um at a 20 ns edge at ff_cold), and edges of 50 ns and faster also beyond that voltage (about 33 V across each resistor at the peak of a 20 ns edge, its peak power over its peak current), so the figures for those edges extrapolate the model. The same section says that the slot licons dominate the head resistance, but it states no current for them. Section Diodes of the same document gives only 0 to 5.0 V as the range of the diode models and the e-test breakdown voltages, with no forward or pulse current, and it does not describe the ESD variants that the cell uses (diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd). The kit's installed model and technology files state no such rating either. The ratings above for edges of 100 ns and faster therefore speak for the gates only. Whether the series resistors, their contacts and the diodes across the lines (5 um squares, which carry nearly all of the line current at these edges) withstand such pulses is established neither by the kit nor by the simulation.
 
 ## Electrical characteristics
 
@@ -86,21 +95,25 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | 1 kHz | 38.27 | 39.75 | 39.95 | mV/A | trim record, extracted core |
-| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.13 | 0.49 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 1.83 | 2.87 | | MHz | CI run, trim bench, extracted core |
-| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.36 | us | CI run, trim bench, extracted core |
-| Step settling | as above, to within 1% | | 2.25 | 10.3 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.7 | 348.95 | uV rms | CI run, noise bench (.noise), extracted core |
-| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 549 | uV rms | noise_spectrum record, extracted core, before the coil protection |
-| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.5 | -63.0 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.8 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 47.3 | | | dB | CI run, psrr bench, extracted core |
-| Supply current | tt, enabled | | 0.697 | | mA | CI run, idd bench, extracted core |
-| Start-up | 10 us supply ramp, 100 kHz tone running | | 19.8 | 19.8 | us | CI run, startup bench, extracted core |
+| Sensitivity | 1 kHz | 38.75 | 39.91 | 40.10 | mV/A | trim record, extracted core |
+| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.14 | 0.55 | dB | CI run, trim bench, extracted core |
+| -3 dB bandwidth | relative to 1 kHz | 1.77 | 2.84 | | MHz | CI run, trim bench, extracted core |
+| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.38 | us | CI run, trim bench, extracted core |
+| Step settling | as above, to within 1% | | 2.73 | 10.6 | us | trim record, extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.5 | 348.87 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 508.9 | uV rms | noise_spectrum record, extracted core |
+| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.6 | -63.6 | dBc | CI run, thd bench, extracted core |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 55.6 | | | dB | CI run, psrr bench, extracted core |
+| Supply rejection | 1 MHz, as above | 45.7 | | | dB | CI run, psrr bench, extracted core |
+| Supply current | tt, enabled | | 0.732 | | mA | CI run, idd bench, extracted core |
+| Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted core |
+| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | 1.0000 | 1.0001 | | CI run, startup bench, extracted core |
+| Sensitivity drift | 1 kHz, corner against 27 C and 1.8 V of its process, nominal codes | -2.18 | 0 | +0.70 | % | CI run, drift bench, extracted core |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
 | Nominal codes | typical chain, nominal sensors | | gc = 24, fc = 7, offset code 0 | | | benches/codes.spice |
+
+The start-up bench starts the channel three ways with a 1 A, 100 kHz tone running: from a 10 us supply ramp with the coil nodes at vss, the same with them at vdd, and with the supply already up, every node at zero and the share's PMOS gate at vdd, its resting state. A start is settled from the end of the last tone period whose amplitude lies more than 10% from the final amplitude, or in which a stage's common mode lies more than 50 mV from its final level. A common mode that ends more than 150 mV from VCM never settles. The Hall stage's outputs settle about 60 mV below VCM by design (see Sensitivity over temperature). The final amplitude of each start is compared with the same deck started from its operating point, which shows a bias share left at zero.
 
 The output noise includes the gain arrays' thermal noise at gc = 63, the largest code, where it is highest. The kit's poly resistors carry no flicker noise in its models, so the noise below a few kHz rests on the transistors' flicker noise alone, and a real part can show more.
 
@@ -108,11 +121,11 @@ The 1 A step reaches 10% of its final value within a few hundred ns at every cor
 
 | Corner | Within 10% (us) | Within 1% (us) |
 |---|---|---|
-| tt | 0.279 | 2.25 |
-| ss_cold | 0.296 | 5.88 |
-| ss_hot | 0.364 | 10.3 |
-| ff_cold | 0.224 | 4.88 |
-| ff_hot | 0.263 | 5.53 |
+| tt | 0.280 | 2.73 |
+| ss_cold | 0.300 | 8.48 |
+| ss_hot | 0.375 | 10.6 |
+| ff_cold | 0.225 | 3.78 |
+| ff_hot | 0.262 | 5.81 |
 
 These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of each corner's process, 1 A step with a 200 ns raised-cosine edge).
 
@@ -124,28 +137,29 @@ These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of ea
 
 ## Enable
 
-Each channel has its own enable, en on the single channel and en_x and en_y on the two-axis macro. Drive it rail to rail from logic on the same vdd, like the code pins. With en low the channel's branch currents, its VCM leg and its offset code stop, its outputs are pulled to vss, so the reading is zero, and its code pins draw nothing but leakage. When every channel is off, the bias also stops its reference mirror and lets the iref pin go, so your reference source stops at its own compliance, and it disarms its start-up circuit. Raising en starts the channel as a supply ramp does.
+Each channel has its own enable, en on the single channel and en_x and en_y on the two-axis macro. Drive it rail to rail from logic on the same vdd, like the code pins. With en low the channel's branch currents, its VCM leg and its offset code stop, its outputs are pulled to vss, so the reading is zero, and its code pins draw nothing but leakage. When every channel is off, the bias also stops its reference mirror and lets the iref pin go, so your reference source stops at its own compliance, and it disarms its start-up circuit. Raising en starts the channel as a supply ramp does, the bias share included.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current, every channel disabled | tt, single channel, the reference source included | 0.012 uA | at most 1 uA | CI run, idd_off bench |
+| Supply current, every channel disabled | tt, single channel, the reference source included | 0.013 uA | at most 1 uA | CI run, idd_off bench |
 | Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | 9.8 us at every corner | at most 50 us | CI run, wakeup bench |
-| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 0.42 mV (tt), 0.30 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
+| Final amplitude after wake-up | against the same deck enabled from its operating point | 0.9998 to 1.0000 | 0.98 to 1.02 | CI run, wakeup bench |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 1.45 mV (tt), 1.05 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
 
 ## Output offset
 
-At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from the amplifier's own 10 uA bias. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is 0.88 mV at the output at tt, about 22 mA of primary current (0.69 to 1.06 mV over the five corners, model characterisation in the CI run), and it follows the feedback resistors over process. A source resistor on the DAC's reference diode lowers the units' current as the part warms, which cancels most of the resistors' temperature drift, so a code held from the trim keeps its correction. The trim sets the code (see Trim).
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.96 mV at the output at tt, 24 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by about half the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 0.856 A (0.211 A rms over the samples) | printed | CI run, offset bench |
-| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 11.6 mA | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 45.8 mA (125 C) | at most 50 mA | CI run, offset bench |
-| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 22.2 mA at tt, 26.0 mA worst (ss) | at most 40 mA | CI run, offdac bench |
-| Reach of the code | the shorter of the two signs, as above | 2.82 A at tt, 2.34 A worst (ff) | at least 2 A | CI run, offdac bench |
-| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 303.4 uV at tt, 370.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 1.035 A | printed | CI run, offset bench |
+| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 14.7 mA | at most 25 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 44.1 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 24.2 mA at tt, 27.7 mA worst (ss) | at most 40 mA | CI run, offdac bench |
+| Reach of the code | the shorter of the two signs, as above | 3.07 A at tt, 2.60 A worst (ff) | at least 2 A | CI run, offdac bench |
+| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 302.1 uV at tt, 369.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
 
-The worst drift comes from a sample trimmed to code -29, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
+The worst drift comes from a sample trimmed to code -16, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
 
 ## Two-axis macro
 
@@ -157,40 +171,70 @@ Crosstalk through a shared supply only shows when the supply has an impedance, s
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current | both channels at rest, tt | 1.361 mA | at most 1.5 mA | CI run, dual_idd bench |
-| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 19.8 us at every corner | at most 100 us | CI run, dual_startup bench |
-| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -160.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
+| Supply current | both channels at rest, tt | 1.405 mA | at most 1.5 mA | CI run, dual_idd bench |
+| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us at tt, 19.8 us worst (ff_hot) | at most 100 us | CI run, dual_startup bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -163.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
 | Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.19 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
-| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 380 mV to spare (tt) | at least 0 | CI run, dual_overload bench |
-| Flatness after trim | each channel trimmed alone, tt | 0.127 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
-| -3 dB bandwidth after trim | as above | 2.87 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 386 mV to spare (ss_hot) | at least 0 | CI run, dual_overload bench |
+| Flatness after trim | each channel trimmed alone, tt | 0.14 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.85 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
 | 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
 
-All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set gc = 24 and fc = 7 on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (54 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
+All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set the same codes on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (56 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
 
 ## Sensitivity over temperature
 
-The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature. Each stage's gain is its input transconductance over the conductance of its output node. The input transconductance is 1/(R + 2/gm), and 2/gm grows with absolute temperature under a flat bias, so it falls as the part warms. About 80% of the node conductance is the gain array, a plain resistor with no 2/gm term, so the feedback pair's matching 2/gm cannot cancel the fall, and the sensitivity drops from -40 to 125 C. Your reference current must itself be flat with temperature.
+The trim is applied once at 27 C and 1.8 V and held, so the sensitivity drifts with temperature and supply. Each stage's gain is its input transconductance over the conductance of its output node. The input transconductance is 1/(R + 2/gm), and under a flat bias 2/gm grows with absolute temperature, while about 80% of the node conductance is the gain array, a plain resistor with no 2/gm term. To hold gm R flat, the bias gives each gm-C stage a share of its current from a weak-inversion beta multiplier, whose current n kT/q ln 8 / Rb rises with temperature and follows the res_high_po of the degeneration over process. The share is a quarter of each stage's bias at 27 C and tt. A larger share flattens the temperature part further, but the stage offsets then grow with it after the 27 C offset trim, and the offset drift of a held code leaves its 50 mA row (see Output offset). The output amplifier and the VCM legs stay on iref alone, and so does the offset code. Your reference current must itself be flat with temperature.
 
-| Temperature | tt (mV/A) | ss_hot process and supply (mV/A) | ff_cold process and supply (mV/A) |
+| Corner | Share per stage, against the 10 uA of iref alone | Whole stage bias, against 10 uA |
+|---|---|---|
+| tt | 0.25 | 1.00 |
+| ss_cold | 0.18 | 0.93 |
+| ss_hot | 0.26 | 1.01 |
+| ff_cold | 0.26 | 1.01 |
+| ff_hot | 0.34 | 1.09 |
+
+These are operating points of the idd bench (extracted core). The share's start-up is a kick on the multiplier's PMOS gate, released once the share's own diode conducts, and the enable stops the share with the rest of the bias.
+
+The supply is the larger part of what remains. At 1.62 V the Hall stage's PMOS loads keep only about 0.4 V across them, and their output conductance rises as the part warms. The Hall stage's outputs therefore settle about 60 mV below VCM, set by sense devices four times as wide as their references in its common-mode loop, and its loads are 24/6 units. At 125 C the output amplifier's loop gain also falls, by about half at ff, which lowers its closed-loop gain by 0.6%.
+
+| Corner | Sensitivity at the corner (mV/A) | At 27 C and 1.8 V of its process (mV/A) | Drift |
 |---|---|---|---|
-| -40 C | 40.05 | 39.96 | 39.67 |
-| 27 C | 39.75 | 39.59 | 39.31 |
-| 125 C | 39.09 | 38.67 | 38.44 |
-| Drift, -40 to 125 C | -2.39% | -3.22% | -3.10% |
+| tt | 39.91 | 39.91 | 0 |
+| ss_cold | 40.11 | 40.10 | +0.03% |
+| ss_hot | 39.41 | 40.10 | -1.72% |
+| ff_cold | 39.85 | 39.57 | +0.70% |
+| ff_hot | 38.71 | 39.57 | -2.18% |
 
-These come from the sensitivity record (extracted core, nominal codes, each corner's process, supply and passives with the temperature swept). If your system needs a tighter gain, calibrate the drift out with the chip's temperature sensor.
+These come from the drift bench in the CI run (extracted core, nominal codes). The project's own row asks for +-1%, and ss_hot and ff_hot miss it. They stay on the list of open items (signoff/pending), with the attempts in Design failures (Bias share and sensitivity drift). Before the share the same bench gave -3.35% at ss_hot and -2.63% at ff_hot.
+
+Over the whole temperature range, at each corner's process, supply and passives, the sensitivity is:
+
+| Temperature | tt (mV/A) | ss, 1.62 V (mV/A) | ff, 1.98 V (mV/A) | ff, 1.62 V (mV/A) |
+|---|---|---|---|---|
+| -40 C | 40.09 | 40.11 | 39.85 | 39.70 |
+| 0 C | 40.00 | 40.02 | 39.75 | 39.59 |
+| 27 C | 39.91 | 39.92 | 39.64 | 39.48 |
+| 85 C | 39.65 | 39.65 | 39.29 | 39.12 |
+| 125 C | 39.42 | 39.41 | 38.90 | 38.71 |
+| Drift, -40 to 125 C | -1.67% | -1.75% | -2.37% | -2.49% |
+
+These come from the sensitivity record (extracted core, nominal codes, temperature swept at each corner's process, supply and passives). ss_cold and ss_hot share a process, supply and passives, so they make one column. Before the share the same record gave -2.39% at tt and -3.22% with the ss process at 1.62 V.
+
+![Sensitivity over temperature](plots/sensitivity.png)
+
+If your system needs a tighter gain, calibrate the drift out with the chip's temperature and supply readings.
 
 ## Limits of operation
 
-The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model leaves out the coil protection. Against the channel's transistors before the protection was added, its THD at 10 A and 300 kHz lay within 1.1 to 1.6 dB, and on the pessimistic side (model linearity record against the linearity_point record of commit 57e79c3, extracted core). The transistor rows below are from the linearity record with the protection.
+The coil input transconductor is linear to about +-0.5 V differential (1% compression at 0.47 V at ff and 0.60 V at ss_cold, model cards), and the coil's EMF is proportional to di/dt, so the coil path limits the slew of the primary current that the macro follows. The figures below come from the model linearity record, in which the model of each corner carries the coil input's large-signal limit fitted to a swept transfer of the extracted core. The model leaves out the coil protection. Against the channel's transistors before the protection was added, its THD at 10 A and 300 kHz lay within 1.1 to 1.6 dB, and on the pessimistic side (model linearity record against the linearity_point record of commit 57e79c3, extracted core). The transistor rows below are from the linearity record with the protection and the bias share. The model linearity record was not run again for the share.
 
 | Limit | Worst corner | tt | Unit |
 |---|---|---|---|
 | Largest linear di/dt, THD at -40 dBc | 14.5 (ff_cold) | 17.1 | A/us |
 | Full-scale frequency, 10 A sine at -40 dBc | 238 (ff_cold) | 275 | kHz |
-| THD at 10 A, 300 kHz, transistors | -30.6 (ff_cold) | -37.0 | dBc |
-| THD at 10 A, 100 kHz, transistors | -63.2 (ff_cold) | -66.9 | dBc |
+| THD at 10 A, 300 kHz, transistors | -30.8 (ff_cold) | -37.0 | dBc |
+| THD at 10 A, 100 kHz, transistors | -63.7 (ff_cold) | -66.9 | dBc |
 | Recovery after a 10 A step with a 50 ns edge (200 A/us), to within 10% | 13.2 (ss_hot) | 10.2 | us |
 
 The coil protection does not narrow this range. With it in the channel, THD at 10 A and 300 kHz on the transistors moved by -0.3 to -0.8 dB at tt, ss_cold, ff_cold and ff_hot and by +1.1 dB at ss_hot (linearity record before and after, extracted core), where the diodes across the lines start to conduct at 125 C. At ss_hot THD reaches -40 dBc at 10.79 A of a 300 kHz sine with the protection and at 10.99 A without it (linearity bench at 10 and 11 A, interpolated on log amplitude), so the linear di/dt there falls by 1.8%, from 20.7 to 20.3 A/us.
@@ -201,7 +245,7 @@ Small signals are flat to 500 kHz, but a full-scale sine is only linear to about
 
 You trim each part once, at 27 C and 1.8 V, with a sine on the primary current and the output captured. The procedure (trim/procedure.py) takes the 1 kHz amplitude as the reference, then searches the gain code until the 300 kHz amplitude equals it, then searches the corner code until the 37 kHz amplitude equals it. It repeats the pair until neither code moves, in three passes at most, stepping each code by secant on its monotonic law, so a part takes at most ten captures. A capture that is not finite, is shorter than four periods, clips, holds no tone at the asked frequency or fits with more than 5% residual stops the trim with an error and leaves the codes as they were. The procedure also takes the mean of the 1 kHz capture as the output offset and sets the offset code from it before the gain search. The coil stage's offset passes through the coil gain array, so the offset moves with the gain code, and the procedure sets the offset code again at the final gain code from the mean of a capture there, with the part's own step once two captures at one gain code give it. That costs no capture when both exist, and two at most. Store the three codes of each channel in the chip's non-volatile memory. On the two-axis macro each channel is trimmed alone, with the other channel's codes held.
 
-The trim record over many parts ran the procedure on the model for 1000 parts, with the coil spread uniformly over +-30% and the Hall and coil corners spread as in the core's mismatch run, trimmed at 27 C and 1.8 V of each corner's process and measured at the corner, 200 parts a corner. Every part trimmed, in 3 to 9 captures (4 or 5 for 82% of them), and met the 1.5 dB flatness limit: the worst part reached 0.74 dB at ff_hot and the median 0.44 dB. The gain codes ran from 8 to 54 and the corner codes from 6 to 8 (trim_parts record, model built from the extracted core).
+The trim record over many parts ran the procedure on the model for 1000 parts, with the coil spread uniformly over +-30% and the Hall and coil corners spread as in the core's mismatch run, trimmed at 27 C and 1.8 V of each corner's process and measured at the corner, 200 parts a corner. Every part trimmed, in 3 to 9 captures (4 or 5 for 82% of them), and met the 1.5 dB flatness limit: the worst part reached 0.74 dB at ff_hot and the median 0.44 dB. The gain codes ran from 8 to 54 and the corner codes from 6 to 8 (trim_parts record, model built from the extracted core before the bias share; it was not run again for the share).
 
 ![Trim over 1000 model parts](plots/trim_parts.png)
 
@@ -224,7 +268,7 @@ LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET
 
 ## Layout
 
-The gm-C core is drawn in common centroid, 682.22 by 738.14 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
+The gm-C core is drawn in common centroid, 682.22 by 759.95 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
 
 ![Drawn gm-C core](gmc_core_layout.png)
 
