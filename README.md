@@ -187,36 +187,40 @@ CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks t
 
 The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
-The table gives each bench's CPU time for one run and the number of runs that `make check` makes of it, from the rows' corners and samples, the locked corners and the faults. Each bench was run alone through `signoff sim` on the 8-core machine, on commit 79de4f4 and again with the CI-time changes of this work, before the bias share, and the 13 s that each `signoff sim` spends on its netlists is left out. The drift bench (about 3 s of ngspice a corner) and the longer start-up and wake-up benches came with the share.
+The table gives each bench's CPU time for one run and the number of runs that `make check` makes of it, from the rows' corners and samples, the locked corners and the faults. Each bench was run through `signoff sim` on the 8-core machine, on commit 79de4f4 and with the CI-time changes of this work, before the bias share, the two side by side at the same time so that both saw the same load, and the 13 s that each `signoff sim` spends on its netlists is left out. A bench's time is the mean of the corners that were run (tt with ss_hot, ss_cold or ff_cold for the trim, the model benches, the headroom, the clamp and the noise), and the mismatch rows are timed over four samples. The machine was shared with other work, so a figure moves by about 10% between runs. The benches whose decks and fixtures did not change (the distortion, the start-up benches, the loop stability, the logic and the flow) were run once and keep that figure. The drift bench (about 3 s of ngspice a corner) and the longer start-up and wake-up benches came with the share.
 
 | Bench | Runs | CPU s a run, 79de4f4 | CPU s a run, after | CPU min in CI, 79de4f4 | CPU min in CI, after |
 |---|---|---|---|---|---|
-| trim | 5 | 142 | 103 | 11.8 | 8.6 |
-| dual_trim | 1 | 688 | 416 | 11.5 | 6.9 |
-| dual_xtalk | 60 | 10 | 9 | 10.0 | 9.2 |
-| offset | 30 | 17 | 11 | 8.4 | 5.4 |
-| thd | 5 | 94 | 89 | 7.9 | 7.4 |
-| model_trim | 10 | 38 | 24 | 6.3 | 4.0 |
+| trim | 5 | 157 | 113 | 13.1 | 9.4 |
+| dual_xtalk | 60 | 12 | 9 | 11.8 | 9.2 |
+| dual_trim | 1 | 687 | 525 | 11.4 | 8.8 |
+| offset | 30 | 23 | 8 | 11.4 | 4.0 |
+| thd | 5 | 95 | 95 | 7.9 | 7.9 |
+| model_trim | 10 | 35 | 21 | 5.9 | 3.5 |
 | dual_startup | 5 | 64 | 64 | 5.3 | 5.3 |
-| dual_overload | 2 | 119 | 99 | 4.0 | 3.3 |
-| headroom | 5 | 36 | 30 | 3.0 | 2.5 |
+| dual_overload | 2 | 138 | 134 | 4.6 | 4.5 |
+| headroom | 5 | 40 | 33 | 3.3 | 2.8 |
 | startup | 5 | 32 | 32 | 2.6 | 2.6 |
 | flow | 1 | 157 | 157 | 2.6 | 2.6 |
-| model | 5 | 28 | 22 | 2.3 | 1.8 |
-| clamp | 5 | 22 | 19 | 1.8 | 1.6 |
-| psrr | 30 | 3 | 3 | 1.3 | 1.6 |
-| wakeup | 10 | 8 | 6 | 1.3 | 1.0 |
-| func | 2 | 32 | 32 | 1.1 | 1.1 |
+| wakeup | 10 | 15 | 15 | 2.6 | 2.6 |
+| psrr | 30 | 5 | 5 | 2.4 | 2.3 |
+| model | 5 | 23 | 19 | 2.0 | 1.6 |
+| clamp | 5 | 21 | 21 | 1.7 | 1.7 |
+| func | 2 | 41 | 41 | 1.4 | 1.4 |
 | stab | 5 | 11 | 11 | 0.9 | 0.9 |
+| offdac | 3 | 10 | 9 | 0.5 | 0.4 |
+| dual_idd | 2 | 15 | 15 | 0.5 | 0.5 |
 | logic | 2 | 15 | 15 | 0.5 | 0.5 |
-| dual_idd | 2 | 15 | 13 | 0.5 | 0.4 |
-| offdac | 3 | 10 | 7 | 0.5 | 0.3 |
-| noise | 5 | 4 | 3 | 0.3 | 0.2 |
-| idd_off | 2 | 6 | 7 | 0.2 | 0.2 |
-| idd | 1 | 6 | 4 | 0.1 | 0.1 |
-| All benches | | | | 84.3 | 67.7 |
+| noise | 5 | 4 | 3 | 0.4 | 0.3 |
+| idd_off | 2 | 7 | 7 | 0.2 | 0.2 |
+| idd | 1 | 6 | 6 | 0.1 | 0.1 |
+| All benches | | | | 93.1 | 73.0 |
 
-Most of the saving comes from the operating points: the nodesets no longer hold the nodes that the codes drive, so trim captures, the offset bench at a negative code, the noise run at code -127 and the wake-up run with en low no longer fall back to gmin stepping. The characterisation starts its amplifier deck from its own levels at the ss process, model_trim builds one model at tt where it built two identical ones, the clamp bench starts from the fixture's nodesets, the headroom transient runs four tone periods before the two it judges, and the supply rejection deck moves its gain code by alter. signoff starts a run's benches in the order of their rows, so the two-axis trim's rows now come first among the project's own rows and it no longer runs alone at the end.
+Most of the saving comes from the operating points. The nodesets no longer hold the nodes that the codes drive, nor on the channel the one node that the temperature range moves far, so the trim captures and the trim's runs at ff_cold, the offset bench at -40 C and 125 C and the noise run at code -127 no longer fall back to gmin stepping, and with fewer nodesets each Newton iteration before they are released costs less (see the failure notes). The characterisation starts its amplifier deck from its own levels at the ss process, model_trim builds one model at tt where it built two identical ones, the clamp bench starts from the fixture's nodesets, the headroom transient runs four tone periods before the two it judges, and the supply rejection deck moves its gain code by alter. Every figure of these benches is unchanged at tt and at a second corner, the two-axis crosstalk on all eight samples tried, except where an operating point now converges by another path. There the offset bench's best samples moved by up to 0.0011 mA and the supply rejection's best sample at 1 MHz by 0.02 dB, while the worst of each row is unchanged.
+
+The two-axis fixture keeps the node that the temperature range moves (the offset code's gate bias), because its benches solve their operating points at 27 C and at ss_hot only, and with that node free the crosstalk's operating points took twice the Newton iterations. On the netlist with the share, a crosstalk sample then takes 11 s of CPU time at tt and 9 s at ss_hot, against 20 s and 18 s from the nodesets of commit 40e250d, with the same crosstalk (two samples at each corner, run alone after the CI run on a loaded machine).
+
+signoff starts a run's benches in the order of their rows, eight at a time. The two-axis trim takes about 4 minutes of wall time here, with its two channels in two ngspice processes, and its rows stood late in signoff/ortblend.toml. In a model of that schedule from the times above, it started about 7 minutes into the spec rows and ran alone for the last 2. Its rows now come first among the project's own rows, where it starts after about 3.5 minutes and ends before the others, and the spec rows take about 8.6 minutes of wall time here in place of 10.4 (twice that on the slower kind of machine).
 
 `make crossings` runs the trim, headroom, stab, startup, idd and clamp benches at the seven crossings of the specification's ranges that no locked corner covers, and writes doc/crossings.md. It took 26 minutes on 8 cores shared with other work, two simulations at a time, and is not part of CI. `make picture` redraws doc/gmc_core_layout.png from the layout.
 
