@@ -51,6 +51,7 @@ SD_INNER = 0.31
 GATE_LICON_Y = 0.18
 DIFF_Y = 0.60
 PIN_WIDTH = 0.26
+SHORT_PIN_PITCH = 0.415
 
 # resistor heads
 HEAD = 2.08
@@ -127,13 +128,19 @@ def mos(layout, name, kind, width, length, fingers=1):
     cell = layout.create_cell(name)
     pins = []
 
+    # Short gates keep their contacts further out, so that the S, G and D pins keep
+    # met1 spacing where they all reach y = 0.
+    poly_licon = max(POLY_LICON, snap(SHORT_PIN_PITCH - length / 2 - LICON / 2))
+    end = SD_END + poly_licon - POLY_LICON
+    inner = SD_INNER + 2 * (poly_licon - POLY_LICON)
+
     # Draw the gates, contacted below the diffusion
     gates = []
-    x = SD_END
+    x = end
     for _ in range(fingers):
         gates.append((x, x + length))
-        x += length + SD_INNER
-    diff_x1 = gates[-1][1] + SD_END
+        x += length + inner
+    diff_x1 = gates[-1][1] + end
     diff_y1 = DIFF_Y + width
     for x0, x1 in gates:
         center = (x0 + x1) / 2
@@ -158,8 +165,8 @@ def mos(layout, name, kind, width, length, fingers=1):
 
     # Contact the source and drain columns
     box(cell, "diff", 0.0, DIFF_Y, diff_x1, diff_y1)
-    columns = [gates[0][0] - POLY_LICON - LICON / 2]
-    columns += [x1 + POLY_LICON + LICON / 2 for _, x1 in gates]
+    columns = [gates[0][0] - poly_licon - LICON / 2]
+    columns += [x1 + poly_licon + LICON / 2 for _, x1 in gates]
     licons = cut_row(DIFF_Y + 0.06, diff_y1 - 0.06, LICON, 0.17)
     li_y0 = licons[0] - LICON / 2 - 0.08
     li_y1 = licons[-1] + LICON / 2 + 0.08
