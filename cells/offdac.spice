@@ -27,13 +27,18 @@ xmpi ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xmpr nd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy, 10 uA
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 16 units
 xmnm vg nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 625 nA
+xmne nd vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row ends, off
+xmnx vg vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shares the copy's drain, off
 
 * The stage offsets grow with the share over temperature while part of the offset (the Hall
 * plate's, and threshold mismatch) stays flat, so the step is set to drift between the two.
 * The diode's source resistor lifts each unit's current by exp(I R / n kT/q), about 1.3 at
 * 27 C and less as the part warms, which cancels about half of the feedback resistors' rise.
-xmpd vg vg vgs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=163 mult=163 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 163 LSB units
-xrpd vdd vgs vss sky130_fd_pr__res_high_po w=1 l=47.1 $ 15.3 kOhm, 9.6 mV at 625 nA
+xmpd vg vg vgs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=160 mult=160 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 160 LSB units, ten rows
+xmpde vg vdd vgs vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row ends, off
+xrpd0 vdd ra vss sky130_fd_pr__res_high_po w=1 l=15.09 $ three segments, 15.6 kOhm with heads, 9.6 mV at 625 nA
+xrpd1 ra rb vss sky130_fd_pr__res_high_po w=1 l=15.09
+xrpd2 rb vgs vss sky130_fd_pr__res_high_po w=1 l=15.09
 
 * binary sources, about 5 nA a unit
 * Regular-threshold sources are switched at the gate and tied to the bus for good. An off
@@ -46,6 +51,7 @@ xms3 bus g3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 p
 xms4 bus g4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms5 bus g5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms6 bus g6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmse bus vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=17 mult=17 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row ends and centre, off
 
 * gate switches, to vg for a set bit and to vdd for a clear one
 xmtn0 vg oc0 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gate node only
@@ -77,14 +83,20 @@ xmgp bus oc7 sump vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 
 xmgn bus ob7 sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * junction leakage balance
-* The 127 source drains on the bus leak about 2.5 nA from the well at 125 C. An off copy of
+* The 144 source drains on the bus leak about 2.5 nA from the well at 125 C. An off copy of
 * the array's drains leaks the same into the other summing node, so the leak is common mode.
-xmdummy lbus vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=127 mult=127 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains of every bit
+xmdummy lbus vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=144 mult=144 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drains of every unit on the bus
 xmlp lbus ob7 sump vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmln lbus oc7 sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-cwire_vg vg vss 20f $ estimated wire load
-cwire_bus bus vss 10f $ estimated wire load
-cwire_lbus lbus vss 10f $ estimated wire load
+* antenna diodes on the code inputs
+xdoc0 vss oc0 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc1 vss oc1 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc2 vss oc2 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc3 vss oc3 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc4 vss oc4 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc5 vss oc5 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc6 vss oc6 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdoc7 vss oc7 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 
 .ends offdac
