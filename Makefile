@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := gmc_core offdac
 
 .PHONY: check test model layout picture signoff channel crossings records datasheet plot-tools
 
@@ -15,10 +16,11 @@ model:
 layout:
 	$(PYTHON) layout/gmc_core.py
 	$(PYTHON) layout/offdac.py
-	$(PYTHON) layout/check_capm.py
+	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds
+	$(PYTHON) layout/antenna.py $(DRAWN)
 
 picture: layout
-	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/picture.py $(DRAWN)
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

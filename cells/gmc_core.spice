@@ -76,4 +76,10 @@ xrbp vcm cp vss sky130_fd_pr__res_high_po w=0.35 l=250 $ about 250 kOhm, no DC c
 xrbn vcm cn vss sky130_fd_pr__res_high_po w=0.35 l=250 $ about 250 kOhm, no DC current
 
 
+* antenna diodes on the trim code inputs
+xdfc0 vss fc0 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdfc1 vss fc1 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdfc2 vss fc2 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xdfc3 vss fc3 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+
 .ends gmc_core

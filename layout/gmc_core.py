@@ -7,6 +7,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+import units as u
 from capacitors import box, draw_array, via2
 from stages import draw_stages
 
@@ -30,6 +31,12 @@ TRACKS = {
 
 # Supply runs below the stages, feeding their bottom pins from the sides
 RUNS = {"vss": -6000, "vdd": -10000}
+
+# Antenna diodes under the code tracks' left ends, in um from the block's left edge
+CODES = ("fc0", "fc1", "fc2", "fc3")
+ANTENNA_SIDE = 0.5
+ANTENNA_TAP = 10.0
+ANTENNA_PITCH = 3.0
 
 PORTS = ("vdd vss ib_hall ib_cin ib_loss vcm hp hn cp cn fc0 fc1 fc2 fc3 vhp vhn vcp vcn "
          "cmo_hall cmi_hall cmo_cin cmi_cin cmo_loss cmi_loss").split()
@@ -106,6 +113,26 @@ def main():
             continue
         box(top, layer, x1, bottom, x2, y2)
         label(top, layer, net, (x1 + x2) // 2, bottom + 1000)
+
+    # Protect each code track with a diode beside a substrate tap on the vss leg
+    antenna = u.diode(layout, "antenna", "n", ANTENNA_SIDE, ANTENNA_SIDE)
+    base = stage_box.top / 1000 + 1.5
+    tap_x = left / 1000 + ANTENNA_TAP
+    center = u.tap_strip(top, "p", tap_x - 0.5, tap_x + 0.5, base + 0.6)
+    landing = u.tap_landing(top, tap_x, center)
+    u.via1(top, tap_x, landing - 0.16)
+    leg = (left + SIDE + LEG) / 1000
+    u.box(top, "met2", leg - 0.5, landing - 0.32, tap_x + 0.16, landing)
+    for index, net in enumerate(CODES):
+        x = tap_x + ANTENNA_PITCH * (index + 1)
+        top.insert(db.DCellInstArray(antenna.cell.cell_index(), db.DTrans(db.DVector(x, base))))
+        pin_x = x + antenna.pins[0][1]
+        u.box(top, "met1", pin_x - 0.13, base - 0.6, pin_x + 0.13, base + 0.05)
+        u.via1(top, pin_x, base - 0.44)
+        _, track_y = edges[net]
+        u.box(top, "met2", pin_x - 0.3, base - 0.6, pin_x + 0.3, (track_y + TRACK) / 1000)
+        x_nm = round(pin_x * 1000)
+        via2(top, x_nm - 300, track_y, x_nm + 300, track_y + TRACK)
 
     # Label the channel nets at the sides
     for net in ("fc0", "fc1", "fc2", "fc3", "vhp", "vhn", "vcp", "vcn"):

@@ -1,4 +1,4 @@
-"""Picture of the drawn core"""
+"""Pictures of the drawn leaves"""
 
 import sys
 from pathlib import Path
@@ -6,23 +6,28 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "gmc_core.gds"
-PICTURE = ROOT / "doc" / "gmc_core_layout.png"
 SIZE = 720
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"picture: {GDS} is missing; run make layout")
+def picture(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        sys.exit(f"picture: {gds} is missing; run make layout")
 
     # render every level of the hierarchy, fitted to the cell
     view = lay.LayoutView()
-    view.load_layout(str(GDS))
+    view.load_layout(str(gds))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PICTURE), SIZE, SIZE)
-    print(f"picture: wrote {PICTURE.relative_to(ROOT)}", flush=True)
+    path = ROOT / "doc" / f"{cell}_layout.png"
+    view.save_image(str(path), SIZE, SIZE)
+    print(f"picture: wrote {path.relative_to(ROOT)}", flush=True)
+
+
+def main(cells):
+    for cell in cells or ["gmc_core"]:
+        picture(cell)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
