@@ -14,10 +14,12 @@ model:
 
 layout:
 	$(PYTHON) layout/gmc_core.py
+	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/check_capm.py
 
 picture: layout
 	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/bias.py --picture
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

@@ -16,6 +16,10 @@ xmno2 offall en_y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xmpia anyon offall vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 xmnia anyon offall vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 
+* antenna diodes on the enable inputs, which reach gates alone
+xdaen vss en sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ 1 um square, as drawn
+xdaeny vss en_y sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+
 * reference input, open once every channel is off
 * The pin is let go rather than held, so the chip's reference source stops at its own
 * compliance, and the mirror gate is held at vss behind it. The switch is a transmission
@@ -151,15 +155,6 @@ xmsu2 vks offall vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd
 xmsd2 vks nsd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ many times the pull-up once nsd is up
 xmsk2 pg vks vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
 
-* estimated wire loads
-cwire_vcm vcm vss 50f
-cwire_vcm_y vcm_y vss 50f
-cwire_iref irefi vss 20f
-cwire_vcasn vcasn vss 20f
-cwire_vcasn_x vcasn_x vss 10f
-cwire_vcasn_y vcasn_y vss 10f
-cwire_nsd nsd vss 20f
-cwire_pg pg vss 10f
 * start-up
 * The loop through vpb and vcasn also rests with no current, so a weak pull-up holds
 * vsu high and draws the PMOS diode on until the cascode gate rises and pulls vsu down.
