@@ -105,6 +105,7 @@ MIM_SIDE = 20.0
 
 # Placement and wiring grid (um)
 GAP = 1.4
+ROW_GAP = 8.0
 MAX_FINGER = 20.0
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.38
@@ -282,20 +283,47 @@ class Row:
         for x in self.taps:
             yield self.rail, x, u.PIN_WIDTH
 
+    def move(self, dx):
+        self.items = [(element, u.snap(x + dx)) for element, x in self.items]
+        self.taps = [u.snap(x + dx) for x in self.taps]
+        self.x0, self.x1 = u.snap(self.x0 + dx), u.snap(self.x1 + dx)
+
+
+class Tier:
+    """Rows side by side over one channel, centred on the axis."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        span = sum(row.x1 - row.x0 for row in rows) + ROW_GAP * (len(rows) - 1)
+        x = -span / 2
+        for row in rows:
+            row.move(x - row.x0)
+            x = row.x1 + ROW_GAP
+        self.height = max(row.height for row in rows)
+
+    def pins(self):
+        for row in self.rows:
+            yield from row.pins()
+
 
 def floorplan(library, devices):
-    """Rows from the bottom up: the mirror row, its cascodes, then the share cell and logic."""
+    """Tiers from the bottom up: the mirror row alone, then the cascodes, the PMOS mirror and
+    the resistors with the share cell beside them, then the logic and holds."""
     placed = []
-    rows = [
-        Row("mirror", "n", matched_groups(library, MIRROR, PLAN, "vss")),
-        Row("cascode", "n", matched_groups(library, CASCODES, CASCODE_PLAN, "vss")),
-        Row("pmos", "p", matched_groups(library, PMOS, PMOS_PLAN, "vdd")),
-        Row("resistors", "r", resistor_groups(library, RESISTOR_PLAN)),
-        Row("share", "n", side_groups(library, devices, SHARE_PLAN, "vss", placed)),
-        Row("logic_n", "n", side_groups(library, devices, NMOS_PLAN, "vss", placed)),
-        Row("logic_p", "p", side_groups(library, devices, PMOS_SIDE_PLAN, "vdd", placed)),
+    tiers = [
+        Tier([Row("mirror", "n", matched_groups(library, MIRROR, PLAN, "vss"))]),
+        Tier([
+            Row("resistors", "r", resistor_groups(library, RESISTOR_PLAN)),
+            Row("cascode", "n", matched_groups(library, CASCODES, CASCODE_PLAN, "vss")),
+            Row("pmos", "p", matched_groups(library, PMOS, PMOS_PLAN, "vdd")),
+            Row("share", "n", side_groups(library, devices, SHARE_PLAN, "vss", placed)),
+        ]),
+        Tier([
+            Row("logic_n", "n", side_groups(library, devices, NMOS_PLAN, "vss", placed)),
+            Row("logic_p", "p", side_groups(library, devices, PMOS_SIDE_PLAN, "vdd", placed)),
+        ]),
     ]
-    return rows, placed
+    return tiers, placed
 
 
 def centroids(plan, table):
@@ -310,10 +338,10 @@ def centroids(plan, table):
     return {name: u.snap(sum(xs) / len(xs)) for name, xs in found.items()}
 
 
-def drawn_sizes(rows):
-    """Count of drawn devices by kind and size, dummies left out."""
+def drawn_sizes(tiers):
+    """Count of drawn devices by kind and size, dummies and resistors left out."""
     found = Counter()
-    for row in rows:
+    for row in (row for tier in tiers for row in tier.rows):
         for element, _ in row.items:
             if row.kind != "r" and set(element.nets.values()) != {row.rail}:
                 found[element.unit.size] += 1
@@ -331,11 +359,10 @@ def schematic_sizes(devices):
 
 
 class Wiring:
-    """A met2 channel under each row and a met3 spine for each net that leaves its row or the block."""
+    """A met2 channel under each tier and a met3 spine for each net that leaves its tier or the block."""
 
-    def __init__(self, rows):
-        self.rows = rows
-        self.channels = [list(row.pins()) for row in rows]
+    def __init__(self, tiers):
+        self.channels = [list(tier.pins()) for tier in tiers]
         self.place_spines()
         self.assign_tracks()
 
@@ -405,51 +432,53 @@ def via3(cell, x, y):
 
 def draw(layout):
     devices = read_schematic()
-    library = Library(layout)
-    rows, placed = floorplan(library, devices)
-    if drawn_sizes(rows) != schematic_sizes(devices):
-        raise RuntimeError(f"drawn devices differ from the schematic: drawn {sorted(drawn_sizes(rows).items())}, "
+    tiers, placed = floorplan(Library(layout), devices)
+    if drawn_sizes(tiers) != schematic_sizes(devices):
+        raise RuntimeError(f"drawn devices differ from the schematic: drawn {sorted(drawn_sizes(tiers).items())}, "
                            f"schematic {sorted(schematic_sizes(devices).items())}")
     twice = {name for name in placed if placed.count(name) > 1}
     if twice:
         raise RuntimeError(f"devices placed twice: {sorted(twice)}")
 
     cell = layout.create_cell("bias")
-    wiring = Wiring(rows)
+    wiring = Wiring(tiers)
 
-    # Stack each row over its channel
+    # Stack each tier over its channel
     y = 0.0
     track_y = []
-    for row, (_, _, count) in zip(rows, wiring.tracks):
+    for tier, (_, _, count) in zip(tiers, wiring.tracks):
         track_y.append([u.snap(y + 0.5 + k * TRACK_PITCH) for k in range(count)])
         y += max(2.0, count * TRACK_PITCH + 0.6)
-        row.tap_y = u.snap(y)
-        row.base = u.snap(y + u.TAP_HEIGHT + (1.0 if row.kind == "r" else 0.3))
-        y = row.base + row.height + 0.8
+        tier.tap_y = u.snap(y)
+        resistors = any(row.kind == "r" for row in tier.rows)
+        tier.base = u.snap(y + u.TAP_HEIGHT + (1.0 if resistors else 0.3))
+        y = tier.base + tier.height + 0.8
     top = u.snap(y + EDGE)
 
     # Draw the units, taps and wells
-    for row in rows:
-        tap_kind = "n" if row.kind == "p" else "p"
-        x0, x1 = row.x0 - 1.5, row.x1 + 1.5
-        center = u.tap_strip(cell, tap_kind, x0, x1, row.tap_y)
-        for element, x in row.items:
-            cell.insert(db.DCellInstArray(element.unit.cell.cell_index(), db.DTrans(db.DVector(x, row.base))))
-        row.landings = {}
-        for x in row.taps:
-            row.landings[x] = u.tap_landing(cell, x, center)
-            if row.kind != "r":
-                u.tap_column(cell, tap_kind, x, row.tap_y, row.base + row.height - 0.3)
-        if row.kind == "p":
-            u.box(cell, "nwell", x0 - 0.3, row.tap_y - 0.3, x1 + 0.3, row.base + row.height + 0.3)
+    for tier in tiers:
+        tier.landings = {}
+        for row in tier.rows:
+            tap_kind = "n" if row.kind == "p" else "p"
+            x0, x1 = row.x0 - 1.5, row.x1 + 1.5
+            center = u.tap_strip(cell, tap_kind, x0, x1, tier.tap_y)
+            for element, x in row.items:
+                trans = db.DTrans(db.DVector(x, tier.base))
+                cell.insert(db.DCellInstArray(element.unit.cell.cell_index(), trans))
+            for x in row.taps:
+                tier.landings[x] = u.tap_landing(cell, x, center)
+                if row.kind != "r":
+                    u.tap_column(cell, tap_kind, x, tier.tap_y, tier.base + row.height - 0.3)
+            if row.kind == "p":
+                u.box(cell, "nwell", x0 - 0.3, tier.tap_y - 0.3, x1 + 0.3, tier.base + row.height + 0.3)
 
     # Drop every pin to its track and join the tracks to the spines
     crossings = defaultdict(list)
     half = TRACK_WIDTH / 2
-    for row, pins, (track_of, spans, _), ys in zip(rows, wiring.channels, wiring.tracks, track_y):
+    for tier, pins, (track_of, spans, _), ys in zip(tiers, wiring.channels, wiring.tracks, track_y):
         for net, x, width in pins:
             ty = ys[track_of[net]]
-            reach = row.landings.get(x, row.base + 0.05)
+            reach = tier.landings.get(x, tier.base + 0.05)
             u.box(cell, "met1", x - width / 2, ty - 0.16, x + width / 2, reach)
             via1(cell, x, ty, width)
         for net, (low, high) in spans.items():
@@ -459,38 +488,38 @@ def draw(layout):
                 u.via2(cell, wiring.spines[net], ty)
                 crossings[net].append(ty)
 
-    # Place the MIM units below the mirror channel, the left one left of its spine and the
-    # right one right of its own, so that their met4 leads cannot cross
+    # Stack the MIM units right of the upper tiers and their spines
     mim = u.mim(layout, "bias_mim", MIM_SIDE)
-    mim_y0 = -EDGE - 6.0 - MIM_SIDE
-    strap_y = mim_y0 + MIM_SIDE / 2
-    lows = {net: min(crossings[net]) for net in crossings}
-    plates = [wiring.spines["vss"]]
-    for index, (name, net) in enumerate(sorted(MIMS, key=lambda item: wiring.spines[item[1]])):
-        sx, sy = wiring.spines[net], lows[net]
-        if index == 0:
-            mx0, lead = sx - 2.0 - MIM_SIDE, sx - 6.0
-        else:
-            mx0, lead = sx + 2.0, sx + 6.0
-        cell.insert(db.DCellInstArray(mim.cell.cell_index(), db.DTrans(db.DVector(mx0, mim_y0))))
-        plates += [mx0, mx0 + MIM_SIDE]
+    right = max([row.x1 for tier in tiers[1:] for row in tier.rows] + list(wiring.spines.values()))
+    mx0 = u.snap(right + 6.0)
+    vss_x = wiring.spines["vss"]
+    for index, (name, net) in enumerate(MIMS):
+        my0 = u.snap(tiers[1].base + index * (MIM_SIDE + 4.0))
+        cell.insert(db.DCellInstArray(mim.cell.cell_index(), db.DTrans(db.DVector(mx0, my0))))
 
-        # Lift the top plate on met4 to its spine's lowest point
-        bend = -EDGE - 1.0 - 2.0 * index
-        u.box(cell, "met4", lead - 0.5, mim_y0 + MIM_SIDE - 2.0, lead + 0.5, bend + 0.5)
-        u.box(cell, "met4", min(lead, sx) - 0.5, bend - 0.5, max(lead, sx) + 0.5, bend + 0.5)
-        u.box(cell, "met4", sx - 0.5, bend - 0.5, sx + 0.5, sy + 0.3)
+        # Lead the top plate on met4 to its spine
+        sx, sy = wiring.spines[net], my0 + MIM_SIDE / 2
+        if sy < min(crossings[net]) or sy > top:
+            raise RuntimeError(f"{net} spine does not reach its MIM lead")
+        u.box(cell, "met4", sx - 0.3, sy - 0.5, mx0 + 2.0, sy + 0.5)
         via3(cell, sx, sy)
 
-    # Tie both bottom plates to the vss spine
-    u.box(cell, "met3", min(plates), strap_y - 1.0, max(plates), strap_y + 1.0)
-    lows["vss"] = strap_y - 1.0
-    bottom = u.snap(mim_y0 - EDGE)
+    # Tie the bottom plates together on their far side and to the vss spine on met2
+    plate_x1 = mx0 + MIM_SIDE + u.MIM_PLATE
+    plate_y0 = tiers[1].base - u.MIM_PLATE
+    plate_y1 = tiers[1].base + len(MIMS) * MIM_SIDE + (len(MIMS) - 1) * 4.0 + u.MIM_PLATE
+    u.box(cell, "met3", plate_x1 - 0.5, plate_y0, plate_x1 + 2.0, plate_y1)
+    strap_y = u.snap(tiers[1].base + 1.0)
+    u.box(cell, "met2", vss_x - 0.2, strap_y - 0.5, plate_x1 + 2.0, strap_y + 0.5)
+    for x in (vss_x, plate_x1 + 1.0):
+        for dy in (-0.2, 0.2):
+            u.via2(cell, x, strap_y + dy)
+    bottom = -EDGE
 
     # Run the spines, the ports up to the top edge
     pins = {}
     for net, sx in wiring.spines.items():
-        low, high = lows[net], max(crossings[net])
+        low, high = min(crossings[net]), max(crossings[net])
         if net in PORTS:
             high = top - 0.2
         u.box(cell, "met3", sx - 0.2, low - 0.2, sx + 0.2, high + 0.2)
@@ -505,7 +534,8 @@ def draw(layout):
     if absent:
         raise RuntimeError(f"ports without a pin: {sorted(absent)}")
 
-    print("bias rows: " + ", ".join(f"{row.name} {row.x1 - row.x0:.1f} um" for row in rows))
+    print("bias tiers: " + "; ".join(", ".join(f"{row.name} {row.x1 - row.x0:.1f} um" for row in tier.rows)
+                                     for tier in tiers))
     return cell, bottom, top
 
 
@@ -516,7 +546,8 @@ def picture():
     view.load_layout(OUTPUT)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PICTURE, 720, 360)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(PICTURE, 720, max(160, round(720 * box.height() / box.width() * 1.6)))
     print(f"wrote {os.path.relpath(PICTURE, ROOT)}")
 
 
