@@ -6,6 +6,7 @@ from collections import Counter, defaultdict
 
 import klayout.db as db
 
+import check_capm
 import units as u
 from stages import segment_body
 
@@ -560,6 +561,12 @@ def main():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     print(f"wrote {OUTPUT}")
+
+    # Check the two MIM rules that signoff's KLayout deck leaves out
+    found, count = check_capm.violations(OUTPUT)
+    print(f"capm check: {count} MIM units, " + ", ".join(f"{rule} {n} errors" for rule, n in found.items()))
+    if any(found.values()):
+        sys.exit("capm check: failed")
     if "--picture" in sys.argv[1:]:
         picture()
 
