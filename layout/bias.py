@@ -88,7 +88,12 @@ RESISTORS = {
 }
 
 RESISTOR_PLAN = "-- hx cy lx s1 s0 s2 ly cx hy -- vx vy -- rb --"
-MAX_SEGMENT = 30.0
+
+# Keep resistors in two segments at most. Each extra head adds a resistance that follows
+# neither temperature nor the res corner, and the body may shrink by only the 1% of
+# length that LVS allows to make up for it. Four segments moved VCM by about 6 mV and
+# the drift row at ss_hot from -1.72% to -1.77%.
+MAX_SEGMENT = 60.0
 
 # Rows beside the matched ones, by schematic instance
 SHARE_PLAN = "-- xmnb0 xmnb1 xmnb2 xmnb3 xmna xmnb4 xmnb5 xmnb6 xmnb7 --"
