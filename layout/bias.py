@@ -520,7 +520,6 @@ def draw(layout):
     for x in (vss_x, plate_x1 + 1.0):
         for dy in (-0.2, 0.2):
             u.via2(cell, x, strap_y + dy)
-    bottom = -EDGE
 
     # Run the spines, the ports up to the top edge
     pins = {}
@@ -542,7 +541,7 @@ def draw(layout):
 
     print("bias tiers: " + "; ".join(", ".join(f"{row.name} {row.x1 - row.x0:.1f} um" for row in tier.rows)
                                      for tier in tiers))
-    return cell, bottom, top
+    return cell
 
 
 def picture():
@@ -560,7 +559,7 @@ def picture():
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, _, _ = draw(layout)
+    cell = draw(layout)
     box = cell.dbbox()
     print(f"bias {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height() / 1e6:.4f} mm2")
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
