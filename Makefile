@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := gmc_core offdac
+DRAWN := gmc_core offdac bias
 
 .PHONY: check test model layout picture signoff channel crossings records datasheet plot-tools
 
@@ -16,7 +16,8 @@ model:
 layout:
 	$(PYTHON) layout/gmc_core.py
 	$(PYTHON) layout/offdac.py
-	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds build/gds/bias.gds
 	$(PYTHON) layout/antenna.py $(DRAWN)
 
 picture: layout

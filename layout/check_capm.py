@@ -36,23 +36,25 @@ def violations(path):
     return found, capm.count()
 
 
-def main():
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else GDS
-    if not path.is_file():
-        sys.exit(f"capm check: {path} is missing; run make layout")
+def main(paths):
+    failed = False
+    for path in paths or [GDS]:
+        if not path.is_file():
+            sys.exit(f"capm check: {path} is missing; run make layout")
 
-    # the two MIM rules that signoff's KLayout deck leaves out
-    try:
-        found, units = violations(path)
-    except (RuntimeError, ValueError) as error:
-        sys.exit(f"capm check: {error}")
-    print(f"capm check: {units} MIM units in {path.name}", flush=True)
-    for rule, count in found.items():
-        print(f"capm check: {rule} {count} errors", flush=True)
-    if any(found.values()):
+        # the two MIM rules that signoff's KLayout deck leaves out
+        try:
+            found, units = violations(path)
+        except (RuntimeError, ValueError) as error:
+            sys.exit(f"capm check: {error}")
+        print(f"capm check: {units} MIM units in {path.name}", flush=True)
+        for rule, count in found.items():
+            print(f"capm check: {rule} {count} errors", flush=True)
+        failed = failed or any(found.values())
+    if failed:
         sys.exit("capm check: failed")
     print("capm check: passed", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    main([Path(argument) for argument in sys.argv[1:]])

@@ -19,8 +19,10 @@ def picture(cell):
     view.load_layout(str(gds))
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    height = min(SIZE, max(160, round(SIZE * box.height() / box.width() * 1.2)))
     path = ROOT / "doc" / f"{cell}_layout.png"
-    view.save_image(str(path), SIZE, SIZE)
+    view.save_image(str(path), SIZE, height)
     print(f"picture: wrote {path.relative_to(ROOT)}", flush=True)
 
 
