@@ -14,6 +14,7 @@ model:
 
 layout:
 	$(PYTHON) layout/gmc_core.py
+	$(PYTHON) layout/coil_clamp.py
 	$(PYTHON) layout/check_capm.py
 
 picture: layout

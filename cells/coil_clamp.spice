@@ -3,26 +3,34 @@
 .subckt coil_clamp vdd vss cp cn gp gn
 
 * series limit
-xr1p cp ap vss sky130_fd_pr__res_high_po w=5 l=14.4 $ 1 kOhm, about 8 mA into the clamps at 17.6 V of coil EMF
-xr1n cn an vss sky130_fd_pr__res_high_po w=5 l=14.4 $ 1 kOhm
+* A 20 ns edge drives up to 37.2 mA through each line (clamp record, ff_cold). The kit's model of
+* res_high_po holds to 500 uA per um of width, so each line needs at least 75 um of width: sixteen
+* parallel segments of 5 um, 16 kOhm each.
+xr1p cp ap vss sky130_fd_pr__res_high_po w=5 l=245.1 m=16 $ 1 kOhm, 2.3 mA a segment at 37.2 mA
+xr1n cn an vss sky130_fd_pr__res_high_po w=5 l=245.1 m=16 $ 1 kOhm
+
+* junctions
+* Every p+ junction is a pfet with its gate, source and drain on the anode and its well the
+* cathode. The kit's plain diode models give ngspice a series node of about 1 pOhm, which it
+* cannot solve on a line; the pfet's own junction model has none. One gate each, because Magic
+* puts a net's whole diffusion on one source and leaves the others with zero area, which the
+* BSIM4 model reads as a junction about 1e6 times too strong. The figures are Magic's for the
+* drawn device, diffusion counted on both source and drain.
 
 * clamps to the rails
-* The kit's plain pd2nw model puts a 600 pOhm series node in ngspice's matrix, which it cannot
-* solve (the operating point fails or settles the line near 0.08 V), so both sides use the kit's
-* ESD diodes, which keep their series resistance outside the junction.
-xdpp ap vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=80 $ 20 um square, 1.0 V at 8 mA at -40 C
-xdpn an vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=400 perim=80
-xdnp vss ap sky130_fd_pr__diode_pw2nd_05v5_esd area=400 perim=80 $ 20 um square, 0.83 V at 8 mA at -40 C
-xdnn vss an sky130_fd_pr__diode_pw2nd_05v5_esd area=400 perim=80
+* The n+ diodes' series node sits on vss, where ngspice solves it.
+xdpp gp gp gp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=12 as=24 pd=80.6 ps=161.2 $ on the gate, its diffusion the only one on gp
+xdpn gn gn gn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=12 as=24 pd=80.6 ps=161.2
+xdnp vss ap sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80 $ 20 um square
+xdnn vss an sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=80
 
 * clamp across the lines
-* Two diodes in series each way hold the lines within about 2.4 V of each other at -40 C,
-* well inside the rail clamps' 4 V, and still pass 0.9 V of coil EMF with under 3 uA at 125 C.
-* Each diode sits in its own nwell.
-xdfp0 ap dfp sky130_fd_pr__diode_pd2nw_05v5_esd area=25 perim=20 $ 5 um square, small for leakage at 125 C
-xdfp1 dfp an sky130_fd_pr__diode_pd2nw_05v5_esd area=25 perim=20
-xdfn0 an dfn sky130_fd_pr__diode_pd2nw_05v5_esd area=25 perim=20
-xdfn1 dfn ap sky130_fd_pr__diode_pd2nw_05v5_esd area=25 perim=20
+* Two junctions in series each way hold the lines within about 2 V of each other at -40 C and
+* pass 0.55 V of coil EMF with under 1 uA at 125 C. Each sits in its own well.
+xdf0 ap ap ap dfp sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=24 as=48 pd=160.6 ps=321.2 $ 80 um for the line current at -40 C
+xdf1 dfp dfp dfp an sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=24 as=48 pd=160.6 ps=321.2
+xdr0 an an an dfn sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=24 as=48 pd=160.6 ps=321.2
+xdr1 dfn dfn dfn ap sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=24 as=48 pd=160.6 ps=321.2
 
 * gate filter
 * The clamped lines still step by more than a volt for the length of the edge, so a second
@@ -33,11 +41,5 @@ xcf0 gp gn sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1 $ four units, 9.3 pF, plates
 xcf1 gn gp sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1
 xcf2 gp gn sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1
 xcf3 gn gp sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1
-
-* estimated wire loads
-cwire_ap ap vss 30f
-cwire_an an vss 30f
-cwire_gp gp vss 30f
-cwire_gn gn vss 30f
 
 .ends coil_clamp

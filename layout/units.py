@@ -330,3 +330,99 @@ def mim(layout, name, side):
         for j in range(count):
             square(cell, "via3", first + i * MIM_VIA_PITCH, first + j * MIM_VIA_PITCH, 0.2)
     return Unit(cell, snap(side), snap(side), [])
+
+
+# Guard rings and straight-through resistors
+
+RING_WIDTH = 0.5
+
+
+def guard_ring(cell, kind, x0, y0, x1, y1, width=RING_WIDTH):
+    """Tap ring ("n" or "p") whose outer edge is the box given, contacted to li, mcon and met1 all round.
+
+    Returns the met1 ring's outer and inner boxes.
+    """
+    implant = "nsdm" if kind == "n" else "psdm"
+    sides = ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width))
+    for side in sides:
+        box(cell, "tap", *side)
+    grow = 0.125
+    for sx0, sy0, sx1, sy1 in sides:
+        box(cell, implant, sx0 - grow, sy0 - grow, sx1 + grow, sy1 + grow)
+
+    # Contact the ring along its centre line, corners from the rows
+    half = width / 2
+    rows = cut_row(x0 + 0.12, x1 - 0.12, LICON, 0.17)
+    columns = cut_row(y0 + half + LICON / 2 + 0.17 + LICON / 2, y1 - half - LICON / 2 - 0.17 - LICON / 2, LICON, 0.17)
+    for cy in (y0 + half, y1 - half):
+        for cx in rows:
+            square(cell, "licon", cx, cy, LICON)
+    for cx in (x0 + half, x1 - half):
+        for cy in columns:
+            square(cell, "licon", cx, cy, LICON)
+    li = (width - LICON) / 2 - 0.08
+    for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                               (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+        box(cell, "li", sx0 + li, sy0 + li, sx1 - li, sy1 - li)
+
+    # Land met1 on the li ring
+    rows = cut_row(x0 + 0.2, x1 - 0.2, MCON, 0.19)
+    columns = cut_row(y0 + half + MCON / 2 + 0.19 + MCON / 2, y1 - half - MCON / 2 - 0.19 - MCON / 2, MCON, 0.19)
+    for cy in (y0 + half, y1 - half):
+        for cx in rows:
+            square(cell, "mcon", cx, cy, MCON)
+    for cx in (x0 + half, x1 - half):
+        for cy in columns:
+            square(cell, "mcon", cx, cy, MCON)
+    metal = half - MCON / 2 - 0.06
+    outer = (x0 + metal, y0 + metal, x1 - metal, y1 - metal)
+    inner = (x0 + width - metal, y0 + width - metal, x1 - width + metal, y1 - width + metal)
+    for sx0, sy0, sx1, sy1 in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                               (outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3])):
+        box(cell, "met1", sx0, sy0, sx1, sy1)
+    return outer, inner
+
+
+def resistor_through(layout, name, width, body):
+    """One res_high_po segment standing up, contacted at both ends for current that passes through it.
+
+    Each head has its slots, li and a met1 pad across the head; pins A (bottom pad) and B (top pad)
+    are given as (role, x0, y0, x1, y1) boxes. Implants and RPM fill the unit's full width so that
+    segments placed side by side share one block.
+    """
+    cell = layout.create_cell(name)
+    x0 = RES_POLY_X
+    x1 = x0 + width
+    y0 = RES_POLY_Y
+    body_y0 = y0 + HEAD
+    body_y1 = body_y0 + body
+    y1 = body_y1 + HEAD
+    unit_width = snap(x1 + RES_POLY_X)
+
+    box(cell, "poly", x0, y0, x1, y1)
+    box(cell, "polyres", x0, body_y0, x1, body_y1)
+
+    # Contact each head across its width
+    slots = [x0 + 0.08 + SLOT_WIDTH / 2, x1 - 0.08 - SLOT_WIDTH / 2] if width >= 0.71 else [(x0 + x1) / 2]
+    pads = []
+    for slot_y0, slot_y1, li_y0, li_y1 in ((body_y0 - SLOT_LENGTH, body_y0, y0, body_y0 + 0.08),
+                                           (body_y1, body_y1 + SLOT_LENGTH, body_y1 - 0.08, y1)):
+        for sx in slots:
+            box(cell, "licon", sx - SLOT_WIDTH / 2, slot_y0, sx + SLOT_WIDTH / 2, slot_y1)
+        box(cell, "li", x0, li_y0, x1, li_y1)
+        mcons = cut_row(slot_y0 + 0.015, slot_y1 - 0.015, MCON, 0.19)
+        for sx in slots:
+            for cy in mcons:
+                square(cell, "mcon", sx, cy, MCON)
+        pad = (snap(min(slots) - MCON / 2 - 0.04), snap(mcons[0] - MCON / 2 - 0.065),
+               snap(max(slots) + MCON / 2 + 0.04), snap(mcons[-1] + MCON / 2 + 0.065))
+        box(cell, "met1", *pad)
+        pads.append(pad)
+
+    box(cell, "rpm", 0.0, y0 - 0.2, unit_width, y1 + 0.2)
+    box(cell, "npc", 0.0, y0 - 0.095, unit_width, y1 + 0.095)
+    box(cell, "psdm", 0.0, y0 - 0.11, unit_width, y1 + 0.11)
+
+    pins = [("A", *pads[0]), ("B", *pads[1])]
+    return Unit(cell, unit_width, snap(y1 + 0.2), pins)
