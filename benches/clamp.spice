@@ -1,19 +1,18 @@
-* Ortblend coil input protection under a 10 A edge of 50 ns
+* Ortblend coil input protection under a primary current step
 .include channel.spice
-.param spread=1.3 edge=50n amps=10
-.param rise={edge} step={amps}
+.param spread=1.3 edge=50n amps=10 reversal=0
+.param rise={edge} start={-reversal*amps} step={amps*(1 + reversal)}
 
 vdd vdd 0 {vdd}
 
-* 10 A raised-cosine step over 50 ns at 1 us
-* The run starts from its operating point, so 1 us of lead-in is enough.
-bprim 0 ip i={time < 1u ? 0 : (time > 1u + rise ? step : step/2*(1 - cos(pi*(time - 1u)/rise)))}
+* Step to amps from zero, or with reversal = 1 from -amps (a full-scale reversal), raised-cosine
+* edge at 1 us
+* The run starts from its operating point with the primary current at its start, so 1 us of
+* lead-in is enough.
+bprim 0 ip i={start + (time < 1u ? 0 : (time > 1u + rise ? step : step/2*(1 - cos(pi*(time - 1u)/rise))))}
 
-.save v(vdd) v(cp) v(cn) v(xdut.gp) v(xdut.gn)
-.save @r.xdut.xclamp.xdpp.rsky130_fd_pr__diode_pd2nw_05v5_esd[i] @r.xdut.xclamp.xdpn.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-.save @r.xdut.xclamp.xdnp.rsky130_fd_pr__diode_pw2nd_05v5_esd[i] @r.xdut.xclamp.xdnn.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-.save @r.xdut.xclamp.xr1p.rhead[i] @r.xdut.xclamp.xr1n.rhead[i]
-.save @r.xdut.xclamp.xr1p.rhead[p] @r.xdut.xclamp.xr1p.rbody[p] @r.xdut.xclamp.xr1n.rhead[p] @r.xdut.xclamp.xr1n.rbody[p]
+.save v(vdd) i(vdd) v(cp) v(cn) v(xdut.gp) v(xdut.gn) v(xdut.xclamp.ap) v(xdut.xclamp.an)
+.save @r.xcoil.rcoil[i] @c.xcoil.ccoil[i]
 
 .tran 1n 3u
 .control
@@ -35,26 +34,34 @@ let gate_high = max(gate_p_high, gate_n_high)
 let gate_low = min(gate_p_low, gate_n_low)
 let gate_margin_mv = 1000*min(supply_volts + 0.3 - gate_high, gate_low + 0.3)
 
-* clamp currents into vdd and out of vss
-let into_vdd = @r.xdut.xclamp.xdpp.rsky130_fd_pr__diode_pd2nw_05v5_esd[i] + @r.xdut.xclamp.xdpn.rsky130_fd_pr__diode_pd2nw_05v5_esd[i]
-let from_vss = @r.xdut.xclamp.xdnp.rsky130_fd_pr__diode_pw2nd_05v5_esd[i] + @r.xdut.xclamp.xdnn.rsky130_fd_pr__diode_pw2nd_05v5_esd[i]
-meas tran vdd_peak max into_vdd from=0.9u to=3u
-meas tran vss_peak max from_vss from=0.9u to=3u
-let vdd_clamp_ma = 1000*vdd_peak
-let vss_clamp_ma = 1000*vss_peak
+* supply current drawn beyond its level before the edge
+* The clamp returns its rail current through vdd, so this bounds what the clamp puts into the
+* supply; the chain's own current moves with the overload too.
+let supply_current = -i(vdd)
+meas tran supply_before find supply_current at=0.9u
+let supply_rise = supply_current - supply_before
+let supply_fall = supply_before - supply_current
+meas tran supply_rise_peak max supply_rise from=0.9u to=3u
+meas tran supply_fall_peak max supply_fall from=0.9u to=3u
+let supply_rise_ma = 1000*supply_rise_peak
+let supply_fall_ma = 1000*supply_fall_peak
 
-* coil EMF across the pins
+* coil EMF across the pins, either sign
 let emf = v(cp) - v(cn)
-meas tran emf_peak max emf from=0.9u to=3u
+meas tran emf_high max emf from=0.9u to=3u
+meas tran emf_low min emf from=0.9u to=3u
+let emf_peak = max(emf_high, -emf_low)
 
 * current and power in each series resistor
-* The kit's res_high_po is a head and a body in series, so its power is the sum of the two.
-* The line current is read in the head, so it leaves out only the current of the resistor's
-* small capacitance to the substrate at the pin.
-let line_p = abs(@r.xdut.xclamp.xr1p.rhead[i])
-let line_n = abs(@r.xdut.xclamp.xr1n.rhead[i])
-let power_p = @r.xdut.xclamp.xr1p.rhead[p] + @r.xdut.xclamp.xr1p.rbody[p]
-let power_n = @r.xdut.xclamp.xr1n.rhead[p] + @r.xdut.xclamp.xr1n.rbody[p]
+* The current into cp is what the coil's 10 Ohm and 10 pF, both ideal parts of the fixture, send
+* into the pin, so no probe depends on how the clamp's devices are named after extraction. The
+* same loop current leaves through cn.
+let pin_p = -@r.xcoil.rcoil[i] - @c.xcoil.ccoil[i]
+let pin_n = -pin_p
+let line_p = abs(pin_p)
+let line_n = abs(pin_n)
+let power_p = pin_p*(v(cp) - v(xdut.xclamp.ap))
+let power_n = pin_n*(v(cn) - v(xdut.xclamp.an))
 meas tran line_p_peak max line_p from=0.9u to=3u
 meas tran line_n_peak max line_n from=0.9u to=3u
 meas tran power_p_peak max power_p from=0.9u to=3u
@@ -71,7 +78,7 @@ let res_p_energy_nj = 1e9*energy_p
 let res_n_energy_nj = 1e9*energy_n
 let res_energy_nj = max(res_p_energy_nj, res_n_energy_nj)
 
-print gate_high gate_low gate_margin_mv vdd_clamp_ma vss_clamp_ma emf_peak
+print gate_high gate_low gate_margin_mv supply_rise_ma supply_fall_ma emf_peak
 print line_p_ma line_n_ma line_ma res_p_peak_mw res_n_peak_mw res_peak_mw
 print res_p_energy_nj res_n_energy_nj res_energy_nj
 .endc

@@ -39,8 +39,10 @@ meas tran supply_volts find supply at=0.9u
 let gate_margin_mv = 1000*min(supply_volts + 0.3 - gate_high, gate_low + 0.3)
 
 * clamp current into vdd and out of vss
-let into_vdd = -i(vdd)
-let from_vss = i(vss)
+* A source's current is positive into its positive terminal, so current that the clamp drives into
+* vdd is positive and current that it draws from vss is negative.
+let into_vdd = i(vdd)
+let from_vss = -i(vss)
 meas tran vdd_peak max into_vdd from=0.9u to=3u
 meas tran vss_peak max from_vss from=0.9u to=3u
 let vdd_clamp_ma = 1000*vdd_peak

@@ -42,8 +42,10 @@ RECORDS = {record.name: record for record in (
            at="temp=-40,0,27,85,125", minutes=3),
     Record("noise_spectrum", ("noise_spectrum", "noise"), ("ss_hot",), writers.write_noise_spectrum, minutes=2),
     Record("model", ("model_card",), CORNERS, model_writers.write_model, minutes=6),
-    Record("clamp", ("clamp",), CORNERS, writers.write_clamp, config=CHANNEL_CONFIG,
-           at="edge=2e-8,5e-8,1e-7,2e-7,3e-7,5e-7", minutes=4),
+    # The clamp's sweep runs at its two worst corners: the gates come nearest vdd + 0.3 V at ss_cold,
+    # and the lines carry most current at ff_cold, where the resistors are lowest.
+    Record("clamp", ("clamp",), ("ss_cold", "ff_cold"), writers.write_clamp, config=CHANNEL_CONFIG,
+           at="edge=2e-8,5e-8,1e-7,2e-7,3e-7,5e-7 amps=10,-10 reversal=0,1", minutes=20),
 )}
 
 
@@ -98,8 +100,8 @@ class Context:
 def command_of(record, corner):
     folder = f"{OUT}/{record.name}/{corner}"
     command = ["signoff", "sim", record.config, *record.benches, "--corner", corner, "-j", "1", "--out", folder]
-    if record.at:
-        command += ["--at", record.at]
+    for sweep in record.at.split():
+        command += ["--at", sweep]
     return folder, command
 
 

@@ -291,7 +291,7 @@ def write_linearity(record, runs, context):
     return written, [f"{run.corner}: {run.error}" for run in runs if run.error]
 
 
-# coil input protection over the edge time
+# coil input protection over the step's edge, size and sign
 
 SERIES_TABLES = (
     (("line_p_ma", "line_n_ma"), "Peak current in the series resistor of each line (cp / cn) in mA:"),
@@ -300,8 +300,35 @@ SERIES_TABLES = (
      "Energy taken by the series resistor of each line (cp / cn) from 0.9 to 3 us, in nJ:"),
 )
 SERIES_FIGURES = tuple(name for names, _ in SERIES_TABLES for name in names)
-CLAMP_FIGURES = ("emf_peak", "gate_high", "gate_low", "gate_margin_mv", "vdd_clamp_ma", "vss_clamp_ma",
+CLAMP_FIGURES = ("emf_peak", "gate_high", "gate_low", "gate_margin_mv", "supply_rise_ma", "supply_fall_ma",
                  *SERIES_FIGURES)
+CLAMP_SWEEP = ("edge", "amps", "reversal")
+
+
+def clamp_points(record):
+    """The (edge, amps, reversal) points that the clamp record sweeps, steps first and edges within."""
+    parts = {}
+    for part in record.at.split():
+        name, _, values = part.partition("=")
+        parts[name] = values
+    if sorted(parts) != sorted(CLAMP_SWEEP) or not all(parts.values()):
+        raise ValueError(f"record {record.name} must sweep {', '.join(CLAMP_SWEEP)}, not {record.at!r}")
+    values = {name: [float(value) for value in parts[name].split(",")] for name in CLAMP_SWEEP}
+    if any(reversal not in (0.0, 1.0) for reversal in values["reversal"]):
+        raise ValueError(f"record {record.name}: reversal is 0 or 1, not {parts['reversal']}")
+    return [(edge, amps, reversal) for amps in values["amps"] for reversal in values["reversal"]
+            for edge in values["edge"]]
+
+
+def step_name(amps, reversal):
+    """The primary current's step, as from and to in A."""
+    start = -amps * reversal + 0.0
+    return f"{number(start)} to {number(start + amps * (1 + reversal))} A"
+
+
+def point_name(point):
+    edge, amps, reversal = point
+    return f"{step_name(amps, reversal)}, {edge * 1e9:g} ns edge"
 
 
 def check_series(found):
@@ -312,70 +339,58 @@ def check_series(found):
             raise MeasureError(f"{name} is {value!r}, not a number above zero")
 
 
-def worst_series(figures, corners, edge, names):
-    """The (corner, value) of the larger line's figure at its worst corner, or None if a run at that edge failed."""
+def worst_series(figures, corners, point, names):
+    """The (corner, value) of the larger line's figure at its worst corner, or None if a run at that point failed."""
     values = {}
     for corner in corners:
-        found = figures[corner, edge]
+        found = figures[corner, point]
         if isinstance(found, str):
             return None
         values[corner] = max(found[name] for name in names)
     return worst_corner(values, "max")
 
 
-def rail_share_pct(found):
-    """The larger clamp current into a rail, in percent of the larger line current."""
-    names = ("line_p_ma", "line_n_ma", "vdd_clamp_ma", "vss_clamp_ma")
-    if not all(math.isfinite(found[name]) for name in names):
-        raise MeasureError(f"currents {', '.join(f'{name}={found[name]!r}' for name in names)} are not all numbers")
-    line = max(found["line_p_ma"], found["line_n_ma"])
-    rail = max(found["vdd_clamp_ma"], found["vss_clamp_ma"])
-    if line <= 0:
-        raise MeasureError(f"a line current of {line!r} mA")
-
-    # A peak below zero is the rail diodes' own leakage, with no clamp current at all.
-    return 100 * max(rail, 0.0) / line
-
-
-def _current_path(figures):
-    shares = {point: found["rail_share_pct"] for point, found in figures.items() if not isinstance(found, str)}
-    if not shares:
-        return "No run finished, so the record cannot say where the line current flows."
-    (corner, edge), share = worst_corner(shares, "max")
-    return (f"The current in each line crosses to the other line inside the cell, through the diodes across the "
-            f"lines and the gate filter, and returns through the other line's series resistor, except for what the "
-            f"rail diodes take, at most {share:.2g}% of the line current ({corner}, {edge * 1e9:g} ns edge).")
+def worst_margin(figures, corner, points):
+    """The (point, margin) of the smallest gate margin of a corner over the sweep, or None if any run failed."""
+    margins = {}
+    for point in points:
+        found = figures[corner, point]
+        if isinstance(found, str):
+            return None
+        margins[point] = found["gate_margin_mv"]
+    return worst_corner(margins, "min")
 
 
 def write_clamp(record, runs, context):
-    edges = _sweep(record, "edge")
+    points = clamp_points(record)
     figures = {}
     failures = []
     for run in runs:
-        for edge in edges:
+        for point in points:
+            edge, amps, reversal = point
             try:
                 if run.error:
                     raise ParseError(run.error)
-                summary = run.summary("clamp", edge=edge)
+                summary = run.summary("clamp", edge=edge, amps=amps, reversal=reversal)
                 found = {name: summary.figure(name) for name in CLAMP_FIGURES}
                 check_series(found)
-                found["rail_share_pct"] = rail_share_pct(found)
-                figures[run.corner, edge] = found
+                figures[run.corner, point] = found
             except PROBLEMS as error:
-                figures[run.corner, edge] = str(error)
-                failures.append(f"{run.corner} at a {edge * 1e9:g} ns edge: {error}")
+                figures[run.corner, point] = str(error)
+                failures.append(f"{run.corner} at {point_name(point)}: {error}")
 
     # write the data
     rows = []
     for run in runs:
-        for edge in edges:
-            found = figures[run.corner, edge]
+        for point in points:
+            edge, amps, reversal = point
+            found = figures[run.corner, point]
+            lead = (run.corner, number(edge * 1e9), number(-amps * reversal + 0.0), number(amps))
             if isinstance(found, str):
-                rows.append((run.corner, number(edge * 1e9), "failed", *[""] * len(CLAMP_FIGURES), found))
+                rows.append((*lead, "failed", *[""] * len(CLAMP_FIGURES), found))
             else:
-                rows.append((run.corner, number(edge * 1e9), "ok", *(number(found[name], 5) for name in CLAMP_FIGURES),
-                             ""))
-    header = ("corner", "edge_ns", "status", *CLAMP_FIGURES, "reason")
+                rows.append((*lead, "ok", *(number(found[name], 5) for name in CLAMP_FIGURES), ""))
+    header = ("corner", "edge_ns", "from_a", "to_a", "status", *CLAMP_FIGURES, "reason")
     written = [write_csv(context.documents / "clamp.csv", comments(record, runs, context), header, rows)]
 
     # write the document
@@ -385,54 +400,65 @@ def write_clamp(record, runs, context):
     def pair(found, names):
         return " / ".join(cell(found, name) for name in names)
 
-    def worst(edge, names):
-        found = worst_series(figures, corners, edge, names)
+    def worst(point, names):
+        found = worst_series(figures, corners, point, names)
         return "failed" if found is None else f"{number(found[1], 4)} ({found[0]})"
 
+    def lines(show):
+        return [(step_name(point[1], point[2]), f"{point[0] * 1e9:g}", *(show(run, point) for run in runs))
+                for point in points]
+
     corners = [run.corner for run in runs]
-    margins = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "gate_margin_mv") for run in runs))
-               for edge in edges]
-    currents = [(f"{edge * 1e9:g}", *(pair(figures[run.corner, edge], ("vdd_clamp_ma", "vss_clamp_ma"))
-                                      for run in runs))
-                for edge in edges]
-    emf = [(f"{edge * 1e9:g}", *(cell(figures[run.corner, edge], "emf_peak") for run in runs)) for edge in edges]
+    lead = ("Step", "Edge (ns)")
+    worst_margins = []
+    for run in runs:
+        found = worst_margin(figures, run.corner, points)
+        worst_margins.append((run.corner, "failed", "") if found is None
+                             else (run.corner, number(found[1], 4), point_name(found[0])))
     series = []
     for names, caption in SERIES_TABLES:
-        lines = [(f"{edge * 1e9:g}", *(pair(figures[run.corner, edge], names) for run in runs), worst(edge, names))
-                 for edge in edges]
-        series += [caption, table(("Edge (ns)", *corners, "Larger line, worst corner"), lines)]
+        rows = [(step_name(point[1], point[2]), f"{point[0] * 1e9:g}",
+                 *(pair(figures[run.corner, point], names) for run in runs), worst(point, names)) for point in points]
+        series += [caption, table((*lead, *corners, "Larger line, worst corner"), rows)]
     paragraphs = [
-        "Each run steps the primary current by 10 A with a raised-cosine edge of the given length, with the "
-        "coil at 1.3 times its nominal M, and records the coil input pair's gates, the coil EMF across the pins, "
-        "the clamp diodes' currents into vdd and out of vss, and the current, peak power and energy of the 1 kOhm "
-        "series resistor in each line. The gate margin is the smaller of "
+        "Each run steps the primary current with a raised-cosine edge of the given length, from zero to +-10 A "
+        "or as a full-scale reversal from -10 A to +10 A and back, with the coil at 1.3 times its nominal M. It "
+        "records the coil input pair's gates, the coil EMF across the pins (its larger excursion of either sign), "
+        "how far the supply current rises above and falls below its level before the edge, and the current, peak "
+        "power and energy of the 1 kOhm series resistor in each line. The gate margin is the smaller of "
         "vdd + 0.3 V less the highest gate and the lowest gate less (vss - 0.3 V), so a negative margin means "
-        "that a gate left that range. The resistor's power is its instantaneous current times its voltage, "
-        f"summed over the kit's head and body, and its energy is that power integrated over the run from 0.9 "
-        f"to 3 us, which holds the edge and what follows it. {_source(runs)}",
+        "that a gate left that range. The current in each line is the coil's own current into the pin, and the "
+        "resistor's power is that current times the voltage across the resistor; its energy is that power "
+        f"integrated over the run from 0.9 to 3 us, which holds the edge and what follows it. {_source(runs)}",
         "## Results",
+        "Smallest gate margin of each corner over the sweep:",
+        table(("Corner", "Gate margin (mV)", "Step"), worst_margins),
         "Gate margin in mV:",
-        table(("Edge (ns)", *corners), margins),
+        table((*lead, *corners), lines(lambda run, point: cell(figures[run.corner, point], "gate_margin_mv"))),
         "Peak coil EMF across the pins in V:",
-        table(("Edge (ns)", *corners), emf),
-        "Peak clamp current into vdd and out of vss in mA:",
-        table(("Edge (ns)", *corners), currents),
+        table((*lead, *corners), lines(lambda run, point: cell(figures[run.corner, point], "emf_peak"))),
+        "Rise and fall of the supply current against its level before the edge, in mA. The clamp's current "
+        "into vdd returns through the supply, and the chain's own current moves with the overload too:",
+        table((*lead, *corners),
+              lines(lambda run, point: pair(figures[run.corner, point], ("supply_rise_ma", "supply_fall_ma")))),
         "## Series resistors",
-        _current_path(figures),
         *series,
         *failure_section(runs),
         "## Data",
-        "clamp.csv beside this file holds one row a corner and edge, with the columns corner, edge_ns, status "
-        f"(ok or failed), {', '.join(CLAMP_FIGURES)} and reason. The gate voltages and the EMF are in V, "
-        "currents in mA, powers in mW and energies in nJ.",
+        "clamp.csv beside this file holds one row a corner and point, with the columns corner, edge_ns, from_a and "
+        f"to_a (the step), status (ok or failed), {', '.join(CLAMP_FIGURES)} and reason. The gate voltages and "
+        "the EMF are in V, currents in mA, powers in mW and energies in nJ.",
     ]
     written.append(write_markdown(context.documents / "clamp.md", generated(record, runs, context),
-                                  "Coil input protection over the edge time", paragraphs))
+                                  "Coil input protection over the step's edge, size and sign", paragraphs))
+    for corner, margin, where in worst_margins:
+        print(f"records: clamp at {corner}: smallest gate margin {margin} mV{f' ({where})' if where else ''}",
+              flush=True)
     for run in runs:
-        shown = [f"{edge * 1e9:g} ns {cell(figures[run.corner, edge], 'gate_margin_mv')} mV" for edge in edges]
-        print(f"records: clamp at {run.corner}: gate margin {', '.join(shown)}", flush=True)
-        shown = [f"{edge * 1e9:g} ns {pair(figures[run.corner, edge], ('line_p_ma', 'line_n_ma'))} mA" for edge in edges]
-        print(f"records: clamp at {run.corner}: line current {', '.join(shown)}", flush=True)
+        found = [worst_series(figures, [run.corner], point, ("line_p_ma", "line_n_ma")) for point in points]
+        peak = max((value for value in found if value is not None), key=lambda value: value[1], default=None)
+        shown = "failed" if peak is None else f"{number(peak[1], 4)} mA"
+        print(f"records: clamp at {run.corner}: largest line current {shown}", flush=True)
     return written, failures
 
 
