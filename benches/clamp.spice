@@ -34,9 +34,9 @@ let gate_high = max(gate_p_high, gate_n_high)
 let gate_low = min(gate_p_low, gate_n_low)
 let gate_margin_mv = 1000*min(supply_volts + 0.3 - gate_high, gate_low + 0.3)
 
-* supply current drawn beyond its level before the edge
-* The clamp returns its rail current through vdd, so this bounds what the clamp puts into the
-* supply; the chain's own current moves with the overload too.
+* supply current against its level before the edge
+* The clamp's current into vdd shows as a fall, and the chain's own current moves with the
+* overload too.
 let supply_current = -i(vdd)
 meas tran supply_before find supply_current at=0.9u
 let supply_rise = supply_current - supply_before

@@ -1,14 +1,13 @@
 * Coil protection alone under a 10 A step with a 50 ns edge
 .include sensors.spice
-.param spread=1.3 edge=50n amps=10 start=0
-.param rise={edge} step={amps}
+.param spread=1.3 edge=50n amps=10
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 1.0
 
 * coil on the primary current, step as in the clamp bench
-bprim 0 ip i={start + (time < 1u ? 0 : (time > 1u + rise ? step : step/2*(1 - cos(pi*(time - 1u)/rise))))}
+bprim 0 ip i={time < 1u ? 0 : (time > 1u + edge ? amps : amps/2*(1 - cos(pi*(time - 1u)/edge)))}
 xcoil ip 0 cp cn pickup_coil spread={spread}
 
 xdut vdd vss cp cn gp gn coil_clamp
