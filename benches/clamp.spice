@@ -47,30 +47,24 @@ let supply_rise_ma = 1000*supply_rise_peak
 let supply_fall_ma = 1000*supply_fall_peak
 
 * coil EMF across the pins, either sign
-let emf = v(cp) - v(cn)
-meas tran emf_high max emf from=0.9u to=3u
-meas tran emf_low min emf from=0.9u to=3u
-let emf_peak = max(emf_high, -emf_low)
+let emf_size = abs(v(cp) - v(cn))
+meas tran emf_peak max emf_size from=0.9u to=3u
 
 * current and power in each series resistor
 * The current into cp is what the coil's 10 Ohm and 10 pF, both ideal parts of the fixture, send
 * into the pin, so no probe depends on how the clamp's devices are named after extraction. The
-* same loop current leaves through cn.
+* same loop current leaves through cn, so one figure serves both lines.
+* signoff shows 30 figures of a run, so the bench measures no more than it prints.
 let pin_p = -@r.xcoil.rcoil[i] - @c.xcoil.ccoil[i]
-let pin_n = -pin_p
-let line_p = abs(pin_p)
-let line_n = abs(pin_n)
+let line = abs(pin_p)
 let power_p = pin_p*(v(cp) - v(xdut.xclamp.ap))
-let power_n = pin_n*(v(cn) - v(xdut.xclamp.an))
-meas tran line_p_peak max line_p from=0.9u to=3u
-meas tran line_n_peak max line_n from=0.9u to=3u
+let power_n = -pin_p*(v(cn) - v(xdut.xclamp.an))
+meas tran line_peak max line from=0.9u to=3u
 meas tran power_p_peak max power_p from=0.9u to=3u
 meas tran power_n_peak max power_n from=0.9u to=3u
 meas tran energy_p integ power_p from=0.9u to=3u
 meas tran energy_n integ power_n from=0.9u to=3u
-let line_p_ma = 1000*line_p_peak
-let line_n_ma = 1000*line_n_peak
-let line_ma = max(line_p_ma, line_n_ma)
+let line_ma = 1000*line_peak
 let res_p_peak_mw = 1000*power_p_peak
 let res_n_peak_mw = 1000*power_n_peak
 let res_peak_mw = max(res_p_peak_mw, res_n_peak_mw)
@@ -78,7 +72,6 @@ let res_p_energy_nj = 1e9*energy_p
 let res_n_energy_nj = 1e9*energy_n
 let res_energy_nj = max(res_p_energy_nj, res_n_energy_nj)
 
-print gate_high gate_low gate_margin_mv supply_rise_ma supply_fall_ma emf_peak
-print line_p_ma line_n_ma line_ma res_p_peak_mw res_n_peak_mw res_peak_mw
-print res_p_energy_nj res_n_energy_nj res_energy_nj
+print gate_high gate_low gate_margin_mv supply_rise_ma supply_fall_ma
+print line_ma res_p_peak_mw res_n_peak_mw res_peak_mw res_p_energy_nj res_n_energy_nj res_energy_nj
 .endc

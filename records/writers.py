@@ -294,7 +294,7 @@ def write_linearity(record, runs, context):
 # coil input protection over the step's edge, size and sign
 
 SERIES_TABLES = (
-    (("line_p_ma", "line_n_ma"), "Peak current in the series resistor of each line (cp / cn) in mA:"),
+    (("line_ma",), "Peak current in the series resistors, the same loop current in both lines, in mA:"),
     (("res_p_peak_mw", "res_n_peak_mw"), "Peak power in the series resistor of each line (cp / cn) in mW:"),
     (("res_p_energy_nj", "res_n_energy_nj"),
      "Energy taken by the series resistor of each line (cp / cn) from 0.9 to 3 us, in nJ:"),
@@ -455,7 +455,7 @@ def write_clamp(record, runs, context):
         print(f"records: clamp at {corner}: smallest gate margin {margin} mV{f' ({where})' if where else ''}",
               flush=True)
     for run in runs:
-        found = [worst_series(figures, [run.corner], point, ("line_p_ma", "line_n_ma")) for point in points]
+        found = [worst_series(figures, [run.corner], point, ("line_ma",)) for point in points]
         peak = max((value for value in found if value is not None), key=lambda value: value[1], default=None)
         shown = "failed" if peak is None else f"{number(peak[1], 4)} mA"
         print(f"records: clamp at {run.corner}: largest line current {shown}", flush=True)

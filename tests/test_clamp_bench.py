@@ -9,7 +9,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "clamp.spice"
 START = "* gates of the coil input pair against the rails"
-PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$", re.M)
+PRINTED = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)", re.M)
 
 # The coil is the fixture's own 10 Ohm and 10 pF, driven by a triangle of volts_drive over 2 us from
 # 1 us, into two series resistors and a resistor across the lines. The gates and the supply's load
@@ -81,8 +81,7 @@ def test_line_figures_of_a_known_drive(tmp_path, swap, volts_drive):
     figures, log = simulate(tmp_path, volts_drive, series_p=series["p"], series_n=series["n"])
     assert "line_ma" in figures, log
 
-    assert figures["line_p_ma"] == pytest.approx(5.0, rel=2e-3)
-    assert figures["line_n_ma"] == pytest.approx(5.0, rel=2e-3)
+    assert figures["line_ma"] == pytest.approx(5.0, rel=2e-3)
     assert figures[f"res_{first}_peak_mw"] == pytest.approx(22.5, rel=4e-3)
     assert figures[f"res_{second}_peak_mw"] == pytest.approx(10.0, rel=4e-3)
     assert figures[f"res_{first}_energy_nj"] == pytest.approx(15.0, rel=1e-2)

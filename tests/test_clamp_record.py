@@ -15,12 +15,12 @@ SWEEP = "edge=5e-8,2e-7 amps=10,-10 reversal=0,1"
 POINTS = [(edge, amps, reversal) for amps in (10.0, -10.0) for reversal in (0.0, 1.0) for edge in (5e-8, 2e-7)]
 
 FIGURES = ("emf_peak={emf}, gate_high=1.70, gate_low=0.30, gate_margin_mv={margin}, supply_rise_ma=0.04, "
-           "supply_fall_ma=0.05, line_p_ma={line_p}, line_n_ma={line_n}, res_p_peak_mw={power_p}, "
+           "supply_fall_ma=0.05, line_ma={line}, res_p_peak_mw={power_p}, "
            "res_n_peak_mw={power_n}, res_p_energy_nj=1.5, res_n_energy_nj=1.6")
 
 
-def figures(margin=300.0, line_p=8.0, line_n=7.5, power_p=60.0, power_n=55.0, emf=17.8):
-    return dict(margin=margin, line_p=line_p, line_n=line_n, power_p=power_p, power_n=power_n, emf=emf)
+def figures(margin=300.0, line=8.0, power_p=60.0, power_n=55.0, emf=17.8):
+    return dict(margin=margin, line=line, power_p=power_p, power_n=power_n, emf=emf)
 
 
 def printed(corner, points):
@@ -92,16 +92,16 @@ def test_worst_margin_with_a_failed_run_is_none():
 def test_worst_series_takes_the_larger_line_at_the_worst_corner(larger):
     smaller = "ss_cold" if larger == "tt" else "tt"
     point = POINTS[0]
-    found = {(larger, point): dict(line_p_ma=33.0, line_n_ma=29.0), (smaller, point): dict(line_p_ma=30.0, line_n_ma=31.0)}
-    assert worst_series(found, ["tt", "ss_cold"], point, ("line_p_ma", "line_n_ma")) == (larger, 33.0)
-    assert worst_series(found, ["tt", "ss_cold"], point, ("line_n_ma", "line_p_ma")) == (larger, 33.0)
+    found = {(larger, point): dict(res_p_peak_mw=33.0, res_n_peak_mw=29.0),
+             (smaller, point): dict(res_p_peak_mw=30.0, res_n_peak_mw=31.0)}
+    assert worst_series(found, ["tt", "ss_cold"], point, ("res_p_peak_mw", "res_n_peak_mw")) == (larger, 33.0)
+    assert worst_series(found, ["tt", "ss_cold"], point, ("res_n_peak_mw", "res_p_peak_mw")) == (larger, 33.0)
 
 
-@pytest.mark.parametrize("name,value", [("line_n_ma", 0.0), ("res_p_peak_mw", -61.5), ("res_n_energy_nj", float("inf")),
-                                        ("line_p_ma", None)])
+@pytest.mark.parametrize("name,value", [("line_ma", 0.0), ("res_p_peak_mw", -61.5), ("res_n_energy_nj", float("inf")),
+                                        ("res_n_peak_mw", None)])
 def test_garbled_series_figure_is_refused(name, value):
-    found = {name: 1.0 for name in ("line_p_ma", "line_n_ma", "res_p_peak_mw", "res_n_peak_mw", "res_p_energy_nj",
-                                    "res_n_energy_nj")}
+    found = {name: 1.0 for name in ("line_ma", "res_p_peak_mw", "res_n_peak_mw", "res_p_energy_nj", "res_n_energy_nj")}
     found[name] = value
     with pytest.raises(MeasureError):
         check_series(found)
@@ -111,7 +111,7 @@ def test_garbled_series_figure_is_refused(name, value):
 
 def test_record_keeps_every_point_apart(tmp_path, capsys):
     tt = {point: figures(margin=400.0 - index) for index, point in enumerate(POINTS)}
-    cold = {point: figures(margin=200.0 - 30 * index, line_p=8.0 + index) for index, point in enumerate(POINTS)}
+    cold = {point: figures(margin=200.0 - 30 * index, line=8.0 + index) for index, point in enumerate(POINTS)}
     written, failures = write_clamp(record(), [clamp_run("tt", tt), clamp_run("ss_cold", cold)], context(tmp_path))
     assert failures == []
     _, header, rows = read_csv(tmp_path / "clamp.csv")
@@ -129,15 +129,16 @@ def test_record_keeps_every_point_apart(tmp_path, capsys):
 
 
 def test_record_tables_the_larger_line_at_its_worst_corner(tmp_path, capsys):
-    tt = {point: figures(line_p=8.3, line_n=8.2, power_p=70.1) for point in POINTS}
-    cold = {point: figures(line_p=7.9, line_n=8.1, power_p=63.0, power_n=66.0) for point in POINTS}
-    cold[POINTS[1]] = figures(line_p=9.5, line_n=1.1, power_p=2.3)
+    tt = {point: figures(line=8.3, power_p=70.1, power_n=68.0) for point in POINTS}
+    cold = {point: figures(line=7.9, power_p=63.0, power_n=66.0) for point in POINTS}
+    cold[POINTS[1]] = figures(line=9.5, power_p=2.3, power_n=2.6)
     _, failures = write_clamp(record(), [clamp_run("tt", tt), clamp_run("ss_cold", cold)], context(tmp_path))
     assert failures == []
     text = (tmp_path / "clamp.md").read_text()
-    assert "| 0 to 10 A | 50 | 8.3 / 8.2 | 7.9 / 8.1 | 8.3 (tt) |" in text
-    assert "| 0 to 10 A | 200 | 8.3 / 8.2 | 9.5 / 1.1 | 9.5 (ss_cold) |" in text
-    assert "| 0 to 10 A | 50 | 70.1 / 55 | 63 / 66 | 70.1 (tt) |" in text
+    assert "| 0 to 10 A | 50 | 8.3 | 7.9 | 8.3 (tt) |" in text
+    assert "| 0 to 10 A | 200 | 8.3 | 9.5 | 9.5 (ss_cold) |" in text
+    assert "| 0 to 10 A | 50 | 70.1 / 68 | 63 / 66 | 70.1 (tt) |" in text
+    assert "| 0 to 10 A | 200 | 70.1 / 68 | 2.3 / 2.6 | 70.1 (tt) |" in text
 
 
 def test_missing_point_fails_that_point(tmp_path, capsys):
@@ -151,9 +152,9 @@ def test_missing_point_fails_that_point(tmp_path, capsys):
 
 def test_garbled_figure_fails_that_point(tmp_path, capsys):
     points = {point: figures() for point in POINTS}
-    points[POINTS[2]] = figures(line_n=-1.3)
+    points[POINTS[2]] = figures(line=-1.3)
     _, failures = write_clamp(record(("tt",)), [clamp_run("tt", points)], context(tmp_path))
-    assert len(failures) == 1 and "line_n_ma" in failures[0] and "-10 to 10 A, 50 ns edge" in failures[0]
+    assert len(failures) == 1 and "line_ma" in failures[0] and "-10 to 10 A, 50 ns edge" in failures[0]
 
 
 def test_run_without_a_figure_fails(tmp_path, capsys):

@@ -9,7 +9,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "clamp_leaf.spice"
 START = "* gates against the rails"
-PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$", re.M)
+PRINTED = re.compile(r"^(?P<name>\w+)\s+=\s+(?P<value>\S+)", re.M)
 
 # Gates, pins and the rails' clamp currents are driven directly: vdd takes in 2 mA and vss gives
 # out 1.5 mA at the peak.
