@@ -21,6 +21,11 @@ option numdgt=8
 * Gear integration, because the trapezoidal rule rings on the clamp diodes' edges and
 * stalled for minutes at ff_cold with a 200 ns edge.
 option method=gear
+
+* A 1 TOhm shunt on every node, because the inner nodes of the clamp's junction strings have no
+* path but junction leakage, and ngspice lost its timestep there at ff_cold on a 200 ns
+* reversal. It draws 1 pA a volt.
+option rshunt=1e12
 run
 
 * gates of the coil input pair against the rails

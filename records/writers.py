@@ -368,9 +368,8 @@ def write_clamp(record, runs, context):
     for run in runs:
         for point in points:
             edge, amps, reversal = point
+            # A point that failed leaves the others of its run standing.
             try:
-                if run.error:
-                    raise ParseError(run.error)
                 summary = run.summary("clamp", edge=edge, amps=amps, reversal=reversal)
                 found = {name: summary.figure(name) for name in CLAMP_FIGURES}
                 check_series(found)

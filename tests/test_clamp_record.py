@@ -163,3 +163,15 @@ def test_run_without_a_figure_fails(tmp_path, capsys):
                      describe_netlists(CELLS, ["bias", "outamp"]))
     _, failures = write_clamp(record(("tt",)), [run], context(tmp_path))
     assert len(failures) == 1 and "res_n_energy_nj" in failures[0]
+
+
+def test_failed_point_leaves_the_others_of_its_run(tmp_path, capsys):
+    text = printed("tt", {point: figures() for point in POINTS[:-1]})
+    text = text.replace("Not a sign-off.", f"clamp tt amps=-10.0 edge=2e-07 reversal=1.0: ngspice: Timestep too small\n"
+                                           "Not a sign-off.")
+    run = runner.Run("clamp", "tt", "x", [], parse(text, ["clamp"], "tt").summaries,
+                     describe_netlists(CELLS, ["bias", "outamp"]), error="clamp amps=-10.0: ngspice: Timestep too small")
+    _, failures = write_clamp(record(("tt",)), [run], context(tmp_path))
+    assert len(failures) == 1 and "Timestep too small" in failures[0] and "10 to -10 A, 200 ns edge" in failures[0]
+    _, header, rows = read_csv(tmp_path / "clamp.csv")
+    assert [row[header.index("status")] for row in rows] == ["ok"] * 7 + ["failed"]
