@@ -3,10 +3,10 @@
 .subckt coil_clamp vdd vss cp cn gp gn
 
 * series limit
-* A 20 ns edge drives up to 37.2 mA through each line (clamp record, ff_cold). The kit's model of
-* res_high_po holds to 500 uA per um of width, so each line needs at least 75 um of width: sixteen
-* parallel segments of 5 um, 16 kOhm each.
-xr1p cp ap vss sky130_fd_pr__res_high_po w=5 l=245.1 m=16 $ 1 kOhm, 2.3 mA a segment at 37.2 mA
+* A 10 A step with a 20 ns edge drives up to 38.1 mA through each line (clamp record, ff_cold).
+* The kit's model of res_high_po holds to 500 uA per um of width, so each line needs at least
+* 77 um of width: sixteen parallel segments of 5 um, 16 kOhm each.
+xr1p cp ap vss sky130_fd_pr__res_high_po w=5 l=245.1 m=16 $ 1 kOhm, 2.4 mA a segment at 38.1 mA
 xr1n cn an vss sky130_fd_pr__res_high_po w=5 l=245.1 m=16 $ 1 kOhm
 
 * junctions

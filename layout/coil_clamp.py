@@ -37,11 +37,11 @@ ACROSS = {
     ("bottom", +1): ("xdf1", "dfp", "an"),
 }
 
-# Line current: 37.2 mA peak at ff_cold on the 20 ns edge (clamp record). The kit's average
-# current density at 90 C is 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4, and
-# 0.36, 0.29, 0.48 and 0.48 mA per mcon, via1, via2 and via3, so a wire of the line current is
-# at least 13.3 um of met1 or met2 or 5.5 um of met3 or met4, and every change of layer has at
-# least 103 mcons, 128 via1, 78 via2 or 78 via3.
+# Line current: 38.1 mA peak at ff_cold for a 10 A step with a 20 ns edge (clamp record). The
+# kit's average current density at 90 C is 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and
+# met4, and 0.36, 0.29, 0.48 and 0.48 mA per mcon, via1, via2 and via3, so a wire of the line
+# current is at least 13.6 um of met1 or met2 or 5.6 um of met3 or met4, and every change of
+# layer has at least 106 mcons, 132 via1, 80 via2 or 80 via3.
 LINE_METAL = 6.0
 BUS = 8.0
 GAP = 1.5
@@ -338,7 +338,7 @@ def main():
                                                   if shape.is_text())]
     if missing:
         raise RuntimeError(f"ports without a label: {missing}")
-    short = {name: count for name, count in counts.items() if count < 78}
+    short = {name: count for name, count in counts.items() if count < 80}
     if short:
         raise RuntimeError(f"too few cuts for the line current: {short}")
 
