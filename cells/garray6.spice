@@ -104,6 +104,5 @@ xrtna an0 mtn vss sky130_fd_pr__res_high_po w=1 l=170.17
 xrtnb mtn ltn vss sky130_fd_pr__res_high_po w=1 l=170.17
 xmtn dump vss ltn vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ always on, matches legs
 
-cwire_dump dump vss 20f $ estimated wire load
 
 .ends garray6

@@ -12,18 +12,38 @@ xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * input stage
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200u tail, gm for noise
-xm1 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, area for flicker
-xm2 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.6 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, area for flicker
-xmlp xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60u fixed load, saturated at ff 125 C 1.62 V
-xmln xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60u fixed load, saturated at ff 125 C 1.62 V
-xmcp xp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, short for a fast cm mirror
-xmcn xn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 45u from cmfb, short for a fast cm mirror
+* Each pair device is two halves, placed as a cross-coupled quad
+xm1a xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion, area for flicker
+xm1b xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2a xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm2b xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* loads and cm mirror as interdigitated units
+xmlp0 xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60u fixed load in four units, saturated at ff 125 C 1.62 V
+xmlp1 xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp2 xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp3 xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln0 xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln1 xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln2 xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln3 xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmcp0 xp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 45u from cmfb in two units, short for a fast cm mirror
+xmcp1 xp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmcn0 xn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmcn1 xn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * output stage
-xm5p outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm for second pole
-xm5n outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm for second pole
-xm7p outp nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100u sink
-xm7n outn nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100u sink
+xm5p0 outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm for second pole, four units
+xm5p1 outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5p2 outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5p3 outp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5n0 outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5n1 outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5n2 outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5n3 outn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm7p0 outp nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100u sink, two units
+xm7p1 outp nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm7n0 outn nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm7n1 outn nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * miller compensation
 xrzp xp zp vss sky130_fd_pr__res_high_po w=1 l=5 $ 2k, zero to left half plane
@@ -39,8 +59,14 @@ xccn2 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 xccn3 zn outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * common-mode sense
-xrsp outp cm vss sky130_fd_pr__res_high_po w=1 l=614.6 $ 200k, light dm load
-xrsn outn cm vss sky130_fd_pr__res_high_po w=1 l=614.6 $ 200k, light dm load
+xrsp1 outp sp1 vss sky130_fd_pr__res_high_po w=1 l=152.77 $ 200k in four units, light dm load
+xrsp2 sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsp3 sp2 sp3 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsp4 sp3 cm vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsn1 outn sn1 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsn2 sn1 sn2 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsn3 sn2 sn3 vss sky130_fd_pr__res_high_po w=1 l=152.77
+xrsn4 sn3 cm vss sky130_fd_pr__res_high_po w=1 l=152.77
 xcsp outp cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass sense pole
 xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass sense pole
 
@@ -59,11 +85,6 @@ xmxn xn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmop outp enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reading held at zero
 xmon outn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reading held at zero
 
-cwire_xp xp vss 10f $ estimated wire load
-cwire_xn xn vss 10f $ estimated wire load
-cwire_tail tail vss 10f $ estimated wire load
-cwire_cm cm vss 10f $ estimated wire load
-cwire_nb nb vss 20f $ estimated wire load
 
 .ends outamp_core
 
@@ -73,6 +94,15 @@ cwire_nb nb vss 20f $ estimated wire load
 * enable inverter
 xmpie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 xmnie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
+* antenna diodes on the gate-only inputs, as drawn at the pins
+xdgc0 vss gc0 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ 1 um square of n+
+xdgc1 vss gc1 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xdgc2 vss gc2 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xdgc3 vss gc3 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xdgc4 vss gc4 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xdgc5 vss gc5 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+xden vss en sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 
 xcore vdd vss ib vcm sump sumn outp outn cmo cmi en enb outamp_core
 
@@ -94,8 +124,5 @@ xcoil vdd vss vcp vcn sump sumn gc0 gc1 gc2 gc3 gc4 gc5 garray6
 
 * offset code
 xoffset vdd vss ibd sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 offdac
-
-cwire_sump sump vss 20f $ estimated wire load
-cwire_sumn sumn vss 20f $ estimated wire load
 
 .ends outamp

@@ -1,0 +1,480 @@
+# Output amplifier with both gain arrays
+
+import math
+import os
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+import units as u
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")
+OUTPUT = os.path.join(ROOT, "build", "gds", "outamp.gds")
+PICTURE = os.path.join(ROOT, "doc", "outamp_layout.png")
+
+PORTS = ("vdd vss ib ibd vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en "
+         "outp outn fbp fbn cmo cmi").split()
+RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
+
+# placement and routing grid (um)
+GAP = 1.4
+MAX_FINGER = 20.0
+PAIR_FINGERS = 6
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.38
+TRACK_SPACE = 0.5
+SLOT_PITCH = 1.0
+SPINE_WIDTH = 0.4
+PORT_WIDTH = 0.8
+PORT_LENGTH = 2.0
+EDGE = 2.0
+DIODE_SIDE = 1.0
+
+# MIM units: pins drop on met3 to the channel below the row
+MIM_LIFT = 1.0
+MIM_BOTTOM_TAB = 1.0
+MIM_TOP_TAB = 1.9
+MIM_CLEAR = 1.5
+MIM_PAD = 0.8
+
+# offset DAC until it is placed
+OFFDAC_SIDE = 150.0
+OFFDAC_GAP = 10.0
+
+
+def array_switches(array):
+    """Switch order of one gain array: each bit's sum and dump pairs, p and n interleaved."""
+    names = []
+    for bit in range(5, -1, -1):
+        pair = [f"xmsp{bit}", f"xmsn{bit}", f"xmdn{bit}", f"xmdp{bit}"]
+        names += pair if bit % 2 else pair[::-1]
+    names += ["xmtp", "xmtn"]
+    return ["dummy"] + [f"{array}.{name}" for name in names] + ["dummy"]
+
+
+def array_resistors(array):
+    """Resistor pairs of one gain array in chain order, p side first."""
+    pairs = [(f"xrfp{k}", f"xrfn{k}") for k in range(1, 5)]
+    pairs += [(f"xrsp{k}", f"xrsn{k}") for k in range(5, 0, -1)]
+    for bit in range(5, -1, -1):
+        pairs += [(f"xrlp{bit}a", f"xrln{bit}a"), (f"xrlp{bit}b", f"xrln{bit}b")]
+    pairs += [("xrtpa", "xrtna"), ("xrtpb", "xrtnb")]
+    return [(f"{array}.{p}", f"{array}.{n}") for p, n in pairs]
+
+
+def resistor_block():
+    """Hall and coil pairs alternate, Rf and the common-mode sense sit at the centre, and every
+    pair flips its p and n order from the one before, so each side sees the same neighbours."""
+    hall, coil = array_resistors("xhall"), array_resistors("xcoil")
+    middle = []
+    for k in range(1, 5):
+        middle += [(f"xrfp{k}", f"xrfn{k}"), (f"xcore.xrsp{k}", f"xcore.xrsn{k}")]
+    half = len(hall) // 2
+    pairs = []
+    for h, c in zip(hall[:half], coil[:half]):
+        pairs += [h, c]
+    pairs += middle
+    for h, c in zip(hall[half:], coil[half:]):
+        pairs += [h, c]
+    names = ["dummy", "dummy"]
+    for index, (p, n) in enumerate(pairs):
+        names += [p, n] if index % 2 == 0 else [n, p]
+    names += ["dummy", "dummy", "xcore.xrzp", "xcore.xrzn"]
+    return names
+
+
+def core(names):
+    return [name if name == "dummy" else f"xcore.{name}" for name in names]
+
+
+# Rows from the bottom: kind and units left to right ("dummy" copies its neighbour)
+FLOORPLAN = [
+    ("n", core(["dummy", "xm7p0", "xm7n0", "xm7n1", "xm7p1", "dummy",
+                "dummy", "xmnb", "xmct", "xmt", "dummy",
+                "dummy", "xmc1", "xmc2", "dummy",
+                "xmop", "xmon"]) + ["xmnie", "xdgc0", "xdgc1", "xdgc2", "xdgc3", "xdgc4", "xdgc5", "xden"]),
+    ("n", core(["dummy", "xm1a", "xm2a", "dummy"])),
+    ("n", core(["dummy", "xm2b", "xm1b", "dummy"])),
+    ("p", core(["dummy", "xmlp0", "xmln0", "xmln1", "xmlp1", "xmpb", "xmpn", "xmlp2", "xmln2", "xmln3", "xmlp3", "dummy",
+                "dummy", "xmcp0", "xmcn0", "xmco", "xmcd", "xmcn1", "xmcp1", "dummy",
+                "dummy", "xm5p0", "xm5n0", "xm5n1", "xm5p1", "xm5p2", "xm5n2", "xm5n3", "xm5p3", "dummy",
+                "xmxp", "xmxn"]) + ["xmpie"]),
+    ("p", array_switches("xhall") + [f"xhall.xmpi{bit}" for bit in range(6)]),
+    ("p", array_switches("xcoil") + [f"xcoil.xmpi{bit}" for bit in range(6)]),
+    ("n", [f"{array}.xmni{bit}" for array in ("xhall", "xcoil") for bit in range(6)]),
+    ("r", resistor_block()),
+    ("c", ["xcfp"] + core(["xcsp", "xccp0", "xccn0", "xccn1", "xccp1", "xccp2", "xccn2", "xccn3", "xccp3",
+                           "xcsn"]) + ["xcfn"]),
+]
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(path, found):
+    name = None
+    for line in spice_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {"ports": words[2:], "devices": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and words[0].lower().startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            found[name]["devices"].append((words[0], nets[:-1], nets[-1], params))
+    return found
+
+
+def flat_devices():
+    """Every device of outamp but the offset DAC, by its path, with the nets of outamp."""
+    subckts = {}
+    for name in ("garray6.spice", "outamp.spice"):
+        read_subckts(os.path.join(CELLS, name), subckts)
+    if subckts["outamp"]["ports"] != PORTS:
+        raise RuntimeError(f"outamp ports differ from the script's: {subckts['outamp']['ports']}")
+    devices = {}
+
+    def expand(cell, prefix, mapping):
+        for instance, nets, model, params in subckts[cell]["devices"]:
+            wired = [mapping.get(net, prefix + net) for net in nets]
+            if model == "offdac":
+                continue
+            if model in subckts:
+                expand(model, f"{prefix}{instance}.", dict(zip(subckts[model]["ports"], wired)))
+            else:
+                devices[prefix + instance] = (model, wired, params)
+
+    expand("outamp", "", {port: port for port in PORTS})
+    return devices
+
+
+def mos_kind(model):
+    for suffix, kind in (("nfet_01v8_lvt", "nlvt"), ("pfet_01v8_lvt", "plvt"), ("nfet_01v8", "n"), ("pfet_01v8", "p")):
+        if model.endswith(suffix):
+            return kind
+    raise RuntimeError(f"no MOS unit for {model}")
+
+
+def mim_element(layout, name, side):
+    """A MIM unit lifted above its two met3 pins: B (bottom plate) and T (top plate, met4 to a via3 pad)."""
+    cell = layout.create_cell(name)
+    unit = u.mim(layout, f"{name}_unit", side)
+    x0, y0 = u.MIM_PLATE, MIM_LIFT
+    cell.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
+
+    # Drop the bottom plate
+    bottom_x = x0 + MIM_BOTTOM_TAB
+    u.box(cell, "met3", bottom_x - MIM_PAD / 2, 0.0, bottom_x + MIM_PAD / 2, y0)
+
+    # Carry the top plate out past the clearance to unrelated met3
+    top_x = x0 + side + MIM_TOP_TAB
+    tab_y = y0 + 1.0
+    u.box(cell, "met4", x0 + side - 1.0, tab_y, top_x + MIM_PAD / 2, tab_y + MIM_PAD)
+    u.box(cell, "met3", top_x - MIM_PAD / 2, 0.0, top_x + MIM_PAD / 2, tab_y + MIM_PAD)
+    for dx in (-0.2, 0.2):
+        for dy in (0.2, 0.6):
+            u.square(cell, "via3", top_x + dx, tab_y + dy, 0.2)
+    width = top_x + MIM_PAD / 2 + MIM_CLEAR
+    pins = [("B", u.snap(bottom_x), SPINE_WIDTH), ("T", u.snap(top_x), SPINE_WIDTH)]
+    return u.Unit(cell, u.snap(width), u.snap(y0 + side + u.MIM_PLATE), pins)
+
+
+class Element:
+    def __init__(self, unit, nets, layer="met1"):
+        self.unit = unit
+        self.nets = nets
+        self.layer = layer
+
+
+class Builder:
+    def __init__(self, layout):
+        self.layout = layout
+        self.devices = flat_devices()
+        self.units = {}
+        self.placed = set()
+
+    def unit(self, key, make):
+        if key not in self.units:
+            self.units[key] = make()
+        return self.units[key]
+
+    def mos_unit(self, kind, width, length, fingers):
+        name = f"oa_{kind}_w{width:g}_l{length:g}_f{fingers}".replace(".", "p")
+        return self.unit(name, lambda: u.mos(self.layout, name, kind, width, length, fingers))
+
+    def res_unit(self, width, body):
+        name = f"oa_res_w{width:g}_l{body:g}".replace(".", "p")
+        return self.unit(name, lambda: u.resistor(self.layout, name, width, body))
+
+    def shape(self, name):
+        """Unit geometry of a device: MOS (kind, finger width, length, fingers) or resistor (width, body)."""
+        model, _, params = self.devices[name]
+        width, length = float(params["w"]), float(params["l"])
+        if "res_high_po" in model:
+            return "r", (width, length)
+        fingers = 1
+        if name.split(".")[-1] in ("xm1a", "xm1b", "xm2a", "xm2b"):
+            fingers = PAIR_FINGERS
+        elif width > MAX_FINGER:
+            fingers = math.ceil(width / MAX_FINGER)
+        return "m", (mos_kind(model), u.snap(width / fingers), length, fingers)
+
+    def element(self, name, like, kind):
+        if name == "dummy":
+            sort, geometry = self.shape(like)
+            if sort == "r":
+                return Element(self.res_unit(*geometry), {"A": "vss", "B": "vss"})
+            rail = RAILS[kind]
+            unit = self.mos_unit(geometry[0], geometry[1], geometry[2], 1)
+            return Element(unit, {"S": rail, "D": rail, "G": rail})
+        model, nets, params = self.devices[name]
+        self.placed.add(name)
+        if "diode" in model:
+            unit = self.unit("oa_diode", lambda: u.diode(self.layout, "oa_diode", "n", DIODE_SIDE, DIODE_SIDE))
+            return Element(unit, {"K": nets[1]})
+        if "cap_mim" in model:
+            side = float(params["w"])
+            cell_name = f"oa_mim_{side:g}".replace(".", "p")
+            unit = self.unit(cell_name, lambda: mim_element(self.layout, cell_name, side))
+            return Element(unit, {"T": nets[0], "B": nets[1]}, "met3")
+        sort, geometry = self.shape(name)
+        if sort == "r":
+            return Element(self.res_unit(*geometry), {"A": nets[0], "B": nets[1]})
+        drain, gate, source, _ = nets
+        return Element(self.mos_unit(*geometry), {"S": source, "D": drain, "G": gate})
+
+    def row(self, kind, names):
+        row = Row(kind)
+        x = 0.0
+        for index, name in enumerate(names):
+            like = None
+            if name == "dummy":
+                after = names[index + 1] if index + 1 < len(names) else "dummy"
+                like = after if after != "dummy" else names[index - 1]
+            element = self.element(name, like, kind)
+            if kind in "np" and index:
+                row.taps.append(u.snap(x + GAP / 2))
+                x += GAP
+            row.items.append((element, u.snap(x)))
+            x += element.unit.width
+        if kind in "np":
+            row.taps = [u.snap(-GAP / 2)] + row.taps + [u.snap(x + GAP / 2)]
+        elif kind == "r":
+            row.taps = [u.snap(-GAP / 2), u.snap(x + GAP / 2)]
+        return row
+
+
+class Row:
+    def __init__(self, kind):
+        self.kind = kind
+        self.items = []
+        self.taps = []
+
+    @property
+    def width(self):
+        element, x = self.items[-1]
+        return x + element.unit.width
+
+    @property
+    def height(self):
+        return max(element.unit.height for element, _ in self.items)
+
+    def pins(self):
+        for element, x in self.items:
+            for role, px, width in element.unit.pins:
+                yield element.nets[role], u.snap(x + px), width, element.layer
+
+
+def plan_spines(channels, blocked, low, high):
+    """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median."""
+    used_in, xs_of = defaultdict(set), defaultdict(list)
+    for index, pins in enumerate(channels):
+        for net, x, _, _ in pins:
+            used_in[net].add(index)
+            xs_of[net].append(x)
+    lonely = [net for net, xs in xs_of.items() if len(xs) < 2 and net not in PORTS]
+    if lonely:
+        raise RuntimeError(f"nets with one pin: {sorted(lonely)}")
+    absent = [net for net in PORTS if net not in xs_of and not net.startswith("oc") and net != "ibd"]
+    if absent:
+        raise RuntimeError(f"ports with no pin: {absent}")
+    taken = set(blocked)
+    spines = {}
+    order = sorted(used_in, key=lambda net: (net not in PORTS, -len(used_in[net]), net))
+    for net in order:
+        if net not in PORTS and len(used_in[net]) < 2:
+            continue
+        xs = sorted(xs_of[net])
+        home = round(xs[len(xs) // 2] / SLOT_PITCH)
+        candidates = (s for step in range(100000) for s in (home + step, home - step))
+        slot = next(s for s in candidates
+                    if low <= s <= high and not any(t in taken for t in (s - 1, s, s + 1)))
+        taken.add(slot)
+        spines[net] = u.snap(slot * SLOT_PITCH)
+    return spines
+
+
+def pack_tracks(pins, spines):
+    """Each net's span in the channel, packed onto tracks by left edge."""
+    spans = {}
+    for net, x, _, _ in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if net in spines:
+            spans[net] = (min(low, spines[net]), max(high, spines[net]))
+    ends, track_of = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        free = [t for t, end in enumerate(ends) if low - TRACK_WIDTH - TRACK_SPACE > end]
+        track = free[0] if free else len(ends)
+        if not free:
+            ends.append(high)
+        ends[track] = high
+        track_of[net] = track
+    return spans, track_of, len(ends)
+
+
+def via1(cell, x, y, width):
+    """via1 with met1 as narrow as a pin, so that it keeps the pin pitch."""
+    u.square(cell, "via1", x, y, u.VIA1)
+    u.box(cell, "met1", x - max(width, 0.26) / 2, y - 0.16, x + max(width, 0.26) / 2, y + 0.16)
+    u.box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def draw(layout):
+    builder = Builder(layout)
+    top = layout.create_cell("outamp")
+    rows = [builder.row(kind, names) for kind, names in FLOORPLAN]
+    missing = set(builder.devices) - builder.placed
+    if missing:
+        raise RuntimeError(f"devices not placed: {sorted(missing)}")
+
+    # Centre every row on the widest
+    width = max(row.width for row in rows)
+    for row in rows:
+        shift = u.snap((width - row.width) / 2)
+        row.items = [(element, u.snap(x + shift)) for element, x in row.items]
+        row.taps = [u.snap(x + shift) for x in row.taps]
+
+    # Plan the channels below the rows and the spines between them
+    channels = []
+    for row in rows:
+        pins = list(row.pins())
+        if row.kind in RAILS:
+            pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1") for x in row.taps]
+        channels.append(pins)
+    blocked = {round(x / SLOT_PITCH) + d for pins in channels for _, x, _, layer in pins if layer == "met3"
+               for d in (-1, 0, 1)}
+    spines = plan_spines(channels, blocked, 1, int(width // SLOT_PITCH) - 1)
+    plans = [pack_tracks(pins, spines) for pins in channels]
+
+    # Stack the rows, each on its channel
+    y = 0.0
+    track_y = []
+    for row, (_, _, count) in zip(rows, plans):
+        track_y.append([u.snap(y + 0.5 + k * TRACK_PITCH) for k in range(count)])
+        y += max(2.0, count * TRACK_PITCH + 0.6)
+        if row.kind in RAILS:
+            row.tap_y = u.snap(y)
+            row.base = u.snap(y + u.TAP_HEIGHT + (1.0 if row.kind == "r" else 0.3))
+        else:
+            row.base = u.snap(y + 0.5)
+        y = row.base + row.height + 0.8
+    bottom, ceiling = -EDGE, u.snap(y + EDGE)
+
+    # Draw the units, taps and wells
+    for row in rows:
+        for element, x in row.items:
+            top.insert(db.DCellInstArray(element.unit.cell.cell_index(), db.DTrans(db.DVector(x, row.base))))
+        row.landings = {}
+        if row.kind not in RAILS:
+            continue
+        tap_kind = "n" if row.kind == "p" else "p"
+        x0, x1 = row.taps[0] - 0.3, row.taps[-1] + 0.3
+        center = u.tap_strip(top, tap_kind, x0, x1, row.tap_y)
+        for x in row.taps:
+            row.landings[x] = u.tap_landing(top, x, center)
+            if row.kind != "r":
+                u.tap_column(top, tap_kind, x, row.tap_y, row.base + row.height - 0.3)
+        if row.kind == "p":
+            u.box(top, "nwell", x0 - 0.3, row.tap_y - 0.3, x1 + 0.3, row.base + row.height + 0.3)
+
+    # Drop every pin to its track and join the tracks to the spines
+    crossings = defaultdict(list)
+    half = TRACK_WIDTH / 2
+    for row, pins, (spans, track_of, _), ys in zip(rows, channels, plans, track_y):
+        for net, x, pin_width, layer in pins:
+            ty = ys[track_of[net]]
+            if layer == "met3":
+                u.box(top, "met3", x - SPINE_WIDTH / 2, ty - 0.2, x + SPINE_WIDTH / 2, row.base + 0.05)
+                u.via2(top, x, ty)
+                continue
+            reach = row.landings.get(x, row.base + 0.05)
+            u.box(top, "met1", x - pin_width / 2, ty - 0.16, x + pin_width / 2, reach)
+            via1(top, x, ty, pin_width)
+        for net, (low, high) in spans.items():
+            ty = ys[track_of[net]]
+            u.box(top, "met2", low - half, ty - half, high + half, ty + half)
+            if net in spines:
+                u.via2(top, spines[net], ty)
+                crossings[net].append(ty)
+
+    # Run the spines, the ports down to the bottom edge
+    for net, sx in spines.items():
+        low, high = min(crossings[net]), max(crossings[net])
+        if net in PORTS:
+            low = bottom
+            u.box(top, "met3", sx - PORT_WIDTH / 2, bottom, sx + PORT_WIDTH / 2, bottom + PORT_LENGTH)
+            u.box(top, "met3.pin", sx - PORT_WIDTH / 2, bottom, sx + PORT_WIDTH / 2, bottom + PORT_LENGTH)
+            u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
+        u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+
+    # Keep the offset DAC's place beside the MIM row
+    mim_row = rows[-1]
+    dac_x = u.snap(mim_row.items[-1][1] + mim_row.items[-1][0].unit.width + OFFDAC_GAP)
+    u.box(top, "boundary", -EDGE, bottom, max(width + EDGE, dac_x + OFFDAC_SIDE + EDGE),
+          max(ceiling, mim_row.base + OFFDAC_SIDE + EDGE))
+    return top
+
+
+def picture(path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PICTURE, 720, 720)
+    print(f"wrote {os.path.relpath(PICTURE, ROOT)}", flush=True)
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    print("drawing outamp", flush=True)
+    top = draw(layout)
+    size = top.dbbox()
+    print(f"outamp {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2", flush=True)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    print(f"wrote {os.path.relpath(OUTPUT, ROOT)}", flush=True)
+    if "--picture" in sys.argv[1:]:
+        picture(OUTPUT)
+
+
+if __name__ == "__main__":
+    main()
