@@ -15,6 +15,7 @@ model:
 layout:
 	$(PYTHON) layout/gmc_core.py
 	$(PYTHON) layout/offdac.py
+	$(PYTHON) layout/outamp.py
 	$(PYTHON) layout/check_capm.py
 
 picture: layout

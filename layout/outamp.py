@@ -8,6 +8,8 @@ from collections import defaultdict
 import klayout.db as db
 
 import units as u
+from check_capm import violations
+from offdac import PORTS as OFFDAC_PORTS, draw_offdac
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
@@ -27,6 +29,7 @@ TRACK_WIDTH = 0.38
 TRACK_SPACE = 0.5
 SLOT_PITCH = 1.0
 SPINE_WIDTH = 0.4
+WALL_CLEAR = 2.0
 PORT_WIDTH = 0.8
 PORT_LENGTH = 2.0
 EDGE = 2.0
@@ -38,10 +41,6 @@ MIM_BOTTOM_TAB = 1.0
 MIM_TOP_TAB = 1.9
 MIM_CLEAR = 1.5
 MIM_PAD = 0.8
-
-# offset DAC until it is placed
-OFFDAC_SIDE = 150.0
-OFFDAC_GAP = 10.0
 
 
 def array_switches(array):
@@ -89,24 +88,26 @@ def core(names):
     return [name if name == "dummy" else f"xcore.{name}" for name in names]
 
 
-# Rows from the bottom: kind and units left to right ("dummy" copies its neighbour)
+# Rows from the bottom: kind and units left to right ("dummy" copies its neighbour). The input pair's
+# halves stand on the diagonals of the first two rows; "d" is the offset DAC, drawn by layout/offdac.py.
 FLOORPLAN = [
-    ("n", core(["dummy", "xm7p0", "xm7n0", "xm7n1", "xm7p1", "dummy",
+    ("n", core(["dummy", "xm1a", "xm2a", "dummy",
+                "dummy", "xm7p0", "xm7n0", "xm7n1", "xm7p1", "dummy",
                 "dummy", "xmnb", "xmct", "xmt", "dummy",
                 "dummy", "xmc1", "xmc2", "dummy",
                 "xmop", "xmon"]) + ["xmnie", "xdgc0", "xdgc1", "xdgc2", "xdgc3", "xdgc4", "xdgc5", "xden"]),
-    ("n", core(["dummy", "xm1a", "xm2a", "dummy"])),
-    ("n", core(["dummy", "xm2b", "xm1b", "dummy"])),
+    ("n", core(["dummy", "xm2b", "xm1b", "dummy"]) + [f"{array}.xmni{bit}" for array in ("xhall", "xcoil")
+                                                      for bit in range(6)]),
     ("p", core(["dummy", "xmlp0", "xmln0", "xmln1", "xmlp1", "xmpb", "xmpn", "xmlp2", "xmln2", "xmln3", "xmlp3", "dummy",
                 "dummy", "xmcp0", "xmcn0", "xmco", "xmcd", "xmcn1", "xmcp1", "dummy",
                 "dummy", "xm5p0", "xm5n0", "xm5n1", "xm5p1", "xm5p2", "xm5n2", "xm5n3", "xm5p3", "dummy",
                 "xmxp", "xmxn"]) + ["xmpie"]),
-    ("p", array_switches("xhall") + [f"xhall.xmpi{bit}" for bit in range(6)]),
-    ("p", array_switches("xcoil") + [f"xcoil.xmpi{bit}" for bit in range(6)]),
-    ("n", [f"{array}.xmni{bit}" for array in ("xhall", "xcoil") for bit in range(6)]),
+    ("p", array_switches("xhall") + array_switches("xcoil")
+     + [f"{array}.xmpi{bit}" for array in ("xhall", "xcoil") for bit in range(6)]),
     ("r", resistor_block()),
     ("c", ["xcfp"] + core(["xcsp", "xccp0", "xccn0", "xccn1", "xccp1", "xccp2", "xccn2", "xccn3", "xccp3",
                            "xcsn"]) + ["xcfn"]),
+    ("d", ["xoffset"]),
 ]
 
 
@@ -153,8 +154,8 @@ def flat_devices():
         for instance, nets, model, params in subckts[cell]["devices"]:
             wired = [mapping.get(net, prefix + net) for net in nets]
             if model == "offdac":
-                continue
-            if model in subckts:
+                devices[prefix + instance] = (model, wired, params)
+            elif model in subckts:
                 expand(model, f"{prefix}{instance}.", dict(zip(subckts[model]["ports"], wired)))
             else:
                 devices[prefix + instance] = (model, wired, params)
@@ -195,10 +196,25 @@ def mim_element(layout, name, side):
 
 
 class Element:
-    def __init__(self, unit, nets, layer="met1"):
+    def __init__(self, unit, nets, layer="met1", reach=0.05):
         self.unit = unit
         self.nets = nets
         self.layer = layer
+        self.reach = reach
+
+
+def offdac_element(layout, nets):
+    """The offset DAC turned over, so that its met2 pins face the channel below it on met3 risers."""
+    dac, pins = draw_offdac(layout)
+    labels = dac.shapes(u.layer(layout, "met2.label"))
+    labels.clear()
+    cell = layout.create_cell("oa_offdac")
+    area = dac.dbbox()
+    cell.insert(db.DCellInstArray(dac.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(-area.left, area.top))))
+    reach = max(area.top - y for _, y in pins.values()) + 0.2
+    unit = u.Unit(cell, u.snap(area.width()), u.snap(area.height()),
+                  [(port, u.snap(x - area.left), SPINE_WIDTH) for port, (x, _) in pins.items()])
+    return Element(unit, dict(zip(OFFDAC_PORTS, nets)), "met3", u.snap(reach))
 
 
 class Builder:
@@ -244,6 +260,8 @@ class Builder:
             return Element(unit, {"S": rail, "D": rail, "G": rail})
         model, nets, params = self.devices[name]
         self.placed.add(name)
+        if model == "offdac":
+            return offdac_element(self.layout, nets)
         if "diode" in model:
             unit = self.unit("oa_diode", lambda: u.diode(self.layout, "oa_diode", "n", DIODE_SIDE, DIODE_SIDE))
             return Element(unit, {"K": nets[1]})
@@ -297,33 +315,46 @@ class Row:
     def pins(self):
         for element, x in self.items:
             for role, px, width in element.unit.pins:
-                yield element.nets[role], u.snap(x + px), width, element.layer
+                yield element.nets[role], u.snap(x + px), width, element.layer, element.reach
 
 
-def plan_spines(channels, blocked, low, high):
-    """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median."""
+def plan_spines(channels, blocked, fixed, walls, low, high):
+    """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median.
+
+    Nets in fixed keep the slot of their riser. A spine may not cross a row in walls (row index,
+    left, right) within its own span of channels, since MIM plates fill those rows on met3.
+    """
     used_in, xs_of = defaultdict(set), defaultdict(list)
     for index, pins in enumerate(channels):
-        for net, x, _, _ in pins:
+        for net, x, _, _, _ in pins:
             used_in[net].add(index)
             xs_of[net].append(x)
     lonely = [net for net, xs in xs_of.items() if len(xs) < 2 and net not in PORTS]
     if lonely:
         raise RuntimeError(f"nets with one pin: {sorted(lonely)}")
-    absent = [net for net in PORTS if net not in xs_of and not net.startswith("oc") and net != "ibd"]
+    absent = [net for net in PORTS if net not in xs_of]
     if absent:
         raise RuntimeError(f"ports with no pin: {absent}")
     taken = set(blocked)
     spines = {}
+    for net, x in fixed.items():
+        taken.add(round(x / SLOT_PITCH))
+        spines[net] = x
     order = sorted(used_in, key=lambda net: (net not in PORTS, -len(used_in[net]), net))
     for net in order:
-        if net not in PORTS and len(used_in[net]) < 2:
+        if net in spines or (net not in PORTS and len(used_in[net]) < 2):
             continue
         xs = sorted(xs_of[net])
         home = round(xs[len(xs) // 2] / SLOT_PITCH)
-        candidates = (s for step in range(100000) for s in (home + step, home - step))
-        slot = next(s for s in candidates
-                    if low <= s <= high and not any(t in taken for t in (s - 1, s, s + 1)))
+        first = 0 if net in PORTS else min(used_in[net])
+        crossed = [(left, right) for row, left, right in walls if first <= row < max(used_in[net])]
+
+        def allowed(slot):
+            if not low <= slot <= high or any(t in taken for t in (slot - 1, slot, slot + 1)):
+                return False
+            return not any(left - WALL_CLEAR < slot * SLOT_PITCH < right + WALL_CLEAR for left, right in crossed)
+
+        slot = next(s for step in range(100000) for s in (home + step, home - step) if allowed(s))
         taken.add(slot)
         spines[net] = u.snap(slot * SLOT_PITCH)
     return spines
@@ -332,7 +363,7 @@ def plan_spines(channels, blocked, low, high):
 def pack_tracks(pins, spines):
     """Each net's span in the channel, packed onto tracks by left edge."""
     spans = {}
-    for net, x, _, _ in pins:
+    for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
@@ -364,23 +395,25 @@ def draw(layout):
     if missing:
         raise RuntimeError(f"devices not placed: {sorted(missing)}")
 
-    # Centre every row on the widest
+    # Set the offset DAC's risers on the spine grid beyond the MIM row
+    mim_row, dac_row = rows[-2], rows[-1]
+    dac, _ = dac_row.items[0]
+    first_pin = min(px for _, px, _ in dac.unit.pins)
+    shift = math.ceil((mim_row.width + WALL_CLEAR + SLOT_PITCH - first_pin) / SLOT_PITCH) * SLOT_PITCH
+    shift -= first_pin - round(first_pin / SLOT_PITCH) * SLOT_PITCH
+    dac_row.items = [(dac, u.snap(shift))]
     width = max(row.width for row in rows)
-    for row in rows:
-        shift = u.snap((width - row.width) / 2)
-        row.items = [(element, u.snap(x + shift)) for element, x in row.items]
-        row.taps = [u.snap(x + shift) for x in row.taps]
-
     # Plan the channels below the rows and the spines between them
     channels = []
     for row in rows:
         pins = list(row.pins())
         if row.kind in RAILS:
-            pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1") for x in row.taps]
+            pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1", 0.05) for x in row.taps]
         channels.append(pins)
-    blocked = {round(x / SLOT_PITCH) + d for pins in channels for _, x, _, layer in pins if layer == "met3"
-               for d in (-1, 0, 1)}
-    spines = plan_spines(channels, blocked, 1, int(width // SLOT_PITCH) - 1)
+    blocked = {round(x / SLOT_PITCH) + d for _, x, _, _, _ in mim_row.pins() for d in (-1, 0, 1)}
+    fixed = {net: x for net, x, _, _, _ in dac_row.pins()}
+    walls = [(index, -EDGE, row.width) for index, row in enumerate(rows) if row.kind == "c"]
+    spines = plan_spines(channels, blocked, fixed, walls, 1, int(width // SLOT_PITCH) - 1)
     plans = [pack_tracks(pins, spines) for pins in channels]
 
     # Stack the rows, each on its channel
@@ -418,10 +451,10 @@ def draw(layout):
     crossings = defaultdict(list)
     half = TRACK_WIDTH / 2
     for row, pins, (spans, track_of, _), ys in zip(rows, channels, plans, track_y):
-        for net, x, pin_width, layer in pins:
+        for net, x, pin_width, layer, lift in pins:
             ty = ys[track_of[net]]
             if layer == "met3":
-                u.box(top, "met3", x - SPINE_WIDTH / 2, ty - 0.2, x + SPINE_WIDTH / 2, row.base + 0.05)
+                u.box(top, "met3", x - SPINE_WIDTH / 2, ty - 0.2, x + SPINE_WIDTH / 2, row.base + lift)
                 u.via2(top, x, ty)
                 continue
             reach = row.landings.get(x, row.base + 0.05)
@@ -444,11 +477,6 @@ def draw(layout):
             u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
 
-    # Keep the offset DAC's place beside the MIM row
-    mim_row = rows[-1]
-    dac_x = u.snap(mim_row.items[-1][1] + mim_row.items[-1][0].unit.width + OFFDAC_GAP)
-    u.box(top, "boundary", -EDGE, bottom, max(width + EDGE, dac_x + OFFDAC_SIDE + EDGE),
-          max(ceiling, mim_row.base + OFFDAC_SIDE + EDGE))
     return top
 
 
@@ -472,6 +500,12 @@ def main():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     print(f"wrote {os.path.relpath(OUTPUT, ROOT)}", flush=True)
+
+    # Check the MIM rules that signoff's deck leaves out
+    found, count = violations(OUTPUT)
+    print(f"outamp: {count} MIM units, capm.6 {found['capm.6']}, capm.10 {found['capm.10']} errors", flush=True)
+    if any(found.values()):
+        sys.exit("outamp: MIM rules failed")
     if "--picture" in sys.argv[1:]:
         picture(OUTPUT)
 
