@@ -89,7 +89,8 @@ def core(names):
 
 
 # Rows from the bottom: kind and units left to right ("dummy" copies its neighbour). The input pair's
-# halves stand on the diagonals of the first two rows; "d" is the offset DAC, drawn by layout/offdac.py.
+# halves stand on the diagonals of the first two rows, and so do the Miller units of the two MIM
+# rows ("c"); "d" is the offset DAC, drawn by layout/offdac.py.
 FLOORPLAN = [
     ("n", core(["dummy", "xm1a", "xm2a", "dummy",
                 "dummy", "xm7p0", "xm7n0", "xm7n1", "xm7p1", "dummy",
@@ -105,8 +106,8 @@ FLOORPLAN = [
     ("p", array_switches("xhall") + array_switches("xcoil")
      + [f"{array}.xmpi{bit}" for array in ("xhall", "xcoil") for bit in range(6)]),
     ("r", resistor_block()),
-    ("c", ["xcfp"] + core(["xcsp", "xccp0", "xccn0", "xccn1", "xccp1", "xccp2", "xccn2", "xccn3", "xccp3",
-                           "xcsn"]) + ["xcfn"]),
+    ("c", ["xcfp"] + core(["xcsp", "xccp0", "xccn0", "xccn1", "xccp1"])),
+    ("c", ["xcfn"] + core(["xcsn", "xccn2", "xccp2", "xccp3", "xccn3"])),
     ("d", ["xoffset"]),
 ]
 
@@ -395,13 +396,14 @@ def draw(layout):
     if missing:
         raise RuntimeError(f"devices not placed: {sorted(missing)}")
 
-    # Set the offset DAC's risers on the spine grid beyond the MIM row
-    mim_row, dac_row = rows[-2], rows[-1]
+    # Set the offset DAC's risers on the spine grid beyond the MIM rows
+    mim_rows = [row for row in rows if row.kind == "c"]
+    dac_row = rows[-1]
     dac, _ = dac_row.items[0]
     first_pin = min(px for _, px, _ in dac.unit.pins)
-    shift = math.ceil((mim_row.width + WALL_CLEAR + SLOT_PITCH - first_pin) / SLOT_PITCH) * SLOT_PITCH
-    shift -= first_pin - round(first_pin / SLOT_PITCH) * SLOT_PITCH
-    dac_row.items = [(dac, u.snap(shift))]
+    clear = max(row.width for row in mim_rows) + WALL_CLEAR + SLOT_PITCH
+    slot = math.ceil(max(clear, first_pin) / SLOT_PITCH)
+    dac_row.items = [(dac, u.snap(slot * SLOT_PITCH - first_pin))]
     width = max(row.width for row in rows)
     # Plan the channels below the rows and the spines between them
     channels = []
@@ -410,7 +412,7 @@ def draw(layout):
         if row.kind in RAILS:
             pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1", 0.05) for x in row.taps]
         channels.append(pins)
-    blocked = {round(x / SLOT_PITCH) + d for _, x, _, _, _ in mim_row.pins() for d in (-1, 0, 1)}
+    blocked = {round(x / SLOT_PITCH) + d for row in mim_rows for _, x, _, _, _ in row.pins() for d in (-1, 0, 1)}
     fixed = {net: x for net, x, _, _, _ in dac_row.pins()}
     walls = [(index, -EDGE, row.width) for index, row in enumerate(rows) if row.kind == "c"]
     spines = plan_spines(channels, blocked, fixed, walls, 1, int(width // SLOT_PITCH) - 1)
