@@ -14,11 +14,12 @@ from trim.wrdata import RecordError, read_table
 SCHEMATIC_TOP = ROOT / "cells" / "ortblend.spice"
 
 # devices that must stay saturated, by instance path below the channel
+# The first unit of a device drawn as several stands for all of them, since they share their terminals.
 SATURATED = {
     "xcore.xhall": "mtp0 mtn0 mtfp mtfn mtsa mtra mtsb mtrb mlp0 mln0 mlfp mlfn m1 m2 m3 m4",
     "xcore.xcin": "mtp0 mtn0 mtsa mtra mtsb mtrb mlp0 mln0 m1 m2",
     "xcore.xloss": "mtsp mtsn mtsa mtra mtsb mtrb mlp mln m1 m2",
-    "xout.xcore": "mt m1 m2 mlp mln mcp mcn m5p m5n m7p m7n mct mc1 mc2",
+    "xout.xcore": "mt m1a m2a mlp0 mln0 mcp0 mcn0 m5p0 m5n0 m7p0 m7n0 mct mc1 mc2",
     "xbias": "m1 m2 m3 m6 m4a ms1 ms2 ms3 mc1 mc2 mc3 mc4 mc6 mpa mnb0 mpc",
 }
 
