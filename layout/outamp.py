@@ -43,44 +43,37 @@ MIM_CLEAR = 1.5
 MIM_PAD = 0.8
 
 
-def array_switches(array):
-    """Switch order of one gain array: each bit's sum and dump pairs, p and n interleaved."""
-    names = []
-    for bit in range(5, -1, -1):
-        pair = [f"xmsp{bit}", f"xmsn{bit}", f"xmdn{bit}", f"xmdp{bit}"]
-        names += pair if bit % 2 else pair[::-1]
-    names += ["xmtp", "xmtn"]
-    return ["dummy"] + [f"{array}.{name}" for name in names] + ["dummy"]
+# Matched pairs, left to right. A token names the p and n units of one resistor or switch pair (f1 is
+# xrfp1 and xrfn1, l5a is xrlp5a and xrln5a), and each pair takes the other order from the pair
+# before it, so that both sides see the same neighbours. Hall and coil pairs alternate, with Rf and
+# the common-mode sense at the centre of the resistor block.
+RESISTOR_PLAN = """
+    dummy dummy
+    xhall.f1 xcoil.f1 xhall.f2 xcoil.f2 xhall.f3 xcoil.f3 xhall.f4 xcoil.f4
+    xhall.s5 xcoil.s5 xhall.s4 xcoil.s4 xhall.s3 xcoil.s3 xhall.s2 xcoil.s2 xhall.s1 xcoil.s1
+    xhall.l5a xcoil.l5a xhall.l5b xcoil.l5b
+    f1 xcore.s1 f2 xcore.s2 f3 xcore.s3 f4 xcore.s4
+    xhall.l4a xcoil.l4a xhall.l4b xcoil.l4b xhall.l3a xcoil.l3a xhall.l3b xcoil.l3b
+    xhall.l2a xcoil.l2a xhall.l2b xcoil.l2b xhall.l1a xcoil.l1a xhall.l1b xcoil.l1b
+    xhall.l0a xcoil.l0a xhall.l0b xcoil.l0b xhall.ta xcoil.ta xhall.tb xcoil.tb
+    dummy dummy
+    xcore.z
+"""
+SWITCH_PLAN = "dummy s5 d5 d4 s4 s3 d3 d2 s2 s1 d1 d0 s0 t dummy"
 
 
-def array_resistors(array):
-    """Resistor pairs of one gain array in chain order, p side first."""
-    pairs = [(f"xrfp{k}", f"xrfn{k}") for k in range(1, 5)]
-    pairs += [(f"xrsp{k}", f"xrsn{k}") for k in range(5, 0, -1)]
-    for bit in range(5, -1, -1):
-        pairs += [(f"xrlp{bit}a", f"xrln{bit}a"), (f"xrlp{bit}b", f"xrln{bit}b")]
-    pairs += [("xrtpa", "xrtna"), ("xrtpb", "xrtnb")]
-    return [(f"{array}.{p}", f"{array}.{n}") for p, n in pairs]
-
-
-def resistor_block():
-    """Hall and coil pairs alternate, Rf and the common-mode sense sit at the centre, and every
-    pair flips its p and n order from the one before, so each side sees the same neighbours."""
-    hall, coil = array_resistors("xhall"), array_resistors("xcoil")
-    middle = []
-    for k in range(1, 5):
-        middle += [(f"xrfp{k}", f"xrfn{k}"), (f"xcore.xrsp{k}", f"xcore.xrsn{k}")]
-    half = len(hall) // 2
-    pairs = []
-    for h, c in zip(hall[:half], coil[:half]):
-        pairs += [h, c]
-    pairs += middle
-    for h, c in zip(hall[half:], coil[half:]):
-        pairs += [h, c]
-    names = ["dummy", "dummy"]
-    for index, (p, n) in enumerate(pairs):
-        names += [p, n] if index % 2 == 0 else [n, p]
-    names += ["dummy", "dummy", "xcore.xrzp", "xcore.xrzn"]
+def pairs(plan, device, prefix=""):
+    """Unit names of a plan: each token a p and n pair of device (xr or xm), in alternating order."""
+    names, count = [], 0
+    for token in plan.split():
+        if token == "dummy":
+            names.append(token)
+            continue
+        path, _, short = (prefix + token).rpartition(".")
+        head = f"{path}.{device}" if path else device
+        pair = [f"{head}{short[0]}{side}{short[1:]}" for side in "pn"]
+        names += pair if count % 2 == 0 else pair[::-1]
+        count += 1
     return names
 
 
@@ -103,9 +96,9 @@ FLOORPLAN = [
                 "dummy", "xmcp0", "xmcn0", "xmco", "xmcd", "xmcn1", "xmcp1", "dummy",
                 "dummy", "xm5p0", "xm5n0", "xm5n1", "xm5p1", "xm5p2", "xm5n2", "xm5n3", "xm5p3", "dummy",
                 "xmxp", "xmxn"]) + ["xmpie"]),
-    ("p", array_switches("xhall") + array_switches("xcoil")
+    ("p", pairs(SWITCH_PLAN, "xm", "xhall.") + pairs(SWITCH_PLAN, "xm", "xcoil.")
      + [f"{array}.xmpi{bit}" for array in ("xhall", "xcoil") for bit in range(6)]),
-    ("r", resistor_block()),
+    ("r", pairs(RESISTOR_PLAN, "xr")),
     ("c", ["xcfp"] + core(["xcsp", "xccp0", "xccn0", "xccn1", "xccp1"])),
     ("c", ["xcfn"] + core(["xcsn", "xccn2", "xccp2", "xccp3", "xccn3"])),
     ("d", ["xoffset"]),
