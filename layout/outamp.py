@@ -398,6 +398,7 @@ def draw(layout):
     slot = math.ceil(max(clear, first_pin) / SLOT_PITCH)
     dac_row.items = [(dac, u.snap(slot * SLOT_PITCH - first_pin))]
     width = max(row.width for row in rows)
+
     # Plan the channels below the rows and the spines between them
     channels = []
     for row in rows:
@@ -423,7 +424,7 @@ def draw(layout):
         else:
             row.base = u.snap(y + 0.5)
         y = row.base + row.height + 0.8
-    bottom, ceiling = -EDGE, u.snap(y + EDGE)
+    bottom = -EDGE
 
     # Draw the units, taps and wells
     for row in rows:
