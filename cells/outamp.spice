@@ -115,8 +115,8 @@ xrfn1 fbp fn1 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn2 fn1 fn2 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn3 fn2 fn3 vss sky130_fd_pr__res_high_po w=1 l=152.77
 xrfn4 fn3 sumn vss sky130_fd_pr__res_high_po w=1 l=152.77
-xcfp fbn sump sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
-xcfn fbp sumn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels summing node pole
+xcfp fbn sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ cancels the summing node pole, with the drawn wiring's capacitance
+xcfn fbp sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ cancels the summing node pole, with the drawn wiring's capacitance
 
 * hall input at code 20, coil input by gain code
 xhall vdd vss vhp vhn sump sumn vss vss vdd vss vdd vss garray6

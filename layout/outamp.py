@@ -20,6 +20,13 @@ PORTS = ("vdd vss ib ibd vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2
          "outp outn fbp fbn cmo cmi").split()
 RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
 
+# Differential pairs of nets routed as mirror images: their tracks are the lowest of each channel,
+# stacked p sides below and n sides above the first pair, over the same span, and their spines
+# stand two slots apart with no other spine near them. Any coupling that reaches one side alone
+# turns supply ripple into output.
+PAIRS = [("sump", "sumn"), ("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
+PAIR_GUARD = 2
+
 # placement and routing grid (um)
 GAP = 1.4
 MAX_FINGER = 20.0
@@ -35,12 +42,14 @@ PORT_LENGTH = 2.0
 EDGE = 2.0
 DIODE_SIDE = 1.0
 
-# MIM units: pins drop on met3 to the channel below the row
+# MIM units: pins drop on met3 to the channel below the row, and the channel above keeps its
+# met3 1.34 um from the capm
 MIM_LIFT = 1.0
 MIM_BOTTOM_TAB = 1.0
 MIM_TOP_TAB = 1.9
 MIM_CLEAR = 1.5
 MIM_PAD = 0.8
+MIM_ABOVE = 2.0
 
 
 # Matched pairs, left to right. A token names the p and n units of one resistor or switch pair (f1 is
@@ -312,11 +321,11 @@ class Row:
                 yield element.nets[role], u.snap(x + px), width, element.layer, element.reach
 
 
-def plan_spines(channels, blocked, fixed, walls, low, high):
+def plan_spines(channels, blocked, walls, low, high):
     """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median.
 
-    Nets in fixed keep the slot of their riser. A spine may not cross a row in walls (row index,
-    left, right) within its own span of channels, since MIM plates fill those rows on met3.
+    The pairs come first. A spine may not cross a row in walls (row index, left, right) within
+    its own span of channels, since MIM plates fill those rows on met3.
     """
     used_in, xs_of = defaultdict(set), defaultdict(list)
     for index, pins in enumerate(channels):
@@ -331,31 +340,37 @@ def plan_spines(channels, blocked, fixed, walls, low, high):
         raise RuntimeError(f"ports with no pin: {absent}")
     taken = set(blocked)
     spines = {}
-    for net, x in fixed.items():
-        taken.add(round(x / SLOT_PITCH))
-        spines[net] = x
+    groups = [list(pair) for pair in PAIRS if all(net in used_in for net in pair)]
     order = sorted(used_in, key=lambda net: (net not in PORTS, -len(used_in[net]), net))
-    for net in order:
-        if net in spines or (net not in PORTS and len(used_in[net]) < 2):
+    groups += [[net] for net in order if not any(net in pair for pair in PAIRS)]
+    for group in groups:
+        if not any(net in PORTS or len(used_in[net]) > 1 for net in group):
             continue
-        xs = sorted(xs_of[net])
+        xs = sorted(x for net in group for x in xs_of[net])
         home = round(xs[len(xs) // 2] / SLOT_PITCH)
-        first = 0 if net in PORTS else min(used_in[net])
-        crossed = [(left, right) for row, left, right in walls if first <= row < max(used_in[net])]
+        first = 0 if any(net in PORTS for net in group) else min(min(used_in[net]) for net in group)
+        last = max(max(used_in[net]) for net in group)
+        crossed = [(left, right) for row, left, right in walls if first <= row < last]
+        reach = 2 * (len(group) - 1)
 
         def allowed(slot):
-            if not low <= slot <= high or any(t in taken for t in (slot - 1, slot, slot + 1)):
+            if not low <= slot <= high - reach:
                 return False
-            return not any(left - WALL_CLEAR < slot * SLOT_PITCH < right + WALL_CLEAR for left, right in crossed)
+            if any(t in taken for t in range(slot - 1, slot + reach + 2)):
+                return False
+            return not any(left - WALL_CLEAR < x * SLOT_PITCH < right + WALL_CLEAR
+                           for left, right in crossed for x in (slot, slot + reach))
 
         slot = next(s for step in range(100000) for s in (home + step, home - step) if allowed(s))
-        taken.add(slot)
-        spines[net] = u.snap(slot * SLOT_PITCH)
+        guard = PAIR_GUARD if reach else 0
+        taken.update(range(slot - guard, slot + reach + guard + 1))
+        for index, net in enumerate(group):
+            spines[net] = u.snap((slot + 2 * index) * SLOT_PITCH)
     return spines
 
 
 def pack_tracks(pins, spines):
-    """Each net's span in the channel, packed onto tracks by left edge."""
+    """Each net's span in the channel, the pairs on the lowest tracks, the rest packed by left edge."""
     spans = {}
     for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
@@ -363,8 +378,21 @@ def pack_tracks(pins, spines):
     for net, (low, high) in spans.items():
         if net in spines:
             spans[net] = (min(low, spines[net]), max(high, spines[net]))
-    ends, track_of = [], {}
+
+    # Stack the pairs as a mirror image about the first, each net over the span of either
+    present = [pair for pair in PAIRS if any(net in spans for net in pair)]
+    stack = [pair[0] for pair in reversed(present)] + [pair[1] for pair in present]
+    ends, track_of = [float("inf")] * len(stack), {}
+    for pair in present:
+        low = min(spans[net][0] for net in pair if net in spans)
+        high = max(spans[net][1] for net in pair if net in spans)
+        for net in pair:
+            if net in spans:
+                spans[net] = (low, high)
+                track_of[net] = stack.index(net)
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in track_of:
+            continue
         free = [t for t, end in enumerate(ends) if low - TRACK_WIDTH - TRACK_SPACE > end]
         track = free[0] if free else len(ends)
         if not free:
@@ -389,7 +417,7 @@ def draw(layout):
     if missing:
         raise RuntimeError(f"devices not placed: {sorted(missing)}")
 
-    # Set the offset DAC's risers on the spine grid beyond the MIM rows
+    # Set the offset DAC's pins on the spine grid beyond the MIM rows
     mim_rows = [row for row in rows if row.kind == "c"]
     dac_row = rows[-1]
     dac, _ = dac_row.items[0]
@@ -406,10 +434,10 @@ def draw(layout):
         if row.kind in RAILS:
             pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1", 0.05) for x in row.taps]
         channels.append(pins)
-    blocked = {round(x / SLOT_PITCH) + d for row in mim_rows for _, x, _, _, _ in row.pins() for d in (-1, 0, 1)}
-    fixed = {net: x for net, x, _, _, _ in dac_row.pins()}
+    blocked = {round(x / SLOT_PITCH) + d for row in mim_rows + [dac_row] for _, x, _, _, _ in row.pins()
+               for d in (-1, 0, 1)}
     walls = [(index, -EDGE, row.width) for index, row in enumerate(rows) if row.kind == "c"]
-    spines = plan_spines(channels, blocked, fixed, walls, 1, int(width // SLOT_PITCH) - 1)
+    spines = plan_spines(channels, blocked, walls, 1, int(width // SLOT_PITCH) - 1)
     plans = [pack_tracks(pins, spines) for pins in channels]
 
     # Stack the rows, each on its channel
@@ -423,7 +451,7 @@ def draw(layout):
             row.base = u.snap(y + u.TAP_HEIGHT + (1.0 if row.kind == "r" else 0.3))
         else:
             row.base = u.snap(y + 0.5)
-        y = row.base + row.height + 0.8
+        y = row.base + row.height + (MIM_ABOVE if row.kind == "c" else 0.8)
     bottom = -EDGE
 
     # Draw the units, taps and wells
