@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := gmc_core offdac bias outamp
 
 .PHONY: check test model layout picture signoff channel crossings records datasheet plot-tools
 
@@ -15,11 +16,13 @@ model:
 layout:
 	$(PYTHON) layout/gmc_core.py
 	$(PYTHON) layout/offdac.py
+	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/outamp.py
-	$(PYTHON) layout/check_capm.py
+	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds build/gds/bias.gds build/gds/outamp.gds
+	$(PYTHON) layout/antenna.py $(DRAWN)
 
 picture: layout
-	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/picture.py $(DRAWN)
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

@@ -14,7 +14,6 @@ from offdac import PORTS as OFFDAC_PORTS, draw_offdac
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")
 OUTPUT = os.path.join(ROOT, "build", "gds", "outamp.gds")
-PICTURE = os.path.join(ROOT, "doc", "outamp_layout.png")
 
 PORTS = ("vdd vss ib ibd vcm vhp vhn vcp vcn gc0 gc1 gc2 gc3 gc4 gc5 oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 en "
          "outp outn fbp fbn cmo cmi").split()
@@ -504,16 +503,6 @@ def draw(layout):
     return top
 
 
-def picture(path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(path)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(PICTURE, 720, 720)
-    print(f"wrote {os.path.relpath(PICTURE, ROOT)}", flush=True)
-
-
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -530,8 +519,6 @@ def main():
     print(f"outamp: {count} MIM units, capm.6 {found['capm.6']}, capm.10 {found['capm.10']} errors", flush=True)
     if any(found.values()):
         sys.exit("outamp: MIM rules failed")
-    if "--picture" in sys.argv[1:]:
-        picture(OUTPUT)
 
 
 if __name__ == "__main__":

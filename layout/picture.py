@@ -1,4 +1,4 @@
-"""Picture of the drawn core"""
+"""Pictures of the drawn leaves"""
 
 import sys
 from pathlib import Path
@@ -6,23 +6,30 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "gmc_core.gds"
-PICTURE = ROOT / "doc" / "gmc_core_layout.png"
 SIZE = 720
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"picture: {GDS} is missing; run make layout")
+def picture(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        sys.exit(f"picture: {gds} is missing; run make layout")
 
     # render every level of the hierarchy, fitted to the cell
     view = lay.LayoutView()
-    view.load_layout(str(GDS))
+    view.load_layout(str(gds))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PICTURE), SIZE, SIZE)
-    print(f"picture: wrote {PICTURE.relative_to(ROOT)}", flush=True)
+    box = view.active_cellview().cell.dbbox()
+    height = min(SIZE, max(160, round(SIZE * box.height() / box.width() * 1.2)))
+    path = ROOT / "doc" / f"{cell}_layout.png"
+    view.save_image(str(path), SIZE, height)
+    print(f"picture: wrote {path.relative_to(ROOT)}", flush=True)
+
+
+def main(cells):
+    for cell in cells or ["gmc_core"]:
+        picture(cell)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
