@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := gmc_core offdac bias coil_clamp
+DRAWN := gmc_core offdac bias coil_clamp outamp
 
 .PHONY: check test model layout picture signoff channel crossings records datasheet plot-tools
 
@@ -18,7 +18,8 @@ layout:
 	$(PYTHON) layout/offdac.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/coil_clamp.py
-	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds build/gds/bias.gds build/gds/coil_clamp.gds
+	$(PYTHON) layout/outamp.py
+	$(PYTHON) layout/check_capm.py build/gds/gmc_core.gds build/gds/bias.gds build/gds/coil_clamp.gds build/gds/outamp.gds
 	$(PYTHON) layout/antenna.py $(DRAWN)
 
 picture: layout
