@@ -12,6 +12,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "offdac.gds")
 
 PORTS = "vdd vss ib sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7".split()
+
+# Port risers from the rows outwards: the summing nodes next to vss, away from ib
+RISER_ORDER = "ib vdd oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 vss sump sumn".split()
+
+# An empty track slot in a channel, one more blank for each further slot
+SPACE = " "
 BITS = 7
 
 # Source array, top row first: bit number of each 2/8 unit, "-" an off unit on
@@ -35,6 +41,20 @@ PLAN = """
 STACK = "LLLLDDDDD" + "BBBBBBBB" + "DDDDDLLLL"
 ROW_UNITS = 16
 
+# The bus and its leakage copy run on the top track of their rows' channels,
+# over a vss shield and a gap, so that each meets the same neighbours and
+# crossings. Whatever the bus gains over its copy lands on one summing
+# node alone and returns as supply ripple in the reading.
+TOP_TRACKS = {"B": ("bus", "vss"), "L": ("lbus", "vss")}
+LOGIC_TOP = ("bus", "sump", "sumn", "lbus")
+
+# The bit rows' gate lines still reach the bus a few fF more than vdd reaches
+# the copy (extracted, at code 0 every gate line sits at vdd), so the lowest
+# copy row runs its copy one track over a vdd track in place of the shield.
+BALANCE_ROW = 0
+BALANCE_TOP = ("lbus", SPACE, SPACE * 2, SPACE * 3, SPACE * 4, "vdd")
+TOP_GAP = 1.5
+
 # Lengths in um
 UNIT_W = 2.0
 UNIT_L = 8.0
@@ -47,6 +67,11 @@ ROW_GAP = 0.8
 EDGE = 1.0
 PIN_SIZE = 1.0
 PORT_PITCH = 2.0
+
+# The two buses' risers keep their distance from every other riser, so that
+# neither picks up more of a supply-following net
+SPACED = ("bus", "lbus")
+SPACED_GAP = 3.0
 
 # Resistor segments in series from vdd to the diode's source
 RESISTOR_BODY = 15.09
@@ -81,10 +106,11 @@ def finger_nets(source, drain, gates):
 class Row:
     """Units placed left to right over a channel of tracks."""
 
-    def __init__(self, name, kind, gap=GAP):
+    def __init__(self, name, kind, gap=GAP, top=()):
         self.name = name
         self.kind = kind
         self.gap = gap
+        self.top = top
         self.items = []
         self.width = 0.0
         self.height = 0.0
@@ -110,7 +136,9 @@ class Row:
         tap = self.tap_net()
         if tap and tap not in found:
             found.append(tap)
-        return found
+        found += [net for net in self.top if net not in found]
+        ordered = [net for net in found if net not in self.top]
+        return ordered + [net for net in reversed(self.top) if net in found]
 
     def tap_net(self):
         return {"p": "vdd", "n": "vss"}.get(self.kind)
@@ -145,16 +173,21 @@ def build_rows(layout):
             row.add(unit("n", 0.42, 0.15), [f"g{bit}", f"oc{bit}", "vg"])
     rows.append(row)
 
-    # Add the reference sink, 16 units and one copy, each end and the copy's drain partner off
-    gates = ["vss"] + ["nd"] * 9 + ["nd", "vss"] + ["nd"] * 7 + ["vss"]
+    # Add the reference sink over two rows, 16 units and one copy, each row's ends and
+    # the copy's drain partner off
+    gates = ["vss"] + ["nd"] * 8 + ["vss"]
+    row = Row("sink0", "n")
+    row.add(unit("n", UNIT_W, UNIT_L, len(gates)), finger_nets("vss", "nd", gates))
+    rows.append(row)
+    gates = ["vss"] + ["nd"] * 5 + ["nd", "vss"] + ["nd"] * 3 + ["vss"]
     nets = finger_nets("vss", "nd", gates)
-    nets[2 * 11] = "vg"
-    row = Row("sink", "n")
+    nets[2 * 7] = "vg"
+    row = Row("sink1", "n")
     row.add(unit("n", UNIT_W, UNIT_L, len(gates)), nets)
     rows.append(row)
 
     # Add the input mirror, code inverters, gate switches and sign switches, p side
-    row = Row("logic_p", "p")
+    row = Row("logic_p", "p", top=LOGIC_TOP)
     row.add(unit("plvt", 8.0, 2.0), ["vdd", "ib", "ib"])
     row.add(unit("plvt", 8.0, 2.0), ["vdd", "ib", "nd"])
     for bit in range(8):
@@ -173,7 +206,8 @@ def build_rows(layout):
     array = unit("p", UNIT_W, UNIT_L, ROW_UNITS + 2)
     bits = iter(plan())
     for index, kind in enumerate(STACK):
-        row = Row(f"array{index}", "p")
+        top = BALANCE_TOP if index == BALANCE_ROW else TOP_TRACKS.get(kind, ())
+        row = Row(f"array{index}", "p", top=top)
         if kind == "L":
             nets = finger_nets("vdd", "lbus", ["vdd"] * (ROW_UNITS + 2))
         elif kind == "D":
@@ -192,9 +226,10 @@ def via1(cell, x, y):
     u.box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
-def via2(cell, x, y):
+def via2(cell, x, y, reach=0.185):
+    """via2 onto a riser; reach widens its met2 along the track over nearby via1 pads."""
     u.square(cell, "via2", x, y, u.VIA2)
-    u.box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    u.box(cell, "met2", x - reach, y - 0.14, x + reach, y + 0.14)
     u.box(cell, "met3", x - RISER_WIDTH / 2, y - 0.165, x + RISER_WIDTH / 2, y + 0.165)
 
 
@@ -207,7 +242,11 @@ def draw_offdac(layout):
     # Stack each channel under its row
     y = 0.0
     for row in rows:
-        row.tracks = {net: u.snap(y + 0.4 + k * TRACK_PITCH) for k, net in enumerate(row.nets())}
+        row.tracks = {}
+        for net in row.nets():
+            if net in row.top and not any(name in row.top for name in row.tracks):
+                y += TOP_GAP
+            row.tracks[net] = u.snap(y + 0.4 + len(row.tracks) * TRACK_PITCH)
         y += len(row.tracks) * TRACK_PITCH + 0.5
         row.base = u.snap(y)
         y = row.base + row.height
@@ -216,18 +255,29 @@ def draw_offdac(layout):
             y = row.tap_y + u.TAP_HEIGHT
         y += ROW_GAP
 
-    # Give every net met3 riser beside the rows that needs one
+    # Give every net that leaves its channel a met3 riser: the ports, the summing
+# nodes and the buses beside the rows, the others over the source block
     channels = defaultdict(set)
     for row in rows:
         for net in row.tracks:
-            channels[net].add(row.name)
-    risers = [net for net in PORTS if net in channels]
+            if net.strip():
+                channels[net].add(row.name)
+    risers = [net for net in RISER_ORDER if net in channels]
     risers += [net for net in channels if net not in risers and len(channels[net]) > 1]
     riser_x = {}
     x = right + 2.0
+    inner = right - 1.0
     for net in risers:
+        if net not in PORTS and net not in SPACED:
+            riser_x[net] = u.snap(inner)
+            inner -= RISER_PITCH
+            continue
+        if net in SPACED:
+            x += SPACED_GAP
         riser_x[net] = u.snap(x)
-        x += PORT_PITCH if net in PORTS else RISER_PITCH
+        x += PORT_PITCH
+        if net in SPACED:
+            x += SPACED_GAP
     top = u.snap(y + 2.0)
 
     # Draw the units, taps and wells
@@ -255,8 +305,10 @@ def draw_offdac(layout):
             via1(cell, x, ty)
             low, high = spans.get((row.name, net), (x, x))
             spans[row.name, net] = (min(low, x), max(high, x))
+        shields = [net for net in row.top if net.strip() and net not in [name for name, _, _ in row.pins()]]
         if row.kind != "r":
-            net = row.tap_net()
+            shields.append(row.tap_net())
+        for net in shields:
             low, high = spans.get((row.name, net), (-0.8, -0.8))
             spans[row.name, net] = (min(low, -0.8), high)
 
@@ -265,10 +317,13 @@ def draw_offdac(layout):
     half = TRACK_WIDTH / 2
     for row in rows:
         for net, ty in row.tracks.items():
+            if not net.strip():
+                continue
             low, high = spans[row.name, net]
             if net in riser_x:
-                high = riser_x[net]
-                via2(cell, high, ty)
+                low, high = min(low, riser_x[net]), max(high, riser_x[net])
+                reach = min(0.8, riser_x[net] - low, high - riser_x[net])
+                via2(cell, riser_x[net], ty, max(0.185, reach))
                 crossings[net].append(ty)
             u.box(cell, "met2", low - half, ty - half, high + half, ty + half)
 
