@@ -24,6 +24,7 @@ RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
 # turns supply ripple into output.
 PAIRS = [("sump", "sumn"), ("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
 PAIR_GUARD = 2
+SHIELD = "vss~below"
 
 # placement and routing grid (um)
 GAP = 1.4
@@ -369,7 +370,7 @@ def plan_spines(channels, blocked, walls, low, high):
 
 def pack_tracks(pins, spines):
     """Each net's span in the channel, the pairs on the lowest tracks, the rest packed by left edge."""
-    spans = {}
+    spans, track_of = {}, {}
     for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
@@ -380,7 +381,17 @@ def pack_tracks(pins, spines):
     # Stack the pairs as a mirror image about the first, each net over the span of either
     present = [pair for pair in PAIRS if any(net in spans for net in pair)]
     stack = [pair[0] for pair in reversed(present)] + [pair[1] for pair in present]
-    ends, track_of = [float("inf")] * len(stack), {}
+
+    # Shield the stack with vss on both sides, so that the outer pair sees the same neighbours
+    if present:
+        stack = [SHIELD] + stack + ["vss"]
+        low = min(spans[net][0] for pair in present for net in pair if net in spans)
+        high = max(spans[net][1] for pair in present for net in pair if net in spans)
+        for net in (SHIELD, "vss"):
+            start, end = spans.get(net, (low, high))
+            spans[net] = (min(start, low, spines["vss"]), max(end, high, spines["vss"]))
+            track_of[net] = stack.index(net)
+    ends = [float("inf")] * len(stack)
     for pair in present:
         low = min(spans[net][0] for net in pair if net in spans)
         high = max(spans[net][1] for net in pair if net in spans)
@@ -485,6 +496,7 @@ def draw(layout):
         for net, (low, high) in spans.items():
             ty = ys[track_of[net]]
             u.box(top, "met2", low - half, ty - half, high + half, ty + half)
+            net = net.split("~")[0]
             if net in spines:
                 u.via2(top, spines[net], ty)
                 crossings[net].append(ty)
