@@ -22,8 +22,11 @@ RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
 # stacked p sides below and n sides above the first pair, over the same span, and their spines
 # stand two slots apart with no other spine near them. Any coupling that reaches one side alone
 # turns supply ripple into output.
-PAIRS = [("sump", "sumn"), ("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
-PAIR_GUARD = 2
+PAIRS = [("sump", "sumn")]
+PAIRS += [(f"{array}.{leg}p{bit}", f"{array}.{leg}n{bit}") for array in ("xhall", "xcoil")
+          for leg, bit in [("l", k) for k in range(6)] + [("lt", "")]]
+PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
+PAIR_GUARD = 1
 SHIELD = "vss~below"
 
 # placement and routing grid (um)
@@ -324,7 +327,8 @@ def plan_spines(channels, blocked, walls, low, high):
     """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median.
 
     The pairs come first. A spine may not cross a row in walls (row index, left, right) within
-    its own span of channels, since MIM plates fill those rows on met3.
+    its own span of channels, since MIM plates fill those rows on met3, nor a met3 riser that
+    blocked holds by slot and channel.
     """
     used_in, xs_of = defaultdict(set), defaultdict(list)
     for index, pins in enumerate(channels):
@@ -337,7 +341,7 @@ def plan_spines(channels, blocked, walls, low, high):
     absent = [net for net in PORTS if net not in xs_of]
     if absent:
         raise RuntimeError(f"ports with no pin: {absent}")
-    taken = set(blocked)
+    taken = set()
     spines = {}
     groups = [list(pair) for pair in PAIRS if all(net in used_in for net in pair)]
     order = sorted(used_in, key=lambda net: (net not in PORTS, -len(used_in[net]), net))
@@ -356,6 +360,9 @@ def plan_spines(channels, blocked, walls, low, high):
             if not low <= slot <= high - reach:
                 return False
             if any(t in taken for t in range(slot - 1, slot + reach + 2)):
+                return False
+            if any(first <= channel <= last for t in range(slot - 1, slot + reach + 2)
+                   for channel in blocked.get(t, ())):
                 return False
             return not any(left - WALL_CLEAR < x * SLOT_PITCH < right + WALL_CLEAR
                            for left, right in crossed for x in (slot, slot + reach))
@@ -443,8 +450,12 @@ def draw(layout):
         if row.kind in RAILS:
             pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1", 0.05) for x in row.taps]
         channels.append(pins)
-    blocked = {round(x / SLOT_PITCH) + d for row in mim_rows + [dac_row] for _, x, _, _, _ in row.pins()
-               for d in (-1, 0, 1)}
+    blocked = defaultdict(set)
+    for index, row in enumerate(rows):
+        if row in mim_rows or row is dac_row:
+            for _, x, _, _, _ in row.pins():
+                for d in (-1, 0, 1):
+                    blocked[round(x / SLOT_PITCH) + d].add(index)
     walls = [(index, -EDGE, row.width) for index, row in enumerate(rows) if row.kind == "c"]
     spines = plan_spines(channels, blocked, walls, 1, int(width // SLOT_PITCH) - 1)
     plans = [pack_tracks(pins, spines) for pins in channels]
