@@ -364,8 +364,9 @@ def plan_spines(channels, blocked, walls, low, high):
             if any(first <= channel <= last for t in range(slot - 1, slot + reach + 2)
                    for channel in blocked.get(t, ())):
                 return False
+            edges = (slot - PAIR_GUARD, slot + reach + PAIR_GUARD) if reach else (slot, slot)
             return not any(left - WALL_CLEAR < x * SLOT_PITCH < right + WALL_CLEAR
-                           for left, right in crossed for x in (slot, slot + reach))
+                           for left, right in crossed for x in edges)
 
         slot = next(s for step in range(100000) for s in (home + step, home - step) if allowed(s))
         guard = PAIR_GUARD if reach else 0
@@ -373,6 +374,13 @@ def plan_spines(channels, blocked, walls, low, high):
         for index, net in enumerate(group):
             spines[net] = u.snap((slot + 2 * index) * SLOT_PITCH)
     return spines
+
+
+def shield_spines(pair, spines):
+    """The vss spines on either side of a pair's spines, in its guard slots."""
+    if not all(net in spines for net in pair):
+        return []
+    return [u.snap(spines[pair[0]] - PAIR_GUARD * SLOT_PITCH), u.snap(spines[pair[1]] + PAIR_GUARD * SLOT_PITCH)]
 
 
 def pack_tracks(pins, spines):
@@ -392,8 +400,9 @@ def pack_tracks(pins, spines):
     # Shield the stack with vss on both sides, so that the outer pair sees the same neighbours
     if present:
         stack = [SHIELD] + stack + ["vss"]
-        low = min(spans[net][0] for pair in present for net in pair if net in spans)
-        high = max(spans[net][1] for pair in present for net in pair if net in spans)
+        walls = [x for pair in present for x in shield_spines(pair, spines)]
+        low = min([spans[net][0] for pair in present for net in pair if net in spans] + walls)
+        high = max([spans[net][1] for pair in present for net in pair if net in spans] + walls)
         for net in (SHIELD, "vss"):
             start, end = spans.get(net, (low, high))
             spans[net] = (min(start, low, spines["vss"]), max(end, high, spines["vss"]))
@@ -493,6 +502,7 @@ def draw(layout):
 
     # Drop every pin to its track and join the tracks to the spines
     crossings = defaultdict(list)
+    shields = []
     half = TRACK_WIDTH / 2
     for row, pins, (spans, track_of, _), ys in zip(rows, channels, plans, track_y):
         for net, x, pin_width, layer, lift in pins:
@@ -508,6 +518,8 @@ def draw(layout):
             ty = ys[track_of[net]]
             u.box(top, "met2", low - half, ty - half, high + half, ty + half)
             net = net.split("~")[0]
+            if net == "vss":
+                shields.append((ty, low, high))
             if net in spines:
                 u.via2(top, spines[net], ty)
                 crossings[net].append(ty)
@@ -521,6 +533,19 @@ def draw(layout):
             u.box(top, "met3.pin", sx - PORT_WIDTH / 2, bottom, sx + PORT_WIDTH / 2, bottom + PORT_LENGTH)
             u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+
+    # Flank each pair's spines with vss, tied to every vss track they cross
+    for pair in PAIRS:
+        walls = shield_spines(pair, spines)
+        if not walls:
+            continue
+        low = min(bottom if net in PORTS else min(crossings[net]) for net in pair)
+        high = max(max(crossings[net]) for net in pair)
+        for sx in walls:
+            u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+            for ty, start, end in shields:
+                if low - 0.2 <= ty <= high + 0.2 and start <= sx <= end:
+                    u.via2(top, sx, ty)
 
     return top
 
