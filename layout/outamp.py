@@ -534,6 +534,17 @@ def draw(layout):
             u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
 
+    # Cover the resistor row with met2 on vss up to the shield track above it. The spines that
+    # cross the row otherwise run along single return lines of the gain arrays' legs.
+    for index, row in enumerate(rows):
+        if row.kind != "r":
+            continue
+        spans, track_of, _ = plans[index + 1]
+        if track_of.get(SHIELD) != 0:
+            raise RuntimeError("the channel above the resistor row has no vss shield at its foot")
+        ty = track_y[index + 1][0]
+        u.box(top, "met2", 0.0, row.base + 0.3, row.width, ty + half)
+
     # Flank each pair's spines with vss, tied to every vss track they cross
     for pair in PAIRS:
         walls = shield_spines(pair, spines)
