@@ -27,7 +27,7 @@ PAIRS += [(f"{array}.{leg}p{bit}", f"{array}.{leg}n{bit}") for array in ("xhall"
           for leg, bit in [("l", k) for k in range(6)] + [("lt", "")]]
 PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
 PAIR_GUARD = 1
-SHIELD = "vss~below"
+SHIELD = "vss~"
 
 # placement and routing grid (um)
 GAP = 1.4
@@ -384,8 +384,8 @@ def shield_spines(pair, spines):
 
 
 def pack_tracks(pins, spines):
-    """Each net's span in the channel, the pairs on the lowest tracks, the rest packed by left edge."""
-    spans, track_of = {}, {}
+    """Each net's span in the channel, the rest packed by left edge and the pairs stacked above them."""
+    spans = {}
     for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
@@ -393,30 +393,20 @@ def pack_tracks(pins, spines):
         if net in spines:
             spans[net] = (min(low, spines[net]), max(high, spines[net]))
 
-    # Stack the pairs as a mirror image about the first, each net over the span of either
+    # Give both nets of a pair the span of either
     present = [pair for pair in PAIRS if any(net in spans for net in pair)]
-    stack = [pair[0] for pair in reversed(present)] + [pair[1] for pair in present]
-
-    # Shield the stack with vss on both sides, so that the outer pair sees the same neighbours
-    if present:
-        stack = [SHIELD] + stack + ["vss"]
-        walls = [x for pair in present for x in shield_spines(pair, spines)]
-        low = min([spans[net][0] for pair in present for net in pair if net in spans] + walls)
-        high = max([spans[net][1] for pair in present for net in pair if net in spans] + walls)
-        for net in (SHIELD, "vss"):
-            start, end = spans.get(net, (low, high))
-            spans[net] = (min(start, low, spines["vss"]), max(end, high, spines["vss"]))
-            track_of[net] = stack.index(net)
-    ends = [float("inf")] * len(stack)
     for pair in present:
         low = min(spans[net][0] for net in pair if net in spans)
         high = max(spans[net][1] for net in pair if net in spans)
         for net in pair:
             if net in spans:
                 spans[net] = (low, high)
-                track_of[net] = stack.index(net)
+
+    # Pack the other nets from the bottom
+    ends, track_of = [], {}
+    stacked = {net for pair in present for net in pair} | {"vss"} if present else set()
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        if net in track_of:
+        if net in stacked:
             continue
         free = [t for t, end in enumerate(ends) if low - TRACK_WIDTH - TRACK_SPACE > end]
         track = free[0] if free else len(ends)
@@ -424,7 +414,25 @@ def pack_tracks(pins, spines):
             ends.append(high)
         ends[track] = high
         track_of[net] = track
-    return spans, track_of, len(ends)
+    if not present:
+        return spans, track_of, len(ends)
+
+    # Stack the pairs at the top, the first pair highest, each between vss shields. Pins drop
+    # from the row above, so a pair's drops cross only its own partner and the pairs above it,
+    # which the other side's drops cross too.
+    stack = []
+    for index, pair in enumerate(reversed(present)):
+        stack += [f"{SHIELD}{index}", pair[0], pair[1]]
+    stack.append("vss")
+    walls = [x for pair in present for x in shield_spines(pair, spines)]
+    low = min([spans[net][0] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
+    high = max([spans[net][1] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
+    for position, net in enumerate(stack):
+        track_of[net] = len(ends) + position
+        if net.startswith("vss"):
+            start, end = spans.get(net, (low, high))
+            spans[net] = (min(start, low), max(end, high))
+    return spans, track_of, len(ends) + len(stack)
 
 
 def via1(cell, x, y, width):
@@ -534,18 +542,8 @@ def draw(layout):
             u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
 
-    # Cover the resistor row with met2 on vss up to the shield track above it. The spines that
-    # cross the row otherwise run along single return lines of the gain arrays' legs.
-    for index, row in enumerate(rows):
-        if row.kind != "r":
-            continue
-        spans, track_of, _ = plans[index + 1]
-        if track_of.get(SHIELD) != 0:
-            raise RuntimeError("the channel above the resistor row has no vss shield at its foot")
-        ty = track_y[index + 1][0]
-        u.box(top, "met2", 0.0, row.base + 0.3, row.width, ty + half)
-
     # Flank each pair's spines with vss, tied to every vss track they cross
+    vss_spines = {spines["vss"]: (bottom, max(crossings["vss"]))}
     for pair in PAIRS:
         walls = shield_spines(pair, spines)
         if not walls:
@@ -554,9 +552,22 @@ def draw(layout):
         high = max(max(crossings[net]) for net in pair)
         for sx in walls:
             u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+            vss_spines[sx] = (low, high)
             for ty, start, end in shields:
                 if low - 0.2 <= ty <= high + 0.2 and start <= sx <= end:
                     u.via2(top, sx, ty)
+
+    # Cover the resistor row with met2 on vss, tied to the vss spines that cross it. The spines
+    # would otherwise run along single return lines of the gain arrays' legs.
+    for row in rows:
+        if row.kind != "r":
+            continue
+        low, high = row.base + 0.3, row.base + row.height - 0.3
+        u.box(top, "met2", 0.0, low, row.width, high)
+        for sx, (start, end) in vss_spines.items():
+            if 0.5 < sx < row.width - 0.5 and start < low and end > high:
+                for y in (low + 1.0, (low + high) / 2, high - 1.0):
+                    u.via2(top, sx, y)
 
     return top
 
