@@ -25,7 +25,8 @@ RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
 PAIRS = [("sump", "sumn")]
 PAIRS += [(f"{array}.{leg}p{bit}", f"{array}.{leg}n{bit}") for array in ("xhall", "xcoil")
           for leg, bit in [("l", k) for k in range(6)] + [("lt", "")]]
-PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
+PAIRS += [(f"{array}.ap{bit}", f"{array}.an{bit}") for array in ("xhall", "xcoil") for bit in range(5)]
+PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn"), ("xcore.zp", "xcore.zn")]
 PAIR_GUARD = 1
 SHIELD = "vss~"
 
