@@ -27,6 +27,10 @@ PAIRS += [(f"{array}.{leg}p{bit}", f"{array}.{leg}n{bit}") for array in ("xhall"
           for leg, bit in [("l", k) for k in range(6)] + [("lt", "")]]
 PAIRS += [(f"{array}.ap{bit}", f"{array}.an{bit}") for array in ("xhall", "xcoil") for bit in range(5)]
 PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn"), ("xcore.zp", "xcore.zn")]
+
+# The summing nodes and the legs that switch onto them keep a free track and slot to their shields,
+# since every fF to vss there adds to the amplifier's noise gain.
+SPACED = {pair for pair in PAIRS if pair[0] == "sump" or ".l" in pair[0]}
 PAIR_GUARD = 1
 SHIELD = "vss~"
 
@@ -356,21 +360,22 @@ def plan_spines(channels, blocked, walls, low, high):
         last = max(max(used_in[net]) for net in group)
         crossed = [(left, right) for row, left, right in walls if first <= row < last]
         reach = 2 * (len(group) - 1)
+        guard = guard_of(tuple(group)) if reach else 0
+        margin = max(guard, 1)
 
         def allowed(slot):
             if not low <= slot <= high - reach:
                 return False
-            if any(t in taken for t in range(slot - 1, slot + reach + 2)):
+            if any(t in taken for t in range(slot - margin, slot + reach + margin + 1)):
                 return False
-            if any(first <= channel <= last for t in range(slot - 1, slot + reach + 2)
+            if any(first <= channel <= last for t in range(slot - margin, slot + reach + margin + 1)
                    for channel in blocked.get(t, ())):
                 return False
-            edges = (slot - PAIR_GUARD, slot + reach + PAIR_GUARD) if reach else (slot, slot)
+            edges = (slot - guard, slot + reach + guard)
             return not any(left - WALL_CLEAR < x * SLOT_PITCH < right + WALL_CLEAR
                            for left, right in crossed for x in edges)
 
         slot = next(s for step in range(100000) for s in (home + step, home - step) if allowed(s))
-        guard = PAIR_GUARD if reach else 0
         taken.update(range(slot - guard, slot + reach + guard + 1))
         for index, net in enumerate(group):
             spines[net] = u.snap((slot + 2 * index) * SLOT_PITCH)
@@ -381,7 +386,12 @@ def shield_spines(pair, spines):
     """The vss spines on either side of a pair's spines, in its guard slots."""
     if not all(net in spines for net in pair):
         return []
-    return [u.snap(spines[pair[0]] - PAIR_GUARD * SLOT_PITCH), u.snap(spines[pair[1]] + PAIR_GUARD * SLOT_PITCH)]
+    guard = guard_of(pair)
+    return [u.snap(spines[pair[0]] - guard * SLOT_PITCH), u.snap(spines[pair[1]] + guard * SLOT_PITCH)]
+
+
+def guard_of(pair):
+    return PAIR_GUARD + 1 if pair in SPACED else PAIR_GUARD
 
 
 def pack_tracks(pins, spines):
@@ -423,12 +433,15 @@ def pack_tracks(pins, spines):
     # which the other side's drops cross too.
     stack = []
     for index, pair in enumerate(reversed(present)):
-        stack += [f"{SHIELD}{index}", pair[0], pair[1]]
+        gap = [None] if pair in SPACED else []
+        stack += [f"{SHIELD}{index}"] + gap + list(pair) + gap
     stack.append("vss")
     walls = [x for pair in present for x in shield_spines(pair, spines)]
     low = min([spans[net][0] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
     high = max([spans[net][1] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
     for position, net in enumerate(stack):
+        if net is None:
+            continue
         track_of[net] = len(ends) + position
         if net.startswith("vss"):
             start, end = spans.get(net, (low, high))
@@ -544,7 +557,6 @@ def draw(layout):
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
 
     # Flank each pair's spines with vss, tied to every vss track they cross
-    vss_spines = {spines["vss"]: (bottom, max(crossings["vss"]))}
     for pair in PAIRS:
         walls = shield_spines(pair, spines)
         if not walls:
@@ -553,22 +565,9 @@ def draw(layout):
         high = max(max(crossings[net]) for net in pair)
         for sx in walls:
             u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
-            vss_spines[sx] = (low, high)
             for ty, start, end in shields:
                 if low - 0.2 <= ty <= high + 0.2 and start <= sx <= end:
                     u.via2(top, sx, ty)
-
-    # Cover the resistor row with met2 on vss, tied to the vss spines that cross it. The spines
-    # would otherwise run along single return lines of the gain arrays' legs.
-    for row in rows:
-        if row.kind != "r":
-            continue
-        low, high = row.base + 0.3, row.base + row.height - 0.3
-        u.box(top, "met2", 0.0, low, row.width, high)
-        for sx, (start, end) in vss_spines.items():
-            if 0.5 < sx < row.width - 0.5 and start < low and end > high:
-                for y in (low + 1.0, (low + high) / 2, high - 1.0):
-                    u.via2(top, sx, y)
 
     return top
 
