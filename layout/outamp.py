@@ -22,8 +22,17 @@ RAILS = {"n": "vss", "r": "vss", "p": "vdd"}
 # stacked p sides below and n sides above the first pair, over the same span, and their spines
 # stand two slots apart with no other spine near them. Any coupling that reaches one side alone
 # turns supply ripple into output.
-PAIRS = [("sump", "sumn"), ("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn")]
-PAIR_GUARD = 2
+PAIRS = [("sump", "sumn")]
+PAIRS += [(f"{array}.{leg}p{bit}", f"{array}.{leg}n{bit}") for array in ("xhall", "xcoil")
+          for leg, bit in [("l", k) for k in range(6)] + [("lt", "")]]
+PAIRS += [(f"{array}.ap{bit}", f"{array}.an{bit}") for array in ("xhall", "xcoil") for bit in range(5)]
+PAIRS += [("xcore.xp", "xcore.xn"), ("fbn", "fbp"), ("outp", "outn"), ("xcore.zp", "xcore.zn")]
+
+# The summing nodes and the legs that switch onto them keep a free track and slot to their shields,
+# since every fF to vss there adds to the amplifier's noise gain.
+SPACED = {pair for pair in PAIRS if pair[0] == "sump" or ".l" in pair[0]}
+PAIR_GUARD = 1
+SHIELD = "vss~"
 
 # placement and routing grid (um)
 GAP = 1.4
@@ -323,7 +332,8 @@ def plan_spines(channels, blocked, walls, low, high):
     """A met3 slot for every net that leaves its channel or is a port, nearest its pins' median.
 
     The pairs come first. A spine may not cross a row in walls (row index, left, right) within
-    its own span of channels, since MIM plates fill those rows on met3.
+    its own span of channels, since MIM plates fill those rows on met3, nor a met3 riser that
+    blocked holds by slot and channel.
     """
     used_in, xs_of = defaultdict(set), defaultdict(list)
     for index, pins in enumerate(channels):
@@ -336,7 +346,7 @@ def plan_spines(channels, blocked, walls, low, high):
     absent = [net for net in PORTS if net not in xs_of]
     if absent:
         raise RuntimeError(f"ports with no pin: {absent}")
-    taken = set(blocked)
+    taken = set()
     spines = {}
     groups = [list(pair) for pair in PAIRS if all(net in used_in for net in pair)]
     order = sorted(used_in, key=lambda net: (net not in PORTS, -len(used_in[net]), net))
@@ -350,25 +360,42 @@ def plan_spines(channels, blocked, walls, low, high):
         last = max(max(used_in[net]) for net in group)
         crossed = [(left, right) for row, left, right in walls if first <= row < last]
         reach = 2 * (len(group) - 1)
+        guard = guard_of(tuple(group)) if reach else 0
+        margin = max(guard, 1)
 
         def allowed(slot):
             if not low <= slot <= high - reach:
                 return False
-            if any(t in taken for t in range(slot - 1, slot + reach + 2)):
+            if any(t in taken for t in range(slot - margin, slot + reach + margin + 1)):
                 return False
+            if any(first <= channel <= last for t in range(slot - margin, slot + reach + margin + 1)
+                   for channel in blocked.get(t, ())):
+                return False
+            edges = (slot - guard, slot + reach + guard)
             return not any(left - WALL_CLEAR < x * SLOT_PITCH < right + WALL_CLEAR
-                           for left, right in crossed for x in (slot, slot + reach))
+                           for left, right in crossed for x in edges)
 
         slot = next(s for step in range(100000) for s in (home + step, home - step) if allowed(s))
-        guard = PAIR_GUARD if reach else 0
         taken.update(range(slot - guard, slot + reach + guard + 1))
         for index, net in enumerate(group):
             spines[net] = u.snap((slot + 2 * index) * SLOT_PITCH)
     return spines
 
 
+def shield_spines(pair, spines):
+    """The vss spines on either side of a pair's spines, in its guard slots."""
+    if not all(net in spines for net in pair):
+        return []
+    guard = guard_of(pair)
+    return [u.snap(spines[pair[0]] - guard * SLOT_PITCH), u.snap(spines[pair[1]] + guard * SLOT_PITCH)]
+
+
+def guard_of(pair):
+    return PAIR_GUARD + 1 if pair in SPACED else PAIR_GUARD
+
+
 def pack_tracks(pins, spines):
-    """Each net's span in the channel, the pairs on the lowest tracks, the rest packed by left edge."""
+    """Each net's span in the channel, the rest packed by left edge and the pairs stacked above them."""
     spans = {}
     for net, x, _, _, _ in pins:
         low, high = spans.get(net, (x, x))
@@ -377,19 +404,20 @@ def pack_tracks(pins, spines):
         if net in spines:
             spans[net] = (min(low, spines[net]), max(high, spines[net]))
 
-    # Stack the pairs as a mirror image about the first, each net over the span of either
+    # Give both nets of a pair the span of either
     present = [pair for pair in PAIRS if any(net in spans for net in pair)]
-    stack = [pair[0] for pair in reversed(present)] + [pair[1] for pair in present]
-    ends, track_of = [float("inf")] * len(stack), {}
     for pair in present:
         low = min(spans[net][0] for net in pair if net in spans)
         high = max(spans[net][1] for net in pair if net in spans)
         for net in pair:
             if net in spans:
                 spans[net] = (low, high)
-                track_of[net] = stack.index(net)
+
+    # Pack the other nets from the bottom
+    ends, track_of = [], {}
+    stacked = {net for pair in present for net in pair} | {"vss"} if present else set()
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        if net in track_of:
+        if net in stacked:
             continue
         free = [t for t, end in enumerate(ends) if low - TRACK_WIDTH - TRACK_SPACE > end]
         track = free[0] if free else len(ends)
@@ -397,7 +425,28 @@ def pack_tracks(pins, spines):
             ends.append(high)
         ends[track] = high
         track_of[net] = track
-    return spans, track_of, len(ends)
+    if not present:
+        return spans, track_of, len(ends)
+
+    # Stack the pairs at the top, the first pair highest, each between vss shields. Pins drop
+    # from the row above, so a pair's drops cross only its own partner and the pairs above it,
+    # which the other side's drops cross too.
+    stack = []
+    for index, pair in enumerate(reversed(present)):
+        gap = [None] if pair in SPACED else []
+        stack += [f"{SHIELD}{index}"] + gap + list(pair) + gap
+    stack.append("vss")
+    walls = [x for pair in present for x in shield_spines(pair, spines)]
+    low = min([spans[net][0] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
+    high = max([spans[net][1] for pair in present for net in pair if net in spans] + walls + [spines["vss"]])
+    for position, net in enumerate(stack):
+        if net is None:
+            continue
+        track_of[net] = len(ends) + position
+        if net.startswith("vss"):
+            start, end = spans.get(net, (low, high))
+            spans[net] = (min(start, low), max(end, high))
+    return spans, track_of, len(ends) + len(stack)
 
 
 def via1(cell, x, y, width):
@@ -432,8 +481,12 @@ def draw(layout):
         if row.kind in RAILS:
             pins += [(RAILS[row.kind], x, u.PIN_WIDTH, "met1", 0.05) for x in row.taps]
         channels.append(pins)
-    blocked = {round(x / SLOT_PITCH) + d for row in mim_rows + [dac_row] for _, x, _, _, _ in row.pins()
-               for d in (-1, 0, 1)}
+    blocked = defaultdict(set)
+    for index, row in enumerate(rows):
+        if row in mim_rows or row is dac_row:
+            for _, x, _, _, _ in row.pins():
+                for d in (-1, 0, 1):
+                    blocked[round(x / SLOT_PITCH) + d].add(index)
     walls = [(index, -EDGE, row.width) for index, row in enumerate(rows) if row.kind == "c"]
     spines = plan_spines(channels, blocked, walls, 1, int(width // SLOT_PITCH) - 1)
     plans = [pack_tracks(pins, spines) for pins in channels]
@@ -471,6 +524,7 @@ def draw(layout):
 
     # Drop every pin to its track and join the tracks to the spines
     crossings = defaultdict(list)
+    shields = []
     half = TRACK_WIDTH / 2
     for row, pins, (spans, track_of, _), ys in zip(rows, channels, plans, track_y):
         for net, x, pin_width, layer, lift in pins:
@@ -485,6 +539,9 @@ def draw(layout):
         for net, (low, high) in spans.items():
             ty = ys[track_of[net]]
             u.box(top, "met2", low - half, ty - half, high + half, ty + half)
+            net = net.split("~")[0]
+            if net == "vss":
+                shields.append((ty, low, high))
             if net in spines:
                 u.via2(top, spines[net], ty)
                 crossings[net].append(ty)
@@ -498,6 +555,19 @@ def draw(layout):
             u.box(top, "met3.pin", sx - PORT_WIDTH / 2, bottom, sx + PORT_WIDTH / 2, bottom + PORT_LENGTH)
             u.label(top, "met3.label", net, sx, bottom + PORT_LENGTH / 2)
         u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+
+    # Flank each pair's spines with vss, tied to every vss track they cross
+    for pair in PAIRS:
+        walls = shield_spines(pair, spines)
+        if not walls:
+            continue
+        low = min(bottom if net in PORTS else min(crossings[net]) for net in pair)
+        high = max(max(crossings[net]) for net in pair)
+        for sx in walls:
+            u.box(top, "met3", sx - SPINE_WIDTH / 2, low - 0.2, sx + SPINE_WIDTH / 2, high + 0.2)
+            for ty, start, end in shields:
+                if low - 0.2 <= ty <= high + 0.2 and start <= sx <= end:
+                    u.via2(top, sx, ty)
 
     return top
 
