@@ -15,9 +15,9 @@
 + v(xdut.xbias.ns1y)=2.4216e-09 v(xdut.xbias.ns2)=0.09034 v(xdut.xbias.ns2y)=2.4216e-09 v(xdut.xbias.ns3)=0.09034 v(xdut.xbias.ns3y)=2.4216e-09 v(xdut.xbias.nsd)=0.79371
 + v(xdut.xbias.nvd)=0.60541 v(xdut.xbias.nvdy)=0.066589 v(xdut.xbias.offall)=3.4204e-07 v(xdut.xbias.pg)=0.93796 v(xdut.xbias.vcasn)=1.26 v(xdut.xbias.vcasn_x)=1.26
 + v(xdut.xbias.vcasn_y)=1.3026e-07 v(xdut.xbias.vks)=0.013688 v(xdut.xbias.vpb)=1.017 v(xdut.xbias.vpb_x)=1.017 v(xdut.xbias.vpb_y)=1.8 v(xdut.xbias.vsu)=0.0040155
-+ v(xdut.xclamp.an)=0.99963 v(xdut.xclamp.ap)=0.99963 v(xdut.xclamp.well_5_5_193_78)=0.99962 v(xdut.xclamp.well_n88_5_193_78)=0.99962 v(xdut.xcore.cbn)=-1.3852e-115 v(xdut.xcore.cbp)=-1.3852e-115
-+ v(xdut.xcore.xbank_hall_bn0)=8.0959e-74 v(xdut.xcore.xbank_hall_bn1)=-2.1075e-73 v(xdut.xcore.xbank_hall_bn2)=3.5907e-73 v(xdut.xcore.xbank_hall_bn3)=-3.2231e-28 v(xdut.xcore.xbank_hall_bp0)=8.0959e-74 v(xdut.xcore.xbank_hall_bp1)=-2.1075e-73
-+ v(xdut.xcore.xbank_hall_bp2)=3.5907e-73 v(xdut.xcore.xbank_hall_bp3)=-3.2231e-28 v(xdut.xcore.xcin_mcm_src)=1.6187 v(xdut.xcore.xcin_mln_src)=1.6189 v(xdut.xcore.xcin_mlp_src)=1.6189 v(xdut.xcore.xcin_mnb_src)=0.11991
++ v(xdut.xclamp.an)=0.99963 v(xdut.xclamp.ap)=0.99963 v(xdut.xclamp.well_5_5_193_78)=0.99962 v(xdut.xclamp.well_n88_5_193_78)=0.99962 v(xdut.xcore.cbn)=-8.9881e-105 v(xdut.xcore.cbp)=-8.9881e-105
++ v(xdut.xcore.xbank_hall_bn0)=1.3571e-62 v(xdut.xcore.xbank_hall_bn1)=-3.1265e-62 v(xdut.xcore.xbank_hall_bn2)=3.798e-62 v(xdut.xcore.xbank_hall_bn3)=-1.2919e-28 v(xdut.xcore.xbank_hall_bp0)=1.3571e-62 v(xdut.xcore.xbank_hall_bp1)=-3.1265e-62
++ v(xdut.xcore.xbank_hall_bp2)=3.798e-62 v(xdut.xcore.xbank_hall_bp3)=-1.2919e-28 v(xdut.xcore.xcin_mcm_src)=1.6187 v(xdut.xcore.xcin_mln_src)=1.6189 v(xdut.xcore.xcin_mlp_src)=1.6189 v(xdut.xcore.xcin_mnb_src)=0.11991
 + v(xdut.xcore.xcin_mpib_src)=1.6203 v(xdut.xcore.xcin_mpnb_src)=1.6199 v(xdut.xcore.xcin_mtn_src)=0.11942 v(xdut.xcore.xcin_mtp_src)=0.11942 v(xdut.xcore.xcin_mtra_src)=0.11936 v(xdut.xcore.xcin_mtrb_src)=0.11936
 + v(xdut.xcore.xcin_mtsa_src)=0.11936 v(xdut.xcore.xcin_mtsb_src)=0.11936 v(xdut.xcore.xcin_nbias)=0.79546 v(xdut.xcore.xcin_ra)=0.47015 v(xdut.xcore.xcin_rb)=0.47015 v(xdut.xcore.xcin_sa)=0.46799
 + v(xdut.xcore.xcin_sb)=0.46799 v(xdut.xcore.xcin_sn)=0.48305 v(xdut.xcore.xcin_sp)=0.48305 v(xdut.xcore.xhall_fn)=0.49243 v(xdut.xcore.xhall_fp)=0.48918 v(xdut.xcore.xhall_mcm_src)=1.6202

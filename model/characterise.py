@@ -262,6 +262,8 @@ vgc5 gc5 0 {vdd*gb5}
 OFFSET_PINS = "\n".join(f"voc{bit} oc{bit} 0 {{vdd*ob{bit}}}" for bit in range(8))
 
 # The stages drive both gain arrays into summing nodes held at the common mode, as the amplifier's loop holds them.
+# With the amplifier drawn, its extraction holds the arrays only inside it, so the core deck loads the stages
+# with the arrays' schematic.
 CORE = """
 vibo ib_out 0 1.0
 vibd ib_dac 0 1.0
@@ -345,8 +347,17 @@ def offset_label(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
+def _load_arrays(netlist):
+    """The gain arrays' schematic, where the netlist holds them only inside a drawn amplifier."""
+    text = Path(netlist).read_text(errors="replace").lower() if Path(netlist).is_file() else ""
+    if ".subckt garray6" in text:
+        return []
+    return [f'.include "{ROOT / "cells" / "garray6.spice"}"']
+
+
 def core_deck(header, netlist, temperature, vdd, corner_code, gain_code):
     lines = _preamble("Core characterisation", header, netlist, temperature, vdd)
+    lines += _load_arrays(netlist)
     lines.append(f".param {_bits('fb', 4, corner_code)}")
     lines += [REFERENCE, CODE_PINS,
               CORE.format(hall_pins=_tied(HALL_TIED_CODE), coil_pins=_tied(gain_code)),
