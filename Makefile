@@ -25,8 +25,17 @@ layout:
 picture: layout
 	$(PYTHON) layout/picture.py $(DRAWN)
 
+# Every configuration runs side by side, each into its own log, because they share no file.
 signoff:
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/logs && rm -f build/logs/signoff-*.rc
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config (build/logs/signoff-$$name.log)"; \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 channel: layout
 	signoff sim signoff/ortblend.toml trim --corner tt

@@ -402,10 +402,20 @@ the kit's models and the sign-off command's help, added M1 to M5.
    * - M4
      - The clamp's ESD diode wrappers are not extracted by Magic, so LVS of a drawn clamp would fail.
      - blocks
-     - Taken up with the drawing of the clamp in the next work.
-     - Not run yet.
+     - One diode of each candidate went through extraction and an operating point at ss_cold and ff_hot.
+       The plain pd2nw diode, whole or split, and its lvt and hvt variants stall or settle wrong; the plain
+       pw2nd diode solves. The clamp uses pw2nd diodes to vss and, for every p+ junction, a pfet with gate,
+       source and drain on the anode and its well as the cathode, one gate a junction. The series resistors
+       are 16 segments of 5 um (0.48 mA/um at the record's 38.1 mA). The failure notes give the trials.
+     - LVS of the drawn clamp, its own gate-margin row at five corners, and the clamp row on its extraction.
    * - M5
      - Code and enable pins drive gates alone, and signoff runs no antenna rules.
      - degrades
-     - Taken up with the drawing of the leaves in the next work.
-     - Not run yet.
+     - A 0.25 to 1 um2 pw2nd diode on every code and enable pin of every leaf, in the schematic and the layout:
+       fc0 to fc3 (core), gc0 to gc5 and en (output amplifier), oc0 to oc7 (offset DAC), en and en_y (bias).
+       make layout runs the kit's Magic antenna script on every drawn leaf and counts its violations, which
+       found three on the core's code buses before the diodes. The signal and bias nets that drive gates
+       alone inside a leaf (hp, hn, vcm, cmi) are driven by other leaves' diffusion once assembled and have
+       no diode. No LEF exists yet, so antenna areas wait for the assembled macro.
+     - The antenna check in make layout, zero violations on every leaf. The macro's check waits for its
+       assembly, with a tool row in signoff/pending.

@@ -93,17 +93,33 @@ The headroom bench now prints every listed device's margin at every corner, not 
 
 signoff/pending holds the check that signoff cannot make (the two MIM rules, with the own check that stands in), the sensitivity drift row, the coil gates' excursion for 100 to 300 ns edges at ss_cold, the crosstalk bench on the assembled macro's extraction (design review, finding F4), and the two listed misses of the trim procedure's own tests on random synthetic parts. The datasheet is doc/datasheet.md.
 
-## Drawn core
+## Drawn blocks
 
-The gm-C core (gmc_core) is drawn by layout/gmc_core.py, a klayout.db script that writes build/gds/gmc_core.gds from the kit's layers, and no GDS is committed. It measures 682.22 by 759.95 um, 0.518 mm2 (signoff's gmc_core.area_um2), taller than before the share by the wider sense, feedback and input devices and the longer Hall loads. A device wider than 20 um is drawn as fingers of at most 20 um. The capacitor array sits above the two gm-C stages, on one vertical axis.
+Every leaf of the channel is drawn by its own klayout.db script in layout/, which places the unit devices of layout/units.py in the order its matching needs, writes that order out as a plan in the script, and draws each net's wires. `make layout` runs the scripts into build/gds (no GDS is committed), checks the kit's two MIM rules that signoff's deck leaves out (layout/check_capm.py), and runs the kit's Magic antenna script on every leaf (layout/antenna.py, which counts the violations that the kit's script leaves unprinted). signoff checks each leaf against the kit's KLayout deck and Magic's full rules, matches it in netgen against its schematic in cells/, and extracts its capacitance, and every channel and two-axis bench in signoff/ortblend.toml simulates those extractions. Each leaf also has its own configuration, signoff/NAME.toml, with the locked corners of every drawn block and one row on the leaf alone.
+
+LEAF_TABLE
+
+The offset DAC is drawn as its own cell and placed inside the output amplifier, whose layout holds both gain arrays and the DAC, so the channel simulates the amplifier's extraction with the DAC in it. The DAC's own configuration checks the same cell alone.
+
+| Leaf | Matching |
+|---|---|
+| gmc_core | Capacitor array in common centroid with a dummy ring, input pairs as cross-coupled quads, degeneration resistors interdigitated on the axis |
+| outamp | Input pair as a cross-coupled quad, loads, sinks and CMFB devices interdigitated with end dummies, both gain arrays and Rf in one resistor block with p and n units interleaved and dummies at the ends, Miller MIM units interleaved between p and n, differential nets routed as mirror pairs between vss shields |
+| offdac | Source units in common centroid (bit 6 on a checkerboard, each smaller bit on a pattern symmetric about the centre), the reference diode's rows on both sides of the bits, the bus and its leakage copy on matched tracks over vss shields |
+| bias | Every mirror unit of both channels and the share's units in one common-centroid row with end dummies, x and y interleaved, cascodes and the VCM legs in the next tier |
+| coil_clamp | The p and n lines as mirror images about the axis, each junction in its own guard ring, series resistors as 16 segments of 5 um and wires of at least 6 um of met3 and met4 for the record's 38.1 mA |
 
 ![Drawn gm-C core](doc/gmc_core_layout.png)
+![Drawn output amplifier](doc/outamp_layout.png)
+![Drawn offset DAC](doc/offdac_layout.png)
+![Drawn bias](doc/bias_layout.png)
+![Drawn coil protection](doc/coil_clamp_layout.png)
 
-The picture is made by layout/picture.py (`make picture`) from the drawn core.
+The pictures are made by layout/picture.py (`make picture`) from the drawn leaves.
 
-The array holds the Hall and coil capacitors (15 units each), the Hall trim bank (30 units) and the coil copy of its bit 3 (16 units), all 39.38 um MIM units, in an 11 by 7 grid in common centroid, with a ring of 40 dummy units. Each group's centroid is on the array's centre, and the bottom plates alternate between the p and n sides. Top plates are routed on met5 and bottom plates on met2 in a channel beside each column, and the bank switches sit in a row below the array, so nothing but substrate lies under a unit. The Hall OTA sits left of the axis and the coil input OTA right of it, with their devices placed as mirror images (their wiring is not mirrored). The loss OTA takes the mirror places of the Hall OTA's feedback pair. The input pairs are cross-coupled quads, and the degeneration resistors of the two stages are interdigitated on the axis with a dummy segment at each end (the input ones as D A B B A D, the feedback and loss ones as D ABBA ABBA ABBA D). Every current-source unit of the schematic is one drawn device, with dummies at the row ends. Well and substrate taps lie inside the block, vss is its only ground, and every port is labelled on metal in the top cell.
+The array holds the Hall and coil capacitors (15 units each), the Hall trim bank (30 units) and the coil copy of its bit 3 (16 units), all 39.38 um MIM units, in an 11 by 7 grid in common centroid, with a ring of 40 dummy units. Each group's centroid is on the array's centre, and the bottom plates alternate between the p and n sides. Top plates are routed on met5 and bottom plates on met2 in a channel beside each column, and the bank switches sit in a row below the array, so nothing but substrate lies under a unit. The Hall OTA sits left of the axis and the coil input OTA right of it, with their devices placed as mirror images (their wiring is not mirrored). The loss OTA takes the mirror places of the Hall OTA's feedback pair. A device wider than 20 um is drawn as fingers of at most 20 um.
 
-signoff checks the core with the kit's KLayout deck and Magic's full rules (zero errors), matches it in netgen against cells/gmc_core.spice, and extracts its capacitance, which every channel bench then simulates in place of the schematic. The kit's two MIM rules that its deck leaves out (capm.6 and capm.10) are checked by layout/check_capm.py in `make layout`. signoff/gmc_core.toml also holds the core's own row: at fc = 8 the coil corner over the Hall corner stays within 0.9 to 1.1 over 30 mismatch samples, measured by benches/gmc_core.spice on the extracted core.
+Every code and enable pin of a leaf carries a small pw2nd antenna diode, in its schematic and its layout (fc0 to fc3, gc0 to gc5, en, oc0 to oc7 and en_y). signoff runs no antenna rules, which signoff/pending lists as a tool item with the antenna check in `make layout` in its place.
 
 ## Model
 

@@ -99,6 +99,28 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Trim record past its step.** The trim record's writer still read the 1 A step on a grid from 0 to 80 us with the edge at 20 us, after the trim bench's step had been moved to start at 5 us and stop at 45 us, so every corner of the record failed ("the grid 0 to 80 runs past the record 0 to 45", and ff_hot never settled to 1% within 40 us). The writer now takes the step window from the trim bench, and the step runs to 85 us, so the 1% settling has 80 us after the edge.
 - **Headroom list after a unit was removed.** The headroom bench named xbias.xms6, the share output of the offset code, after the offset code went back to iref, and a whole signoff run of the channel before the CI run gave no headroom figure at any corner. The list now names the bias devices that remain.
 
+## Drawn leaves
+
+- **Short gates with touching pins.** The unit drawing put the source, gate and drain pins of a 0.15 um gate 0.23 um apart, so their met1 overlapped and a drawn inverter would have shorted its input to its output. A gate shorter than 0.52 um now keeps its contacts far enough out for the three pins to sit 0.415 um apart at the bottom edge. The core has no such device and its geometry did not change.
+- **Offset DAC ports in one net.** The DAC's port pins were 1.0 um wide at a 0.8 um pitch, so they merged at the top edge and LVS found every port on one net. The port risers are now 2.0 um apart.
+- **Implant gaps between small devices.** Logic devices 0.6 um apart left 0.35 um between their implants, under the 0.38 um rule (KLayout nsdm.1 and psdm.1). They are 0.7 um apart.
+- **Supply rejection lost to the DAC's bus.** In the first drawn DAC the bus ran beside the gate lines of the bit rows, and it reached them and vdd with about 119 fF more than its leakage copy reached vdd. The bus joins one summing node through the sign switch, so on the extracted amplifier the supply rejection at tt fell to 35.2 dB at 100 kHz and 16.3 dB at 1 MHz (psrr bench, no mismatch). The bus and its copy now run on the top track of their rows over a vss shield, the summing nodes' risers sit between vss and each other, away from ib, and one copy row runs its copy four slots above a vdd track, which makes up the gate lines' remaining few fF. At code 0 the supply-following capacitance of the two summing sides now differs by 1.8 fF (extracted DAC), and the channel read 54.1 and 37.1 dB at tt before the amplifier's own routing was balanced.
+- **Faults that stopped at the schematic.** Five planted faults patch the bias or the output amplifier schematic. Once those leaves have layout keys the benches simulate the layout's extraction, and the patch no longer reached the simulation: share_startup_off read a wake-up amplitude of 0.9999 at ss_cold and passed. Each of them now rebuilds its leaf's layout, whose script reads the patched schematic, and the rebuilt layout still matches it.
+- **The kit's antenna script prints nothing.** libs.tech/magic/check_antenna.py leaves Magic's findings in feedback areas and prints no count, so a 3000 um met1 wire on a 0.15 um gate passed it in silence. layout/antenna.py repeats its steps in debug mode and counts the violations it prints. The core then showed three, on the trim code buses (ratios 424 to 1357 on met3 against 400), which its antenna diodes removed.
+
+- **Bias resistor heads.** Drawing each long bias resistor as four segments of at most 30 um added three heads of about 300 Ohm each, which follow neither temperature nor the resistor corner, and LVS lets the body shrink by only 1% to make up for them. VCM rose about 6 mV and the drift at ss_hot went from -1.72% to -1.77%. Two segments of at most 60 um give -1.719%.
+- **VCM legs shorted through MIM leads.** The first bias drawing crossed the two MIM units' met4 leads, and LVS found vcm and vcm_y shorted. The units are now stacked beside the tiers, each lead at its own height.
+- **A plan slip that nothing sees.** Swapping two units between twin branches of the bias keeps every unit count, so neither LVS nor the branch currents show it; only the script's centroid test does. The planted fault therefore moves a Hall unit to the loss branch, which LVS catches.
+- **Clamp junctions that ngspice cannot solve.** The kit's plain junction diodes put a series conductance of area/rs (about 7e11 S for 400 um2) on the line, so the line's own 1.6e-3 S is lost to rounding and the operating point stalls or settles at -0.066 V. Splitting the diode, KLU and the lvt and hvt variants do the same. The n+ diodes to vss solve, because their series node sits on vss. The p+ junctions are drawn as pfets with gate, source and drain on the anode and the well as cathode, which Magic extracts and ngspice solves.
+- **Zero-area fingers.** With several gates on one anode net, Magic puts the net's whole diffusion on one finger and writes as=0 for the others, and BSIM4 then makes those junctions about 1.7e6 times too strong (an 8-finger clamp read 451 mV at ss_cold against 277 mV on its schematic). Each junction is one gate, and each anode net carries one junction, so the vdd clamp moved from the lines to the gates.
+- **Clamp bench probing device names.** Extraction renumbers devices, so the clamp bench now takes the line current from the fixture's 10 Ohm and the resistor power from the line voltages, and prints the supply current's swing in place of the rail currents.
+- **Clamp record past signoff's figure list.** signoff shows 30 figures of a run and no more, and the first record run could not read the rest. The bench prints 26.
+- **Timestep too small on a reversal.** At ff_cold the 200 ns reversal stalled at the inner nodes of the junction strings, which have no path but leakage, and the measures ran on the 1.09 us that existed. The clamp bench sets rshunt = 1e12, 1 pA per volt.
+- **Amplifier phase margin and noise lost to wiring.** With 8 um feedback capacitors the extracted amplifier gave 58.1 degrees of differential phase margin at tt (71.1 on the schematic) and 356.7 uV of noise at ss_hot, because each summing node carries about 460 fF of wiring and the array resistors their own distributed capacitance. The feedback capacitors are 11 um a side.
+- **Amplifier supply rejection lost to one-sided routing.** The first routing put nets on whichever track was free, so sumn ran beside xp for the whole channel (20 fF). With the DAC's coupling deleted from the netlist, 49.6 and 32.2 dB remained at tt. Shielding each channel's differential tracks with vss first made 1 MHz worse (27.8 dB), because the supply coupling on sumn had been cancelling part of the leg nodes' own: the arrays' leg nodes, routed like ordinary nets, carried up to 45 fF of supply-side imbalance, and through the on switches they count as much as the summing nodes. Every mirror pair of nets (summing nodes, leg and series nodes, xp/xn, the feedback and output nets, the Miller nodes) is now routed as one, at the top of its channel between vss shields, with vss spines beside each pair's spines, so each side's pin drops cross the same tracks. With the balanced DAC that gives 57.4 and 47.3 dB at tt, 54.4 and 43.6 dB worst over 30 samples, and 57.0 and 45.8 dB at ss_hot (psrr bench, extracted amplifier).
+- **A met2 cover over the resistor row raised the noise.** Covering the resistor row with vss met2 under the crossing spines lifted 1 MHz to 48.1 dB, but added capacitance to ground along every resistor, which raised the amplifier's noise gain and took the noise at ss_hot to 353.4 uV against 350. The cover is gone, and the summing and leg pairs keep a free track to their shields, which leaves 349.5 uV.
+- **MIM spacing and plates.** Via pads 1.24 um above a MIM row broke the 1.34 um rule, and spines run through the MIM row shorted the DAC's ports to vdd and vss through the plates. The MIM rows keep a 2 um gap, and spines that cross them pass beside them.
+
 ## CI time
 
 - **Nodesets that held the codes.** The first generated nodesets set every node of the typical operating point, the code logic's among them (the coil array's bit drivers and the offset code's bit and gate nodes). At any other code such a nodeset holds its node against the driver, and the operating point fell back to gmin stepping, about 1800 Newton iterations on the channel: every trim capture after the first (the offset code moves after the reference capture), the noise run at code -127, the offset bench at a negative code, the wake-up run with en low, and 8 of the 10 decks of the two-axis trim. benches/nodesets.py now also solves the fixture with every gain and corner bit flipped and the offset code at -127 and at +127, and leaves out each node that those move by more than 0.2 V (21 nodes of each channel). The trim at ss_hot then reaches each of its 9 operating points in about 15 iterations, where 8 of them took about 1800.
