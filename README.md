@@ -97,7 +97,15 @@ signoff/pending holds the check that signoff cannot make (the two MIM rules, wit
 
 Every leaf of the channel is drawn by its own klayout.db script in layout/, which places the unit devices of layout/units.py in the order its matching needs, writes that order out as a plan in the script, and draws each net's wires. `make layout` runs the scripts into build/gds (no GDS is committed), checks the kit's two MIM rules that signoff's deck leaves out (layout/check_capm.py), and runs the kit's Magic antenna script on every leaf (layout/antenna.py, which counts the violations that the kit's script leaves unprinted). signoff checks each leaf against the kit's KLayout deck and Magic's full rules, matches it in netgen against its schematic in cells/, and extracts its capacitance, and every channel and two-axis bench in signoff/ortblend.toml simulates those extractions. Each leaf also has its own configuration, signoff/NAME.toml, with the locked corners of every drawn block and one row on the leaf alone.
 
-LEAF_TABLE
+| Leaf | Script | Size | Area | Wiring | Own row, on the leaf alone | Limit | Worst, extracted |
+|---|---|---|---|---|---|---|---|
+| gmc_core | layout/gmc_core.py | 682.22 x 759.95 um | 0.518 mm2 | 22.2 pF | coil corner over Hall corner at fc = 8, 30 mismatch samples | 0.9 to 1.1 | 1.0136 (tt sample 24) |
+| outamp (with both garray6 and offdac) | layout/outamp.py | 260.06 x 812.47 um | 0.211 mm2 | 17.9 pF | coil-input gain at gc = 0 and 63 against the drawn resistor units, every corner | -3 to +0.5% | -2.42% (ff_hot) |
+| offdac | layout/offdac.py | 191.87 x 286.75 um | 0.055 mm2 | 7.05 pF | largest step between neighbouring codes, 30 mismatch samples | at most 2 LSB | 1.705 LSB (tt sample 7) |
+| bias | layout/bias.py | 847.85 x 123.20 um | 0.105 mm2 | 2.97 pF | worst branch of channel x over its twin in y, 30 samples at every corner | 0.985 to 1.015 | 0.9912 (ff_cold sample 18) |
+| coil_clamp | layout/coil_clamp.py | 216.00 x 470.19 um | 0.102 mm2 | 1.89 pF | gate margin on the 50 ns edge, clamp alone, every corner | at least 100 mV | 234.3 mV (ss_cold) |
+
+Sizes are the bounding boxes of the written GDS, and area and wiring are signoff's figures (NAME.area_um2, NAME.wiring_fF). Every row and figure in this table comes from the CI run named under Results, in which each leaf's configuration ended SIGNOFF PASS (DRC clean in the kit's KLayout deck and Magic's full rules, LVS match, its row met). The gain arrays and the offset DAC are not leaves of signoff's library: the output amplifier's layout holds them, and its extraction carries them into every channel bench.
 
 The offset DAC is drawn as its own cell and placed inside the output amplifier, whose layout holds both gain arrays and the DAC, so the channel simulates the amplifier's extraction with the DAC in it. The DAC's own configuration checks the same cell alone.
 
@@ -178,7 +186,7 @@ These figures come from the CI runs of commits 40e250d and 6c1fc54. The flow's d
 
 ## Using it
 
-The tools must be on the path: ngspice 45 with its d_cosim code model, OpenVAF, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module (and matplotlib for the datasheet plots), the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. The trim register also needs Icarus Verilog, Yosys, OpenROAD, OpenSTA and KLayout, with OpenROAD-flow-scripts under `FLOW_HOME`. signoff is required: it runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+The tools must be on the path: ngspice 45 with its d_cosim code model, OpenVAF, Magic and netgen (which signoff runs), Python 3.11 with NumPy, pytest and the klayout module (and matplotlib for the datasheet plots), the SKY130 kit (sky130A) under `PDK_ROOT`, and `signoff`, the sign-off command. The trim register also needs Icarus Verilog, Yosys, OpenROAD, OpenSTA and KLayout, with OpenROAD-flow-scripts under `FLOW_HOME`. signoff is required: it runs every bench at every corner, checks each drawn leaf's DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 On a fresh clone, two commands do the main work. To draw the core (build/gds/gmc_core.gds), check the two MIM rules that signoff's deck leaves out, and then trim the channel at tt and print its response and step figures, run
 
@@ -186,7 +194,7 @@ On a fresh clone, two commands do the main work. To draw the core (build/gds/gmc
 make channel
 ```
 
-To run the tests, which are the unit tests of the measurements, the trim procedure, the MIM check and the logic and flow benches' report readers, then the layout, then `signoff run` on each configuration in signoff/ (the channel and the drawn core), run
+To run the tests, which are the unit tests of the measurements, the trim procedure, the MIM check and the logic and flow benches' report readers, then the layout, then `signoff run` on each configuration in signoff/ (the channel and each drawn leaf, side by side, each into build/logs), run
 
 ```
 make check
@@ -271,12 +279,12 @@ The trim runs once per part at 27 C and 1.8 V and drives a tone on the primary c
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: bias, coil_clamp, ota_hall, ota_deg, capbank4, gmc_core, garray6, offdac, outamp and the top levels ortblend and ortblend_xy |
-| layout/ | the klayout.db script of the drawn core: unit devices, the gm-C stages, the capacitor array and their assembly, with the MIM rule check and the picture |
+| layout/ | one klayout.db script for each drawn leaf (gmc_core with its stages and capacitor array, outamp, offdac, bias, coil_clamp) on the unit devices of units.py, with the MIM rule check, the antenna check and the pictures |
 | benches/ | ngspice decks, the bench sensors, the channel fixture, the core's own bench, the record benches, the trim and model benches, short post scripts with the loop-gain and start-up measurements, the headroom bench and the crossings runner |
 | records/ | the records runner, the records on the model and the datasheet plots |
 | trim/ | the trim procedure, its measurements and its device back ends |
 | model/ | the Verilog-A model of the channel and its characterisation from block runs |
-| signoff/ | the configurations of the channel and of the drawn core, the copies of the locked limits, the crossings and records configurations and pending |
+| signoff/ | the configurations of the channel and of each drawn leaf, the copies of the locked limits, the crossings and records configurations and pending |
 | rtl/ | the trim register in SystemVerilog |
 | tb/ | the trim register's testbench, its reset test and the logic bench |
 | flow/ | the trim register's ORFS configuration, constraints, timing script and the flow bench |

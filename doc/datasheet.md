@@ -63,31 +63,34 @@ The coil's mutual inductance may lie anywhere within +-30% of nominal, and the t
 
 ## Absolute maximum ratings
 
-A short circuit in the motor drive steps the primary current by about 10 A in some tens of ns, and the coil then delivers M di/dt, 17.6 V for a 50 ns raised-cosine edge with the coil 30% above nominal. Each coil input passes through its own protection cell (cells/coil_clamp.spice) on its way to the coil input pair. A 1 kOhm res_high_po in each line limits the current, the kit's ESD diodes clamp each line to vdd and vss, two diodes in series each way clamp the lines to each other, and a 1.6 kOhm resistor in each line with 9.3 pF across the gates holds the gates back for the length of the edge. The cell adds a pole near 5 MHz to the coil path and about 0.5 uV to the output noise (noise bench at ss_hot, before and after).
+A short circuit in the motor drive steps the primary current by about 10 A in some tens of ns, and the coil then delivers M di/dt, 17.6 V for a 50 ns raised-cosine edge with the coil 30% above nominal. Each coil input passes through its own protection cell (cells/coil_clamp.spice, drawn by layout/coil_clamp.py) on its way to the coil input pair. A 1 kOhm res_high_po in each line (16 segments of 5 um in parallel) limits the current, n+ junction diodes clamp each line to vss, p+ junctions clamp each gate to vdd, two p+ junctions in series each way clamp the lines to each other, and a 1.6 kOhm resistor in each line with 9.3 pF across the gates holds the gates back for the length of the edge. Each p+ junction is drawn as a pfet with its gate, source and drain on the anode and its well as the cathode, because the kit's plain p+ diode cannot be solved on a line by ngspice and its ESD variant is not extracted by Magic (design review M4).
 
-The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 0.3 V. They come from the clamp bench (a 10 A step of primary current with the coil at 1.3 times its nominal M) and from the clamp record, which repeats it with the edge from 20 to 500 ns at the five corners. Both simulate the clamp, bias and output amplifier from their schematics and the core from its extracted layout.
+The ratings below keep the coil input pair's gates within vss - 0.3 V and vdd + 0.3 V. They come from the clamp bench (a 10 A step of primary current with the coil at 1.3 times its nominal M) and from the clamp record, which repeats it over edges of 20 to 500 ns, steps of +10 A and -10 A and full-scale reversals from -10 A to +10 A, at ss_cold and ff_cold, the corners where the gates come closest to their limits. The record simulates the drawn clamp from its extraction.
 
 | Rating | Value | Worst corner | Source |
 |---|---|---|---|
-| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 111.8 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record, and the clamp row of the CI run |
-| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 398 mV to spare, series resistors beyond the range of the kit's model (see below) | ss_cold | clamp record |
-| Coil EMF held for any length of time | 1.75 V (31.4 A/us at 1.3 times M, 40.8 A/us at nominal M), 36 mV to spare | ss_cold | clamp record, 500 ns edge |
-| 10 A step, edge of 100 to 300 ns (coil EMF 2.9 to 9 V) | not held, up to 108 mV beyond vdd + 0.3 V | ss_cold | clamp record |
-| Peak clamp current into vdd and out of vss | 0.64 mA (20 ns edge), 0.084 mA (50 ns edge) | ss_cold | clamp record |
+| 10 A step, 50 ns raised-cosine edge (314 A/us at its steepest), coil EMF 17.8 V | gates held, 160.8 mV to spare | ss_cold | clamp record, and the clamp row of the CI run |
+| 10 A step, 20 ns edge (785 A/us at its steepest), coil EMF 67 V | gates held, 355.1 mV to spare | ss_cold | clamp record |
+| Full-scale reversal, 50 ns edge | gates held, 71.5 mV to spare | ss_cold | clamp record |
+| 10 A step, 500 ns edge | gates held, 61.6 mV to spare | ss_cold | clamp record |
+| 10 A step, edge of 200 to 300 ns | not held, up to 24.1 mV beyond vdd + 0.3 V | ss_cold | clamp record |
+| Full-scale reversal, edge of 100 to 500 ns | not held, up to 86.8 mV beyond vdd + 0.3 V (200 ns) | ss_cold | clamp record |
+| Full-scale reversal, 20 ns edge (about 1570 A/us at its steepest, 132 V of EMF) | not held, 338.1 mV beyond vdd + 0.3 V | ff_cold | clamp record |
 | Largest linear di/dt, THD at -40 dBc, 300 kHz | 14.5 A/us | ff_cold | model linearity record (see Limits of operation) |
 
-At every other corner the gates stay in range for every edge from 20 to 500 ns, with at least 206 mV to spare. Only at -40 C and 1.62 V does an edge of 100 to 300 ns leave the gates out of range. Such an edge gives a few volts of EMF for longer than the gate filter holds, and the clamp across the lines then sets the gates at about VCM plus 1.05 V, while the limit there is VCM plus 0.92 V. If your drive's fault edges can be that slow while the part sits at -40 C and 1.62 V, choose a coil whose EMF stays below 1.75 V for them. This case stays on the list of open items (signoff/pending).
+Steps of -10 A give the same margins as +10 A within 1 mV. At ff_cold every step and every reversal of 50 ns or slower is held with at least 163.8 mV to spare. The slower edges at -40 C and 1.62 V give a few volts of EMF for longer than the gate filter holds, and the junctions across the lines then set the gates just above the limit. The 20 ns reversal drives each junction through its model's fixed body resistance (about 25 Ohm a junction). These cases stay on the list of open items (signoff/pending).
 
-The rail clamps' currents are small because the current driven by the coil does not go to the rails. It flows through the series resistor of one line, through the diodes across the lines (and, while the gates move, the gate filter) and back through the series resistor of the other line, so both resistors carry the same current and the rail diodes take at most 2.2% of it (ss_cold, 20 ns edge). The table below gives that current and, for each series resistor, its peak power (current times voltage, over the kit's head and body together) and its energy (the power integrated from 0.1 us before the edge to 2 us after its start). The figures come from the clamp record at the five corners, with the clamp, bias and output amplifier simulated from their schematics and the core from its extracted layout. The current is highest at ff, where the resistors sit at their low end (848 Ohm at ff_cold against 1018 Ohm at tt, taken as peak power over the square of peak current).
+The current driven by the coil flows through the series resistor of one line, through the junctions across the lines and back through the other line's resistor. The clamp record gives that current and each series resistor's peak power and energy (ff_cold, where the resistors sit at their low end):
 
-| Edge of the 10 A step | Peak current in each series resistor | Peak power in each series resistor | Energy in each series resistor |
+| Case | Peak current in each series resistor | Peak power in each series resistor | Energy in each series resistor |
 |---|---|---|---|
-| 20 ns (coil EMF 67 V) | 37.2 mA (ff_cold), 31.7 mA at tt | 1.17 W (ff_cold), 1.02 W at tt | 12.7 nJ (ff_cold), 11.7 nJ at tt |
-| 50 ns (17.8 V) | 9.08 mA (ff_cold), 7.77 mA at tt | 71.2 mW (ff_hot), 61.5 mW at tt | 1.85 nJ (ff_hot), 1.58 nJ at tt |
-| 100 ns (9.0 V) | 4.06 mA (ff_hot), 3.48 mA at tt | 15.2 mW (ff_hot), 12.3 mW at tt | 0.69 nJ (ff_hot), 0.54 nJ at tt |
-| 200 to 500 ns (4.4 V or less) | 1.66 mA or less (ff_hot) | 2.53 mW or less (ff_hot) | 0.21 nJ or less (ff_hot) |
+| 10 A step, 20 ns edge (coil EMF 67 V) | 38.1 mA | 1.17 W | 13.2 nJ |
+| 10 A step, 50 ns edge (17.8 V) | 9.41 mA | 72.9 mW | 1.86 nJ |
+| 10 A step, 100 ns edge (9.0 V) | 4.12 mA | | |
+| Full-scale reversal, 50 ns edge | 20.0 mA | 330 mW | 8.49 nJ |
+| Full-scale reversal, 20 ns edge | 77.3 mA | 4.86 W | 54.7 nJ |
 
-The kit's documents give no pulse current, current density, power or energy rating for res_high_po, for its contacts or for the diodes in the cell. The only limit found is in the SkyWater SKY130 Process Design Rules, Device Details, section P+ poly precision resistors, which gives the range where the resistor's SPICE model is valid: 0 to 5.0 V across the resistor and currents up to 500 uA per um of width, with 100 uA/um or less preferred. The series resistors are 5 um wide, so that range ends at 2.5 mA (0.5 mA preferred). Edges of 100 ns and faster drive the resistors beyond that current (7.4 mA/um at a 20 ns edge at ff_cold), and edges of 50 ns and faster also beyond that voltage (about 33 V across each resistor at the peak of a 20 ns edge, its peak power over its peak current), so the figures for those edges extrapolate the model. The same section says that the slot licons dominate the head resistance, but it states no current for them. Section Diodes of the same document gives only 0 to 5.0 V as the range of the diode models and the e-test breakdown voltages, with no forward or pulse current, and it does not describe the ESD variants that the cell uses (diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd). The kit's installed model and technology files state no such rating either. The ratings above for edges of 100 ns and faster therefore speak for the gates only. Whether the series resistors, their contacts and the diodes across the lines (5 um squares, which carry nearly all of the line current at these edges) withstand such pulses is established neither by the kit nor by the simulation.
+The kit's documents give no pulse current, current density, power or energy rating for res_high_po, its contacts or its junctions. The only limit found is in the SkyWater SKY130 Process Design Rules, Device Details, section P+ poly precision resistors, which gives the range where the resistor's SPICE model is valid: 0 to 5.0 V across the resistor and currents up to 500 uA per um of width. The series resistors are 80 um wide in all, so the 38.1 mA of a 20 ns step is 0.48 mA/um, inside that range, while the 20 ns reversal (0.97 mA/um) and the voltage across each resistor at edges of 50 ns and faster lie beyond it. The line current runs on at least 6 um of met3 and met4, with at least 80 vias at every change of layer. The ratings for edges of 50 ns and faster speak for the gates only: whether the resistors, their contacts and the junctions withstand such pulses is established neither by the kit nor by the simulation.
 
 ## Electrical characteristics
 
@@ -268,9 +271,22 @@ LOADED is 1 while the register is locked, if all six codes (GAIN, CORNER, OFFSET
 
 ## Layout
 
-The gm-C core is drawn in common centroid, 682.22 by 759.95 um. The capacitor array with its trim bank sits above the two gm-C stages, whose input pairs are cross-coupled quads placed as mirror images on either side of the axis. The bias, the output amplifier and the coil protection are not drawn yet.
+Every leaf of the channel is drawn, and every figure in this datasheet that names a CI run comes from the channel simulated on the leaves' extracted layouts (capacitance only). The leaves are not yet assembled into the macro, so the wiring between them is ideal in those runs.
+
+| Leaf | Size | Area |
+|---|---|---|
+| gm-C core | 682.22 x 759.95 um | 0.518 mm2 |
+| Output amplifier, with both gain arrays and the offset DAC | 260.06 x 812.47 um | 0.211 mm2 |
+| Offset DAC (inside the amplifier) | 191.87 x 286.75 um | 0.055 mm2 |
+| Bias, both channels | 847.85 x 123.20 um | 0.105 mm2 |
+| Coil protection | 216.00 x 470.19 um | 0.102 mm2 |
+
+One channel's leaves with the bias take 0.94 mm2 before assembly, so the two-axis macro will exceed its 1.3 mm2 design target unless the core's stage region is packed and the bias row folded.
 
 ![Drawn gm-C core](gmc_core_layout.png)
+![Drawn output amplifier](outamp_layout.png)
+![Drawn bias](bias_layout.png)
+![Drawn coil protection](coil_clamp_layout.png)
 
 ## Model
 
