@@ -19,67 +19,87 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from a whole run of `.ci/run` on a clean clone of commit 40e250d, with shared/ beside it. A second clean-clone run, of commit 6c1fc54 (the same circuit and benches, with two post scripts tidied and documents changed), ended green with every figure identical. `signoff run signoff/gmc_core.toml` ended SIGNOFF PASS and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: every locked row was met at five corners and every planted fault was caught, and the one row that failed, the project's own sensitivity drift, is on the list in signoff/pending (see below). The gm-C core is simulated from its extracted layout (capacitance only), and the bias, the coil protection, the output amplifier and the offset code from their schematics, since they are not drawn yet (signoff prints such rows as met on the schematic). The model rows use the Verilog-A model characterised from those same netlists at each corner. Every run uses fixed seeds, so CI repeats these figures. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process. Every channel runs with en high and its offset code at 0 unless a row says otherwise.
+All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. `signoff run signoff/ortblend.toml` ended SIGNOFF FAIL, because four rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows at ss_hot and ff_hot (the characterisation stops on the drawn amplifier's fit residual, 2.18% against 2%), and one offset drift sample (64.1 mA against 50). They were added to signoff/pending afterwards (commit f778e95), together with dual_enable (3.16 mV against 2), which already was, and sensitivity_drift, which stays open from before. FAULT_TEXT Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| Flatness after trim, 100 Hz to 500 kHz | at most 1.5 dB (stretch 0.75) | 0.142 dB | 0.5491 dB | ss_hot |
-| -3 dB bandwidth after trim | at least 1 MHz | 2.845 MHz | 1.773 MHz | ss_hot |
-| 1 A step settled within 10%, nominal codes | at most 1 us | 0.2801 us | 0.2801 us | tt only |
-| 1 A step settled within 10%, after trim | at most 1 us | 0.2801 us | 0.3753 us | ss_hot |
-| Supply rejection at 100 kHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 55.59 dB | tt, 30 mismatch samples |
-| Supply rejection at 1 MHz, nominal codes and gc = 63 | at least 40 dB (stretch 50) | | 45.71 dB | tt, 30 mismatch samples |
-| Output noise, 100 Hz to 1 MHz, gc = 63 | at most 350 uV | 285.54 uV | 348.87 uV | ss_hot |
-| THD at 0.8 Vpp differential, 100 kHz | at most -40 dBc | -66.60 dBc | -63.60 dBc | ff_cold |
-| Supply current | at most 1.3 mA | 0.7315 mA | 0.7315 mA | tt only |
-| Phase margin, output amplifier, differential loop | at least 45 deg | 70.80 deg | 60.64 deg | ff_hot |
-| Phase margin, output amplifier, common-mode loop | at least 45 deg | 77.92 deg | 67.90 deg | ff_hot |
-| Phase margin, Hall OTA common-mode loop | at least 45 deg | 58.13 deg | 55.34 deg | ff_hot |
-| Phase margin, coil input OTA common-mode loop | at least 45 deg | 81.42 deg | 78.97 deg | ff_hot |
-| Phase margin, loss OTA common-mode loop | at least 45 deg | no crossing | no crossing | every corner |
-| Start-up with a 100 kHz tone, three starts | at most 100 us | 9.844 us | 19.84 us | ss_cold |
-| Model flatness after its trim, coil at 0.7 to 1.3 times nominal (model) | at most 1.5 dB | 0.1902 dB | 0.7365 dB | ff_hot |
-| Model against transistors, gain at 37 kHz (model and transistors) | at most 0.3 dB | 0.0139 dB | 0.0346 dB | ss_hot |
-| Trim register testbench failures | 0 | 0 | | no analog corner |
-| Trim register testbench checks | at least 100 | 56196 | | no analog corner |
-| Unknown output bits after reset, Icarus | 0 | 0 | | no analog corner |
-| Routing violations of the trim register | 0 | 0 | | sky130hd |
-| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 8.342 and 0.7625 ns | | ss, 100 C, 1.60 V |
-| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 10.79 and 0.1841 ns | | ff, -40 C, 1.95 V |
+The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), copied unchanged. "not measured" marks the model rows whose characterisation stopped at ss_hot and ff_hot.
 
-The project's own rows follow. The two-axis rows drive ortblend_xy through 1 Ohm and 1 nH in each supply line, shared by both channels, with each channel on its own primary current and its own 1 A, 1 kHz tone while the other is the aggressor.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 1.5 | 0.6222 | dB | ss_hot | 0.181 | 0.6222 | met |
+| Gain within 0.75 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 0.75 | 0.6222 | dB | ss_hot | 0.181 | 0.6222 | met (stretch) |
+| -3 dB bandwidth after trim | at least 1 | 1.4724 | MHz | ss_hot | 1.4724 | 3.5938 | met |
+| 1 A current step, settled within 10% at typical with nominal codes | at most 1 | 0.3207 | us | tt | 0.3207 | 0.3207 | met |
+| 1 A current step, settled within 10% after trim | at most 1 | 0.4326 | us | ss_hot | 0.2521 | 0.4326 | met |
+| Supply rejection to the differential output at 100 kHz, worst of the mismatch run | at least 40 | 54.438 | dB | tt sample 25 | 54.438 | 59.772 | met |
+| Supply rejection to the differential output at 1 MHz, worst of the mismatch run | at least 40 | 43.637 | dB | tt sample 22 | 43.637 | 50.453 | met |
+| Supply rejection at 100 kHz, stretch | at least 50 | 54.438 | dB | tt sample 25 | 54.438 | 59.772 | met (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 50 | 43.637 | dB | tt sample 22 | 43.637 | 50.453 | missed (stretch) |
+| Output noise from 100 Hz to 1 MHz, rms, by .noise, at the highest gain code | at most 350 | 349.52 | uV | ss_hot | 238.3 | 349.52 | met |
+| THD at 0.8 V peak-to-peak differential output, 100 kHz | at most -40 | -63.589 | dBc | ff_cold | -75.048 | -63.589 | met |
+| Differential output level of the THD row | at least 0.79, at most 0.81 | 0.7958 | V | ff_hot | 0.7958 | 0.79736 | met |
+| Supply current at typical | at most 1.3 | 0.73008 | mA | tt | 0.73008 | 0.73008 | met |
+| Phase margin, output amplifier differential loop | at least 45 | 60.32 | deg | ff_hot | 60.32 | 80.47 | met |
+| Phase margin, output amplifier common-mode loop | at least 45 | 57.12 | deg | ff_hot | 57.12 | 80.35 | met |
+| Phase margin, Hall OTA common-mode loop | at least 45 | 56.5 | deg | ff_hot | 56.5 | 63.49 | met |
+| Phase margin, coil input OTA common-mode loop | at least 45 | 80.3 | deg | ff_hot | 80.3 | 85.56 | met |
+| Phase margin, loss OTA common-mode loop | at least 45 | 180 | deg | tt | 180 | 180 | met |
+| Outputs and internal common modes settled, with a 100 kHz tone running, after a 10 us supply ramp | at most 100 | 19.844 | us | ss_cold | 9.844 | 19.844 | met |
+| With the model, flatness after trim for a coil sensitivity spread of 30% | at most 1.5 |  | dB |  |  |  | not measured |
+| Model against transistors, gain at 37 kHz | at most 0.3 |  | dB |  |  |  | not measured |
+| Trim register testbench mismatches against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim register testbench comparisons made | at least 100 | 56196 |  | tt | 56196 | 56196 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the trim register | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner with a 5% derate | at least 0 | 8.3419 | ns | tt | 8.3419 | 8.3419 | met |
+| Hold slack at the slow corner with a 5% derate | at least 0 | 0.7625 | ns | tt | 0.7625 | 0.7625 | met |
+| Setup slack at the fast corner with a 5% derate | at least 0 | 10.79 | ns | tt | 10.79 | 10.79 | met |
+| Hold slack at the fast corner with a 5% derate | at least 0 | 0.1841 | ns | tt | 0.1841 | 0.1841 | met |
+| Channel x of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1814 | dB | tt | 0.1814 | 0.1814 | met |
+| Channel y of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1814 | dB | tt | 0.1814 | 0.1814 | met |
+| Channel x of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3196 | MHz | tt | 2.3196 | 2.3196 | met |
+| Channel y of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3196 | MHz | tt | 2.3196 | 2.3196 | met |
+| Channel x of the dual, 1 A current step settled within 10%, both channels trimmed | at most 1 | 0.3192 | us | tt | 0.3192 | 0.3192 | met |
+| Channel y of the dual, 1 A current step settled within 10%, both channels trimmed | at most 1 | 0.3192 | us | tt | 0.3192 | 0.3192 | met |
+| Smallest drain-source margin beyond saturation of every tail and load, at full-scale peaks | at least 50 | 59.6 | mV | ff_hot | 59.6 | 140.7 | met |
+| Coil input pair's gates within vss - 0.3 V and vdd + 0.3 V during a 10 A step with a 50 ns edge, coil at 1.3 times its M | at least 0 | 160.87 | mV | ss_cold | 160.87 | 410.07 | met |
+| Parts of the model_trim bench whose trim did not finish, each measured with the codes it kept | at most 0 |  |  |  |  |  | not measured |
+| Smallest gate overdrive of every closed analog switch at the nominal codes | at least 100 | 340.6 | mV | ss_cold | 340.6 | 680.1 | met |
+| Supply current of the two-axis macro at rest, through the supply network | at most 1.5 | 1.4022 | mA | tt | 1.4022 | 1.4022 | met |
+| Start-up of both channels with a 100 kHz tone after a 10 us supply ramp, one coil pair starting at vss and the other at vdd | at most 100 | 19.844 | us | ss_cold | 9.844 | 19.844 | met |
+| Small-signal crosstalk, each channel's output from the other's primary over its own 1 kHz sensitivity, worst from 100 Hz to 1 MHz | at most -60 | -146.03 | dB | ss_hot sample 17 | -154.82 | -146.03 | met |
+| Channel y's reading against a reference run while x takes a 15 A, 100 kHz burst and a 10 A step with a 50 ns edge | at most 2 | 3.4e-05 | mV | tt | 1e-05 | 3.4e-05 | met |
+| Channel x's reading against a reference run while channel y is disabled and enabled again | at most 2 | 3.156 | mV | tt | 2.0677 | 3.156 | missed |
+| Channel x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's own pins during the overload | at least 0 | 377.53 | mV | ss_hot | 377.53 | 408.09 | met |
+| Supply current with every channel disabled, iref included | at most 1 | 0.019548 | uA | tt | 0.019548 | 0.019548 | met |
+| Settling after en rises with the supply up and a 1 A, 100 kHz tone running, judged as the start-up row | at most 50 | 9.844 | us | tt | 9.844 | 9.844 | met |
+| Final 100 kHz amplitude of each start-up run, the share's zero state among them, over the same deck started from its operating point | at least 0.98, at most 1.02 | 0.9998 |  | ss_hot | 0.9998 | 1.0001 | met |
+| Final 100 kHz amplitude after en rises, over the same deck enabled from its operating point | at least 0.98, at most 1.02 | 0.9998 |  | ss_hot | 0.9998 | 1 | met |
+| Output noise, 100 Hz to 1 MHz, gc = 63, with the offset code at -127, where its sources carry their whole current | at most 350 | 370.31 | uV | ss_hot | 253.57 | 370.31 | missed (stretch) |
+| Output offset at zero primary current before the offset trim, bench Hall plate included, in A of primary current | no limit | 0.1757 | A | tt sample 1 | 0.04323 | 1.075 | measured (stretch) |
+| Output offset after the offset trim at 27 C and 1.8 V, in mA of primary current | at most 25 | 12.254 | mA | tt sample 3 | 0.2542 | 12.254 | met |
+| Offset at -40 C and 125 C against 27 C, with the code held, in mA of primary current | at most 50 | 64.064 | mA | tt sample 28 | 2.2307 | 64.064 | missed |
+| Reach of the offset code from code 0 in either sign, in A of primary current | at least 2 | 2.6599 | A | ff_hot | 2.6599 | 3.5879 | met |
+| Largest step between neighbouring offset codes, in mA of primary current | at most 40 | 28.255 | mA | ss_hot | 20.946 | 28.255 | met |
+| Sensitivity at 1 kHz at the corner's temperature and supply against 27 C and 1.8 V of its process, nominal codes | at least -1, at most 1 | -2.1755 | % | ff_hot | -2.1755 | 0.6975 | missed |
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| Sensitivity drift, 1 kHz, corner against 27 C and 1.8 V of its process | +-1% | 0% | -2.175% | ff_hot, missed, listed in signoff/pending |
-| Final amplitude after start-up, against the same deck from its operating point | 0.98 to 1.02 | 1.0000 | 0.9998 to 1.0001 | every corner |
-| Final amplitude after wake-up, as above | 0.98 to 1.02 | 1.0000 | 0.9998 to 1.0000 | every corner |
-| Margin beyond saturation, every tail and load at full scale | at least 50 mV | 140.5 mV | 59.60 mV | ff_hot |
-| Overdrive of every closed analog switch | at least 100 mV | 463.9 mV | 340.7 mV | ss_cold |
-| Coil gates within vss - 0.3 V and vdd + 0.3 V, 10 A step with a 50 ns edge, coil at 1.3 times M | at least 0 mV | 390.0 mV | 117.0 mV | ss_cold |
-| Model parts whose trim did not finish | 0 | 0 | 0 | every corner |
-| Coil corner over Hall corner at fc = 8, core alone | 0.9 to 1.1 | | 1.013 | tt, 30 mismatch samples |
-| Supply current with every channel disabled, iref included | at most 1 uA | 0.01287 uA | | tt only |
-| Wake-up, en rising with the supply up and a 1 A, 100 kHz tone running | at most 50 us | 9.844 us | 9.844 us | every corner |
-| Output offset before the offset trim, bench Hall plate included | printed | | 1.035 A | tt, 30 mismatch samples |
-| Output offset after the offset trim | at most 25 mA | | 14.73 mA | tt, 30 mismatch samples |
-| Offset drift, -40 C and 125 C against 27 C, code held | at most 50 mA | | 44.12 mA | tt, 30 mismatch samples |
-| Largest step between neighbouring offset codes | at most 40 mA | 24.17 mA | 27.66 mA | ss process, at 27 C and 1.8 V |
-| Reach of the offset code, the shorter sign | at least 2 A | 3.070 A | 2.604 A | ff process, at 27 C and 1.8 V |
-| Output noise with the offset code at -127, gc = 63 | 350 uV, stretch | 302.15 uV | 369.90 uV | ss_hot, missed |
-| Two-axis supply current | at most 1.5 mA | 1.405 mA | 1.405 mA | tt only |
-| Two-axis start-up, both channels, one coil pair from vss and the other from vdd | at most 100 us | 9.844 us | 19.84 us | ff_hot |
-| Two-axis crosstalk, small signal, 100 Hz to 1 MHz, over the victim's 1 kHz sensitivity | at most -60 dB | | -163.3 dB | tt and ss_hot, 30 mismatch samples each |
-| Two-axis overload, y's reading against a run without x's 15 A burst and 10 A, 50 ns step | at most 2 mV | 0.000192 mV | 0.000192 mV | tt and ss_hot |
-| Two-axis enable, x's reading against a run without y disabled and enabled again | at most 2 mV | 1.448 mV | 1.448 mV | tt and ss_hot |
-| Two-axis overload, x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's pins | at least 0 mV | 388.4 mV | 386.2 mV | tt and ss_hot |
-| Two-axis flatness after trim, channel x and channel y | at most 1.5 dB | 0.1417 and 0.1417 dB | | tt only |
-| Two-axis bandwidth after trim, channel x and channel y | at least 1 MHz | 2.845 and 2.845 MHz | | tt only |
-| Two-axis 1 A step after trim, channel x and channel y | at most 1 us | 0.2801 and 0.2801 us | | tt only |
+### What extraction moved
 
-The trim set gc = 24, 34, 34, 16 and 16, fc = 7, 7, 7, 7 and 7 and offset code -8, -7, -7, -10 and -10 at tt, ss_cold, ss_hot, ff_cold and ff_hot. The stretch row for supply rejection at 1 MHz is missed, and so is the noise with the offset code at its end, because the code's sources add their shot noise (see the datasheet). Start-up is judged one tone period (10 us) at a time: a start is settled from the end of the last period whose amplitude lies more than 10% from the final one or in which a stage's common mode lies more than 50 mV from its final level, and a common mode that ends more than 150 mV from VCM never settles. The loss OTA's own common-mode loop stays below unity gain at every frequency, because the coil input OTA's loop holds the same node, so it has no crossing and cannot oscillate.
+The same rows on the schematic leaves (CI run of 6c1fc54, core extracted, everything else from its schematic) and on the extracted leaves (CI run of 08ef217):
 
-The eight planted faults are all caught in that run: the output amplifier's common-mode sense swapped (function_typ row), the bias start-up kick held off (wakeup row), the start-up pull-up left armed with every channel disabled (idd_off row), the bias share's start-up held off (wakeup_amplitude row), one Hall capacitor unit drawn on the coil node (LVS of the core), the coil gain array's top bit wired to gc4 (model_trim row), a reset that keeps the trim register's lock (logic_failures row), and channel y's coil protection on swapped supply pins (two-axis supply current).
+| Row | Schematic leaves | Extracted leaves | Cause |
+|---|---|---|---|
+| Flatness after trim | 0.549 dB | 0.622 dB (ss_hot) | feedback capacitors 8 to 11 um for the amplifier's summing-node wiring |
+| -3 dB bandwidth after trim | 1.773 MHz | 1.472 MHz (ss_hot) | as above |
+| Step settling within 10%, typical / after trim | 0.280 / 0.375 us | 0.321 / 0.433 us | as above |
+| Supply rejection, 100 kHz / 1 MHz, worst of 30 samples | 55.6 / 45.7 dB | 54.4 / 43.6 dB | amplifier and DAC wiring, balanced to within a few fF |
+| Output noise at ss_hot | 348.87 uV | 349.52 uV | summing-node and array wiring |
+| Phase margins: amplifier differential, common mode, Hall, coil input | 60.6 / 67.9 / 55.3 / 79.0 deg | 60.3 / 57.1 / 56.5 / 80.3 deg | amplifier wiring |
+| Gate margin on the 50 ns edge | 117.0 mV | 160.9 mV | the drawn clamp's junctions |
+| Two-axis crosstalk | -163.3 dB | -146.0 dB | not split between the leaves |
+| Two-axis enable | 1.45 mV | 3.16 mV (missed) | bias and amplifier wiring (each extracted alone adds part, dual_overload bench at tt) |
+| Disabled supply current | 0.013 uA | 0.020 uA | not split between the leaves |
+| Offset drift, worst of 30 samples | 44.1 mA | 64.1 mA (missed) | the extracted devices draw other mismatch samples; not split further |
+| Offset code reach / largest step | 2.60 A / 27.7 mA | 2.66 A / 28.3 mA | the DAC's reference diode has 160 units in place of 163, with the DAC's wiring; not split |
 
 ### Bias share and sensitivity drift
 
