@@ -94,24 +94,26 @@ The kit's documents give no pulse current, current density, power or energy rati
 
 ## Electrical characteristics
 
+Rows named "CI run" come from the CI run of commit 08ef217 on the drawn leaves' extracted layouts. The supply rejection is measured at offset code 0, where every gate line of the offset DAC sits at vdd and the DAC's two summing sides are balanced to within 1.8 fF; at other codes the set bits' gate lines sit at the DAC's bias, and supply rejection there was not run.
+
 Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with res and cap high at ss and low at ff, unless stated. Min and max are the worst of those corners, typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Sensitivity | 1 kHz | 38.75 | 39.91 | 40.10 | mV/A | trim record, extracted core |
-| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.14 | 0.55 | dB | CI run, trim bench, extracted core |
-| -3 dB bandwidth | relative to 1 kHz | 1.77 | 2.84 | | MHz | CI run, trim bench, extracted core |
-| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.28 | 0.38 | us | CI run, trim bench, extracted core |
+| Sensitivity | 1 kHz | 38.75 | 39.91 | 40.10 | mV/A | trim record, extracted core, other leaves from their schematics (not run again on the drawn leaves) |
+| Flatness | 100 Hz to 500 kHz, relative to 1 kHz | | 0.18 | 0.62 | dB | CI run, trim bench, extracted leaves |
+| -3 dB bandwidth | relative to 1 kHz | 1.47 | | | MHz | CI run, trim bench, extracted leaves |
+| Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.32 | 0.43 | us | CI run, trim bench, extracted leaves |
 | Step settling | as above, to within 1% | | 2.73 | 10.6 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | 285.5 | 348.87 | uV rms | CI run, noise bench (.noise), extracted core |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | | 349.52 | uV rms | CI run, noise bench (.noise), extracted leaves |
 | Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 508.9 | uV rms | noise_spectrum record, extracted core |
-| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | -66.6 | -63.6 | dBc | CI run, thd bench, extracted core |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 55.6 | | | dB | CI run, psrr bench, extracted core |
-| Supply rejection | 1 MHz, as above | 45.7 | | | dB | CI run, psrr bench, extracted core |
-| Supply current | tt, enabled | | 0.732 | | mA | CI run, idd bench, extracted core |
-| Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted core |
-| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | 1.0000 | 1.0001 | | CI run, startup bench, extracted core |
-| Sensitivity drift | 1 kHz, corner against 27 C and 1.8 V of its process, nominal codes | -2.18 | 0 | +0.70 | % | CI run, drift bench, extracted core |
+| Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | | -63.6 | dBc | CI run, thd bench, extracted leaves |
+| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.4 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 1 MHz, as above | 43.6 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply current | tt, enabled | | 0.730 | | mA | CI run, idd bench, extracted leaves |
+| Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted leaves |
+| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | | 1.0000 | | CI run, startup bench, extracted leaves |
+| Sensitivity drift | 1 kHz, corner against 27 C and 1.8 V of its process, nominal codes | -2.18 | 0 | +0.70 | % | CI run, drift bench, extracted leaves |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
 | Nominal codes | typical chain, nominal sensors | | gc = 24, fc = 7, offset code 0 | | | benches/codes.spice |
@@ -130,7 +132,7 @@ The 1 A step reaches 10% of its final value within a few hundred ns at every cor
 | ff_cold | 0.225 | 3.78 |
 | ff_hot | 0.262 | 5.81 |
 
-These come from the trim record (extracted core, trimmed at 27 C and 1.8 V of each corner's process, 1 A step with a 200 ns raised-cosine edge).
+These come from the trim record (extracted core with the other leaves from their schematics, trimmed at 27 C and 1.8 V of each corner's process, 1 A step with a 200 ns raised-cosine edge). The records were not run again on the drawn leaves, whose 11 um feedback capacitors slow the typical 10% settling from 0.280 to 0.321 us (CI run, trim bench).
 
 ![Response after trim at five corners](plots/trim_response.png)
 
