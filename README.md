@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. `signoff run signoff/ortblend.toml` ended SIGNOFF FAIL, because four rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows at ss_hot and ff_hot (the characterisation stops on the drawn amplifier's fit residual, 2.18% against 2%), and one offset drift sample (64.1 mA against 50). They were added to signoff/pending afterwards (commit f778e95), together with dual_enable (3.16 mV against 2), which already was, and sensitivity_drift, which stays open from before. FAULT_TEXT Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. In `signoff run signoff/ortblend.toml` the spec check failed, because three rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows (model_match, model_trim and its finished count), whose characterisation stops at ss_hot and ff_hot on the drawn amplifier's fit residual (2.18% against 2%), and the offset drift, where one of 30 samples reads 64.1 mA against 50. They are on the list from commit f778e95 on, beside dual_enable (3.16 mV against 2), which was listed before that run, and sensitivity_drift, open from earlier work. That run's fault stage had not finished when this was written: its clamp_rails_swapped_y fault, whose swapped rails forward-bias the drawn clamp's junctions, was still in its two-axis supply-current operating point after 14 CPU minutes. A second clean-clone run, of commit db0439b with the new pending rows, was started and had not finished either. Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), copied unchanged. "not measured" marks the model rows whose characterisation stopped at ss_hot and ff_hot.
 
@@ -227,7 +227,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`. The run whose figures are above (commit 40e250d, on a clean clone with shared/ beside it, on an 8-core AMD EPYC machine as lscpu names it, shared with other work) took 26.5 minutes and 144.3 minutes of CPU time, user and system time of the whole run from /usr/bin/time. The run of 6c1fc54 on the same machine, with less other work beside it, took 19.6 minutes and 125.4 CPU minutes. Earlier whole runs of nearly the same code on this machine moved by tens of percent with its load (69.5 to 117.9 CPU minutes for the commits of the enable and offset work). On the slower 2.0 GHz kind of machine, at about twice the CPU time, that comes to about 250 to 290 CPU minutes, over the 180 that CI must stay under, so it stays listed in signoff/pending. Another session's simulations shared the machine during the run (load average near 11 on 8 cores), which raises the CPU time of each process, but not by this much. The CI-time changes in the table below were measured before the share, and this work's netlist (the share and the redrawn core) costs more: a two-axis crosstalk sample took 21 s of CPU time alone after the run, against 9 s before, most of it in the matrix loads of its two operating points with the fixture's nodesets.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`, whose signoff step runs every configuration side by side. On the drawn leaves it is far over its time budget. In the clean-clone run of 08ef217 (8-core AMD EPYC as lscpu names it, shared with another CI run for its last minutes) the leaves' configurations each passed within a few minutes, while the channel configuration's spec check alone took 37 minutes of wall time, and its benches 246 minutes of run time summed over their runs, against 110 on the schematic leaves of 6c1fc54. The extracted output amplifier holds 889 devices, 531 of them the offset DAC's units that its schematic writes as a few m lines, and 4409 capacitors, which make each channel bench two to four times slower. The whole run's wall and CPU time were not known when this was written. The runs before the drawn leaves, of 40e250d and 6c1fc54, took 26.5 and 19.6 minutes and 144.3 and 125.4 CPU minutes here, about 250 to 290 on the slower 2.0 GHz kind, already over the 180 that CI must stay under. It stays listed in signoff/pending.
 
 The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
