@@ -121,6 +121,11 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **A met2 cover over the resistor row raised the noise.** Covering the resistor row with vss met2 under the crossing spines lifted 1 MHz to 48.1 dB, but added capacitance to ground along every resistor, which raised the amplifier's noise gain and took the noise at ss_hot to 353.4 uV against 350. The cover is gone, and the summing and leg pairs keep a free track to their shields, which leaves 349.5 uV.
 - **MIM spacing and plates.** Via pads 1.24 um above a MIM row broke the 1.34 um rule, and spines run through the MIM row shorted the DAC's ports to vdd and vss through the plates. The MIM rows keep a 2 um gap, and spines that cross them pass beside them.
 
+- **Characterisation with no gain array.** The model's core block drives both gain arrays by name, and with the amplifier drawn the channel's netlist holds them only inside the amplifier's extraction, so the model, model_trim and logic benches stopped on an unknown subcircuit. The core block now includes the arrays' schematic when the netlist lacks them.
+- **Operating points of the drawn clamp at -40 C and 125 C.** The two junctions in series across the coil lines leave a node between them that only junction leakage sets, and in the offset bench 9 of 30 samples reached their -40 C and 125 C operating points by the transient fallback, in a state whose sensitivity read 1.5 V/A in place of 0.04 V/A. A shunt of 1 TOhm on every node (ngspice's rshunt, in the channel configuration) gives that node a level, and sample 3 then read 0.0401 and 0.0395 V/A at -40 C and 125 C with no fallback.
+- **The amplifier's pole law at 125 C.** The model's characterisation fits the amplifier's closed-loop responses to its pole law within 2%, and on the drawn amplifier the residual is 2.18% at ss_hot and 2.16% at ff_hot, so the model is not built there (CI run of 08ef217). The drawn wiring and the larger feedback capacitors add poles that the law does not carry. It is listed in signoff/pending.
+- **A fault that grinds.** With channel y's clamp rails swapped, the drawn clamp's junctions conduct from vdd to vss, and the two-axis supply-current operating point took more than 14 CPU minutes in the CI run of 08ef217, where the clamp's ESD diodes had given it in seconds.
+
 ## CI time
 
 - **Nodesets that held the codes.** The first generated nodesets set every node of the typical operating point, the code logic's among them (the coil array's bit drivers and the offset code's bit and gate nodes). At any other code such a nodeset holds its node against the driver, and the operating point fell back to gmin stepping, about 1800 Newton iterations on the channel: every trim capture after the first (the offset code moves after the reference capture), the noise run at code -127, the offset bench at a negative code, the wake-up run with en low, and 8 of the 10 decks of the two-axis trim. benches/nodesets.py now also solves the fixture with every gain and corner bit flipped and the offset code at -127 and at +127, and leaves out each node that those move by more than 0.2 V (21 nodes of each channel). The trim at ss_hot then reaches each of its 9 operating points in about 15 iterations, where 8 of them took about 1800.
