@@ -19,7 +19,7 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. In `signoff run signoff/ortblend.toml` the spec check failed, because three rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows (model_match, model_trim and its finished count), whose characterisation stops at ss_hot and ff_hot on the drawn amplifier's fit residual (2.18% against 2%), and the offset drift, where one of 30 samples reads 64.1 mA against 50. They are on the list from commit f778e95 on, beside dual_enable (3.16 mV against 2), which was listed before that run, and sensitivity_drift, open from earlier work. That run's fault stage had not finished when this was written: its clamp_rails_swapped_y fault, whose swapped rails forward-bias the drawn clamp's junctions, was still in its two-axis supply-current operating point after 14 CPU minutes. A second clean-clone run, of commit db0439b with the new pending rows, was started and had not finished either. Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. In `signoff run signoff/ortblend.toml` the spec check failed, because three rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows (model_match, model_trim and its finished count), whose characterisation stops at ss_hot and ff_hot on the drawn amplifier's fit residual (2.18% against 2%), and the offset drift, where one of 30 samples reads 64.1 mA against 50. They are on the list from commit f778e95 on, beside dual_enable (3.16 mV against 2), which was listed before that run, and sensitivity_drift, open from earlier work. Its fault stage caught 4 of the 7 planted faults of the channel configuration. bias_kick_off was not caught by its wake-up settling row, which reads 0 us for a channel that never wakes; gain_msb_on_gc4 could not be judged, because its row (model_trim) fails without it; and clamp_rails_swapped_y, whose swapped rails forward-bias the drawn clamp's junctions, ran its two-axis supply-current operating point past ngspice's 30 minutes. All three are listed in signoff/pending. Each leaf's own fault (the core's and the bias's) was caught. A second clean-clone run, of commit db0439b with the model and offset rows added to the list, was started and had not finished when this was written. Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), copied unchanged. "not measured" marks the model rows whose characterisation stopped at ss_hot and ff_hot.
 
@@ -227,7 +227,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`, whose signoff step runs every configuration side by side. On the drawn leaves it is far over its time budget. In the clean-clone run of 08ef217 (8-core AMD EPYC as lscpu names it, shared with another CI run for its last minutes) the leaves' configurations each passed within a few minutes, while the channel configuration's spec check alone took 37 minutes of wall time, and its benches 246 minutes of run time summed over their runs, against 110 on the schematic leaves of 6c1fc54. The extracted output amplifier holds 889 devices, 531 of them the offset DAC's units that its schematic writes as a few m lines, and 4409 capacitors, which make each channel bench two to four times slower. The whole run's wall and CPU time were not known when this was written. The runs before the drawn leaves, of 40e250d and 6c1fc54, took 26.5 and 19.6 minutes and 144.3 and 125.4 CPU minutes here, about 250 to 290 on the slower 2.0 GHz kind, already over the 180 that CI must stay under. It stays listed in signoff/pending.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`, whose signoff step runs every configuration side by side. On the drawn leaves it is far over its time budget. In the clean-clone run of 08ef217 (8-core AMD EPYC as lscpu names it, shared with another CI run for its last 35 minutes) the leaves' configurations each passed within a few minutes, while the channel configuration's spec check alone took 37 minutes of wall time, and its benches 246 minutes of run time summed over their runs, against 110 on the schematic leaves of 6c1fc54. The extracted output amplifier holds 889 devices, 531 of them the offset DAC's units that its schematic writes as a few m lines, and 4409 capacitors, which make each channel bench two to four times slower. The whole run took 70.3 minutes of wall time and 311 CPU minutes (18309 s user and 352 s sys, /usr/bin/time), about 620 on the slower kind. The runs before the drawn leaves, of 40e250d and 6c1fc54, took 26.5 and 19.6 minutes and 144.3 and 125.4 CPU minutes here, about 250 to 290 on the slower 2.0 GHz kind, already over the 180 that CI must stay under. It stays listed in signoff/pending.
 
 The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 
