@@ -358,30 +358,28 @@ def guard_ring(cell, kind, x0, y0, x1, y1, width=RING_WIDTH):
     for sx0, sy0, sx1, sy1 in sides:
         box(cell, implant, sx0 - grow, sy0 - grow, sx1 + grow, sy1 + grow)
 
-    # Contact the ring along its centre line, corners from the rows
+    # Cut along the ring's centre line, the corners from the rows
     half = width / 2
-    rows = cut_row(x0 + 0.12, x1 - 0.12, LICON, 0.17)
-    columns = cut_row(y0 + half + LICON / 2 + 0.17 + LICON / 2, y1 - half - LICON / 2 - 0.17 - LICON / 2, LICON, 0.17)
-    for cy in (y0 + half, y1 - half):
-        for cx in rows:
-            square(cell, "licon", cx, cy, LICON)
-    for cx in (x0 + half, x1 - half):
-        for cy in columns:
-            square(cell, "licon", cx, cy, LICON)
+
+    def ring_cuts(name, size, space, inset):
+        rows = cut_row(x0 + inset, x1 - inset, size, space)
+        columns = cut_row(y0 + half + size + space, y1 - half - size - space, size, space)
+        for cy in (y0 + half, y1 - half):
+            for cx in rows:
+                square(cell, name, cx, cy, size)
+        for cx in (x0 + half, x1 - half):
+            for cy in columns:
+                square(cell, name, cx, cy, size)
+
+    # Contact the ring
+    ring_cuts("licon", LICON, 0.17, 0.12)
     li = (width - LICON) / 2 - 0.08
     for sx0, sy0, sx1, sy1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                                (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
         box(cell, "li", sx0 + li, sy0 + li, sx1 - li, sy1 - li)
 
     # Land met1 on the li ring
-    rows = cut_row(x0 + 0.2, x1 - 0.2, MCON, 0.19)
-    columns = cut_row(y0 + half + MCON / 2 + 0.19 + MCON / 2, y1 - half - MCON / 2 - 0.19 - MCON / 2, MCON, 0.19)
-    for cy in (y0 + half, y1 - half):
-        for cx in rows:
-            square(cell, "mcon", cx, cy, MCON)
-    for cx in (x0 + half, x1 - half):
-        for cy in columns:
-            square(cell, "mcon", cx, cy, MCON)
+    ring_cuts("mcon", MCON, 0.19, 0.2)
     metal = half - MCON / 2 - 0.06
     outer = (x0 + metal, y0 + metal, x1 - metal, y1 - metal)
     inner = (x0 + width - metal, y0 + width - metal, x1 - width + metal, y1 - width + metal)
