@@ -44,9 +44,9 @@ def _set_code(name, update):
             f'echo "offset: {name} $code $residual"']
 
 
-def trim_lines():
-    """Offset and sensitivity at 27 C, the code set from the prior step and corrected once by the part's
-    own, then the code held over temperature."""
+def offset_trim_lines():
+    """Offset and sensitivity at the deck's conditions, then the code set from the prior step and
+    corrected once by the part's own; the code is left in $code and on vocode."""
     lines = [*_offset_and_sensitivity(TRIM_TEMPERATURE), 'echo "offset: v0 $offset"', 'set v0 = "$offset"',
              *_set_code("first", f"floor(-($v0)/{OFFSET_STEP:g} + 0.5)")]
 
@@ -56,6 +56,12 @@ def trim_lines():
     lines += ["let moved = floor(($residual)/($step) + 0.5)", "if moved = 0",
               '  echo "offset: final $code $residual"', "else",
               *(f"  {line}" for line in _set_code("final", "$code - moved")), "end"]
+    return lines
+
+
+def trim_lines():
+    """The offset trim at 27 C, then the code held over temperature."""
+    lines = offset_trim_lines()
 
     # hold the code over temperature
     # Each temperature is set by option and swept on its own, because a sweep of temp after the

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.headroom import smallest
-from benches.psrr_post import rejection
+from benches.psrr_bench import rejection
 from benches.startup_post import settle
 from trim.measure import MeasureError, level_db
 from trim.wrdata import RecordError
