@@ -82,6 +82,8 @@ The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), c
 | Largest step between neighbouring offset codes, in mA of primary current | at most 40 | 28.255 | mA | ss_hot | 20.946 | 28.255 | met |
 | Sensitivity at 1 kHz at the corner's temperature and supply against 27 C and 1.8 V of its process, nominal codes | at least -1, at most 1 | -2.1755 | % | ff_hot | -2.1755 | 0.6975 | missed |
 
+The two supply rejection rows hold at offset code 0 only. With each sample at the offset code that its trim sets, and the code pins and en driven from vdd, supply rejection falls below the specification's 40 dB, to 38.7 dB at 100 kHz and 28.2 dB at 1 MHz (psrr bench of commit e9b4526 at tt over 30 samples, extracted leaves; the rows psrr_trim_100k and psrr_trim_1m, listed in signoff/pending).
+
 ### What extraction moved
 
 The same rows on the schematic leaves (CI run of 6c1fc54, core extracted, everything else from its schematic) and on the extracted leaves (CI run of 08ef217):

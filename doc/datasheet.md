@@ -94,7 +94,7 @@ The kit's documents give no pulse current, current density, power or energy rati
 
 ## Electrical characteristics
 
-Rows named "CI run" come from the CI run of commit 08ef217 on the drawn leaves' extracted layouts. The supply rejection is measured at offset code 0, where every gate line of the offset DAC sits at vdd and the DAC's two summing sides are balanced to within 1.8 fF; at other codes the set bits' gate lines sit at the DAC's bias, and supply rejection there was not run.
+Rows named "CI run" come from the CI run of commit 08ef217 on the drawn leaves' extracted layouts. The supply rejection rows of the table hold at offset code 0 only, where every gate line of the offset DAC sits at vdd. At the offset code that the trim sets, supply rejection falls below the specification's 40 dB, because the set bits' sources then carry part of the supply ripple into one summing node. The two rows at the trimmed code come from the psrr bench at tt over 30 mismatch samples on the extracted leaves, run on commit e9b4526, with every code pin and en driven from vdd.
 
 Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with res and cap high at ss and low at ff, unless stated. Min and max are the worst of those corners, typ is tt.
 
@@ -108,8 +108,10 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 | Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | | 349.52 | uV rms | CI run, noise bench (.noise), extracted leaves |
 | Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 508.9 | uV rms | noise_spectrum record, extracted core |
 | Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | | -63.6 | dBc | CI run, thd bench, extracted leaves |
-| Supply rejection | 100 kHz, nominal codes and gc = 63, 30 mismatch samples at tt | 54.4 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 100 kHz, offset code 0, nominal codes and gc = 63, 30 mismatch samples at tt | 54.4 | | | dB | CI run, psrr bench, extracted leaves |
 | Supply rejection | 1 MHz, as above | 43.6 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 100 kHz, each sample at the offset code that its trim sets, as above | 38.7 | | | dB | psrr bench of e9b4526, extracted leaves, below the 40 dB limit |
+| Supply rejection | 1 MHz, as above | 28.2 | | | dB | psrr bench of e9b4526, extracted leaves, below the 40 dB limit |
 | Supply current | tt, enabled | | 0.730 | | mA | CI run, idd bench, extracted leaves |
 | Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted leaves |
 | Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | | 1.0000 | | CI run, startup bench, extracted leaves |
@@ -146,10 +148,10 @@ Each channel has its own enable, en on the single channel and en_x and en_y on t
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current, every channel disabled | tt, single channel, the reference source included | 0.013 uA | at most 1 uA | CI run, idd_off bench |
+| Supply current, every channel disabled | tt, single channel, the reference source included | 0.0195 uA | at most 1 uA | CI run, idd_off bench, extracted leaves |
 | Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | 9.8 us at every corner | at most 50 us | CI run, wakeup bench |
 | Final amplitude after wake-up | against the same deck enabled from its operating point | 0.9998 to 1.0000 | 0.98 to 1.02 | CI run, wakeup bench |
-| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 1.45 mV (tt), 1.05 mV (ss_hot) | at most 2 mV | CI run, dual_overload bench |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 3.16 mV (tt), 2.07 mV (ss_hot), which misses the limit | at most 2 mV | CI run, dual_overload bench, extracted leaves |
 
 ## Output offset
 

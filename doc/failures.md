@@ -125,6 +125,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Operating points of the drawn clamp at -40 C and 125 C.** The two junctions in series across the coil lines leave a node between them that only junction leakage sets, and in the offset bench 9 of 30 samples reached their -40 C and 125 C operating points by the transient fallback, in a state whose sensitivity read 1.5 V/A in place of 0.04 V/A. A shunt of 1 TOhm on every node (ngspice's rshunt, in the channel configuration) gives that node a level, and sample 3 then read 0.0401 and 0.0395 V/A at -40 C and 125 C with no fallback.
 - **The amplifier's pole law at 125 C.** The model's characterisation fits the amplifier's closed-loop responses to its pole law within 2%, and on the drawn amplifier the residual is 2.18% at ss_hot and 2.16% at ff_hot, so the model is not built there (CI run of 08ef217). The drawn wiring and the larger feedback capacitors add poles that the law does not carry. It is listed in signoff/pending.
 - **A fault that grinds.** With channel y's clamp rails swapped, the drawn clamp's junctions conduct from vdd to vss, and the two-axis supply-current operating point took more than 14 CPU minutes in the CI run of 08ef217, where the clamp's ESD diodes had given it in seconds.
+- **Supply ripple through the offset DAC.** The supply rejection bench read only offset code 0, where every DAC gate line sits at vdd, and drove the code pins from a clean source. At the codes that the trim sets, with the code pins on vdd, the channel reads 38.7 dB at 100 kHz and 28.2 dB at 1 MHz (psrr bench of e9b4526, tt, 30 samples). The set bits' sources run in weak inversion from the gate line vg, which the drawn DAC's logic-row tracks (code and inverter lines beside the gate lines) load towards vss, so vg lags vdd and the sources carry part of the ripple into one summing node. The bench now trims each sample's offset code; the circuit is not mended yet (signoff/pending).
 
 ## CI time
 
