@@ -102,8 +102,8 @@ def deck(header, netlist, mode):
     ])
 
 
-TRIM_KEYS = [("v0",), ("sensitivity", TRIM_TEMPERATURE), ("step",), ("first",), ("final",),
-             *(("held", temperature) for temperature in DRIFT_TEMPERATURES),
+OFFSET_TRIM_KEYS = [("v0",), ("sensitivity", TRIM_TEMPERATURE), ("step",), ("first",), ("final",)]
+TRIM_KEYS = [*OFFSET_TRIM_KEYS, *(("held", temperature) for temperature in DRIFT_TEMPERATURES),
              *(("sensitivity", temperature) for temperature in DRIFT_TEMPERATURES)]
 DAC_KEYS = [("v0",), ("sensitivity", TRIM_TEMPERATURE), *(("code", code) for code in (*BITS, -BITS[-1]))]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.offset_bench import OffsetError, offset_trim_lines, read_log
+from benches.offset_bench import OFFSET_TRIM_KEYS, OffsetError, offset_trim_lines, read_log
 from benches.op_guard import OperatingPointError, check_log
 from trim.measure import MeasureError, level_db, worst
 from trim.procedure import TRIM_TEMPERATURE, TRIM_VDD
@@ -23,7 +23,6 @@ AC = "ac dec 20 10k 2meg"
 # and en driven from vdd
 CODE_ZERO = ("ripple_nominal.txt", "ripple_top.txt")
 TRIMMED = ("ripple_trim_nominal.txt", "ripple_trim_top.txt")
-TRIM_KEYS = [("v0",), ("sensitivity", TRIM_TEMPERATURE), ("step",), ("first",), ("final",)]
 
 
 class PsrrError(ValueError):
@@ -103,7 +102,7 @@ def main():
           f"{vdd:g} V", flush=True)
     log = run_ngspice(deck(header, netlist, temperature, vdd), folder, "psrr")
     check_log(folder / "psrr.log")
-    code = read_log(log, TRIM_KEYS)[("final",)][0]
+    code = read_log(log, OFFSET_TRIM_KEYS)[("final",)][0]
     print(f"psrr_offset_code = {code:.0f}")
     for name, point in POINTS.items():
         print(f"psrr_{name}_db = {rejection([folder / record for record in CODE_ZERO], point):.3f}")
