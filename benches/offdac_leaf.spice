@@ -22,12 +22,12 @@ option numdgt=8
 op
 let high = v(vdd)
 set high = "$&high"
-let current = i(vsump) * 1e9
+let current = -i(vsumn) * 1e9
 echo "dac_na_zero = $&current"
 foreach bit 0 1 2 3 4 5 6
   alter voc$bit dc = $high
   op
-  let current = i(vsump) * 1e9
+  let current = -i(vsumn) * 1e9
   echo "dac_na_bit$bit = $&current"
   alter voc$bit dc = 0
 end
@@ -35,6 +35,6 @@ foreach bit 0 1 2 3 4 5 6
   alter voc$bit dc = $high
 end
 op
-let current = i(vsump) * 1e9
+let current = -i(vsumn) * 1e9
 echo "dac_na_full = $&current"
 .endc

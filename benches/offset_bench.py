@@ -142,7 +142,7 @@ def dac_outputs(offset, weights, negative_top):
     """Output at every code from -127 to 127, by superposition of the bit weights.
 
     weights[k] is the output change of bit k alone with the sign clear, and negative_top the change of
-    code -64. A negative code steers the same sources into the other summing node, so its bits scale
+    code -64. With a negative code the same sinks draw from the other summing node, so its bits scale
     by negative_top / weights[6].
     """
     if len(weights) != len(BITS) or weights[-1] == 0:

@@ -323,7 +323,8 @@ Reviews of the coil protection and of the drift plan
 
 A review of the landed second channel and coil protection, with its CI run on a clean clone, added F1 to F5.
 A review of the plan for the temperature-rising bias share and the drawn leaves, read against the netlists,
-the kit's models and the sign-off command's help, added M1 to M5.
+the kit's models and the sign-off command's help, added M1 to M5. Supply rejection at the trimmed offset
+code added M6.
 
 .. list-table::
    :header-rows: 1
@@ -419,3 +420,9 @@ the kit's models and the sign-off command's help, added M1 to M5.
        no diode. No LEF exists yet, so antenna areas wait for the assembled macro.
      - The antenna check in make layout, zero violations on every leaf. The macro's check waits for its
        assembly, with a tool row in signoff/pending.
+   * - M6
+     - A PMOS offset DAC's gate line must follow vdd; its drawn wiring held it back (28.2 dB, 1 MHz, trimmed
+       codes).
+     - blocks
+     - NMOS sinks from vss, shielded gate tracks, 20 pF decap on vg.
+     - The psrr bench at trimmed codes.

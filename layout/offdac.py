@@ -16,11 +16,9 @@ PORTS = "vdd vss ib sump sumn oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7".split()
 # Port risers from the rows outwards: the summing nodes next to vss, away from ib
 RISER_ORDER = "ib vdd oc0 oc1 oc2 oc3 oc4 oc5 oc6 oc7 vss sump sumn".split()
 
-# An empty track slot in a channel, one more blank for each further slot
-SPACE = " "
 BITS = 7
 
-# Source array, top row first: bit number of each 2/8 unit, "-" an off unit on
+# Sink array, top row first: bit number of each 2/8 unit, "-" an off unit on
 # the bus. Bit 6 sits on the checkerboard and every smaller bit on a pattern
 # that maps onto itself through the array's centre, so each bit's centroid is
 # the centre but bit 0, one unit from it beside the off unit.
@@ -35,24 +33,40 @@ PLAN = """
     6 5 6 3 6 5 6 1 6 5 6 3 6 5 6 6
 """
 
-# Rows of the source block, bottom first: L the bus leakage copy, D the
+# Rows of the sink block, bottom first: L the bus leakage copy, D the
 # reference diode, B the bit rows of the plan. The diode rows sit on both
 # sides of the bits so that their centroids meet.
 STACK = "LLLLDDDDD" + "BBBBBBBB" + "DDDDDLLLL"
 ROW_UNITS = 16
 
 # The bus and its leakage copy run on the top track of their rows' channels,
-# over a vss shield and a gap, so that each meets the same neighbours and
-# crossings. Whatever the bus gains over its copy lands on one summing
-# node alone and returns as supply ripple in the reading.
-TOP_TRACKS = {"B": ("bus", "vss"), "L": ("lbus", "vss")}
-LOGIC_TOP = ("bus", "sump", "sumn", "lbus")
+# a slot over a vss shield, so that each meets the same neighbours and
+# crossings. Whatever the bus gains over its copy lands on one summing node
+# alone and returns as supply ripple in the reading. In the sign switches' row
+# the summing nodes and the buses keep a slot apart, and the copy a vss shield
+# under it, since every fF on a summing node adds to the amplifier's noise gain.
+TOP_TRACKS = {"B": ("bus", " ", "vss"), "L": ("lbus", " ", "vss")}
+LOGIC_TOP = ("bus", " ", "sump", "  ", "sumn", "   ", "lbus", "vss")
 
-# The bit rows' gate lines still reach the bus a few fF more than vdd reaches
-# the copy (extracted, at code 0 every gate line sits at vdd), so the lowest
-# copy row runs its copy one track over a vdd track in place of the shield.
+# The sinks' gate lines and vg run next to the switches over a vss shield, away
+# from the code and inverter tracks, which swing with vdd: a gate line that
+# picks up the supply turns every set bit's ripple into reading.
+GATE_TOP = ("vg",) + tuple(f"g{bit}" for bit in reversed(range(7))) + ("vss",)
+MIRROR_TOP = ("vg", "vss")
+
+# The amplifier's gain arrays reach sump from vdd a few fF more than sumn
+# (extracted output amplifier), which gives the channel a supply ripple of its
+# own. A stretch of sumn, this long to the left of its riser, runs in the lower
+# mirror row's channel over the vdd track, with a vss shield between it and ib,
+# whose level moves with the bias when the other channel is enabled.
+MIRROR0_TOP = ("ib", " ", "vss", "sumn", "vdd")
+BALANCE_STRETCH = ("mirror0", "sumn", 110.0)
+
+# The bus reaches vdd about 1 fF more than its copy does (extracted, through
+# the sign switches' row), so the lowest copy row runs its copy three slots
+# over a vdd track, between it and the shield.
 BALANCE_ROW = 0
-BALANCE_TOP = ("lbus", SPACE, SPACE * 2, SPACE * 3, SPACE * 4, "vdd")
+BALANCE_SLOTS = 3
 TOP_GAP = 1.5
 
 # Lengths in um
@@ -73,9 +87,15 @@ PORT_PITCH = 2.0
 SPACED = ("bus", "lbus")
 SPACED_GAP = 3.0
 
-# Resistor segments in series from vdd to the diode's source
-RESISTOR_BODY = 15.09
-RESISTOR_NETS = [("vdd", "ra"), ("ra", "rb"), ("rb", "vgs")]
+# The diode's source resistor, one segment from vss
+RESISTOR_BODY = 20.0
+RESISTOR_NETS = [("vss", "vgs")]
+
+# Decap on vg: pfet gates over an n-well tied to vss, in accumulation at vg's 0.4 V
+DECAP_ROWS = 2
+DECAP_W = 10.0
+DECAP_L = 8.0
+DECAP_FINGERS = 18
 
 # Antenna diodes on the code inputs
 ANTENNA_SIDE = 0.5
@@ -90,7 +110,7 @@ def plan():
 
 
 def bit_gate(entry):
-    return "vdd" if entry == "-" else f"g{entry}"
+    return "vss" if entry == "-" else f"g{entry}"
 
 
 def finger_nets(source, drain, gates):
@@ -141,7 +161,7 @@ class Row:
         return ordered + [net for net in reversed(self.top) if net in found]
 
     def tap_net(self):
-        return {"p": "vdd", "n": "vss"}.get(self.kind)
+        return {"p": "vdd", "n": "vss", "c": "vss"}.get(self.kind)
 
 
 def build_rows(layout):
@@ -156,6 +176,13 @@ def build_rows(layout):
             units[key] = u.mos(layout, name, kind, width, length, fingers)
         return units[key]
 
+    # Add the decap on vg, in its own n-well
+    decap = unit("p", DECAP_W, DECAP_L, DECAP_FINGERS)
+    for index in range(DECAP_ROWS):
+        row = Row(f"decap{index}", "c")
+        row.add(decap, finger_nets("vss", "vss", ["vg"] * DECAP_FINGERS))
+        rows.append(row)
+
     # Add the reference resistor, its segments abutted in one implant block
     row = Row("resistor", "r", gap=0.0)
     segment = u.resistor(layout, "rpd_segment", 1.0, RESISTOR_BODY)
@@ -163,57 +190,55 @@ def build_rows(layout):
         row.add(segment, [a, b])
     rows.append(row)
 
-    # Add the code inverters, antenna diodes and gate switches, n side
-    row = Row("logic_n", "n")
+    # Add the code inverters, antenna diodes, gate switches and pull-downs, n side
+    row = Row("logic_n", "n", top=GATE_TOP)
     antenna = u.diode(layout, "antenna", "n", ANTENNA_SIDE, ANTENNA_SIDE)
     for bit in range(8):
         row.add(antenna, [f"oc{bit}"])
         row.add(unit("n", 0.5, 0.15), ["vss", f"oc{bit}", f"ob{bit}"])
         if bit < BITS:
             row.add(unit("n", 0.42, 0.15), [f"g{bit}", f"oc{bit}", "vg"])
+            row.add(unit("n", 0.42, 0.15), ["vss", f"ob{bit}", f"g{bit}"])
     rows.append(row)
 
-    # Add the reference sink over two rows, 16 units and one copy, each row's ends and
+    # Add the input mirror over two rows, 16 units and one copy, each row's ends and
     # the copy's drain partner off
-    gates = ["vss"] + ["nd"] * 8 + ["vss"]
-    row = Row("sink0", "n")
-    row.add(unit("n", UNIT_W, UNIT_L, len(gates)), finger_nets("vss", "nd", gates))
+    gates = ["vdd"] + ["ib"] * 8 + ["vdd"]
+    row = Row("mirror0", "p", top=MIRROR0_TOP)
+    row.add(unit("plvt", UNIT_W, UNIT_L, len(gates)), finger_nets("vdd", "ib", gates))
     rows.append(row)
-    gates = ["vss"] + ["nd"] * 5 + ["nd", "vss"] + ["nd"] * 3 + ["vss"]
-    nets = finger_nets("vss", "nd", gates)
+    gates = ["vdd"] + ["ib"] * 5 + ["ib", "vdd"] + ["ib"] * 3 + ["vdd"]
+    nets = finger_nets("vdd", "ib", gates)
     nets[2 * 7] = "vg"
-    row = Row("sink1", "n")
-    row.add(unit("n", UNIT_W, UNIT_L, len(gates)), nets)
+    row = Row("mirror1", "p", top=MIRROR_TOP)
+    row.add(unit("plvt", UNIT_W, UNIT_L, len(gates)), nets)
     rows.append(row)
 
-    # Add the input mirror, code inverters, gate switches and sign switches, p side
+    # Add the code inverters and sign switches, p side
     row = Row("logic_p", "p", top=LOGIC_TOP)
-    row.add(unit("plvt", 8.0, 2.0), ["vdd", "ib", "ib"])
-    row.add(unit("plvt", 8.0, 2.0), ["vdd", "ib", "nd"])
     for bit in range(8):
         row.add(unit("p", 1.0, 0.15), ["vdd", f"oc{bit}", f"ob{bit}"])
-        if bit < BITS:
-            row.add(unit("p", 0.42, 0.15), ["vdd", f"oc{bit}", f"g{bit}"])
-            row.add(unit("p", 0.42, 0.15), [f"g{bit}", f"ob{bit}", "vg"])
     sign = unit("plvt", 0.55, 0.35)
-    row.add(sign, ["bus", "oc7", "sump"])
-    row.add(sign, ["bus", "ob7", "sumn"])
-    row.add(sign, ["lbus", "ob7", "sump"])
-    row.add(sign, ["lbus", "oc7", "sumn"])
+    row.add(sign, ["bus", "oc7", "sumn"])
+    row.add(sign, ["bus", "ob7", "sump"])
+    row.add(sign, ["lbus", "ob7", "sumn"])
+    row.add(sign, ["lbus", "oc7", "sump"])
     rows.append(row)
 
-    # Add the source block, each row with an off unit at both ends
-    array = unit("p", UNIT_W, UNIT_L, ROW_UNITS + 2)
+    # Add the sink block, each row with an off unit at both ends
+    array = unit("n", UNIT_W, UNIT_L, ROW_UNITS + 2)
     bits = iter(plan())
     for index, kind in enumerate(STACK):
-        top = BALANCE_TOP if index == BALANCE_ROW else TOP_TRACKS.get(kind, ())
-        row = Row(f"array{index}", "p", top=top)
+        top = TOP_TRACKS.get(kind, ())
+        if index == BALANCE_ROW:
+            top = ("lbus",) + tuple(" " * (slot + 1) for slot in range(BALANCE_SLOTS)) + ("vdd", "vss")
+        row = Row(f"array{index}", "n", top=top)
         if kind == "L":
-            nets = finger_nets("vdd", "lbus", ["vdd"] * (ROW_UNITS + 2))
+            nets = finger_nets("vss", "lbus", ["vss"] * (ROW_UNITS + 2))
         elif kind == "D":
-            nets = finger_nets("vgs", "vg", ["vdd"] + ["vg"] * ROW_UNITS + ["vdd"])
+            nets = finger_nets("vgs", "vg", ["vss"] + ["vg"] * ROW_UNITS + ["vss"])
         else:
-            nets = finger_nets("vdd", "bus", ["vdd"] + [bit_gate(e) for e in next(bits)] + ["vdd"])
+            nets = finger_nets("vss", "bus", ["vss"] + [bit_gate(e) for e in next(bits)] + ["vss"])
         row.add(array, nets)
         rows.append(row)
     return rows
@@ -256,7 +281,7 @@ def draw_offdac(layout):
         y += ROW_GAP
 
     # Give every net that leaves its channel a met3 riser: the ports, the summing
-# nodes and the buses beside the rows, the others over the source block
+# nodes and the buses beside the rows, the others over the sink block
     channels = defaultdict(set)
     for row in rows:
         for net in row.tracks:
@@ -286,15 +311,16 @@ def draw_offdac(layout):
             cell.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(db.DVector(x, row.base))))
         if row.kind == "r":
             continue
-        tap_kind = "n" if row.kind == "p" else "p"
+        tap_kind = "n" if row.kind in ("p", "c") else "p"
         center = u.tap_strip(cell, tap_kind, -1.2, row.width + 0.6, row.tap_y)
         landing = u.tap_landing(cell, -0.8, center)
         net = row.tap_net()
         ty = row.tracks[net]
         u.box(cell, "met1", -0.93, ty - 0.16, -0.67, landing)
         via1(cell, -0.8, ty)
-    well = [row for row in rows if row.kind == "p"]
-    u.box(cell, "nwell", -1.7, well[0].base - 0.4, right + 1.2, well[-1].tap_y + u.TAP_HEIGHT + 0.4)
+    for kind in ("p", "c"):
+        well = [row for row in rows if row.kind == kind]
+        u.box(cell, "nwell", -1.7, well[0].base - 0.4, right + 1.2, well[-1].tap_y + u.TAP_HEIGHT + 0.4)
 
     # Drop every pin to its track
     spans = {}
@@ -311,6 +337,9 @@ def draw_offdac(layout):
         for net in shields:
             low, high = spans.get((row.name, net), (-0.8, -0.8))
             spans[row.name, net] = (min(low, -0.8), high)
+        if row.name == BALANCE_STRETCH[0]:
+            net = BALANCE_STRETCH[1]
+            spans[row.name, net] = (u.snap(riser_x[net] - BALANCE_STRETCH[2]), riser_x[net])
 
     # Run the tracks out to the risers
     crossings = defaultdict(list)
@@ -322,7 +351,7 @@ def draw_offdac(layout):
             low, high = spans[row.name, net]
             if net in riser_x:
                 low, high = min(low, riser_x[net]), max(high, riser_x[net])
-                reach = min(0.8, riser_x[net] - low, high - riser_x[net])
+                reach = min(0.8, max(riser_x[net] - low, high - riser_x[net]))
                 via2(cell, riser_x[net], ty, max(0.185, reach))
                 crossings[net].append(ty)
             u.box(cell, "met2", low - half, ty - half, high + half, ty + half)

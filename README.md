@@ -135,7 +135,7 @@ The offset DAC is drawn as its own cell and placed inside the output amplifier, 
 |---|---|
 | gmc_core | Capacitor array in common centroid with a dummy ring, input pairs as cross-coupled quads, degeneration resistors interdigitated on the axis |
 | outamp | Input pair as a cross-coupled quad, loads, sinks and CMFB devices interdigitated with end dummies, both gain arrays and Rf in one resistor block with p and n units interleaved and dummies at the ends, Miller MIM units interleaved between p and n, differential nets routed as mirror pairs between vss shields |
-| offdac | Source units in common centroid (bit 6 on a checkerboard, each smaller bit on a pattern symmetric about the centre), the reference diode's rows on both sides of the bits, the bus and its leakage copy on matched tracks over vss shields |
+| offdac | NMOS sink units in common centroid (bit 6 on a checkerboard, each smaller bit on a pattern symmetric about the centre), the reference diode's rows on both sides of the bits, the bus and its leakage copy on matched tracks over vss shields, the gate lines beside their switches over a vss shield, a pfet decap on vg in its own vss-tied n-well, and a stretch of sumn beside vdd that balances the amplifier's gain arrays |
 | bias | Every mirror unit of both channels and the share's units in one common-centroid row with end dummies, x and y interleaved, cascodes and the VCM legs in the next tier |
 | coil_clamp | The p and n lines as mirror images about the axis, each junction in its own guard ring, series resistors as 16 segments of 5 um and wires of at least 6 um of met3 and met4 for the record's 38.1 mA |
 

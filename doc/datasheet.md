@@ -155,7 +155,7 @@ Each channel has its own enable, en on the single channel and en_x and en_y on t
 
 ## Output offset
 
-At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sources are whole units of one PMOS, switched at their gates, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.96 mV at the output at tt, 24 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by about half the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sinks are whole units of one NMOS, switched at their gates, on a gate line that an NMOS diode holds from vss, so the supply's ripple does not reach their gate drive; the gate line carries a decap of about 20 pF, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.96 mV at the output at tt, 24 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by part of the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
