@@ -281,7 +281,7 @@ coefficients, added P1 to P5. Each of them changed the plan before that work beg
        from the mean of its 1 kHz capture before the gain search and again at the final gain code. A
        source resistor on the DAC's diode cancels most of the feedback resistors' temperature drift,
        which first left one sample 61.7 mA off at 125 C against the 50 mA drift row. The code's
-       sources add their shot noise, 371 uV at code -127 against 349 uV at code 0 (ss_hot, gc = 63).
+       sinks add their noise, 375 uV at code -127 against 350 uV at code 0 (ss_hot, gc = 63).
      - The offset rows over 30 samples at tt (offset, trimmed offset, drift), the offset code's reach
        and largest step at three processes (offdac bench), and the trim bench's offset code.
    * - P2

@@ -19,29 +19,29 @@ The Hall path is a first-order gm-C low-pass, A/(1 + s tau). The coil path is a 
 
 ## Results
 
-All figures below come from a whole run of `.ci/run` on a clean clone of commit 08ef217, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). Every leaf's own configuration ended SIGNOFF PASS. In `signoff run signoff/ortblend.toml` the spec check failed, because three rows that the drawn leaves broke were not yet on the list in signoff/pending when that commit was made: the model rows (model_match, model_trim and its finished count), whose characterisation stops at ss_hot and ff_hot on the drawn amplifier's fit residual (2.18% against 2%), and the offset drift, where one of 30 samples reads 64.1 mA against 50. They are on the list from commit f778e95 on, beside dual_enable (3.16 mV against 2), which was listed before that run, and sensitivity_drift, open from earlier work. Its fault stage caught 4 of the 7 planted faults of the channel configuration. bias_kick_off was not caught by its wake-up settling row, which reads 0 us for a channel that never wakes; gain_msb_on_gc4 could not be judged, because its row (model_trim) fails without it; and clamp_rails_swapped_y, whose swapped rails forward-bias the drawn clamp's junctions, ran its two-axis supply-current operating point past ngspice's 30 minutes. All three are listed in signoff/pending. Each leaf's own fault (the core's and the bias's) was caught. A second clean-clone run, of commit db0439b with the model and offset rows added to the list, was started and had not finished when this was written. Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
+All figures below come from a whole run of `.ci/run` on a clean clone of commit 72aa3a3, with shared/ beside it, in which every channel and two-axis bench simulated the drawn leaves from their extracted layouts (capacitance only; the wiring between leaves is still ideal). It ended with exit 0. Every leaf's own configuration ended SIGNOFF PASS, and `signoff run signoff/ortblend.toml` ended SIGNOFF OPEN: its spec check met 48 of 53 rows, and the five it missed are on the list in signoff/pending: the model rows (model_match, model_trim and its finished count), whose characterisation stops at ss_hot and ff_hot on the drawn amplifier's fit residual (2.17% and 2.18% against 2%), dual_enable (2.97 mV against 2) and sensitivity_drift (-2.18% at ff_hot). Its fault stage caught 4 of the 7 planted faults of the channel configuration. bias_kick_off was not caught by its wake-up settling row, which reads 0 us for a channel that never wakes; gain_msb_on_gc4 could not be judged, because its row (model_trim) fails without it; and clamp_rails_swapped_y, whose swapped rails forward-bias the drawn clamp's junctions, ran its two-axis supply-current operating point past ngspice's 30 minutes. All three are listed in signoff/pending. Each leaf's own fault (the core's and the bias's) was caught. Every run uses fixed seeds. Each row gives its worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or over 30 mismatch samples where a row says so. The trimmed rows are measured after the trim procedure ran at 27 C and 1.8 V of each corner's process.
 
 The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), copied unchanged. "not measured" marks the model rows whose characterisation stopped at ss_hot and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 1.5 | 0.6222 | dB | ss_hot | 0.181 | 0.6222 | met |
-| Gain within 0.75 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 0.75 | 0.6222 | dB | ss_hot | 0.181 | 0.6222 | met (stretch) |
-| -3 dB bandwidth after trim | at least 1 | 1.4724 | MHz | ss_hot | 1.4724 | 3.5938 | met |
-| 1 A current step, settled within 10% at typical with nominal codes | at most 1 | 0.3207 | us | tt | 0.3207 | 0.3207 | met |
-| 1 A current step, settled within 10% after trim | at most 1 | 0.4326 | us | ss_hot | 0.2521 | 0.4326 | met |
-| Supply rejection to the differential output at 100 kHz, worst of the mismatch run | at least 40 | 54.438 | dB | tt sample 25 | 54.438 | 59.772 | met |
-| Supply rejection to the differential output at 1 MHz, worst of the mismatch run | at least 40 | 43.637 | dB | tt sample 22 | 43.637 | 50.453 | met |
-| Supply rejection at 100 kHz, stretch | at least 50 | 54.438 | dB | tt sample 25 | 54.438 | 59.772 | met (stretch) |
-| Supply rejection at 1 MHz, stretch | at least 50 | 43.637 | dB | tt sample 22 | 43.637 | 50.453 | missed (stretch) |
-| Output noise from 100 Hz to 1 MHz, rms, by .noise, at the highest gain code | at most 350 | 349.52 | uV | ss_hot | 238.3 | 349.52 | met |
-| THD at 0.8 V peak-to-peak differential output, 100 kHz | at most -40 | -63.589 | dBc | ff_cold | -75.048 | -63.589 | met |
+| Gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 1.5 | 0.6248 | dB | ss_hot | 0.1795 | 0.6248 | met |
+| Gain within 0.75 dB of its 1 kHz value, 100 Hz to 500 kHz, after trim | at most 0.75 | 0.6248 | dB | ss_hot | 0.1795 | 0.6248 | met (stretch) |
+| -3 dB bandwidth after trim | at least 1 | 1.4697 | MHz | ss_hot | 1.4697 | 3.5907 | met |
+| 1 A current step, settled within 10% at typical with nominal codes | at most 1 | 0.3206 | us | tt | 0.3206 | 0.3206 | met |
+| 1 A current step, settled within 10% after trim | at most 1 | 0.433 | us | ss_hot | 0.2521 | 0.433 | met |
+| Supply rejection to the differential output at 100 kHz, worst of the mismatch run | at least 40 | 55.989 | dB | tt sample 25 | 55.989 | 62.601 | met |
+| Supply rejection to the differential output at 1 MHz, worst of the mismatch run | at least 40 | 40.755 | dB | tt sample 20 | 40.755 | 52.197 | met |
+| Supply rejection at 100 kHz, stretch | at least 50 | 55.989 | dB | tt sample 25 | 55.989 | 62.601 | met (stretch) |
+| Supply rejection at 1 MHz, stretch | at least 50 | 40.755 | dB | tt sample 20 | 40.755 | 52.197 | missed (stretch) |
+| Output noise from 100 Hz to 1 MHz, rms, by .noise, at the highest gain code | at most 350 | 349.8 | uV | ss_hot | 238.39 | 349.8 | met |
+| THD at 0.8 V peak-to-peak differential output, 100 kHz | at most -40 | -63.59 | dBc | ff_cold | -75.005 | -63.59 | met |
 | Differential output level of the THD row | at least 0.79, at most 0.81 | 0.7958 | V | ff_hot | 0.7958 | 0.79736 | met |
-| Supply current at typical | at most 1.3 | 0.73008 | mA | tt | 0.73008 | 0.73008 | met |
-| Phase margin, output amplifier differential loop | at least 45 | 60.32 | deg | ff_hot | 60.32 | 80.47 | met |
-| Phase margin, output amplifier common-mode loop | at least 45 | 57.12 | deg | ff_hot | 57.12 | 80.35 | met |
-| Phase margin, Hall OTA common-mode loop | at least 45 | 56.5 | deg | ff_hot | 56.5 | 63.49 | met |
-| Phase margin, coil input OTA common-mode loop | at least 45 | 80.3 | deg | ff_hot | 80.3 | 85.56 | met |
+| Supply current at typical | at most 1.3 | 0.71993 | mA | tt | 0.71993 | 0.71993 | met |
+| Phase margin, output amplifier differential loop | at least 45 | 60.04 | deg | ff_hot | 60.04 | 80.2 | met |
+| Phase margin, output amplifier common-mode loop | at least 45 | 57.13 | deg | ff_hot | 57.13 | 80.35 | met |
+| Phase margin, Hall OTA common-mode loop | at least 45 | 56.51 | deg | ff_hot | 56.51 | 63.51 | met |
+| Phase margin, coil input OTA common-mode loop | at least 45 | 80.3 | deg | ff_hot | 80.3 | 85.57 | met |
 | Phase margin, loss OTA common-mode loop | at least 45 | 180 | deg | tt | 180 | 180 | met |
 | Outputs and internal common modes settled, with a 100 kHz tone running, after a 10 us supply ramp | at most 100 | 19.844 | us | ss_cold | 9.844 | 19.844 | met |
 | With the model, flatness after trim for a coil sensitivity spread of 30% | at most 1.5 |  | dB |  |  |  | not measured |
@@ -54,54 +54,56 @@ The table is signoff's own (build/signoff/ortblend/spec/table.md of that run), c
 | Hold slack at the slow corner with a 5% derate | at least 0 | 0.7625 | ns | tt | 0.7625 | 0.7625 | met |
 | Setup slack at the fast corner with a 5% derate | at least 0 | 10.79 | ns | tt | 10.79 | 10.79 | met |
 | Hold slack at the fast corner with a 5% derate | at least 0 | 0.1841 | ns | tt | 0.1841 | 0.1841 | met |
-| Channel x of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1814 | dB | tt | 0.1814 | 0.1814 | met |
-| Channel y of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1814 | dB | tt | 0.1814 | 0.1814 | met |
-| Channel x of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3196 | MHz | tt | 2.3196 | 2.3196 | met |
-| Channel y of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3196 | MHz | tt | 2.3196 | 2.3196 | met |
+| Channel x of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1799 | dB | tt | 0.1799 | 0.1799 | met |
+| Channel y of the dual, gain within 1.5 dB of its 1 kHz value, 100 Hz to 500 kHz, both channels trimmed | at most 1.5 | 0.1799 | dB | tt | 0.1799 | 0.1799 | met |
+| Channel x of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3173 | MHz | tt | 2.3173 | 2.3173 | met |
+| Channel y of the dual, -3 dB bandwidth, both channels trimmed | at least 1 | 2.3173 | MHz | tt | 2.3173 | 2.3173 | met |
 | Channel x of the dual, 1 A current step settled within 10%, both channels trimmed | at most 1 | 0.3192 | us | tt | 0.3192 | 0.3192 | met |
 | Channel y of the dual, 1 A current step settled within 10%, both channels trimmed | at most 1 | 0.3192 | us | tt | 0.3192 | 0.3192 | met |
-| Smallest drain-source margin beyond saturation of every tail and load, at full-scale peaks | at least 50 | 59.6 | mV | ff_hot | 59.6 | 140.7 | met |
-| Coil input pair's gates within vss - 0.3 V and vdd + 0.3 V during a 10 A step with a 50 ns edge, coil at 1.3 times its M | at least 0 | 160.87 | mV | ss_cold | 160.87 | 410.07 | met |
+| Smallest drain-source margin beyond saturation of every tail and load, at full-scale peaks | at least 50 | 59.5 | mV | ff_hot | 59.5 | 140.7 | met |
+| Coil input pair's gates within vss - 0.3 V and vdd + 0.3 V during a 10 A step with a 50 ns edge, coil at 1.3 times its M | at least 0 | 160.87 | mV | ss_cold | 160.87 | 409.85 | met |
 | Parts of the model_trim bench whose trim did not finish, each measured with the codes it kept | at most 0 |  |  |  |  |  | not measured |
-| Smallest gate overdrive of every closed analog switch at the nominal codes | at least 100 | 340.6 | mV | ss_cold | 340.6 | 680.1 | met |
-| Supply current of the two-axis macro at rest, through the supply network | at most 1.5 | 1.4022 | mA | tt | 1.4022 | 1.4022 | met |
+| Smallest gate overdrive of every closed analog switch at the nominal codes | at least 100 | 340.6 | mV | ss_cold | 340.6 | 680 | met |
+| Supply current of the two-axis macro at rest, through the supply network | at most 1.5 | 1.3819 | mA | tt | 1.3819 | 1.3819 | met |
 | Start-up of both channels with a 100 kHz tone after a 10 us supply ramp, one coil pair starting at vss and the other at vdd | at most 100 | 19.844 | us | ss_cold | 9.844 | 19.844 | met |
-| Small-signal crosstalk, each channel's output from the other's primary over its own 1 kHz sensitivity, worst from 100 Hz to 1 MHz | at most -60 | -146.03 | dB | ss_hot sample 17 | -154.82 | -146.03 | met |
-| Channel y's reading against a reference run while x takes a 15 A, 100 kHz burst and a 10 A step with a 50 ns edge | at most 2 | 3.4e-05 | mV | tt | 1e-05 | 3.4e-05 | met |
-| Channel x's reading against a reference run while channel y is disabled and enabled again | at most 2 | 3.156 | mV | tt | 2.0677 | 3.156 | missed |
-| Channel x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's own pins during the overload | at least 0 | 377.53 | mV | ss_hot | 377.53 | 408.09 | met |
-| Supply current with every channel disabled, iref included | at most 1 | 0.019548 | uA | tt | 0.019548 | 0.019548 | met |
+| Small-signal crosstalk, each channel's output from the other's primary over its own 1 kHz sensitivity, worst from 100 Hz to 1 MHz | at most -60 | -143.02 | dB | ss_hot sample 12 | -158.13 | -143.02 | met |
+| Channel y's reading against a reference run while x takes a 15 A, 100 kHz burst and a 10 A step with a 50 ns edge | at most 2 | 3.8e-05 | mV | tt | 1.7e-05 | 3.8e-05 | met |
+| Channel x's reading against a reference run while channel y is disabled and enabled again | at most 2 | 2.9719 | mV | tt | 2.0077 | 2.9719 | missed |
+| Channel x's coil gates within vss - 0.3 V and vdd + 0.3 V of the macro's own pins during the overload | at least 0 | 377.57 | mV | ss_hot | 377.57 | 408.44 | met |
+| Supply current with every channel disabled, iref included | at most 1 | 0.015476 | uA | tt | 0.015476 | 0.015476 | met |
 | Settling after en rises with the supply up and a 1 A, 100 kHz tone running, judged as the start-up row | at most 50 | 9.844 | us | tt | 9.844 | 9.844 | met |
 | Final 100 kHz amplitude of each start-up run, the share's zero state among them, over the same deck started from its operating point | at least 0.98, at most 1.02 | 0.9998 |  | ss_hot | 0.9998 | 1.0001 | met |
 | Final 100 kHz amplitude after en rises, over the same deck enabled from its operating point | at least 0.98, at most 1.02 | 0.9998 |  | ss_hot | 0.9998 | 1 | met |
-| Output noise, 100 Hz to 1 MHz, gc = 63, with the offset code at -127, where its sources carry their whole current | at most 350 | 370.31 | uV | ss_hot | 253.57 | 370.31 | missed (stretch) |
-| Output offset at zero primary current before the offset trim, bench Hall plate included, in A of primary current | no limit | 0.1757 | A | tt sample 1 | 0.04323 | 1.075 | measured (stretch) |
-| Output offset after the offset trim at 27 C and 1.8 V, in mA of primary current | at most 25 | 12.254 | mA | tt sample 3 | 0.2542 | 12.254 | met |
-| Offset at -40 C and 125 C against 27 C, with the code held, in mA of primary current | at most 50 | 64.064 | mA | tt sample 28 | 2.2307 | 64.064 | missed |
-| Reach of the offset code from code 0 in either sign, in A of primary current | at least 2 | 2.6599 | A | ff_hot | 2.6599 | 3.5879 | met |
-| Largest step between neighbouring offset codes, in mA of primary current | at most 40 | 28.255 | mA | ss_hot | 20.946 | 28.255 | met |
+| Output noise, 100 Hz to 1 MHz, gc = 63, with the offset code at -127, where its sinks carry their whole current | at most 350 | 375.2 | uV | ss_hot | 256.64 | 375.2 | missed (stretch) |
+| Output offset at zero primary current before the offset trim, bench Hall plate included, in A of primary current | no limit | 0.0103 | A | tt sample 1 | 0.0103 | 1.0786 | measured (stretch) |
+| Output offset after the offset trim at 27 C and 1.8 V, in mA of primary current | at most 25 | 11.451 | mA | tt sample 29 | 0.0755 | 11.451 | met |
+| Supply rejection at 100 kHz with each sample at the offset code that its trim sets at 27 C and 1.8 V, code pins and en driven from vdd | at least 40 | 53.946 | dB | tt sample 25 | 53.946 | 65.477 | met |
+| Supply rejection at 1 MHz with each sample at the offset code that its trim sets at 27 C and 1.8 V, code pins and en driven from vdd | at least 40 | 40.211 | dB | tt sample 25 | 40.211 | 48.8 | met |
+| Offset at -40 C and 125 C against 27 C, with the code held, in mA of primary current | at most 50 | 49.785 | mA | tt sample 28 | 3.0092 | 49.785 | met |
+| Reach of the offset code from code 0 in either sign, in A of primary current | at least 2 | 2.5345 | A | ff_hot | 2.5345 | 3.4044 | met |
+| Largest step between neighbouring offset codes, in mA of primary current | at most 40 | 26.828 | mA | ss_hot | 19.969 | 26.828 | met |
 | Sensitivity at 1 kHz at the corner's temperature and supply against 27 C and 1.8 V of its process, nominal codes | at least -1, at most 1 | -2.1755 | % | ff_hot | -2.1755 | 0.6975 | missed |
 
-The two supply rejection rows hold at offset code 0 only. With each sample at the offset code that its trim sets, and the code pins and en driven from vdd, supply rejection falls below the specification's 40 dB, to 38.7 dB at 100 kHz and 28.2 dB at 1 MHz (psrr bench of commit e9b4526 at tt over 30 samples, extracted leaves; the rows psrr_trim_100k and psrr_trim_1m, listed in signoff/pending).
+The supply rejection rows at the trimmed code (psrr_trim_100k and psrr_trim_1m) put each sample at the offset code that its trim sets and drive the code pins and en from vdd. At 1 MHz both they and the code-0 row keep less than 1 dB of margin, because the channel's own ripple at 1 MHz spreads by about 2.5 mV/V from one mismatch sample to the next; a second set of 30 samples (seed 2, psrr bench of 72aa3a3 at tt) gave 44.1 dB at code 0 and 40.3 dB at the trimmed code. The offset DAC sinks from vss, so a set bit no longer carries the supply's ripple, and a stretch of its sumn wiring beside vdd balances the amplifier's gain arrays, which reach sump from vdd a few fF more than sumn (design failures, Drawn leaves).
 
 ### What extraction moved
 
-The same rows on the schematic leaves (CI run of 6c1fc54, core extracted, everything else from its schematic) and on the extracted leaves (CI run of 08ef217):
+The same rows on the schematic leaves (CI run of 6c1fc54, core extracted, everything else from its schematic) and on the extracted leaves (CI run of 72aa3a3):
 
 | Row | Schematic leaves | Extracted leaves | Cause |
 |---|---|---|---|
-| Flatness after trim | 0.549 dB | 0.622 dB (ss_hot) | feedback capacitors 8 to 11 um for the amplifier's summing-node wiring |
-| -3 dB bandwidth after trim | 1.773 MHz | 1.472 MHz (ss_hot) | as above |
+| Flatness after trim | 0.549 dB | 0.625 dB (ss_hot) | feedback capacitors 8 to 11 um for the amplifier's summing-node wiring |
+| -3 dB bandwidth after trim | 1.773 MHz | 1.470 MHz (ss_hot) | as above |
 | Step settling within 10%, typical / after trim | 0.280 / 0.375 us | 0.321 / 0.433 us | as above |
-| Supply rejection, 100 kHz / 1 MHz, worst of 30 samples | 55.6 / 45.7 dB | 54.4 / 43.6 dB | amplifier and DAC wiring, balanced to within a few fF |
-| Output noise at ss_hot | 348.87 uV | 349.52 uV | summing-node and array wiring |
+| Supply rejection, 100 kHz / 1 MHz, worst of 30 samples | 55.6 / 45.7 dB | 56.0 / 40.8 dB | amplifier wiring, the gain arrays' legs reaching sump a few fF more than sumn, balanced by the DAC's sumn stretch |
+| Output noise at ss_hot | 348.87 uV | 349.80 uV | summing-node, array and DAC wiring |
 | Phase margins: amplifier differential, common mode, Hall, coil input | 60.6 / 67.9 / 55.3 / 79.0 deg | 60.3 / 57.1 / 56.5 / 80.3 deg | amplifier wiring |
 | Gate margin on the 50 ns edge | 117.0 mV | 160.9 mV | the drawn clamp's junctions |
-| Two-axis crosstalk | -163.3 dB | -146.0 dB | not split between the leaves |
-| Two-axis enable | 1.45 mV | 3.16 mV (missed) | bias and amplifier wiring (each extracted alone adds part, dual_overload bench at tt) |
-| Disabled supply current | 0.013 uA | 0.020 uA | not split between the leaves |
-| Offset drift, worst of 30 samples | 44.1 mA | 64.1 mA (missed) | the extracted devices draw other mismatch samples; not split further |
-| Offset code reach / largest step | 2.60 A / 27.7 mA | 2.66 A / 28.3 mA | the DAC's reference diode has 160 units in place of 163, with the DAC's wiring; not split |
+| Two-axis crosstalk | -163.3 dB | -143.0 dB | not split between the leaves |
+| Two-axis enable | 1.45 mV | 2.97 mV (missed) | bias and amplifier wiring (each extracted alone adds part, dual_overload bench at tt) |
+| Disabled supply current | 0.013 uA | 0.015 uA | not split between the leaves |
+| Offset drift, worst of 30 samples | 44.1 mA | 49.8 mA | the extracted devices draw other mismatch samples, and the DAC's units fall faster as the part warms; not split further |
+| Offset code reach / largest step | 2.60 A / 27.7 mA | 2.53 A / 26.8 mA | the DAC's NMOS sinks (4.68 nA a unit at tt against about 5 nA); not split |
 
 ### Bias share and sensitivity drift
 
@@ -122,8 +124,8 @@ Every leaf of the channel is drawn by its own klayout.db script in layout/, whic
 | Leaf | Script | Size | Area | Wiring | Own row, on the leaf alone | Limit | Worst, extracted |
 |---|---|---|---|---|---|---|---|
 | gmc_core | layout/gmc_core.py | 682.22 x 759.95 um | 0.518 mm2 | 22.2 pF | coil corner over Hall corner at fc = 8, 30 mismatch samples | 0.9 to 1.1 | 1.0136 (tt sample 24) |
-| outamp (with both garray6 and offdac) | layout/outamp.py | 260.06 x 812.47 um | 0.211 mm2 | 17.9 pF | coil-input gain at gc = 0 and 63 against the drawn resistor units, every corner | -3 to +0.5% | -2.42% (ff_hot) |
-| offdac | layout/offdac.py | 191.87 x 286.75 um | 0.055 mm2 | 7.05 pF | largest step between neighbouring codes, 30 mismatch samples | at most 2 LSB | 1.705 LSB (tt sample 7) |
+| outamp (with both garray6 and offdac) | layout/outamp.py | 260.06 x 840.56 um | 0.219 mm2 | 14.5 pF | coil-input gain at gc = 0 and 63 against the drawn resistor units, every corner | -3 to +0.5% | -2.42% (ff_hot) |
+| offdac | layout/offdac.py | 191.87 x 314.84 um | 0.060 mm2 | 3.64 pF | largest step between neighbouring codes, 30 mismatch samples | at most 2 LSB | 1.391 LSB (tt sample 27) |
 | bias | layout/bias.py | 847.85 x 123.20 um | 0.105 mm2 | 2.97 pF | worst branch of channel x over its twin in y, 30 samples at every corner | 0.985 to 1.015 | 0.9912 (ff_cold sample 18) |
 | coil_clamp | layout/coil_clamp.py | 216.00 x 470.19 um | 0.102 mm2 | 1.89 pF | gate margin on the 50 ns edge, clamp alone, every corner | at least 100 mV | 234.3 mV (ss_cold) |
 
@@ -229,7 +231,7 @@ signoff sim signoff/ortblend.toml logic --corner tt
 signoff sim signoff/ortblend.toml flow --corner tt
 ```
 
-CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`, whose signoff step runs every configuration side by side. On the drawn leaves it is far over its time budget. In the clean-clone run of 08ef217 (8-core AMD EPYC as lscpu names it, shared with another CI run for its last 35 minutes) the leaves' configurations each passed within a few minutes, while the channel configuration's spec check alone took 37 minutes of wall time, and its benches 246 minutes of run time summed over their runs, against 110 on the schematic leaves of 6c1fc54. The extracted output amplifier holds 889 devices, 531 of them the offset DAC's units that its schematic writes as a few m lines, and 4409 capacitors, which make each channel bench two to four times slower. The whole run took 70.3 minutes of wall time and 311 CPU minutes (18309 s user and 352 s sys, /usr/bin/time), about 620 on the slower kind. The runs before the drawn leaves, of 40e250d and 6c1fc54, took 26.5 and 19.6 minutes and 144.3 and 125.4 CPU minutes here, about 250 to 290 on the slower 2.0 GHz kind, already over the 180 that CI must stay under. It stays listed in signoff/pending.
+CI runs `.ci/run`, which installs pytest, NumPy and the klayout module, checks that the simulators and the flow's tools are present, and then runs `make check`, whose signoff step runs every configuration side by side. On the drawn leaves it is far over its time budget. In the clean-clone run of 72aa3a3 (8-core AMD EPYC as lscpu names it) the leaves' configurations each passed within a few minutes, while the channel configuration's spec check alone took 39 minutes of wall time and its fault stage 30, most of that the clamp fault's 30-minute time-out. In the run of 08ef217 the channel's benches took 246 minutes of run time summed over their runs, against 110 on the schematic leaves of 6c1fc54. The extracted output amplifier holds 916 devices (the offset DAC's cell alone extracts to 569 units and switches, which its schematic writes as a few m lines) and 4803 capacitors, which make each channel bench two to four times slower. The whole run of 72aa3a3 took 73.4 minutes of wall time and 331.6 CPU minutes (19514 s user and 383 s sys, /usr/bin/time), about 660 on the slower kind. The runs before the drawn leaves, of 40e250d and 6c1fc54, took 26.5 and 19.6 minutes and 144.3 and 125.4 CPU minutes here, about 250 to 290 on the slower 2.0 GHz kind, already over the 180 that CI must stay under. It stays listed in signoff/pending.
 
 The channel and two-axis fixtures start every operating point from the typical one, written as nodesets in benches/channel_nodesets.spice and benches/dual_nodesets.spice by `python3 benches/nodesets.py`. It solves each fixture again with every gain and corner bit flipped, the offset code at -127 and +127, and at -40 C and 125 C, and leaves out each node that those codes move by more than 0.2 V or those temperatures by more than 0.15 V, together with the resistors' head nodes and the extraction's position-named nets. Run it again after you change a cell or the drawn core. ngspice ignores a nodeset on a node that no longer exists, with a warning, and a stale file then lets the operating points fall back to gmin stepping again, at several times the CPU time.
 

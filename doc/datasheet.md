@@ -2,7 +2,7 @@
 
 Ortblend is an analog macro in SKY130 that turns two isolated magnetic pickups into one differential voltage proportional to a primary current, for the current sense of a motor-drive controller. A Hall plate carries DC and the low frequencies, and a pick-up coil, whose output is dB/dt, carries the fast part. The macro filters the Hall signal with a first-order gm-C low-pass and integrates the coil signal with a lossy gm-C integrator of the same corner, nominally 37 kHz, and sums the two. When both paths have the same gain and the same corner, the sum is flat, so after a one-time trim of the coil path's gain and the Hall path's corner, you get 40 mV/A from DC to beyond 1 MHz.
 
-Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In every transistor run the gm-C core is simulated from its extracted layout (capacitance only) and the bias, the coil protection and the output amplifier from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 40e250d), and "record" names a file under doc/records, written by `make records`.
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the Verilog-A model. In the CI run every leaf is simulated from its extracted layout (capacitance only); the records ran on the extracted core with the other leaves from their schematics. "CI run" means `signoff run signoff/ortblend.toml` in the project's CI (a whole run on a clean clone of commit 72aa3a3), and "record" names a file under doc/records, written by `make records`.
 
 ## Block diagram
 
@@ -94,7 +94,7 @@ The kit's documents give no pulse current, current density, power or energy rati
 
 ## Electrical characteristics
 
-Rows named "CI run" come from the CI run of commit 08ef217 on the drawn leaves' extracted layouts. The supply rejection rows of the table hold at offset code 0 only, where every gate line of the offset DAC sits at vdd. At the offset code that the trim sets, supply rejection falls below the specification's 40 dB, because the set bits' sources then carry part of the supply ripple into one summing node. The two rows at the trimmed code come from the psrr bench at tt over 30 mismatch samples on the extracted leaves, run on commit e9b4526, with every code pin and en driven from vdd.
+Rows named "CI run" come from the CI run of commit 72aa3a3 on the drawn leaves' extracted layouts. The supply rejection rows hold at offset code 0 and, with each sample at the offset code that its trim sets and every code pin and en driven from vdd, at the trimmed code. At 1 MHz both keep less than 1 dB of margin: the channel's own ripple at 1 MHz spreads by about 2.5 mV/V from one mismatch sample to the next, and a second set of 30 samples (seed 2, psrr bench of 72aa3a3) gave 44.1 dB at code 0 and 40.3 dB at the trimmed code.
 
 Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with res and cap high at ss and low at ff, unless stated. Min and max are the worst of those corners, typ is tt.
 
@@ -105,16 +105,16 @@ Conditions: after trim at 27 C and 1.8 V, codes held, over the five corners tt (
 | -3 dB bandwidth | relative to 1 kHz | 1.47 | | | MHz | CI run, trim bench, extracted leaves |
 | Step settling | 1 A step, 200 ns raised-cosine edge, to within 10% | | 0.32 | 0.43 | us | CI run, trim bench, extracted leaves |
 | Step settling | as above, to within 1% | | 2.73 | 10.6 | us | trim record, extracted core |
-| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | | 349.52 | uV rms | CI run, noise bench (.noise), extracted leaves |
+| Output noise | 100 Hz to 1 MHz, gc = 63, offset code 0 | | | 349.80 | uV rms | CI run, noise bench (.noise), extracted leaves |
 | Output noise | 100 Hz to the -3 dB bandwidth, gc = 63, ss_hot | | | 508.9 | uV rms | noise_spectrum record, extracted core |
 | Total harmonic distortion | 0.8 Vpp differential at 100 kHz | | | -63.6 | dBc | CI run, thd bench, extracted leaves |
-| Supply rejection | 100 kHz, offset code 0, nominal codes and gc = 63, 30 mismatch samples at tt | 54.4 | | | dB | CI run, psrr bench, extracted leaves |
-| Supply rejection | 1 MHz, as above | 43.6 | | | dB | CI run, psrr bench, extracted leaves |
-| Supply rejection | 100 kHz, each sample at the offset code that its trim sets, as above | 38.7 | | | dB | psrr bench of e9b4526, extracted leaves, below the 40 dB limit |
-| Supply rejection | 1 MHz, as above | 28.2 | | | dB | psrr bench of e9b4526, extracted leaves, below the 40 dB limit |
-| Supply current | tt, enabled | | 0.730 | | mA | CI run, idd bench, extracted leaves |
+| Supply rejection | 100 kHz, offset code 0, nominal codes and gc = 63, 30 mismatch samples at tt | 56.0 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 1 MHz, as above | 40.8 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 100 kHz, each sample at the offset code that its trim sets, code pins and en driven from vdd, as above | 53.9 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply rejection | 1 MHz, as above | 40.2 | | | dB | CI run, psrr bench, extracted leaves |
+| Supply current | tt, enabled | | 0.720 | | mA | CI run, idd bench, extracted leaves |
 | Start-up | 10 us supply ramp, 100 kHz tone running | | 9.8 | 19.8 | us | CI run, startup bench, extracted leaves |
-| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | | 1.0000 | | CI run, startup bench, extracted leaves |
+| Final amplitude after start-up | against the same deck started from its operating point, worst of the three starts | 0.9998 | | 1.0001 | | CI run, startup bench, extracted leaves |
 | Sensitivity drift | 1 kHz, corner against 27 C and 1.8 V of its process, nominal codes | -2.18 | 0 | +0.70 | % | CI run, drift bench, extracted leaves |
 | Gain code range | coil path over Hall path, gc = 0 to 63, tt | 0.444 | | 2.197 | | model card, from outamp's block runs (schematic) |
 | Corner code range | Hall corner relative to fc = 8, fc = 15 to 0, tt | -14.8 | | +25.2 | % | model card, from the core's block runs (extracted) |
@@ -148,25 +148,25 @@ Each channel has its own enable, en on the single channel and en_x and en_y on t
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current, every channel disabled | tt, single channel, the reference source included | 0.0195 uA | at most 1 uA | CI run, idd_off bench, extracted leaves |
+| Supply current, every channel disabled | tt, single channel, the reference source included | 0.0155 uA | at most 1 uA | CI run, idd_off bench, extracted leaves |
 | Wake-up | en rises 2 us after the supply is up, 1 A, 100 kHz tone running; settled as the start-up row | 9.8 us at every corner | at most 50 us | CI run, wakeup bench |
 | Final amplitude after wake-up | against the same deck enabled from its operating point | 0.9998 to 1.0000 | 0.98 to 1.02 | CI run, wakeup bench |
-| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 3.16 mV (tt), 2.07 mV (ss_hot), which misses the limit | at most 2 mV | CI run, dual_overload bench, extracted leaves |
+| Other channel disabled and enabled | two-axis macro, y off for 20 us while x carries 1 A at 1 kHz; x's output against a run without it, tt and ss_hot | 2.97 mV (tt), 2.01 mV (ss_hot), which misses the limit | at most 2 mV | CI run, dual_overload bench, extracted leaves |
 
 ## Output offset
 
-At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sinks are whole units of one NMOS, switched at their gates, on a gate line that an NMOS diode holds from vss, so the supply's ripple does not reach their gate drive; the gate line carries a decap of about 20 pF, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.96 mV at the output at tt, 24 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by part of the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
+At zero primary current the output sits away from zero by the mismatch that the common-mode loops do not remove: the load and tail resistors of each gm-C stage and their thresholds, and the output amplifier's input pair and loads times its noise gain. Each channel therefore has an offset code (oc0 to oc7), a signed current DAC into the output amplifier's summing nodes, fed from its own 10 uA output of the bias, on iref alone. Its binary sinks are whole units of one NMOS, switched at their gates, on a gate line that an NMOS diode holds from vss, so the supply's ripple does not reach their gate drive; the gate line carries a decap of about 20 pF, and an off copy of their drains on the other summing node keeps their junction leakage and capacitance common mode. A positive code raises outp - outn. One step is about 0.94 mV at the output at tt, 23.5 mA of primary current, and it follows the feedback resistors over process. The gm-C stages' offsets grow with the bias share as the part warms, while the Hall plate's offset and the threshold mismatch stay flat, so a source resistor on the DAC's reference diode lowers the units' current as the part warms by part of the feedback resistors' rise, and a code held from the trim keeps most of its correction. The trim sets the code (see Trim).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 1.035 A | printed | CI run, offset bench |
-| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 14.7 mA | at most 25 mA | CI run, offset bench |
-| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 44.1 mA (125 C) | at most 50 mA | CI run, offset bench |
-| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 24.2 mA at tt, 27.7 mA worst (ss) | at most 40 mA | CI run, offdac bench |
-| Reach of the code | the shorter of the two signs, as above | 3.07 A at tt, 2.60 A worst (ff) | at least 2 A | CI run, offdac bench |
-| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 302.1 uV at tt, 369.9 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
+| Output offset before the offset trim | zero primary current, bench sensors (the Hall plate's own 2 mV gives 0.2 A), 30 mismatch samples at tt, worst | 1.079 A | printed | CI run, offset bench |
+| Output offset after the offset trim | the same samples, each trimmed at 27 C and 1.8 V | 11.5 mA | at most 25 mA | CI run, offset bench |
+| Offset drift | code held, -40 C and 125 C against 27 C, the same samples | 49.8 mA (125 C) | at most 50 mA | CI run, offset bench |
+| Largest step between neighbouring codes | at 27 C and 1.8 V of the tt, ss and ff processes | 23.5 mA at tt, 26.8 mA worst (ss) | at most 40 mA | CI run, offdac bench |
+| Reach of the code | the shorter of the two signs, as above | 2.98 A at tt, 2.53 A worst (ff) | at least 2 A | CI run, offdac bench |
+| Output noise with the code at -127 | 100 Hz to 1 MHz, gc = 63 | 309.3 uV at tt, 375.2 uV at ss_hot | 350 uV at code 0 | CI run, noise bench |
 
-The worst drift comes from a sample trimmed to code -16, at 125 C. The code's sources add their own shot noise at the output, in proportion to the code's magnitude, so the noise at gc = 63 and ss_hot stays under 350 uV only for codes within about +-5, and the noise row is taken at code 0. All figures simulate the core from its extracted layout and the rest from the schematics.
+The worst drift comes from a sample trimmed to code -12, at 125 C. The code's sinks add their own noise at the output, growing with the code's magnitude: at gc = 63 and ss_hot code 0 keeps 0.2 uV of the 350 uV, and code -127 reads 375.2 uV, so at that corner the noise row holds only near code 0, and it is taken at code 0. All figures simulate every leaf from its extracted layout.
 
 ## Two-axis macro
 
@@ -178,14 +178,14 @@ Crosstalk through a shared supply only shows when the supply has an impedance, s
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Supply current | both channels at rest, tt | 1.405 mA | at most 1.5 mA | CI run, dual_idd bench |
-| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us at tt, 19.8 us worst (ff_hot) | at most 100 us | CI run, dual_startup bench |
-| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -163.3 dB worst (tt) | at most -60 dB | CI run, dual_xtalk bench |
-| Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.19 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
-| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 386 mV to spare (ss_hot) | at least 0 | CI run, dual_overload bench |
-| Flatness after trim | each channel trimmed alone, tt | 0.14 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
-| -3 dB bandwidth after trim | as above | 2.85 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
-| 1 A step, within 10% | as above | 0.28 us (x and y) | at most 1 us | CI run, dual_trim bench |
+| Supply current | both channels at rest, tt | 1.382 mA | at most 1.5 mA | CI run, dual_idd bench |
+| Start-up | 10 us supply ramp, 100 kHz tone on each channel, one coil pair from vss and the other from vdd | 9.8 us at tt, 19.8 us worst (ss_cold and ss_hot) | at most 100 us | CI run, dual_startup bench |
+| Crosstalk, small signal | each channel's output from the other's primary current over its own 1 kHz sensitivity, 100 Hz to 1 MHz, nominal codes, 30 mismatch samples at tt and at ss_hot | -143.0 dB worst (ss_hot) | at most -60 dB | CI run, dual_xtalk bench |
+| Crosstalk, overload | y's output against a run without x's event, while x takes a 15 A, 100 kHz burst and then a 10 A step with a 50 ns edge, coil x at 1.3 times M, tt and ss_hot | 0.04 uV worst (tt) | at most 2 mV | CI run, dual_overload bench |
+| Coil gates of x during that run | within vss - 0.3 V and vdd + 0.3 V of the macro's own pins | 378 mV to spare (ss_hot) | at least 0 | CI run, dual_overload bench |
+| Flatness after trim | each channel trimmed alone, tt | 0.18 dB (x and y) | at most 1.5 dB | CI run, dual_trim bench |
+| -3 dB bandwidth after trim | as above | 2.32 MHz (x and y) | at least 1 MHz | CI run, dual_trim bench |
+| 1 A step, within 10% | as above | 0.32 us (x and y) | at most 1 us | CI run, dual_trim bench |
 
 All of these simulate the core of each channel from its extracted layout and the rest from the schematics. The trim set the same codes on both channels. The coupling is this small because a fully differential channel draws almost no signal current from the shared supply, so the supply network carries little of one channel's signal, and the other channel rejects what reaches it by its own supply rejection (56 dB at 100 kHz). At the crest of a 1 A tone on channel y, its output is 40 mV, so the overload figure is about 5 ppm of that.
 
@@ -280,8 +280,8 @@ Every leaf of the channel is drawn, and every figure in this datasheet that name
 | Leaf | Size | Area |
 |---|---|---|
 | gm-C core | 682.22 x 759.95 um | 0.518 mm2 |
-| Output amplifier, with both gain arrays and the offset DAC | 260.06 x 812.47 um | 0.211 mm2 |
-| Offset DAC (inside the amplifier) | 191.87 x 286.75 um | 0.055 mm2 |
+| Output amplifier, with both gain arrays and the offset DAC | 260.06 x 840.56 um | 0.219 mm2 |
+| Offset DAC (inside the amplifier) | 191.87 x 314.84 um | 0.060 mm2 |
 | Bias, both channels | 847.85 x 123.20 um | 0.105 mm2 |
 | Coil protection | 216.00 x 470.19 um | 0.102 mm2 |
 
