@@ -62,9 +62,10 @@ MIRROR_TOP = ("vg", "vss")
 MIRROR0_TOP = ("ib", " ", "vss", "sumn", "vdd")
 BALANCE_STRETCH = ("mirror0", "sumn", 110.0)
 
-# The bus reaches vdd about 1 fF more than its copy does (extracted, through
-# the sign switches' row), so the lowest copy row runs its copy three slots
-# over a vdd track, between it and the shield.
+# The bus reaches vdd about 2.4 fF more than its copy would (extracted,
+# through the sign switches' row), so the lowest copy row runs its copy three
+# slots over a vdd track, between it and the shield, which leaves the copy
+# about 1 fF over the bus.
 BALANCE_ROW = 0
 BALANCE_SLOTS = 3
 TOP_GAP = 1.5
