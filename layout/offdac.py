@@ -60,14 +60,16 @@ MIRROR_TOP = ("vg", "vss")
 # mirror row's channel over the vdd track, with a vss shield between it and ib,
 # whose level moves with the bias when the other channel is enabled.
 MIRROR0_TOP = ("ib", " ", "vss", "sumn", "vdd")
-BALANCE_STRETCH = ("mirror0", "sumn", 110.0)
+STRETCH_ROW = "mirror0"
+STRETCH_NET = "sumn"
+STRETCH_LENGTH = 110.0
 
 # The bus reaches vdd about 2.4 fF more than its copy would (extracted,
 # through the sign switches' row), so the lowest copy row runs its copy three
 # slots over a vdd track, between it and the shield, which leaves the copy
 # about 1 fF over the bus.
 BALANCE_ROW = 0
-BALANCE_SLOTS = 3
+BALANCE_TOP = ("lbus", " ", "  ", "   ", "vdd", "vss")
 TOP_GAP = 1.5
 
 # Lengths in um
@@ -230,9 +232,7 @@ def build_rows(layout):
     array = unit("n", UNIT_W, UNIT_L, ROW_UNITS + 2)
     bits = iter(plan())
     for index, kind in enumerate(STACK):
-        top = TOP_TRACKS.get(kind, ())
-        if index == BALANCE_ROW:
-            top = ("lbus",) + tuple(" " * (slot + 1) for slot in range(BALANCE_SLOTS)) + ("vdd", "vss")
+        top = BALANCE_TOP if index == BALANCE_ROW else TOP_TRACKS.get(kind, ())
         row = Row(f"array{index}", "n", top=top)
         if kind == "L":
             nets = finger_nets("vss", "lbus", ["vss"] * (ROW_UNITS + 2))
@@ -338,9 +338,8 @@ def draw_offdac(layout):
         for net in shields:
             low, high = spans.get((row.name, net), (-0.8, -0.8))
             spans[row.name, net] = (min(low, -0.8), high)
-        if row.name == BALANCE_STRETCH[0]:
-            net = BALANCE_STRETCH[1]
-            spans[row.name, net] = (u.snap(riser_x[net] - BALANCE_STRETCH[2]), riser_x[net])
+        if row.name == STRETCH_ROW:
+            spans[row.name, STRETCH_NET] = (u.snap(riser_x[STRETCH_NET] - STRETCH_LENGTH), riser_x[STRETCH_NET])
 
     # Run the tracks out to the risers
     crossings = defaultdict(list)
