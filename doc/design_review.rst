@@ -421,8 +421,8 @@ code added M6.
      - The antenna check in make layout, zero violations on every leaf. The macro's check waits for its
        assembly, with a tool row in signoff/pending.
    * - M6
-     - A PMOS offset DAC's gate line must follow vdd; its drawn wiring held it back (28.2 dB, 1 MHz, trimmed
-       codes).
+     - A PMOS offset DAC's gate line must follow vdd; drawn wiring held it back (28.2 dB, 1 MHz, trimmed
+       codes, psrr bench of e9b4526, extracted).
      - blocks
-     - NMOS sinks from vss, shielded gate tracks, 20 pF decap on vg.
-     - The psrr bench at trimmed codes.
+     - NMOS sinks from vss, shielded gate tracks, 20 pF vg decap.
+     - The psrr bench.

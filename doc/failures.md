@@ -125,8 +125,8 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Operating points of the drawn clamp at -40 C and 125 C.** The two junctions in series across the coil lines leave a node between them that only junction leakage sets, and in the offset bench 9 of 30 samples reached their -40 C and 125 C operating points by the transient fallback, in a state whose sensitivity read 1.5 V/A in place of 0.04 V/A. A shunt of 1 TOhm on every node (ngspice's rshunt, in the channel configuration) gives that node a level, and sample 3 then read 0.0401 and 0.0395 V/A at -40 C and 125 C with no fallback.
 - **The amplifier's pole law at 125 C.** The model's characterisation fits the amplifier's closed-loop responses to its pole law within 2%, and on the drawn amplifier the residual is 2.18% at ss_hot and 2.16% at ff_hot, so the model is not built there (CI run of 08ef217). The drawn wiring and the larger feedback capacitors add poles that the law does not carry. It is listed in signoff/pending.
 - **A fault that grinds.** With channel y's clamp rails swapped, the drawn clamp's junctions conduct from vdd to vss, and the two-axis supply-current operating point took more than 14 CPU minutes in the CI run of 08ef217, where the clamp's ESD diodes had given it in seconds.
-- **Supply ripple through the offset DAC.** The supply rejection bench read only offset code 0 and drove the code pins from a clean source. At the codes that the trim sets, with the code pins on vdd, the channel read 38.7 dB at 100 kHz and 28.2 dB at 1 MHz (psrr bench of e9b4526, tt, 30 samples). The DAC's PMOS sources ran in weak inversion from a gate line vg that had to follow vdd, and the drawn gate lines also reached the code and inverter tracks of the logic rows, the bus and the substrate, all of which hold still or swing the wrong way. In an AC run of the DAC alone at code 43 (tt), the drawn DAC passed 218 nA/V of differential ripple current at 1 MHz, against 11.7 on its schematic. Grouping the gate tracks under a vdd shield left 97.5 nA/V, because the gate lines' coupling to the bus and the substrate stayed. The DAC now sinks from vss: NMOS units on a gate line that an NMOS diode holds from vss, fed by a 16:1 lvt PMOS mirror, nfet gate switches, the gate tracks beside the switches over a vss shield, and a decap of about 20 pF (pfet gates over a vss-tied n-well) on vg. A first NMOS drawing with CMOS gate switches and no decap passed 40 nA/V. This one passed 5.0 nA/V at code 43 (DAC alone, extracted, tt, before the balance below).
-- **The amplifier's supply imbalance, hidden by the PMOS DAC.** With the NMOS DAC, code 0 fell to 36.2 dB at 1 MHz (psrr bench, tt, 30 samples) against 43.6 dB with the PMOS DAC. Capacitance deleted from the extracted amplifier in one sample's deck showed why: the coil array's, the core's and the Hall array's wiring give the channel a ripple of its own, about 3 + 7j mV/V at gc = 63 over the 30 samples' mean, and the PMOS DAC's bus, whose gate lines sat at vdd at code 0, had been cancelling about 5 mV/V of it. Most of it is the coil array's leg nodes: at gc = 63 the p legs reach vdd 4.8 fF more than the n legs, 2.7 fF of it on leg 1 (extracted amplifier), and that part follows gc. A stretch of sumn over the DAC's vdd track now gives sumn about 8 fF more to vdd than sump. Run first beside the ib track, the stretch took the other channel's enable kick into sumn through ib (dual_enable 3.55 mV at tt against 3.16 before); with those 4.8 fF deleted from the deck it read 3.02 mV, so the stretch now runs over vdd with a vss shield between it and ib. The rest of the channel's ripple at 1 MHz spreads by about 2.5 mV/V from sample to sample, so no length of the stretch leaves much margin: the chosen length gives the best worst case over 60 samples (seeds 1 and 2) and the four records, 40.76 and 40.21 dB at 1 MHz at code 0 and at the trimmed codes with seed 1, 44.06 and 40.29 dB with seed 2 (psrr bench of 72aa3a3, tt). Packing the sign switches' row tracks and the buses' shields had put 350.17 uV of noise at ss_hot against 350, and a slot between them brought it to 349.80 uV.
+- **Supply ripple through the offset DAC.** The supply rejection bench read only offset code 0 and drove the code pins from a clean source. At the codes that the trim sets, with the code pins on vdd, the channel read 38.7 dB at 100 kHz and 28.2 dB at 1 MHz (psrr bench of e9b4526, tt, 30 samples). The DAC's PMOS sources ran in weak inversion from a gate line vg that had to follow vdd, and the drawn gate lines also reached the code and inverter tracks of the logic rows, the bus and the substrate, all of which hold still or swing the wrong way. In an AC run of the DAC alone at code 43 (tt), the drawn DAC passed 218 nA/V of differential ripple current at 1 MHz, against 11.7 on its schematic. Grouping the gate tracks under a vdd shield left 97.5 nA/V, because the gate lines' coupling to the bus and the substrate stayed. The DAC now sinks from vss: NMOS units on a gate line that an NMOS diode holds from vss, fed by a 16:1 lvt PMOS mirror, nfet gate switches, the gate tracks beside the switches over a vss shield, and a decap of about 20 pF (pfet gates over a vss-tied n-well) on vg. A first NMOS drawing with CMOS gate switches and no decap passed 40 nA/V. This one passed 5.0 nA/V at code 43 (DAC alone, extracted, tt, before the balance below). The DAC-alone figures are AC runs of an experiment deck, not kept, on the extracted DAC of e9b4526, on its schematic where said, and on drawings between e9b4526 and 72aa3a3 that were not committed.
+- **The amplifier's supply imbalance, hidden by the PMOS DAC.** With the NMOS DAC, code 0 fell to 36.2 dB at 1 MHz (psrr bench, tt, 30 samples) against 43.6 dB with the PMOS DAC. Capacitance deleted from the extracted amplifier in one sample's deck showed why: the coil array's, the core's and the Hall array's wiring give the channel a ripple of its own, about 3 + 7j mV/V at gc = 63 over the 30 samples' mean, and the PMOS DAC's bus, whose gate lines sat at vdd at code 0, had been cancelling about 5 mV/V of it. Most of it is the coil array's leg nodes: at gc = 63 the p legs reach vdd 4.8 fF more than the n legs, 2.7 fF of it on leg 1 (extracted amplifier), and that part follows gc. A stretch of sumn over the DAC's vdd track now gives sumn about 8 fF more to vdd than sump. Run first beside the ib track, the stretch took the other channel's enable kick into sumn through ib (dual_enable 3.55 mV at tt against 3.16 before); with those 4.8 fF deleted from the deck it read 3.02 mV, so the stretch now runs over vdd with a vss shield between it and ib. The rest of the channel's ripple at 1 MHz spreads by about 2.5 mV/V from sample to sample, so no length of the stretch leaves much margin: the chosen length gives the best worst case over 60 samples (seeds 1 and 2) and the four records, 40.76 and 40.21 dB at 1 MHz at code 0 and at the trimmed codes with seed 1, 44.06 and 40.29 dB with seed 2 (psrr bench of 72aa3a3, tt). Packing the sign switches' row tracks and the buses' shields had put 350.17 uV of noise at ss_hot against 350, and a slot between them brought it to 349.80 uV (noise bench, CI run of 72aa3a3). The 36.2 dB, 3.55 mV, 3.02 mV and 350.17 uV figures come from the psrr, dual_overload and noise benches on drawings between e9b4526 and 72aa3a3 that were not committed, all on the extracted leaves.
 
 ## CI time
 
