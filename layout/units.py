@@ -49,6 +49,7 @@ POLY_LICON = 0.07
 SD_END = 0.30
 SD_INNER = 0.31
 GATE_LICON_Y = 0.18
+NPC_LICON = 0.10  # npc beyond a poly licon on every side (licon.15)
 DIFF_Y = 0.60
 PIN_WIDTH = 0.26
 SHORT_PIN_PITCH = 0.415
@@ -147,8 +148,9 @@ def mos(layout, name, kind, width, length, fingers=1):
         box(cell, "poly", x0, 0.10, x1, diff_y1 + 0.14)
         square(cell, "licon", center, GATE_LICON_Y + LICON / 2, LICON)
         if length >= 0.27:
-            box(cell, "npc", x0 if length < 0.53 else center - 0.265, GATE_LICON_Y - 0.10,
-                x1 if length < 0.53 else center + 0.265, GATE_LICON_Y + LICON + 0.10)
+            half = max(min(length / 2, 0.265), LICON / 2 + NPC_LICON)
+            box(cell, "npc", center - half, GATE_LICON_Y - NPC_LICON,
+                center + half, GATE_LICON_Y + LICON + NPC_LICON)
         box(cell, "li", center - 0.165, GATE_LICON_Y, center + 0.165, GATE_LICON_Y + LICON)
         square(cell, "mcon", center, GATE_LICON_Y + MCON / 2, MCON)
         box(cell, "met1", center - 0.145, 0.0, center + 0.145, GATE_LICON_Y + MCON + 0.03)
@@ -158,8 +160,8 @@ def mos(layout, name, kind, width, length, fingers=1):
     # least its minimum width
     if length < 0.27:
         first, last = (gates[0][0] + gates[0][1]) / 2, (gates[-1][0] + gates[-1][1]) / 2
-        box(cell, "npc", min(gates[0][0], first - 0.135), GATE_LICON_Y - 0.10,
-            max(gates[-1][1], last + 0.135), GATE_LICON_Y + LICON + 0.10)
+        box(cell, "npc", first - LICON / 2 - NPC_LICON, GATE_LICON_Y - NPC_LICON,
+            last + LICON / 2 + NPC_LICON, GATE_LICON_Y + LICON + NPC_LICON)
         box(cell, "li", first - 0.165, GATE_LICON_Y, last + 0.165, GATE_LICON_Y + LICON)
         box(cell, "poly", first - 0.135, 0.10, last + 0.135, GATE_LICON_Y + LICON + 0.08)
 

@@ -129,7 +129,7 @@ Every leaf of the channel is drawn by its own klayout.db script in layout/, whic
 | bias | layout/bias.py | 847.85 x 123.20 um | 0.105 mm2 | 2.97 pF | worst branch of channel x over its twin in y, 30 samples at every corner | 0.985 to 1.015 | 0.9912 (ff_cold sample 18) |
 | coil_clamp | layout/coil_clamp.py | 216.00 x 470.19 um | 0.102 mm2 | 1.89 pF | gate margin on the 50 ns edge, clamp alone, every corner | at least 100 mV | 234.3 mV (ss_cold) |
 
-Sizes are the bounding boxes of the written GDS, and area and wiring are signoff's figures (NAME.area_um2, NAME.wiring_fF). Every row and figure in this table comes from the CI run named under Results, in which each leaf's configuration ended SIGNOFF PASS (DRC clean in the kit's KLayout deck and Magic's full rules, LVS match, its row met). The gain arrays and the offset DAC are not leaves of signoff's library: the output amplifier's layout holds them, and its extraction carries them into every channel bench.
+Sizes are the bounding boxes of the written GDS, and area and wiring are signoff's figures (NAME.area_um2, NAME.wiring_fF). Every row and figure in this table comes from the CI run named under Results, in which each leaf's configuration ended SIGNOFF PASS (DRC clean in the kit's KLayout deck that signoff runs and in Magic's full rules, LVS match, its row met). The gain arrays and the offset DAC are not leaves of signoff's library: the output amplifier's layout holds them, and its extraction carries them into every channel bench.
 
 The offset DAC is drawn as its own cell and placed inside the output amplifier, whose layout holds both gain arrays and the DAC, so the channel simulates the amplifier's extraction with the DAC in it. The DAC's own configuration checks the same cell alone.
 

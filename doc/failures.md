@@ -39,6 +39,7 @@ Each entry gives what failed, its cause and its fix, in the order met. The figur
 - **Device probes on an extracted block.** The headroom deck read vds and vdsat of schematic instances, and a drawn block's netlist renumbers its devices. The headroom bench now finds each listed device in the simulated netlist by its model, gate and drain-source nets.
 - **A bench hid a cell.** With benches/gmc_core.spice present, ngspice found it in place of cells/gmc_core.spice when the channel fixture included the top level, and the bench's second iref source stopped the run. The top level includes its blocks by their path under cells/.
 - **First DRC runs of the stages.** met1 below its minimum area on the tap landings, diffusion more than 15 um from a tap (LU.2, LU.3) and a gate contact too close to p-diffusion (licon.9 with psdm.5a). Tap columns now stand in every gap between MOS units, the landings are larger and the diffusion moved 50 nm.
+- **Gate contacts short of licon.15.** The MOS unit drew npc only as wide as its gate, and 0.27 um across the shared pad of short gates, so it reached 0.05 um beyond a gate's poly licon (0.09 um at l = 0.35) where the kit's rules ask 0.1 um (licon.15). The kit's sky130A.lydrc holds that rule in its front-end part, which it ships switched off; the deck that signoff runs checks npc around poly licons at 0.045 um and inside areaid:core only, and Magic reads no npc from a GDS and makes its own when it writes one. Each gate contact's npc now reaches 0.1 um beyond its licon on every side, and tests/test_units.py checks that for every branch of the gate contact.
 - **MIM rules not run.** The kit's sky130A.lydrc holds capm.6 and capm.10 in its front-end part, which it ships switched off, and signoff's deck has neither, so a known-answer test of an oversized unit passed through the kit's deck. layout/check_capm.py checks both rules directly and has its own known-answer tests.
 - **Two libraries for one resistor.** The kit's libs.tech/ngspice library makes res_high_po_0p35, which Magic extracts for every 0.35 um resistor, a discrete model about 14% above res_high_po at w = 0.35. The combined library that signoff loads wraps res_high_po, so the drawn segment lengths follow it. LVS compares the summed length of a series chain within 1%, so each chain is shortened by at most 0.9% to make up its extra heads.
 - **Noise margin not freed (design review D3).** At ss_hot and gc = 63 the output noise is 347.7 uV on the extracted core (CI run of the drawn core, .noise of the noise bench). The two gain arrays carry 71% of the noise power (coil array 232.8 uV, Hall array 178.8 uV), then the core's resistors (109.2 uV), the feedback resistors (100.4 uV), the core's transistors (85.0 uV) and the amplifier's transistors (73.6 uV). Raising the output amplifier's tail from 200 to 300 uA gave 346.9 uV on the schematic. The arrays' noise current is set by the signal current they carry from a +-100 mV swing at vh and vc, so freeing 30 uV needs about 30% more swing there, with the arrays, the loss transconductors and the capacitors rescaled to keep the corners. The headroom at ff_hot (57.6 mV against 50 mV) does not allow that in the present core. The arrays also make up about 80% of each stage node's conductance (11.2 of 13.9 uS differential, model card at tt), so wider arrays load the node they read and raise the noise over the signal, and narrower ones need the core's transconductors and capacitors rescaled and redrawn. Taking the output amplifier's transistors and feedback resistors out of the sum entirely would leave 324.7 uV, so no change to the output amplifier alone frees 30 uV. The finding stays closed without a fix, and the noise row is met.
